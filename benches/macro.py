@@ -1,0 +1,290 @@
+"""Stimulus, decks and waveform checks for benches that run the whole daecol macro.
+
+A bench is a list of cycles. Each cycle is a read, a write or an idle clock, and the inputs of cycle k are
+applied a hold time after the clock edge of cycle k - 1, which is the hardest timing the port table allows.
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+ROOT = Path(__file__).resolve().parent.parent
+
+PERIOD_NS = 5.0
+FIRST_EDGE_NS = 1.0
+EDGE_NS = 0.05
+HOLD_NS = 0.1
+SOURCE_OHMS = 50
+TRIM_LEAD_NS = 1.0
+Q_LOAD_FF = 5
+
+CHECKERBOARD = 0x5555
+ALL_ONES = (1 << BITS) - 1
+
+
+@dataclass
+class Cycle:
+    op: str  # "read", "write" or "idle"
+    address: int = 0
+    data: int = 0
+    trim: int = None
+
+
+@dataclass
+class Timing:
+    period_ns: float = PERIOD_NS
+    duty: float = 0.5
+    hold_ns: float = HOLD_NS
+    first_edge_ns: float = FIRST_EDGE_NS
+
+    def rise(self, k):
+        return self.first_edge_ns + k * self.period_ns
+
+    def fall(self, k):
+        return self.rise(k) + self.duty * self.period_ns
+
+    def sample(self, k):
+        """Where Q is read back for cycle k: just before the next edge."""
+        return self.rise(k + 1) - 0.15
+
+
+def inverse(word):
+    return word ^ ALL_ONES
+
+
+def bit(word, index):
+    return (word >> index) & 1
+
+
+def checkerboard(address):
+    return CHECKERBOARD if address % 2 == 0 else inverse(CHECKERBOARD)
+
+
+def pattern_cycles():
+    """Checkerboard written and read upwards, then its inverse written and read from word 15 down, so that
+    every read changes every bit of Q."""
+    cycles = [Cycle("write", a, checkerboard(a)) for a in range(WORDS)]
+    cycles += [Cycle("read", a) for a in range(WORDS)]
+    cycles += [Cycle("write", a, inverse(checkerboard(a))) for a in range(WORDS)]
+    cycles += [Cycle("read", a) for a in reversed(range(WORDS))]
+    return cycles
+
+
+def expected_reads(cycles, memory, q_start):
+    """For each cycle, the Q that must stand at its end, and whether the cycle is a read."""
+    memory, q, out = dict(memory), q_start, []
+    for cycle in cycles:
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            if cycle.address not in memory:
+                raise ValueError(f"read of word {cycle.address}, which holds no known data")
+            q = memory[cycle.address]
+        out.append((q, cycle.op == "read"))
+    return out
+
+
+# deck text
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
+
+
+def _levels(values, times, edge=EDGE_NS):
+    """PWL points for a logic signal that takes values[k] from times[k] on (50% at that time)."""
+    level = lambda v: "{vdd}" if v else "0"
+    points = [(0.0, level(values[0]))]
+    for value, previous, time in zip(values[1:], values, times[1:]):
+        if value != previous:
+            points += [(time - edge / 2, level(previous)), (time + edge / 2, level(value))]
+    return points
+
+
+def input_waves(cycles, timing, trim):
+    """{pin: pwl points} for CLK, CEN, WE, A, D and TRIM."""
+    n = len(cycles)
+    starts = [0.0] + [timing.rise(k - 1) + timing.hold_ns for k in range(1, n)]
+    clock = [(0.0, "0")]
+    for k in range(n):
+        r, f = timing.rise(k), timing.fall(k)
+        clock += [(r - EDGE_NS / 2, "0"), (r + EDGE_NS / 2, "{vdd}"), (f - EDGE_NS / 2, "{vdd}"), (f + EDGE_NS / 2, "0")]
+    waves = {"CLK": clock}
+    waves["CEN"] = _levels([c.op == "idle" for c in cycles], starts)
+    waves["WE"] = _levels([c.op == "write" for c in cycles], starts)
+    for i in range(4):
+        waves[f"A{i}"] = _levels([bit(c.address, i) for c in cycles], starts)
+    for i in range(BITS):
+        waves[f"D{i}"] = _levels([bit(c.data, i) if c.op == "write" else 0 for c in cycles], starts)
+    # The trim moves only while the line is reset, well after the last read ended and before the next edge.
+    codes = [trim if c.trim is None else c.trim for c in cycles]
+    moves = [0.0] + [timing.rise(k) - TRIM_LEAD_NS for k in range(1, n)]
+    for i in range(4):
+        waves[f"TRIM{i}"] = _levels([bit(code, i) for code in codes], moves)
+    return waves
+
+
+def instance_lines():
+    pins = ["CLK", "CEN", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(BITS)),
+            *(f"TRIM{i}" for i in range(4)), *(f"Q{i}" for i in range(BITS)), "vdd", "0"]
+    lines = ["xdut " + " ".join(pins[:23]), "+ " + " ".join(pins[23:]) + " daecol", "vsupply vdd 0 {vdd}"]
+    for i in range(BITS):
+        lines.append(f"xload{i} qload{i} Q{i} vdd 0 sg13g2_inv_1")
+        lines.append(f"xcq{i} Q{i} 0 cparasitic c={Q_LOAD_FF}f")
+    return lines
+
+
+def source_lines(waves):
+    lines = []
+    for pin, points in waves.items():
+        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {_pwl(points)}")
+        lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {SOURCE_OHMS}")
+    return lines
+
+
+def cell_node(column, word, side="q"):
+    return f"xdut.xcol{column}.xb{word}.{side}"
+
+
+def preset_lines(memory, q_start, level="vdd"):
+    """.ic lines for stored words, the output latches and the idle state of the periphery (read busy clear,
+    bitlines and driver nodes precharged), so that no access starts by itself as the supply comes up."""
+    lines = []
+    for word, data in sorted(memory.items()):
+        for j in range(BITS):
+            high = bit(data, j)
+            lines.append(f".ic v({cell_node(j, word)})={{{level if high else 0}}} v({cell_node(j, word, 'qb')})={{{0 if high else level}}}")
+    for j in range(BITS):
+        high = bit(q_start, j)
+        lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}")
+        lines.append(f".ic v(xdut.xcol{j}.bl)={{vdd}} v(xdut.xcol{j}.blb)={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
+    lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
+    lines.append(".ic v(xdut.rbusy)=0 v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.sae)=0")
+    return lines
+
+
+def tran_line(cycles, timing):
+    stop = timing.rise(len(cycles))
+    # The operating point of a preset array takes minutes in gmin stepping, so the run starts from the
+    # presets and lets the periphery settle in the first nanosecond.
+    return f".tran 0.1n {stop:.3f}n 0 0.1n uic"
+
+
+# waveform files written by ngspice's wrdata with wr_singlescale and wr_vecnames
+
+WRDATA_OPTIONS = ["set wr_singlescale", "set wr_vecnames"]
+
+
+def read_wrdata(path):
+    """{name: (times, values)} from a wrdata file, names as in its header without v( )."""
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no data")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", word).lower() for word in rows[0]]
+    if names[0] != "time":
+        raise ValueError(f"{path} does not start with a time column")
+    columns = [[] for _ in names]
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{number} has {len(row)} columns, not {len(names)}")
+        for column, word in zip(columns, row):
+            column.append(float(word))
+    return {name: (columns[0], column) for name, column in zip(names[1:], columns[1:])}
+
+
+def value_at(wave, time):
+    """Linear interpolation of (times, values) at time."""
+    times, values = wave
+    if not times or time < times[0] or time > times[-1]:
+        raise ValueError(f"time {time:g} lies outside the waveform")
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= time:
+            lo = mid
+        else:
+            hi = mid
+    t0, t1 = times[lo], times[hi]
+    if t1 == t0:
+        return values[hi]
+    return values[lo] + (values[hi] - values[lo]) * (time - t0) / (t1 - t0)
+
+
+def crossing(wave, level, start, stop, rising=None):
+    """First time in [start, stop] at which the wave crosses level (in the given direction), or None."""
+    times, values = wave
+    for i in range(1, len(times)):
+        if times[i] < start:
+            continue
+        if times[i - 1] > stop:
+            break
+        a, b = values[i - 1] - level, values[i] - level
+        if a == b or (a < 0) == (b < 0) and a != 0:
+            continue
+        if rising is True and not b > a or rising is False and not b < a:
+            continue
+        t = times[i - 1] + (times[i] - times[i - 1]) * a / (a - b)
+        if start <= t <= stop:
+            return t
+    return None
+
+
+def q_words(waves, times_ns, vdd):
+    """The word on Q at each time, reading each bit against vdd / 2."""
+    words = []
+    for t in times_ns:
+        word = 0
+        for j in range(BITS):
+            if value_at(waves[f"q{j}"], t * 1e-9) > vdd / 2:
+                word |= 1 << j
+        words.append(word)
+    return words
+
+
+def check_q(cycles, timing, waves, vdd, memory, q_start):
+    """correct_bits over reads, and the Q bits that moved during writes or idle cycles."""
+    expected = expected_reads(cycles, memory, q_start)
+    seen = q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
+    correct = moved = 0
+    for (want, is_read), got in zip(expected, seen):
+        differing = bin(want ^ got).count("1")
+        if is_read:
+            correct += BITS - differing
+        else:
+            moved += differing
+    return correct, moved
+
+
+# running ngspice inside a command bench
+
+def run_ngspice(deck_text, folder, stem):
+    folder = Path(folder)
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {log}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log.read_text()
+
+
+def signoff_context():
+    """Paths and corner values that signoff hands a command bench, checked so a missing one fails loudly."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {' '.join(missing)} (run this through signoff)")
+    return {name[8:].lower(): os.environ[name] for name in needed} | {"seed": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def macro_deck(title, context, body):
+    """A whole deck for a command bench: signoff's header and cells, the macro top, then the bench."""
+    return "\n".join([f"* {title}", f".include {context['header']}", f".include {context['netlist']}",
+                      f".include {ROOT / 'spice' / 'daecol.spice'}", *body, ".end", ""])

@@ -1,0 +1,85 @@
+"""Figures of the pattern bench from the waveforms that its deck wrote.
+
+Prints correct_bits (read bits that match), q_write_changes (Q bits that moved in a cycle with no read) and
+pch_margin_ps (the least time between the precharge and a wordline, SAE or WR; negative is an overlap).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import macro as m
+
+
+def high_intervals(wave, level):
+    """(start, end) pairs in seconds where the wave stands above level; open ends take the wave's ends."""
+    times, values = wave
+    intervals, start = [], times[0] if values[0] > level else None
+    for i in range(1, len(times)):
+        above, was = values[i] > level, values[i - 1] > level
+        if above == was:
+            continue
+        t = times[i - 1] + (times[i] - times[i - 1]) * (level - values[i - 1]) / (values[i] - values[i - 1])
+        if above:
+            start = t
+        else:
+            intervals.append((start, t))
+            start = None
+    if start is not None:
+        intervals.append((start, times[-1]))
+    return intervals
+
+
+def merge(intervals):
+    merged = []
+    for start, end in sorted(intervals):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def precharge_margin(precharge_off, active):
+    """Least margin by which every active interval lies inside a precharge-off interval (seconds, may be
+    negative). None when nothing was active."""
+    worst = None
+    for start, end in active:
+        inside = [(s, e) for s, e in precharge_off if s <= end and e >= start]
+        if not inside:
+            margin = -(end - start)
+        else:
+            s, e = inside[0]
+            margin = min(start - s, e - end)
+            if len(inside) > 1:
+                margin = min(margin, -(inside[1][0] - e))
+        worst = margin if worst is None else min(worst, margin)
+    return worst
+
+
+def pattern_figures(waves, vdd):
+    cycles, timing = m.pattern_cycles(), m.Timing()
+    memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
+    correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.checkerboard(0)))
+    active = merge([i for name in waves if name in ("xdut.sae", "xdut.wr") or name.startswith("xdut.wl")
+                    for i in high_intervals(waves[name], vdd / 2)])
+    margin = precharge_margin(high_intervals(waves["xdut.pch_b"], vdd / 2), active)
+    figures = {"correct_bits": correct, "q_write_changes": moved}
+    if margin is not None:
+        figures["pch_margin_ps"] = margin * 1e12
+    return figures
+
+
+def main(argv):
+    if argv != ["pattern"]:
+        raise SystemExit("usage: post.py pattern")
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
+    waves = m.read_wrdata(Path(folder) / "pattern.txt")
+    for name, value in pattern_figures(waves, float(vdd)).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,159 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import macro as m  # noqa: E402
+import post  # noqa: E402
+import search  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def ramp(t0, t1, v0, v1, start=0.0, stop=10e-9):
+    return ([start, t0, t1, stop], [v0, v0, v1, v1])
+
+
+# waveform helpers
+
+def test_crossing_finds_known_edge_and_direction():
+    wave = ramp(1e-9, 2e-9, 0.0, 1.2)
+    assert m.crossing(wave, 0.6, 0, 5e-9) == pytest.approx(1.5e-9)
+    assert m.crossing(wave, 0.3, 0, 5e-9) == pytest.approx(1.25e-9)
+    assert m.crossing(wave, 0.6, 0, 5e-9, rising=False) is None
+    falling = ramp(1e-9, 3e-9, 1.2, 0.0)
+    assert m.crossing(falling, 0.6, 0, 5e-9, rising=False) == pytest.approx(2e-9)
+    assert m.crossing(falling, 0.6, 0, 5e-9, rising=True) is None
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    wave = ramp(1e-9, 2e-9, 0.0, 1.0)
+    assert m.value_at(wave, 1.25e-9) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        m.value_at(wave, 11e-9)
+
+
+def test_read_wrdata_reads_header_and_rejects_garbled():
+    waves = m.read_wrdata(CASES / "wrdata_small.txt")
+    assert sorted(waves) == ["q0", "xdut.sae"]
+    assert waves["xdut.sae"][1][-1] == pytest.approx(1.2)
+    with pytest.raises(ValueError):
+        m.read_wrdata(CASES / "wrdata_garbled.txt")
+    with pytest.raises(FileNotFoundError):
+        m.read_wrdata(CASES / "no_such_file.txt")
+
+
+# expected data and Q checks
+
+def q_waves(words, timing, vdd=VDD):
+    """Q waveforms that step to words[k] half way through cycle k."""
+    waves = {}
+    for j in range(m.BITS):
+        times, values = [0.0], [vdd * m.bit(words[0], j)]
+        for k, word in enumerate(words):
+            t = (timing.rise(k) + 1.0) * 1e-9
+            times += [t, t + 50e-12]
+            values += [values[-1], vdd * m.bit(word, j)]
+        times.append(timing.rise(len(words) + 1) * 1e-9)
+        values.append(values[-1])
+        waves[f"q{j}"] = (times, values)
+    return waves
+
+
+def test_check_q_counts_right_bits_and_moves_in_writes():
+    timing = m.Timing()
+    memory = {0: 0x5555, 1: 0xAAAA}
+    cycles = [m.Cycle("read", 0), m.Cycle("write", 2, 0x0F0F), m.Cycle("read", 1)]
+    good = q_waves([0x5555, 0x5555, 0xAAAA], timing)
+    assert m.check_q(cycles, timing, good, VDD, memory, 0xAAAA) == (32, 0)
+    # one wrong bit in the last read, and a write that disturbed two bits
+    bad = q_waves([0x5555, 0x5550, 0xAAAB], timing)
+    assert m.check_q(cycles, timing, bad, VDD, memory, 0xAAAA) == (31, 2)
+
+
+def test_expected_reads_refuses_unknown_word():
+    with pytest.raises(ValueError):
+        m.expected_reads([m.Cycle("read", 3)], {}, 0)
+
+
+def test_pattern_changes_every_bit_on_every_read():
+    cycles = m.pattern_cycles()
+    assert len(cycles) == 64
+    previous = m.inverse(m.checkerboard(0))
+    memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
+    for want, is_read in m.expected_reads(cycles, memory, previous):
+        if is_read:
+            assert want ^ previous == m.ALL_ONES
+            previous = want
+
+
+def test_inputs_change_a_hold_time_after_the_edge():
+    timing = m.Timing(hold_ns=0.1)
+    waves = m.input_waves([m.Cycle("write", 1, 1), m.Cycle("read", 0)], timing, trim=15)
+    # WE falls for the read, centred 0.1 ns after the first edge
+    (_, _), (t0, _), (t1, _) = waves["WE"]
+    assert (t0 + t1) / 2 == pytest.approx(timing.rise(0) + 0.1)
+    assert waves["TRIM0"] == [(0.0, "{vdd}")]
+
+
+# sign-off figures
+
+def test_access_time_takes_the_last_bit_and_skips_partial_changes():
+    timing = m.Timing()
+    memory = {0: 0x5555, 1: 0xAAAA, 2: 0xAAAA}
+    cycles = [m.Cycle("read", 0), m.Cycle("read", 1), m.Cycle("read", 2)]
+    waves = q_waves([0x5555, 0xAAAA, 0xAAAA], timing)
+    # bit 3 of the second read arrives 0.4 ns later than the others
+    times, values = waves["q3"]
+    shifted = [t + 0.4e-9 if timing.rise(1) * 1e-9 < t < timing.rise(2) * 1e-9 else t for t in times]
+    waves["q3"] = (shifted, values)
+    worst = search.access_time(cycles, timing, waves, VDD, memory, 0xAAAA)
+    assert worst == pytest.approx(1.425, abs=1e-6)
+    # the same waves in the other order of reads give the first read's 1.025 ns as the worst
+    early = q_waves([0x5555, 0xAAAA, 0xAAAA], timing)
+    assert search.access_time(cycles, timing, early, VDD, memory, 0xAAAA) == pytest.approx(1.025, abs=1e-6)
+    assert search.access_time([m.Cycle("read", 2)], timing, q_waves([0xAAAA], timing), VDD, memory, 0xAAAA) is None
+
+
+def test_bisect_finds_highest_failing_code():
+    for threshold in range(1, 15):
+        probed = []
+
+        def fails(code):
+            probed.append(code)
+            return code < threshold
+
+        assert search.bisect(fails) == (threshold - 1 if threshold - 1 <= 13 else None)
+        assert len(probed) == len(set(probed)) <= 6
+    assert search.trim_of(3) == 5
+    assert search.trim_of(None) == 15
+
+
+def test_bisect_errors():
+    assert search.bisect(lambda code: True) is None       # code 15 fails
+    assert search.bisect(lambda code: False) is None      # code 0 passes
+    assert search.bisect(lambda code: code < 15) is None  # f = 14
+
+
+def test_precharge_margin_both_orders_and_overlap():
+    off = [(1.0, 3.0), (6.0, 8.0)]
+    assert post.precharge_margin(off, [(1.2, 2.5), (6.05, 7.0)]) == pytest.approx(0.05)
+    assert post.precharge_margin(off, [(6.05, 7.0), (1.2, 2.5)]) == pytest.approx(0.05)
+    assert post.precharge_margin(off, [(1.2, 3.1)]) == pytest.approx(-0.1)
+    assert post.precharge_margin(off, [(4.0, 4.5)]) == pytest.approx(-0.5)
+    assert post.precharge_margin(off, []) is None
+
+
+def test_high_intervals_and_merge():
+    wave = ([0, 1, 2, 3, 4, 5], [0, 1, 1, 0, 1, 1])
+    assert post.high_intervals(wave, 0.5) == [(0.5, 2.5), (3.5, 5)]
+    assert post.merge([(3, 4), (0, 1), (0.5, 2)]) == [(0, 2), (3, 4)]
+
+
+def test_decks_are_current():
+    import typeout
+
+    assert typeout.main(["--check"]) == 0
