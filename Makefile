@@ -21,3 +21,13 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build spec
+
+# the pattern at typical: checkerboard and inverse, 64 cycles at 200 MHz, trim code 15
+sim: netlists
+	signoff sim signoff/daecol.toml pattern --corner tt
+
+# build, every configuration through signoff, then the project's own tests
+test: netlists
+	@echo "== signoff/pending"; cat signoff/pending
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	python3 -m pytest -q tests

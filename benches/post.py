@@ -1,7 +1,8 @@
 """Figures of the pattern bench from the waveforms that its deck wrote.
 
-Prints correct_bits (read bits that match), q_write_changes (Q bits that moved in a cycle with no read) and
-pch_margin_ps (the least time between the precharge and a wordline, SAE or WR; negative is an overlap).
+The pattern gives correct_bits (read bits that match), q_write_changes (Q bits that moved in a cycle with no
+read) and pch_margin_ps (the least time between the precharge and a wordline, SAE or WR; negative is an
+overlap). The write bench gives write_ns and the number of bits that were not written at all.
 """
 
 import os
@@ -57,27 +58,56 @@ def precharge_margin(precharge_off, active):
     return worst
 
 
+def interlock_margin(waves, vdd):
+    """precharge_margin of the wordlines, SAE and WR against PCH_B, in seconds."""
+    active = merge([i for name in waves if name in ("xdut.sae", "xdut.wr") or name.startswith("xdut.wl")
+                    for i in high_intervals(waves[name], vdd / 2)])
+    return precharge_margin(high_intervals(waves["xdut.pch_b"], vdd / 2), active)
+
+
 def pattern_figures(waves, vdd):
     cycles, timing = m.pattern_cycles(), m.Timing()
     memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
     correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.checkerboard(0)))
-    active = merge([i for name in waves if name in ("xdut.sae", "xdut.wr") or name.startswith("xdut.wl")
-                    for i in high_intervals(waves[name], vdd / 2)])
-    margin = precharge_margin(high_intervals(waves["xdut.pch_b"], vdd / 2), active)
+    margin = interlock_margin(waves, vdd)
     figures = {"correct_bits": correct, "q_write_changes": moved}
     if margin is not None:
         figures["pch_margin_ps"] = margin * 1e12
     return figures
 
 
+def write_figures(waves, vdd, word, timing):
+    """Worst time from the wordline's 50% to the written cell's nodes crossing, over every column. A cell that
+    is not written within the cycle counts as the whole cycle, so that it fails the row rather than vanish."""
+    start, stop = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
+    wordline = m.crossing(waves[f"xdut.wl{word}"], vdd / 2, start, stop, rising=True)
+    if wordline is None:
+        raise SystemExit("the written word's wordline never rose")
+    worst, unwritten = 0.0, 0
+    for j in range(m.BITS):
+        q, qb = waves[m.cell_node(j, word)], waves[m.cell_node(j, word, "qb")]
+        difference = (q[0], [a - b for a, b in zip(q[1], qb[1])])
+        crossed = m.crossing(difference, 0.0, wordline, stop)
+        if crossed is None:
+            unwritten += 1
+            crossed = stop
+        worst = max(worst, crossed - wordline)
+    return {"write_ns": worst * 1e9, "unwritten_bits": unwritten}
+
+
 def main(argv):
-    if argv != ["pattern"]:
-        raise SystemExit("usage: post.py pattern")
+    if len(argv) != 1 or argv[0] not in ("pattern", "write"):
+        raise SystemExit("usage: post.py pattern|write")
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
-    waves = m.read_wrdata(Path(folder) / "pattern.txt")
-    for name, value in pattern_figures(waves, float(vdd)).items():
+    waves = m.read_wrdata(Path(folder) / f"{argv[0]}.txt")
+    if argv[0] == "pattern":
+        figures = pattern_figures(waves, float(vdd))
+    else:
+        import typeout
+        figures = write_figures(waves, float(vdd), typeout.WRITE_WORD, m.Timing())
+    for name, value in figures.items():
         print(f"{name} = {value:g}")
 
 

@@ -12,6 +12,8 @@ import sys
 from pathlib import Path
 
 import macro as m
+import post
+from typeout import TIMING_PROBES
 
 BACK_OFF = 2
 HIGHEST_CODE = 15
@@ -88,6 +90,8 @@ class Bench:
                 passed = False
                 break
         print(f"probe: code {code} {'passes' if passed else 'fails'}")
+        if code == HIGHEST_CODE:
+            print(f"code15_reads_right = {int(passed)}")
         return not passed
 
     def record_r1(self, waves, timing):
@@ -124,10 +128,13 @@ class Bench:
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
-        waves, timing = self.simulate(cycles, trim, memory, q_start, [])
+        waves, timing = self.simulate(cycles, trim, memory, q_start, TIMING_PROBES)
         correct, moved = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
         print(f"correct_bits = {correct}")
         print(f"q_write_changes = {moved}")
+        margin = post.interlock_margin(waves, self.vdd)
+        if margin is not None:
+            print(f"pch_margin_ps = {margin * 1e12:.1f}")
 
     def access(self):
         _, trim = self.calibrate()

@@ -11,6 +11,7 @@ import macro as m
 HERE = Path(__file__).resolve().parent
 
 # Decks name inner nets as in the schematic, so they are the probes that the post scripts read.
+WRITE_WORD = 3
 TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(m.WORDS))]
 
 
@@ -36,19 +37,14 @@ def pattern_deck():
 
 def write_deck():
     """Word 3 holds the checkerboard and is written with its inverse, so even columns write a 0 and odd ones a 1."""
-    word, old = 3, m.checkerboard(3)
+    word, old = WRITE_WORD, m.checkerboard(WRITE_WORD)
     cycles, timing = [m.Cycle("write", word, m.inverse(old)), m.Cycle("idle")], m.Timing()
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
     lines = header("daecol write time: one write of each polarity in every column")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    lines += m.preset_lines(memory, 0) + [m.tran_line(cycles, timing), ".control", "run", "let half = v(vdd)[0] / 2"]
-    for j in range(m.BITS):
-        lines.append(f"meas tran tw{j} trig v(xdut.wl{word}) val=$&half rise=1 "
-                     f"targ v({m.cell_node(j, word)},{m.cell_node(j, word, 'qb')}) val=0 cross=1")
-    lines.append("let worst = tw0")
-    for j in range(1, m.BITS):
-        lines += [f"if tw{j} > worst", f"  let worst = tw{j}", "end"]
-    lines += ["let write_ns = worst * 1e9", "print write_ns", f"echo cycles = {len(cycles)}", ".endc", ".end"]
+    probes = [f"v(xdut.wl{WRITE_WORD})"] + [f"v({m.cell_node(j, WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
+    lines += m.preset_lines(memory, 0) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "run",
+              "wrdata write.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
 

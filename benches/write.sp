@@ -383,72 +383,10 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.rbusy)=0 v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.sae)=0
 .tran 0.1n 11.000n 0 0.1n uic
 .control
+set wr_singlescale
+set wr_vecnames
 run
-let half = v(vdd)[0] / 2
-meas tran tw0 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol0.xb3.q,xdut.xcol0.xb3.qb) val=0 cross=1
-meas tran tw1 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol1.xb3.q,xdut.xcol1.xb3.qb) val=0 cross=1
-meas tran tw2 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol2.xb3.q,xdut.xcol2.xb3.qb) val=0 cross=1
-meas tran tw3 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol3.xb3.q,xdut.xcol3.xb3.qb) val=0 cross=1
-meas tran tw4 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol4.xb3.q,xdut.xcol4.xb3.qb) val=0 cross=1
-meas tran tw5 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol5.xb3.q,xdut.xcol5.xb3.qb) val=0 cross=1
-meas tran tw6 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol6.xb3.q,xdut.xcol6.xb3.qb) val=0 cross=1
-meas tran tw7 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol7.xb3.q,xdut.xcol7.xb3.qb) val=0 cross=1
-meas tran tw8 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol8.xb3.q,xdut.xcol8.xb3.qb) val=0 cross=1
-meas tran tw9 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol9.xb3.q,xdut.xcol9.xb3.qb) val=0 cross=1
-meas tran tw10 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol10.xb3.q,xdut.xcol10.xb3.qb) val=0 cross=1
-meas tran tw11 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol11.xb3.q,xdut.xcol11.xb3.qb) val=0 cross=1
-meas tran tw12 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol12.xb3.q,xdut.xcol12.xb3.qb) val=0 cross=1
-meas tran tw13 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol13.xb3.q,xdut.xcol13.xb3.qb) val=0 cross=1
-meas tran tw14 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol14.xb3.q,xdut.xcol14.xb3.qb) val=0 cross=1
-meas tran tw15 trig v(xdut.wl3) val=$&half rise=1 targ v(xdut.xcol15.xb3.q,xdut.xcol15.xb3.qb) val=0 cross=1
-let worst = tw0
-if tw1 > worst
-  let worst = tw1
-end
-if tw2 > worst
-  let worst = tw2
-end
-if tw3 > worst
-  let worst = tw3
-end
-if tw4 > worst
-  let worst = tw4
-end
-if tw5 > worst
-  let worst = tw5
-end
-if tw6 > worst
-  let worst = tw6
-end
-if tw7 > worst
-  let worst = tw7
-end
-if tw8 > worst
-  let worst = tw8
-end
-if tw9 > worst
-  let worst = tw9
-end
-if tw10 > worst
-  let worst = tw10
-end
-if tw11 > worst
-  let worst = tw11
-end
-if tw12 > worst
-  let worst = tw12
-end
-if tw13 > worst
-  let worst = tw13
-end
-if tw14 > worst
-  let worst = tw14
-end
-if tw15 > worst
-  let worst = tw15
-end
-let write_ns = worst * 1e9
-print write_ns
+wrdata write.txt v(xdut.wl3) v(xdut.xcol0.xb3.q) v(xdut.xcol0.xb3.qb) v(xdut.xcol1.xb3.q) v(xdut.xcol1.xb3.qb) v(xdut.xcol2.xb3.q) v(xdut.xcol2.xb3.qb) v(xdut.xcol3.xb3.q) v(xdut.xcol3.xb3.qb) v(xdut.xcol4.xb3.q) v(xdut.xcol4.xb3.qb) v(xdut.xcol5.xb3.q) v(xdut.xcol5.xb3.qb) v(xdut.xcol6.xb3.q) v(xdut.xcol6.xb3.qb) v(xdut.xcol7.xb3.q) v(xdut.xcol7.xb3.qb) v(xdut.xcol8.xb3.q) v(xdut.xcol8.xb3.qb) v(xdut.xcol9.xb3.q) v(xdut.xcol9.xb3.qb) v(xdut.xcol10.xb3.q) v(xdut.xcol10.xb3.qb) v(xdut.xcol11.xb3.q) v(xdut.xcol11.xb3.qb) v(xdut.xcol12.xb3.q) v(xdut.xcol12.xb3.qb) v(xdut.xcol13.xb3.q) v(xdut.xcol13.xb3.qb) v(xdut.xcol14.xb3.q) v(xdut.xcol14.xb3.qb) v(xdut.xcol15.xb3.q) v(xdut.xcol15.xb3.qb)
 echo cycles = 2
 .endc
 .end

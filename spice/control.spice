@@ -81,7 +81,7 @@ xgo go gon VDD VSS sg13g2_inv_4
 * read busy: set at the clock edge of a read, cleared once the output latches have captured
 xrd rd cen_l we_l VDD VSS sg13g2_nor2_1
 xbusy RBUSY rbusyn clkb rd capturedn VDD VSS sg13g2_dfrbp_1
-xcapture capturedn saen VDD VSS sg13g2_dlygate4sd3_1
+xcapture capturedn saen VDD VSS sg13g2_dlygate4sd1_1
 
 * START leads the clock gate and is held by RBUSY until the read ends
 xstart START clkn rbusyn VDD VSS sg13g2_nand2_2
@@ -102,13 +102,16 @@ xwany wany wa wr_read VDD VSS sg13g2_nand2_1
 xwlenb wlenb wany PCH_B VDD VSS sg13g2_nand2_1
 xwlen WLEN wlenb VDD VSS sg13g2_inv_4
 
-* Precharge interlock. The delayed WLEN covers the decoder's delay, so the precharge
-* starts only after the wordline is down.
+* Precharge interlock. The delayed WLEN covers the decoder's delay, so the precharge starts only after the
+* wordline is down. The OR is split in two levels because a NOR4's stacked pull-up took 0.9 ns at ss cold.
 xwlend wlen_d WLEN VDD VSS sg13g2_dlygate4sd2_1
-xpchn pchn go RBUSY SAE wlen_d VDD VSS sg13g2_nor4_1
-xpch PCH_B pchn VDD VSS sg13g2_inv_8
+xidle_access idle_access go RBUSY VDD VSS sg13g2_nor2_1
+xidle_read idle_read SAE wlen_d VDD VSS sg13g2_nor2_1
+xbusy_any busy_any idle_access idle_read VDD VSS sg13g2_nand2_1
+xpch PCH_B busy_any VDD VSS sg13g2_buf_8
 
 * write enable
+xpchn pchn PCH_B VDD VSS sg13g2_inv_1
 xwr0 wr0 wa pchn VDD VSS sg13g2_nor2_1
 xwr WR wr0 VDD VSS sg13g2_buf_8
 

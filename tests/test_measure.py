@@ -157,3 +157,47 @@ def test_decks_are_current():
     import typeout
 
     assert typeout.main(["--check"]) == 0
+
+
+class Recorder(search.Bench):
+    def __init__(self):
+        self.vdd = VDD
+
+
+def test_r1_margin_from_wordline_or_end_of_read():
+    timing = m.Timing()
+    t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
+    sae = ([0, t0 + 0.5e-9, t0 + 0.55e-9, t0 + 1.5e-9, t0 + 1.55e-9, t1 + 0.5e-9, t1 + 0.55e-9, t1 + 1.5e-9, t1 + 1.55e-9, 20e-9],
+           [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
+    # word 0's wordline reaches the access level 0.2 ns after SAE; word 1's never rises
+    wl0 = ramp(t0 + 0.6e-9, t0 + 0.8e-9, 0.0, VDD, stop=20e-9)
+    wl1 = ([0, 20e-9], [0, 0])
+    bench = Recorder()
+    bench.record_r1({"xdut.sae": sae, "xdut.wl0": wl0, "xdut.wl1": wl1}, timing)
+    opened = t0 + 0.6e-9 + 0.2e-9 * search.ACCESS_ON_V / VDD
+    assert bench.r1 == pytest.approx((opened - (t0 + 0.525e-9)) * 1e12, abs=0.5)
+    # the same reads the other way round: the never-opened read counts to its SAE fall and is not the worst
+    bench = Recorder()
+    bench.record_r1({"xdut.sae": sae, "xdut.wl0": wl1, "xdut.wl1": ramp(t1 + 0.6e-9, t1 + 0.8e-9, 0.0, VDD, stop=20e-9)}, timing)
+    assert bench.r1 == pytest.approx((opened - (t0 + 0.525e-9)) * 1e12, abs=0.5)
+    with pytest.raises(RuntimeError):
+        Recorder().record_r1({"xdut.sae": ([0, 20e-9], [0, 0]), "xdut.wl0": wl0, "xdut.wl1": wl1}, timing)
+
+
+def test_write_time_worst_column_and_unwritten_cell():
+    timing = m.Timing()
+    t0 = timing.rise(0) * 1e-9
+    waves = {"xdut.wl3": ramp(t0 + 0.5e-9, t0 + 0.6e-9, 0.0, VDD, stop=12e-9)}
+    for j in range(m.BITS):
+        flip = t0 + 0.7e-9 + (0.3e-9 if j == 5 else 0.0)
+        waves[m.cell_node(j, 3)] = ramp(flip - 0.05e-9, flip + 0.05e-9, VDD, 0.0, stop=12e-9)
+        waves[m.cell_node(j, 3, "qb")] = ramp(flip - 0.05e-9, flip + 0.05e-9, 0.0, VDD, stop=12e-9)
+    figures = post.write_figures(waves, VDD, 3, timing)
+    assert figures["write_ns"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["unwritten_bits"] == 0
+    # column 9 never flips: it counts as the whole cycle
+    waves[m.cell_node(9, 3)] = ([0, 12e-9], [VDD, VDD])
+    waves[m.cell_node(9, 3, "qb")] = ([0, 12e-9], [0, 0])
+    figures = post.write_figures(waves, VDD, 3, timing)
+    assert figures["unwritten_bits"] == 1
+    assert figures["write_ns"] == pytest.approx((timing.rise(1) * 1e-9 - (t0 + 0.55e-9)) * 1e9, abs=1e-3)

@@ -46,7 +46,7 @@ C {lab_pin.sym} 320 230 0 0 {name=l22 sig_type=std_logic lab=m}
 C {lab_pin.sym} 280 200 0 1 {name=l23 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 200 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {opens the pull-down on reset, so M4 does not fight it} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l25 sig_type=std_logic lab=m}
 C {lab_pin.sym} 620 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 200 0 1 {name=l27 sig_type=std_logic lab=VDD}

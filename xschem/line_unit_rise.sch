@@ -34,7 +34,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=m}
 C {lab_pin.sym} 880 0 0 1 {name=l15 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {opens the pull-down on reset, so M2 does not fight it} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=m}
 C {lab_pin.sym} 20 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 200 0 1 {name=l19 sig_type=std_logic lab=VDD}

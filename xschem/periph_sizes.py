@@ -1,7 +1,7 @@
 """Device sizes of the decoder and delay-line leaves: (name, n/p, d, g, s, b, w, l, reason)."""
 L = '0.13u'
 STARVE_L = '0.4u'
-STARVE_W = '0.6u'
+STARVE_W = '0.85u'
 
 def pmos(name, d, g, s, w, why, l=L):
     return (name, 'p', d, g, s, 'VDD', w, l, why)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Types out the column leaf schematics (bitcell, precharge, driver), net labels on every device terminal.
 
-Run `python3 xschem/typeout_column.py` after changing a size here; the .sch files are its output."""
+Run `python3 xschem/typeout_column.py` after changing a size here; the .sch files are its output.
+An optional argument names another output folder."""
 from pathlib import Path
 
 HEAD = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -114,7 +115,8 @@ def driver(path):
 
 
 if __name__ == "__main__":
-    out = Path(__file__).resolve().parent
+    import sys
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     bitcell(f"{out}/bitcell.sch")
     precharge(f"{out}/precharge.sch")
     driver(f"{out}/driver.sch")

@@ -1,6 +1,7 @@
 """Types out the decoder and delay-line leaf schematics from the size table in periph_sizes.py.
 
-Run `python3 xschem/typeout_periph.py` after changing a size; the dec_*.sch and line_*.sch files are its output."""
+Run `python3 xschem/typeout_periph.py` after changing a size; the dec_*.sch and line_*.sch files are its output.
+An optional argument names another output folder."""
 import os
 import sys
 
@@ -43,4 +44,4 @@ def write(folder, cells):
 if __name__ == '__main__':
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     from periph_sizes import CELLS
-    write(os.path.dirname(os.path.abspath(__file__)), CELLS)
+    write(sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__)), CELLS)
