@@ -95,15 +95,25 @@ def write_figures(waves, vdd, word, timing):
     return {"write_ns": worst * 1e9, "unwritten_bits": unwritten}
 
 
+def late_figures(waves, vdd):
+    import typeout
+    cycles, timing = typeout.late_cycles(), m.Timing(duty=typeout.LATE_DUTY)
+    memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
+    correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.CHECKERBOARD))
+    return {"correct_bits": correct, "q_write_changes": moved}
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("pattern", "write"):
-        raise SystemExit("usage: post.py pattern|write")
+    if len(argv) != 1 or argv[0] not in ("pattern", "write", "late"):
+        raise SystemExit("usage: post.py pattern|write|late")
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
     waves = m.read_wrdata(Path(folder) / f"{argv[0]}.txt")
     if argv[0] == "pattern":
         figures = pattern_figures(waves, float(vdd))
+    elif argv[0] == "late":
+        figures = late_figures(waves, float(vdd))
     else:
         import typeout
         figures = write_figures(waves, float(vdd), typeout.WRITE_WORD, m.Timing())

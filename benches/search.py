@@ -19,8 +19,9 @@ BACK_OFF = 2
 HIGHEST_CODE = 15
 HIGHEST_FAILING = 13
 
-# The level at which the wordline starts to turn the access devices on. It is a fixed fraction of the
-# nominal supply rather than a fitted threshold, so the R1 figure errs on the late side at fast corners.
+# The level at which the wordline starts to turn the access devices on. It is one level for every corner, so
+# where the threshold is lower (fast corners) the R1 figure overstates the margin by the few picoseconds that
+# the wordline takes from the threshold to this level.
 ACCESS_ON_V = 0.35
 
 

@@ -80,7 +80,28 @@ def power_deck():
     return lines
 
 
-DECKS = {"pattern": pattern_deck, "write": write_deck, "leakage": leakage_deck, "power": power_deck}
+def late_cycles():
+    """Reads at code 15 that end after the clock's fall, with every input moving right after the hold time, and a
+    write between them: the inputs must not reach the array until the read and the write have ended."""
+    return [m.Cycle("read", 0), m.Cycle("read", 1), m.Cycle("write", 2, m.CHECKERBOARD), m.Cycle("read", 2), m.Cycle("read", 1)]
+
+
+LATE_DUTY = 0.4
+
+
+def late_deck():
+    cycles, timing = late_cycles(), m.Timing(duty=LATE_DUTY)
+    memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
+    lines = header("daecol late reads: code 15, 40% duty, inputs moving right after the hold time")
+    lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
+    lines += m.preset_lines(memory, m.inverse(m.CHECKERBOARD))
+    probes = [f"v(q{j})" for j in range(m.BITS)]
+    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "run",
+              "wrdata late.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
+    return lines
+
+
+DECKS = {"pattern": pattern_deck, "write": write_deck, "leakage": leakage_deck, "power": power_deck, "late": late_deck}
 
 
 def main(argv):

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
+Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
+review of the plan added the cases S1 to S4. The last column names the bench and figure that now covers each
+finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The trim only bypassed the starving devices, so code 0 still fired after the wordline and passed at every
+       corner, and every calibration ended in error.
+     - serious
+     - Each binary group of the delay line has a mux that takes it out of the path. START comes from the clock
+       buffer, and a read's wordline waits for RBUSY and one delay gate, so the sense enable of code 0 comes
+       before the wordline opens the cell.
+     - ``wl_on_minus_sae_ps`` of the code-0 probe in calibrated, access and split (time from SAE to the
+       wordline reaching 0.35 V, or to the end of the read where it never does); trim_range.
+   * - R2
+     - SAE reset through the whole delay line, so the precharge fought a footed latch in every read.
+     - serious
+     - SAE = line AND RBUSY falls one gate after the read ends. PCH_B is the OR of the clock gate, RBUSY, SAE and a
+       delayed wordline enable, and the wordline enable and WR both wait for PCH_B.
+     - ``pch_margin_ps`` in pattern (tt) and calibrated (every corner): the least margin between the precharge
+       and any wordline, SAE or WR, negative for an overlap.
+   * - R3
+     - The bitline budget left out the driver's latch nodes, so the slew and the step's split were lower than
+       planned.
+     - serious
+     - The driver's latch nodes are counted in the bitline. The bitline with the driver attached is 32.7 fF
+       (column_cap bench at ss, schematic, run outside CI).
+     - ``bitline_slew_mv_per_ps`` in split; split_ss.
+   * - R4
+     - A 50 mV step leaves the weakest column below 80 mV after the two-code back-off.
+     - serious
+     - One code adds about 120 ps at ss, which is well over 100 mV at the measured slew.
+     - ``step_mv`` in split (trim_step, trim_step_hot); split_ss, split_ss_hot.
+   * - R5
+     - Code 15 at ss hot ended after the clock's high phase, so the search failed at its first code.
+     - serious
+     - A read ends at its own SAE: RBUSY holds START and the wordline until the output latches have captured, and
+       the input latches stay closed until the precharge is back on.
+     - ``code15_reads_right`` of the code-15 probe in calibrated, access and split at every corner they run; the
+       late bench (S1).
+   * - R6
+     - Enables launched from the clock raced flops that launched WE, A and D, so a write followed by a read pulled
+       the bitlines with stale data.
+     - serious
+     - CEN, WE, A and D pass through latches that are closed from the clock edge until the access has ended.
+     - The pattern's write of word 15 followed by a read of word 0; ``access_correct_bits`` of the access bench,
+       which writes word 6 and then reads word 4.
+   * - R7
+     - TRIM = f + 2 wrapped to 0 for f = 14, and the error exits were not told apart from a real f = 13.
+     - serious
+     - Open. It belongs to the calibration logic, which is not built yet. The transistor search in the command
+       benches already gives no code_fail when code 15 fails, code 0 passes or f is above 13.
+     - cal_bench, once the logic exists; ``test_bisect_errors`` for the transistor search.
+   * - R8
+     - A read that never updated Q compared equal, and the model's resolve time was undefined for a split of 0.
+     - serious
+     - Open for the calibration logic and the model, which are not built yet. The transistor search already
+       alternates word 0 and word 1, so a correct read always changes Q.
+     - cal_bench and a model test, once they exist.
+   * - R9
+     - A 64-cycle macro run takes 40 to 50 minutes, so the first count of runs overran CI.
+     - serious
+     - Input latches in place of flops, a short access bench, a bisection search from preset cells, and
+       ``minutes = 75`` on the long benches. The 30-minute aim of CI is listed as unmet.
+     - The README records each bench's CPU time and the CI time; ``ci_time`` in the pending list.
+   * - R10
+     - The access budget gave the clock and flops less than half the kit flop's clock-to-output.
+     - minor
+     - Re-budgeted with input latches. The read's wordline also waits for RBUSY, a kit flop, and a delay gate.
+     - access_ss, access_ss_hot.
+   * - R11
+     - The control block had no inputs for the drivers' outputs.
+     - minor
+     - SA_Q and SA_QB of every column go to the control block's output latches.
+     - The macro netlist.
+   * - R12
+     - The model's times were taken from different points.
+     - minor
+     - Every bench time counts from CLK 50%. The model is not built yet.
+     - model_access, once the model exists.
+   * - R13
+     - The offset row ran at typical only, while the model needs offsets at each corner.
+     - minor
+     - offset_sigma is held at tt. Taking the model's offsets from the macro's own sample is part of the model.
+     - offset_sigma; model_access once the model exists.
+   * - R14
+     - The first read of the inverse pass returned the same word as the last read, so Q did not move.
+     - minor
+     - The inverse pass reads from word 15 down, and every read changes every bit of Q.
+     - func_tt, func_corners; ``test_pattern_changes_every_bit_on_every_read``.
+   * - R15
+     - The reset test would see Q unknown if the macro's Q were X at power-up.
+     - minor
+     - Open. It belongs to the calibration logic's reset test.
+     - cal_reset, once the logic exists.
+   * - S1
+     - At ss hot, code 15 and 40% duty, a read ends about 0.6 ns after the clock falls. Input latches that
+       reopen at the falling clock let the next address or data reach the array while the wordline or WR is on.
+     - serious
+     - The latches open only while CLK is low and PCH_B is low, and PCH_B stays high until RBUSY, SAE, the delayed
+       wordline enable and the clock gate are all low. Each input also passes a delay gate, which gives the
+       hold time its margin.
+     - The late bench at ss 85 C: code 15, 40% duty, inputs moving 0.1 ns after every edge, reads around a write.
+   * - S2
+     - The driver's latch nodes swing fully in a write, so an output latch set from them would take the written
+       data, and Q would not hold until the next read.
+     - serious
+     - Both inputs of each output latch are gated by SAE, which stays low in a write.
+     - ``q_write_changes`` of pattern, calibrated and late (Q bits that move in a cycle without a read).
+   * - S3
+     - A code calibrated once at one supply and temperature is never checked at the others, and the user has no
+       rule for when to recalibrate.
+     - serious
+     - Not built yet. Listed as ``recalibration`` in the pending list.
+     - none yet
+   * - S4
+     - The model's offsets would come from a separate deck of 16 drivers, whose mismatch draws differ from the
+       macro's at the same seed.
+     - serious
+     - Not built yet. The model's entry in the pending list requires its offsets from the same expanded macro
+       netlist and seed as the macro it is compared with.
+     - none yet

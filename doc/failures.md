@@ -15,3 +15,36 @@ outside the block reads, became an inner net, and the block now has 100 ports. K
 With the cells and output latches preset by `.ic`, the operating point of the whole macro spent minutes in gmin
 and source stepping. The macro benches start the transient from the presets (`uic`) and let the periphery
 settle in the first nanosecond before the first clock edge.
+
+## Spurious access at power-up
+
+The first read of a probe, 1 ns after the supply came up, often showed no sense enable. With the transient
+starting from the presets, the read-busy flop came up set, so the delay line ran and its capture reset the flop
+across the first clock edge. The benches now preset the flop, SAE and the capture path to their idle state along
+with the cells, the bitlines and the driver nodes.
+
+## Code 15 did not fit the cycle at ss
+
+At ss cold a read at code 15 ended 3.9 ns after the clock, and the precharge began only 0.9 ns later, after the
+next edge, so the next read used the old address. Two parts of the interlock were slow. A NOR4 with four stacked
+PMOS formed the precharge OR and took 0.9 ns to release, and a long delay gate held RBUSY 0.8 ns after SAE. The
+OR is now two NOR2 and a NAND2 into a buffer, and the capture delay is the shortest kit delay gate, which still
+covers the driver's resolve and the output latch at ss. The delay line's starving devices were widened from 0.6
+to 0.85 um, which shortened a step from 133 to 122 ps at ss cold. Code 15 then ends its read 2.9 ns after the clock
+at ss cold and 3.0 ns at ss hot.
+
+## Code 0 sense enable after the wordline
+
+With the read's wordline timed from RBUSY alone, SAE at code 0 came only about 90 ps ahead of the wordline
+reaching 0.35 V at typical, which left little for the corners where the delay line is slow against the decoder. A
+code-0 read that sees real split can pass, and the calibration then ends in error.
+The read's wordline enable now also waits for a delay gate on RBUSY. RBUSY itself still ends the wordline, so the
+read cannot restart when RBUSY clears ahead of its delayed copy.
+
+## Standby current over the limit
+
+The macro draws 2.32 uA at ff, 1.32 V, 85 C against 1.5 uA. The control block's kit cells draw 1.11 uA of it (22
+input latches, 22 hold delay gates, 16 output latches and the large drivers), the 16 columns 0.73 uA, and the
+decoder and delay line 0.27 uA. Own latches and hold gates with longer-channel PMOS, at a quarter of the kit cells'
+leakage, were drawn as a next attempt but are not in the macro yet; with them the estimate is about 1.8 uA, so
+the drivers and the bit cell's widths have to follow.
