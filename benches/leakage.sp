@@ -379,10 +379,57 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xcol14.bl)={vdd} v(xdut.xcol14.blb)={vdd} v(xdut.sa_q14)={vdd} v(xdut.sa_qb14)={vdd}
 .ic v(xdut.xctl.xq15.qi)={0} v(xdut.xctl.xq15.qn)={vdd}
 .ic v(xdut.xcol15.bl)={vdd} v(xdut.xcol15.blb)={vdd} v(xdut.sa_q15)={vdd} v(xdut.sa_qb15)={vdd}
+.ic v(xdut.xctl.xhold_cen.net1)=0 v(xdut.xctl.xhold_cen.net2)={vdd} v(xdut.xctl.xhold_cen.net3)=0 v(xdut.xctl.cen_h)={vdd}
+.ic v(xdut.xctl.xlatch_cen.gate_b)=0 v(xdut.xctl.xlatch_cen.gate_bb)={vdd} v(xdut.xctl.xlatch_cen.db)=0 v(xdut.xctl.xlatch_cen.qint)={vdd} v(xdut.xctl.xlatch_cen.qint_b)=0 v(xdut.xctl.cen_l)={vdd}
+.ic v(xdut.xctl.xhold_we.net1)={vdd} v(xdut.xctl.xhold_we.net2)=0 v(xdut.xctl.xhold_we.net3)={vdd} v(xdut.xctl.we_h)=0
+.ic v(xdut.xctl.xlatch_we.gate_b)=0 v(xdut.xctl.xlatch_we.gate_bb)={vdd} v(xdut.xctl.xlatch_we.db)={vdd} v(xdut.xctl.xlatch_we.qint)=0 v(xdut.xctl.xlatch_we.qint_b)={vdd} v(xdut.xctl.we_l)=0
+.ic v(xdut.xctl.xhold_a0.net1)={vdd} v(xdut.xctl.xhold_a0.net2)=0 v(xdut.xctl.xhold_a0.net3)={vdd} v(xdut.xctl.a0_h)=0
+.ic v(xdut.xctl.xlatch_a0.gate_b)=0 v(xdut.xctl.xlatch_a0.gate_bb)={vdd} v(xdut.xctl.xlatch_a0.db)={vdd} v(xdut.xctl.xlatch_a0.qint)=0 v(xdut.xctl.xlatch_a0.qint_b)={vdd} v(xdut.a_l0)=0
+.ic v(xdut.xctl.xhold_a1.net1)={vdd} v(xdut.xctl.xhold_a1.net2)=0 v(xdut.xctl.xhold_a1.net3)={vdd} v(xdut.xctl.a1_h)=0
+.ic v(xdut.xctl.xlatch_a1.gate_b)=0 v(xdut.xctl.xlatch_a1.gate_bb)={vdd} v(xdut.xctl.xlatch_a1.db)={vdd} v(xdut.xctl.xlatch_a1.qint)=0 v(xdut.xctl.xlatch_a1.qint_b)={vdd} v(xdut.a_l1)=0
+.ic v(xdut.xctl.xhold_a2.net1)={vdd} v(xdut.xctl.xhold_a2.net2)=0 v(xdut.xctl.xhold_a2.net3)={vdd} v(xdut.xctl.a2_h)=0
+.ic v(xdut.xctl.xlatch_a2.gate_b)=0 v(xdut.xctl.xlatch_a2.gate_bb)={vdd} v(xdut.xctl.xlatch_a2.db)={vdd} v(xdut.xctl.xlatch_a2.qint)=0 v(xdut.xctl.xlatch_a2.qint_b)={vdd} v(xdut.a_l2)=0
+.ic v(xdut.xctl.xhold_a3.net1)={vdd} v(xdut.xctl.xhold_a3.net2)=0 v(xdut.xctl.xhold_a3.net3)={vdd} v(xdut.xctl.a3_h)=0
+.ic v(xdut.xctl.xlatch_a3.gate_b)=0 v(xdut.xctl.xlatch_a3.gate_bb)={vdd} v(xdut.xctl.xlatch_a3.db)={vdd} v(xdut.xctl.xlatch_a3.qint)=0 v(xdut.xctl.xlatch_a3.qint_b)={vdd} v(xdut.a_l3)=0
+.ic v(xdut.xctl.xhold_d0.net1)={vdd} v(xdut.xctl.xhold_d0.net2)=0 v(xdut.xctl.xhold_d0.net3)={vdd} v(xdut.xctl.d0_h)=0
+.ic v(xdut.xctl.xlatch_d0.gate_b)=0 v(xdut.xctl.xlatch_d0.gate_bb)={vdd} v(xdut.xctl.xlatch_d0.db)={vdd} v(xdut.xctl.xlatch_d0.qint)=0 v(xdut.xctl.xlatch_d0.qint_b)={vdd} v(xdut.din0)=0
+.ic v(xdut.xctl.xhold_d1.net1)={vdd} v(xdut.xctl.xhold_d1.net2)=0 v(xdut.xctl.xhold_d1.net3)={vdd} v(xdut.xctl.d1_h)=0
+.ic v(xdut.xctl.xlatch_d1.gate_b)=0 v(xdut.xctl.xlatch_d1.gate_bb)={vdd} v(xdut.xctl.xlatch_d1.db)={vdd} v(xdut.xctl.xlatch_d1.qint)=0 v(xdut.xctl.xlatch_d1.qint_b)={vdd} v(xdut.din1)=0
+.ic v(xdut.xctl.xhold_d2.net1)={vdd} v(xdut.xctl.xhold_d2.net2)=0 v(xdut.xctl.xhold_d2.net3)={vdd} v(xdut.xctl.d2_h)=0
+.ic v(xdut.xctl.xlatch_d2.gate_b)=0 v(xdut.xctl.xlatch_d2.gate_bb)={vdd} v(xdut.xctl.xlatch_d2.db)={vdd} v(xdut.xctl.xlatch_d2.qint)=0 v(xdut.xctl.xlatch_d2.qint_b)={vdd} v(xdut.din2)=0
+.ic v(xdut.xctl.xhold_d3.net1)={vdd} v(xdut.xctl.xhold_d3.net2)=0 v(xdut.xctl.xhold_d3.net3)={vdd} v(xdut.xctl.d3_h)=0
+.ic v(xdut.xctl.xlatch_d3.gate_b)=0 v(xdut.xctl.xlatch_d3.gate_bb)={vdd} v(xdut.xctl.xlatch_d3.db)={vdd} v(xdut.xctl.xlatch_d3.qint)=0 v(xdut.xctl.xlatch_d3.qint_b)={vdd} v(xdut.din3)=0
+.ic v(xdut.xctl.xhold_d4.net1)={vdd} v(xdut.xctl.xhold_d4.net2)=0 v(xdut.xctl.xhold_d4.net3)={vdd} v(xdut.xctl.d4_h)=0
+.ic v(xdut.xctl.xlatch_d4.gate_b)=0 v(xdut.xctl.xlatch_d4.gate_bb)={vdd} v(xdut.xctl.xlatch_d4.db)={vdd} v(xdut.xctl.xlatch_d4.qint)=0 v(xdut.xctl.xlatch_d4.qint_b)={vdd} v(xdut.din4)=0
+.ic v(xdut.xctl.xhold_d5.net1)={vdd} v(xdut.xctl.xhold_d5.net2)=0 v(xdut.xctl.xhold_d5.net3)={vdd} v(xdut.xctl.d5_h)=0
+.ic v(xdut.xctl.xlatch_d5.gate_b)=0 v(xdut.xctl.xlatch_d5.gate_bb)={vdd} v(xdut.xctl.xlatch_d5.db)={vdd} v(xdut.xctl.xlatch_d5.qint)=0 v(xdut.xctl.xlatch_d5.qint_b)={vdd} v(xdut.din5)=0
+.ic v(xdut.xctl.xhold_d6.net1)={vdd} v(xdut.xctl.xhold_d6.net2)=0 v(xdut.xctl.xhold_d6.net3)={vdd} v(xdut.xctl.d6_h)=0
+.ic v(xdut.xctl.xlatch_d6.gate_b)=0 v(xdut.xctl.xlatch_d6.gate_bb)={vdd} v(xdut.xctl.xlatch_d6.db)={vdd} v(xdut.xctl.xlatch_d6.qint)=0 v(xdut.xctl.xlatch_d6.qint_b)={vdd} v(xdut.din6)=0
+.ic v(xdut.xctl.xhold_d7.net1)={vdd} v(xdut.xctl.xhold_d7.net2)=0 v(xdut.xctl.xhold_d7.net3)={vdd} v(xdut.xctl.d7_h)=0
+.ic v(xdut.xctl.xlatch_d7.gate_b)=0 v(xdut.xctl.xlatch_d7.gate_bb)={vdd} v(xdut.xctl.xlatch_d7.db)={vdd} v(xdut.xctl.xlatch_d7.qint)=0 v(xdut.xctl.xlatch_d7.qint_b)={vdd} v(xdut.din7)=0
+.ic v(xdut.xctl.xhold_d8.net1)={vdd} v(xdut.xctl.xhold_d8.net2)=0 v(xdut.xctl.xhold_d8.net3)={vdd} v(xdut.xctl.d8_h)=0
+.ic v(xdut.xctl.xlatch_d8.gate_b)=0 v(xdut.xctl.xlatch_d8.gate_bb)={vdd} v(xdut.xctl.xlatch_d8.db)={vdd} v(xdut.xctl.xlatch_d8.qint)=0 v(xdut.xctl.xlatch_d8.qint_b)={vdd} v(xdut.din8)=0
+.ic v(xdut.xctl.xhold_d9.net1)={vdd} v(xdut.xctl.xhold_d9.net2)=0 v(xdut.xctl.xhold_d9.net3)={vdd} v(xdut.xctl.d9_h)=0
+.ic v(xdut.xctl.xlatch_d9.gate_b)=0 v(xdut.xctl.xlatch_d9.gate_bb)={vdd} v(xdut.xctl.xlatch_d9.db)={vdd} v(xdut.xctl.xlatch_d9.qint)=0 v(xdut.xctl.xlatch_d9.qint_b)={vdd} v(xdut.din9)=0
+.ic v(xdut.xctl.xhold_d10.net1)={vdd} v(xdut.xctl.xhold_d10.net2)=0 v(xdut.xctl.xhold_d10.net3)={vdd} v(xdut.xctl.d10_h)=0
+.ic v(xdut.xctl.xlatch_d10.gate_b)=0 v(xdut.xctl.xlatch_d10.gate_bb)={vdd} v(xdut.xctl.xlatch_d10.db)={vdd} v(xdut.xctl.xlatch_d10.qint)=0 v(xdut.xctl.xlatch_d10.qint_b)={vdd} v(xdut.din10)=0
+.ic v(xdut.xctl.xhold_d11.net1)={vdd} v(xdut.xctl.xhold_d11.net2)=0 v(xdut.xctl.xhold_d11.net3)={vdd} v(xdut.xctl.d11_h)=0
+.ic v(xdut.xctl.xlatch_d11.gate_b)=0 v(xdut.xctl.xlatch_d11.gate_bb)={vdd} v(xdut.xctl.xlatch_d11.db)={vdd} v(xdut.xctl.xlatch_d11.qint)=0 v(xdut.xctl.xlatch_d11.qint_b)={vdd} v(xdut.din11)=0
+.ic v(xdut.xctl.xhold_d12.net1)={vdd} v(xdut.xctl.xhold_d12.net2)=0 v(xdut.xctl.xhold_d12.net3)={vdd} v(xdut.xctl.d12_h)=0
+.ic v(xdut.xctl.xlatch_d12.gate_b)=0 v(xdut.xctl.xlatch_d12.gate_bb)={vdd} v(xdut.xctl.xlatch_d12.db)={vdd} v(xdut.xctl.xlatch_d12.qint)=0 v(xdut.xctl.xlatch_d12.qint_b)={vdd} v(xdut.din12)=0
+.ic v(xdut.xctl.xhold_d13.net1)={vdd} v(xdut.xctl.xhold_d13.net2)=0 v(xdut.xctl.xhold_d13.net3)={vdd} v(xdut.xctl.d13_h)=0
+.ic v(xdut.xctl.xlatch_d13.gate_b)=0 v(xdut.xctl.xlatch_d13.gate_bb)={vdd} v(xdut.xctl.xlatch_d13.db)={vdd} v(xdut.xctl.xlatch_d13.qint)=0 v(xdut.xctl.xlatch_d13.qint_b)={vdd} v(xdut.din13)=0
+.ic v(xdut.xctl.xhold_d14.net1)={vdd} v(xdut.xctl.xhold_d14.net2)=0 v(xdut.xctl.xhold_d14.net3)={vdd} v(xdut.xctl.d14_h)=0
+.ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)={vdd} v(xdut.xctl.xlatch_d14.qint)=0 v(xdut.xctl.xlatch_d14.qint_b)={vdd} v(xdut.din14)=0
+.ic v(xdut.xctl.xhold_d15.net1)={vdd} v(xdut.xctl.xhold_d15.net2)=0 v(xdut.xctl.xhold_d15.net3)={vdd} v(xdut.xctl.d15_h)=0
+.ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)={vdd} v(xdut.xctl.xlatch_d15.qint)=0 v(xdut.xctl.xlatch_d15.qint_b)={vdd} v(xdut.din15)=0
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)=0 v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
+.ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0
-.ic v(xdut.rbusy)=0 v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.sae)=0
 .tran 0.5n 30n 0 0.5n uic
 .control
+save i(vsupply)
 run
 meas tran idd avg i(vsupply) from=20n to=30n
 let idd_ua = -idd * 1e6

@@ -16,7 +16,7 @@ BITS = 16
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 5.0
-FIRST_EDGE_NS = 1.0
+FIRST_EDGE_NS = 1.5
 EDGE_NS = 0.05
 HOLD_NS = 0.1
 SOURCE_OHMS = 50
@@ -150,9 +150,43 @@ def cell_node(column, word, side="q"):
     return f"xdut.xcol{column}.xb{word}.{side}"
 
 
-def preset_lines(memory, q_start, level="vdd"):
-    """.ic lines for stored words, the output latches and the idle state of the periphery (read busy clear,
-    bitlines and driver nodes precharged), so that no access starts by itself as the supply comes up."""
+def _hold_and_latch(pin, latched, high):
+    """.ic of one input's hold gate (kit dlygate, four inverters) and its open latch (kit dlhq), input at high."""
+    one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
+    gate, latch = f"xdut.xctl.xhold_{pin}", f"xdut.xctl.xlatch_{pin}"
+    return [f".ic v({gate}.net1)={zero} v({gate}.net2)={one} v({gate}.net3)={zero} v(xdut.xctl.{pin}_h)={one}",
+            f".ic v({latch}.gate_b)=0 v({latch}.gate_bb)={{vdd}} v({latch}.db)={zero} v({latch}.qint)={one}"
+            f" v({latch}.qint_b)={zero} v({latched})={one}"]
+
+
+def idle_lines(first):
+    """.ic of the control block at rest with the clock low, its input latches open and holding the first
+    cycle's inputs: read busy clear, clock gate off, precharge on (PCH_B low), no wordline, write or sense
+    enable. Nodes left to uic start at 0 V, and a buffer or delay gate that starts there glitches its output
+    as the supply comes up, which can close the input latches just before the first edge."""
+    first = first or Cycle("read", 0)
+    enabled, write = first.op != "idle", first.op == "write"
+    lines = _hold_and_latch("cen", "xdut.xctl.cen_l", not enabled) + _hold_and_latch("we", "xdut.xctl.we_l", write)
+    for i in range(4):
+        lines += _hold_and_latch(f"a{i}", f"xdut.a_l{i}", bit(first.address, i))
+    for i in range(BITS):
+        lines += _hold_and_latch(f"d{i}", f"xdut.din{i}", write and bit(first.data, i))
+    v = lambda high: "{vdd}" if high else "0"
+    ctl = {"clkn": 1, "clkb": 0, "req": enabled, "gon": 1, "go": 0, "rd": enabled and not write, "open": 1,
+           "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "wa": 1, "rbusy_d": 0, "wr_read": 1, "wany": 0,
+           "wlenb": 1, "wlen_d": 0, "idle_access": 1, "idle_read": 1, "busy_any": 0, "pchn": 1, "wr0": 0,
+           "xpch.net1": 1, "xwr.net1": 1}
+    top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
+    lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
+    lines.append(".ic " + " ".join(f"v(xdut.{node})={v(high)}" for node, high in top.items()))
+    lines.append(".ic " + " ".join(f"v(xdut.wl{w})=0" for w in range(WORDS)))
+    lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
+    return lines
+
+
+def preset_lines(memory, q_start, first=None, level="vdd"):
+    """.ic lines for stored words, the output latches, the bitlines and driver nodes precharged, and the idle
+    control block (idle_lines), so that no access starts by itself as the supply comes up."""
     lines = []
     for word, data in sorted(memory.items()):
         for j in range(BITS):
@@ -162,9 +196,7 @@ def preset_lines(memory, q_start, level="vdd"):
         high = bit(q_start, j)
         lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}")
         lines.append(f".ic v(xdut.xcol{j}.bl)={{vdd}} v(xdut.xcol{j}.blb)={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
-    lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
-    lines.append(".ic v(xdut.rbusy)=0 v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.sae)=0")
-    return lines
+    return lines + idle_lines(first)
 
 
 def tran_line(cycles, timing):

@@ -70,8 +70,8 @@ class Bench:
         stem = f"run{self.runs:02d}"
         names = [f"v(q{j})" for j in range(m.BITS)] + [f"v({p})" for p in probes]
         body = m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim))
-        body += m.preset_lines(memory, q_start) + [m.tran_line(cycles, timing)]
-        body += [".control", *m.WRDATA_OPTIONS, "run", f"wrdata {stem}.txt " + " ".join(names), ".endc"]
+        body += m.preset_lines(memory, q_start, cycles[0]) + [m.tran_line(cycles, timing)]
+        body += [".control", *m.WRDATA_OPTIONS, "save " + " ".join(names), "run", f"wrdata {stem}.txt " + " ".join(names), ".endc"]
         m.run_ngspice(m.macro_deck(f"daecol {stem}", self.context, body), self.folder, stem)
         self.cycles += len(cycles)
         return m.read_wrdata(self.folder / f"{stem}.txt"), timing

@@ -29,8 +29,8 @@ def pattern_deck():
     probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in TIMING_PROBES]
     lines = header("daecol pattern: checkerboard and its inverse at 200 MHz, trim code 15")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    lines += m.preset_lines(memory, q_start)
-    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "run",
+    lines += m.preset_lines(memory, q_start, cycles[0])
+    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes), "run",
               "wrdata pattern.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
@@ -43,8 +43,8 @@ def write_deck():
     lines = header("daecol write time: one write of each polarity in every column")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     probes = [f"v(xdut.wl{WRITE_WORD})"] + [f"v({m.cell_node(j, WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
-    lines += m.preset_lines(memory, 0) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "run",
-              "wrdata write.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
+    lines += m.preset_lines(memory, 0, cycles[0]) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS,
+              "save " + " ".join(probes), "run", "wrdata write.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
 
@@ -55,8 +55,8 @@ def leakage_deck():
     lines = header("daecol standby current: clock stopped, chip disabled")
     waves = m.input_waves(cycles, timing, trim=15)
     waves["CLK"] = [(0.0, "0")]
-    lines += m.instance_lines() + m.source_lines(waves) + m.preset_lines(memory, m.CHECKERBOARD)
-    lines += [".tran 0.5n 30n 0 0.5n uic", ".control", "run", "meas tran idd avg i(vsupply) from=20n to=30n",
+    lines += m.instance_lines() + m.source_lines(waves) + m.preset_lines(memory, m.CHECKERBOARD, cycles[0])
+    lines += [".tran 0.5n 30n 0 0.5n uic", ".control", "save i(vsupply)", "run", "meas tran idd avg i(vsupply) from=20n to=30n",
               "let idd_ua = -idd * 1e6", "print idd_ua", "echo cycles = 0", ".endc", ".end"]
     return lines
 
@@ -71,9 +71,9 @@ def power_deck():
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
     lines = header("daecol power: alternating writes and reads at 200 MHz, checkerboard data")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    lines += m.preset_lines(memory, m.CHECKERBOARD)
+    lines += m.preset_lines(memory, m.CHECKERBOARD, cycles[0])
     start, stop = timing.rise(2), timing.rise(len(cycles))
-    lines += [m.tran_line(cycles, timing), ".control", "run",
+    lines += [m.tran_line(cycles, timing), ".control", "save i(vsupply) v(vdd)", "run",
               f"meas tran idd avg i(vsupply) from={start:.3f}n to={stop:.3f}n",
               f"meas tran supply find v(vdd) at={start:.3f}n",
               "let power_mw = -idd * supply * 1e3", "print power_mw", f"echo cycles = {len(cycles)}", ".endc", ".end"]
@@ -94,9 +94,9 @@ def late_deck():
     memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
     lines = header("daecol late reads: code 15, 40% duty, inputs moving right after the hold time")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    lines += m.preset_lines(memory, m.inverse(m.CHECKERBOARD))
+    lines += m.preset_lines(memory, m.inverse(m.CHECKERBOARD), cycles[0])
     probes = [f"v(q{j})" for j in range(m.BITS)]
-    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "run",
+    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes), "run",
               "wrdata late.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 

@@ -37,49 +37,49 @@ xload14 qload14 Q14 vdd 0 sg13g2_inv_1
 xcq14 Q14 0 cparasitic c=5f
 xload15 qload15 Q15 vdd 0 sg13g2_inv_1
 xcq15 Q15 0 cparasitic c=5f
-vclk clk_src 0 pwl(0.0000n 0 0.9750n 0 1.0250n {vdd} 3.4750n {vdd} 3.5250n 0 5.9750n 0 6.0250n {vdd} 8.4750n {vdd} 8.5250n 0)
+vclk clk_src 0 pwl(0.0000n 0 1.4750n 0 1.5250n {vdd} 3.9750n {vdd} 4.0250n 0 6.4750n 0 6.5250n {vdd} 8.9750n {vdd} 9.0250n 0)
 rclk clk_src CLK 50
-vcen cen_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd})
+vcen cen_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd})
 rcen cen_src CEN 50
-vwe we_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rwe we_src WE 50
-va0 a0_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+va0 a0_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 ra0 a0_src A0 50
-va1 a1_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+va1 a1_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 ra1 a1_src A1 50
 va2 a2_src 0 pwl(0.0000n 0)
 ra2 a2_src A2 50
 va3 a3_src 0 pwl(0.0000n 0)
 ra3 a3_src A3 50
-vd0 d0_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd0 d0_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd0 d0_src D0 50
 vd1 d1_src 0 pwl(0.0000n 0)
 rd1 d1_src D1 50
-vd2 d2_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd2 d2_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd2 d2_src D2 50
 vd3 d3_src 0 pwl(0.0000n 0)
 rd3 d3_src D3 50
-vd4 d4_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd4 d4_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd4 d4_src D4 50
 vd5 d5_src 0 pwl(0.0000n 0)
 rd5 d5_src D5 50
-vd6 d6_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd6 d6_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd6 d6_src D6 50
 vd7 d7_src 0 pwl(0.0000n 0)
 rd7 d7_src D7 50
-vd8 d8_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd8 d8_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd8 d8_src D8 50
 vd9 d9_src 0 pwl(0.0000n 0)
 rd9 d9_src D9 50
-vd10 d10_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd10 d10_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd10 d10_src D10 50
 vd11 d11_src 0 pwl(0.0000n 0)
 rd11 d11_src D11 50
-vd12 d12_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd12 d12_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd12 d12_src D12 50
 vd13 d13_src 0 pwl(0.0000n 0)
 rd13 d13_src D13 50
-vd14 d14_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
+vd14 d14_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
 rd14 d14_src D14 50
 vd15 d15_src 0 pwl(0.0000n 0)
 rd15 d15_src D15 50
@@ -379,12 +379,59 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xcol14.bl)={vdd} v(xdut.xcol14.blb)={vdd} v(xdut.sa_q14)={vdd} v(xdut.sa_qb14)={vdd}
 .ic v(xdut.xctl.xq15.qi)={0} v(xdut.xctl.xq15.qn)={vdd}
 .ic v(xdut.xcol15.bl)={vdd} v(xdut.xcol15.blb)={vdd} v(xdut.sa_q15)={vdd} v(xdut.sa_qb15)={vdd}
+.ic v(xdut.xctl.xhold_cen.net1)={vdd} v(xdut.xctl.xhold_cen.net2)=0 v(xdut.xctl.xhold_cen.net3)={vdd} v(xdut.xctl.cen_h)=0
+.ic v(xdut.xctl.xlatch_cen.gate_b)=0 v(xdut.xctl.xlatch_cen.gate_bb)={vdd} v(xdut.xctl.xlatch_cen.db)={vdd} v(xdut.xctl.xlatch_cen.qint)=0 v(xdut.xctl.xlatch_cen.qint_b)={vdd} v(xdut.xctl.cen_l)=0
+.ic v(xdut.xctl.xhold_we.net1)=0 v(xdut.xctl.xhold_we.net2)={vdd} v(xdut.xctl.xhold_we.net3)=0 v(xdut.xctl.we_h)={vdd}
+.ic v(xdut.xctl.xlatch_we.gate_b)=0 v(xdut.xctl.xlatch_we.gate_bb)={vdd} v(xdut.xctl.xlatch_we.db)=0 v(xdut.xctl.xlatch_we.qint)={vdd} v(xdut.xctl.xlatch_we.qint_b)=0 v(xdut.xctl.we_l)={vdd}
+.ic v(xdut.xctl.xhold_a0.net1)=0 v(xdut.xctl.xhold_a0.net2)={vdd} v(xdut.xctl.xhold_a0.net3)=0 v(xdut.xctl.a0_h)={vdd}
+.ic v(xdut.xctl.xlatch_a0.gate_b)=0 v(xdut.xctl.xlatch_a0.gate_bb)={vdd} v(xdut.xctl.xlatch_a0.db)=0 v(xdut.xctl.xlatch_a0.qint)={vdd} v(xdut.xctl.xlatch_a0.qint_b)=0 v(xdut.a_l0)={vdd}
+.ic v(xdut.xctl.xhold_a1.net1)=0 v(xdut.xctl.xhold_a1.net2)={vdd} v(xdut.xctl.xhold_a1.net3)=0 v(xdut.xctl.a1_h)={vdd}
+.ic v(xdut.xctl.xlatch_a1.gate_b)=0 v(xdut.xctl.xlatch_a1.gate_bb)={vdd} v(xdut.xctl.xlatch_a1.db)=0 v(xdut.xctl.xlatch_a1.qint)={vdd} v(xdut.xctl.xlatch_a1.qint_b)=0 v(xdut.a_l1)={vdd}
+.ic v(xdut.xctl.xhold_a2.net1)={vdd} v(xdut.xctl.xhold_a2.net2)=0 v(xdut.xctl.xhold_a2.net3)={vdd} v(xdut.xctl.a2_h)=0
+.ic v(xdut.xctl.xlatch_a2.gate_b)=0 v(xdut.xctl.xlatch_a2.gate_bb)={vdd} v(xdut.xctl.xlatch_a2.db)={vdd} v(xdut.xctl.xlatch_a2.qint)=0 v(xdut.xctl.xlatch_a2.qint_b)={vdd} v(xdut.a_l2)=0
+.ic v(xdut.xctl.xhold_a3.net1)={vdd} v(xdut.xctl.xhold_a3.net2)=0 v(xdut.xctl.xhold_a3.net3)={vdd} v(xdut.xctl.a3_h)=0
+.ic v(xdut.xctl.xlatch_a3.gate_b)=0 v(xdut.xctl.xlatch_a3.gate_bb)={vdd} v(xdut.xctl.xlatch_a3.db)={vdd} v(xdut.xctl.xlatch_a3.qint)=0 v(xdut.xctl.xlatch_a3.qint_b)={vdd} v(xdut.a_l3)=0
+.ic v(xdut.xctl.xhold_d0.net1)=0 v(xdut.xctl.xhold_d0.net2)={vdd} v(xdut.xctl.xhold_d0.net3)=0 v(xdut.xctl.d0_h)={vdd}
+.ic v(xdut.xctl.xlatch_d0.gate_b)=0 v(xdut.xctl.xlatch_d0.gate_bb)={vdd} v(xdut.xctl.xlatch_d0.db)=0 v(xdut.xctl.xlatch_d0.qint)={vdd} v(xdut.xctl.xlatch_d0.qint_b)=0 v(xdut.din0)={vdd}
+.ic v(xdut.xctl.xhold_d1.net1)={vdd} v(xdut.xctl.xhold_d1.net2)=0 v(xdut.xctl.xhold_d1.net3)={vdd} v(xdut.xctl.d1_h)=0
+.ic v(xdut.xctl.xlatch_d1.gate_b)=0 v(xdut.xctl.xlatch_d1.gate_bb)={vdd} v(xdut.xctl.xlatch_d1.db)={vdd} v(xdut.xctl.xlatch_d1.qint)=0 v(xdut.xctl.xlatch_d1.qint_b)={vdd} v(xdut.din1)=0
+.ic v(xdut.xctl.xhold_d2.net1)=0 v(xdut.xctl.xhold_d2.net2)={vdd} v(xdut.xctl.xhold_d2.net3)=0 v(xdut.xctl.d2_h)={vdd}
+.ic v(xdut.xctl.xlatch_d2.gate_b)=0 v(xdut.xctl.xlatch_d2.gate_bb)={vdd} v(xdut.xctl.xlatch_d2.db)=0 v(xdut.xctl.xlatch_d2.qint)={vdd} v(xdut.xctl.xlatch_d2.qint_b)=0 v(xdut.din2)={vdd}
+.ic v(xdut.xctl.xhold_d3.net1)={vdd} v(xdut.xctl.xhold_d3.net2)=0 v(xdut.xctl.xhold_d3.net3)={vdd} v(xdut.xctl.d3_h)=0
+.ic v(xdut.xctl.xlatch_d3.gate_b)=0 v(xdut.xctl.xlatch_d3.gate_bb)={vdd} v(xdut.xctl.xlatch_d3.db)={vdd} v(xdut.xctl.xlatch_d3.qint)=0 v(xdut.xctl.xlatch_d3.qint_b)={vdd} v(xdut.din3)=0
+.ic v(xdut.xctl.xhold_d4.net1)=0 v(xdut.xctl.xhold_d4.net2)={vdd} v(xdut.xctl.xhold_d4.net3)=0 v(xdut.xctl.d4_h)={vdd}
+.ic v(xdut.xctl.xlatch_d4.gate_b)=0 v(xdut.xctl.xlatch_d4.gate_bb)={vdd} v(xdut.xctl.xlatch_d4.db)=0 v(xdut.xctl.xlatch_d4.qint)={vdd} v(xdut.xctl.xlatch_d4.qint_b)=0 v(xdut.din4)={vdd}
+.ic v(xdut.xctl.xhold_d5.net1)={vdd} v(xdut.xctl.xhold_d5.net2)=0 v(xdut.xctl.xhold_d5.net3)={vdd} v(xdut.xctl.d5_h)=0
+.ic v(xdut.xctl.xlatch_d5.gate_b)=0 v(xdut.xctl.xlatch_d5.gate_bb)={vdd} v(xdut.xctl.xlatch_d5.db)={vdd} v(xdut.xctl.xlatch_d5.qint)=0 v(xdut.xctl.xlatch_d5.qint_b)={vdd} v(xdut.din5)=0
+.ic v(xdut.xctl.xhold_d6.net1)=0 v(xdut.xctl.xhold_d6.net2)={vdd} v(xdut.xctl.xhold_d6.net3)=0 v(xdut.xctl.d6_h)={vdd}
+.ic v(xdut.xctl.xlatch_d6.gate_b)=0 v(xdut.xctl.xlatch_d6.gate_bb)={vdd} v(xdut.xctl.xlatch_d6.db)=0 v(xdut.xctl.xlatch_d6.qint)={vdd} v(xdut.xctl.xlatch_d6.qint_b)=0 v(xdut.din6)={vdd}
+.ic v(xdut.xctl.xhold_d7.net1)={vdd} v(xdut.xctl.xhold_d7.net2)=0 v(xdut.xctl.xhold_d7.net3)={vdd} v(xdut.xctl.d7_h)=0
+.ic v(xdut.xctl.xlatch_d7.gate_b)=0 v(xdut.xctl.xlatch_d7.gate_bb)={vdd} v(xdut.xctl.xlatch_d7.db)={vdd} v(xdut.xctl.xlatch_d7.qint)=0 v(xdut.xctl.xlatch_d7.qint_b)={vdd} v(xdut.din7)=0
+.ic v(xdut.xctl.xhold_d8.net1)=0 v(xdut.xctl.xhold_d8.net2)={vdd} v(xdut.xctl.xhold_d8.net3)=0 v(xdut.xctl.d8_h)={vdd}
+.ic v(xdut.xctl.xlatch_d8.gate_b)=0 v(xdut.xctl.xlatch_d8.gate_bb)={vdd} v(xdut.xctl.xlatch_d8.db)=0 v(xdut.xctl.xlatch_d8.qint)={vdd} v(xdut.xctl.xlatch_d8.qint_b)=0 v(xdut.din8)={vdd}
+.ic v(xdut.xctl.xhold_d9.net1)={vdd} v(xdut.xctl.xhold_d9.net2)=0 v(xdut.xctl.xhold_d9.net3)={vdd} v(xdut.xctl.d9_h)=0
+.ic v(xdut.xctl.xlatch_d9.gate_b)=0 v(xdut.xctl.xlatch_d9.gate_bb)={vdd} v(xdut.xctl.xlatch_d9.db)={vdd} v(xdut.xctl.xlatch_d9.qint)=0 v(xdut.xctl.xlatch_d9.qint_b)={vdd} v(xdut.din9)=0
+.ic v(xdut.xctl.xhold_d10.net1)=0 v(xdut.xctl.xhold_d10.net2)={vdd} v(xdut.xctl.xhold_d10.net3)=0 v(xdut.xctl.d10_h)={vdd}
+.ic v(xdut.xctl.xlatch_d10.gate_b)=0 v(xdut.xctl.xlatch_d10.gate_bb)={vdd} v(xdut.xctl.xlatch_d10.db)=0 v(xdut.xctl.xlatch_d10.qint)={vdd} v(xdut.xctl.xlatch_d10.qint_b)=0 v(xdut.din10)={vdd}
+.ic v(xdut.xctl.xhold_d11.net1)={vdd} v(xdut.xctl.xhold_d11.net2)=0 v(xdut.xctl.xhold_d11.net3)={vdd} v(xdut.xctl.d11_h)=0
+.ic v(xdut.xctl.xlatch_d11.gate_b)=0 v(xdut.xctl.xlatch_d11.gate_bb)={vdd} v(xdut.xctl.xlatch_d11.db)={vdd} v(xdut.xctl.xlatch_d11.qint)=0 v(xdut.xctl.xlatch_d11.qint_b)={vdd} v(xdut.din11)=0
+.ic v(xdut.xctl.xhold_d12.net1)=0 v(xdut.xctl.xhold_d12.net2)={vdd} v(xdut.xctl.xhold_d12.net3)=0 v(xdut.xctl.d12_h)={vdd}
+.ic v(xdut.xctl.xlatch_d12.gate_b)=0 v(xdut.xctl.xlatch_d12.gate_bb)={vdd} v(xdut.xctl.xlatch_d12.db)=0 v(xdut.xctl.xlatch_d12.qint)={vdd} v(xdut.xctl.xlatch_d12.qint_b)=0 v(xdut.din12)={vdd}
+.ic v(xdut.xctl.xhold_d13.net1)={vdd} v(xdut.xctl.xhold_d13.net2)=0 v(xdut.xctl.xhold_d13.net3)={vdd} v(xdut.xctl.d13_h)=0
+.ic v(xdut.xctl.xlatch_d13.gate_b)=0 v(xdut.xctl.xlatch_d13.gate_bb)={vdd} v(xdut.xctl.xlatch_d13.db)={vdd} v(xdut.xctl.xlatch_d13.qint)=0 v(xdut.xctl.xlatch_d13.qint_b)={vdd} v(xdut.din13)=0
+.ic v(xdut.xctl.xhold_d14.net1)=0 v(xdut.xctl.xhold_d14.net2)={vdd} v(xdut.xctl.xhold_d14.net3)=0 v(xdut.xctl.d14_h)={vdd}
+.ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)=0 v(xdut.xctl.xlatch_d14.qint)={vdd} v(xdut.xctl.xlatch_d14.qint_b)=0 v(xdut.din14)={vdd}
+.ic v(xdut.xctl.xhold_d15.net1)={vdd} v(xdut.xctl.xhold_d15.net2)=0 v(xdut.xctl.xhold_d15.net3)={vdd} v(xdut.xctl.d15_h)=0
+.ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)={vdd} v(xdut.xctl.xlatch_d15.qint)=0 v(xdut.xctl.xlatch_d15.qint_b)={vdd} v(xdut.din15)=0
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
+.ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0
-.ic v(xdut.rbusy)=0 v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.sae)=0
-.tran 0.1n 11.000n 0 0.1n uic
+.tran 0.1n 11.500n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames
+save v(xdut.wl3) v(xdut.xcol0.xb3.q) v(xdut.xcol0.xb3.qb) v(xdut.xcol1.xb3.q) v(xdut.xcol1.xb3.qb) v(xdut.xcol2.xb3.q) v(xdut.xcol2.xb3.qb) v(xdut.xcol3.xb3.q) v(xdut.xcol3.xb3.qb) v(xdut.xcol4.xb3.q) v(xdut.xcol4.xb3.qb) v(xdut.xcol5.xb3.q) v(xdut.xcol5.xb3.qb) v(xdut.xcol6.xb3.q) v(xdut.xcol6.xb3.qb) v(xdut.xcol7.xb3.q) v(xdut.xcol7.xb3.qb) v(xdut.xcol8.xb3.q) v(xdut.xcol8.xb3.qb) v(xdut.xcol9.xb3.q) v(xdut.xcol9.xb3.qb) v(xdut.xcol10.xb3.q) v(xdut.xcol10.xb3.qb) v(xdut.xcol11.xb3.q) v(xdut.xcol11.xb3.qb) v(xdut.xcol12.xb3.q) v(xdut.xcol12.xb3.qb) v(xdut.xcol13.xb3.q) v(xdut.xcol13.xb3.qb) v(xdut.xcol14.xb3.q) v(xdut.xcol14.xb3.qb) v(xdut.xcol15.xb3.q) v(xdut.xcol15.xb3.qb)
 run
 wrdata write.txt v(xdut.wl3) v(xdut.xcol0.xb3.q) v(xdut.xcol0.xb3.qb) v(xdut.xcol1.xb3.q) v(xdut.xcol1.xb3.qb) v(xdut.xcol2.xb3.q) v(xdut.xcol2.xb3.qb) v(xdut.xcol3.xb3.q) v(xdut.xcol3.xb3.qb) v(xdut.xcol4.xb3.q) v(xdut.xcol4.xb3.qb) v(xdut.xcol5.xb3.q) v(xdut.xcol5.xb3.qb) v(xdut.xcol6.xb3.q) v(xdut.xcol6.xb3.qb) v(xdut.xcol7.xb3.q) v(xdut.xcol7.xb3.qb) v(xdut.xcol8.xb3.q) v(xdut.xcol8.xb3.qb) v(xdut.xcol9.xb3.q) v(xdut.xcol9.xb3.qb) v(xdut.xcol10.xb3.q) v(xdut.xcol10.xb3.qb) v(xdut.xcol11.xb3.q) v(xdut.xcol11.xb3.qb) v(xdut.xcol12.xb3.q) v(xdut.xcol12.xb3.qb) v(xdut.xcol13.xb3.q) v(xdut.xcol13.xb3.qb) v(xdut.xcol14.xb3.q) v(xdut.xcol14.xb3.qb) v(xdut.xcol15.xb3.q) v(xdut.xcol15.xb3.qb)
 echo cycles = 2

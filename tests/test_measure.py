@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -201,3 +202,24 @@ def test_write_time_worst_column_and_unwritten_cell():
     figures = post.write_figures(waves, VDD, 3, timing)
     assert figures["unwritten_bits"] == 1
     assert figures["write_ns"] == pytest.approx((timing.rise(1) * 1e-9 - (t0 + 0.55e-9)) * 1e9, abs=1e-3)
+
+
+def test_idle_presets_follow_the_first_cycle():
+    def ic(lines):
+        values = {}
+        for line in lines:
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                values[node] = value
+        return values
+
+    write = ic(m.idle_lines(m.Cycle("write", 0b0101, 0x0002)))
+    assert write["xdut.xctl.we_l"] == "{vdd}" and write["xdut.xctl.cen_l"] == "0"
+    assert write["xdut.din1"] == "{vdd}" and write["xdut.din0"] == "0"
+    assert write["xdut.a_l0"] == "{vdd}" and write["xdut.a_l1"] == "0" and write["xdut.a_l2"] == "{vdd}"
+    assert write["xdut.xctl.rd"] == "0" and write["xdut.pch_b"] == "0"
+    read = ic(m.idle_lines(m.Cycle("read", 3)))
+    assert read["xdut.xctl.rd"] == "{vdd}" and read["xdut.din1"] == "0" and read["xdut.xctl.we_l"] == "0"
+    idle = ic(m.idle_lines(m.Cycle("idle")))
+    assert idle["xdut.xctl.cen_l"] == "{vdd}" and idle["xdut.xctl.req"] == "0" and idle["xdut.xctl.rd"] == "0"
+    # a latch's inner nodes agree with its output
+    assert write["xdut.xctl.xlatch_d1.qint"] == "{vdd}" and write["xdut.xctl.xlatch_d1.qint_b"] == "0"

@@ -23,6 +23,17 @@ starting from the presets, the read-busy flop came up set, so the delay line ran
 across the first clock edge. The benches now preset the flop, SAE and the capture path to their idle state along
 with the cells, the bitlines and the driver nodes.
 
+## First read lost in mismatch samples
+
+In the split bench's mismatch samples at ss cold, the code-15 probe failed in most samples, so the search gave
+no code. The first read at 1 ns never raised the clock gate GO. ngspice does not hold the `.ic` values of nodes inside the
+kit cells at the first time point, so the clock gate's buffer, the delay gates and the input latches came up
+half-way: PCH_B rose to about 0.4 V for 0.3 ns, which closed the input latches, and they reopened only 0.2 ns
+before the edge, too late for the hold gates to pass CEN at ss. The benches now preset every node of the control
+block to its idle state, the input latches and their hold gates to the first cycle's inputs, and place the first
+edge at 1.5 ns. In a sample deck at ss cold the control block settles by 0.3 ns and the latches are open from
+0.5 ns on, and the code-15 probe reads right in both samples tried.
+
 ## Code 15 did not fit the cycle at ss
 
 At ss cold a read at code 15 ended 3.9 ns after the clock, and the precharge began only 0.9 ns later, after the
