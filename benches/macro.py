@@ -16,7 +16,7 @@ BITS = 16
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 5.0
-FIRST_EDGE_NS = 1.5
+FIRST_EDGE_NS = 1.0
 EDGE_NS = 0.05
 HOLD_NS = 0.1
 SOURCE_OHMS = 50
@@ -175,7 +175,7 @@ def idle_lines(first):
     ctl = {"clkn": 1, "clkb": 0, "req": enabled, "gon": 1, "go": 0, "rd": enabled and not write, "open": 1,
            "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "wa": 1, "rbusy_d": 0, "wr_read": 1, "wany": 0,
            "wlenb": 1, "wlen_d": 0, "idle_access": 1, "idle_read": 1, "busy_any": 0, "pchn": 1, "wr0": 0,
-           "xpch.net1": 1, "xwr.net1": 1}
+           "idle_fast": 1, "busy_fast": 0, "xpch.net1": 1, "xwr.net1": 1}
     top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
     lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
     lines.append(".ic " + " ".join(f"v(xdut.{node})={v(high)}" for node, high in top.items()))

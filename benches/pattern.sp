@@ -37,51 +37,51 @@ xload14 qload14 Q14 vdd 0 sg13g2_inv_1
 xcq14 Q14 0 cparasitic c=5f
 xload15 qload15 Q15 vdd 0 sg13g2_inv_1
 xcq15 Q15 0 cparasitic c=5f
-vclk clk_src 0 pwl(0.0000n 0 1.4750n 0 1.5250n {vdd} 3.9750n {vdd} 4.0250n 0 6.4750n 0 6.5250n {vdd} 8.9750n {vdd} 9.0250n 0 11.4750n 0 11.5250n {vdd} 13.9750n {vdd} 14.0250n 0 16.4750n 0 16.5250n {vdd} 18.9750n {vdd} 19.0250n 0 21.4750n 0 21.5250n {vdd} 23.9750n {vdd} 24.0250n 0 26.4750n 0 26.5250n {vdd} 28.9750n {vdd} 29.0250n 0 31.4750n 0 31.5250n {vdd} 33.9750n {vdd} 34.0250n 0 36.4750n 0 36.5250n {vdd} 38.9750n {vdd} 39.0250n 0 41.4750n 0 41.5250n {vdd} 43.9750n {vdd} 44.0250n 0 46.4750n 0 46.5250n {vdd} 48.9750n {vdd} 49.0250n 0 51.4750n 0 51.5250n {vdd} 53.9750n {vdd} 54.0250n 0 56.4750n 0 56.5250n {vdd} 58.9750n {vdd} 59.0250n 0 61.4750n 0 61.5250n {vdd} 63.9750n {vdd} 64.0250n 0 66.4750n 0 66.5250n {vdd} 68.9750n {vdd} 69.0250n 0 71.4750n 0 71.5250n {vdd} 73.9750n {vdd} 74.0250n 0 76.4750n 0 76.5250n {vdd} 78.9750n {vdd} 79.0250n 0 81.4750n 0 81.5250n {vdd} 83.9750n {vdd} 84.0250n 0 86.4750n 0 86.5250n {vdd} 88.9750n {vdd} 89.0250n 0 91.4750n 0 91.5250n {vdd} 93.9750n {vdd} 94.0250n 0 96.4750n 0 96.5250n {vdd} 98.9750n {vdd} 99.0250n 0 101.4750n 0 101.5250n {vdd} 103.9750n {vdd} 104.0250n 0 106.4750n 0 106.5250n {vdd} 108.9750n {vdd} 109.0250n 0 111.4750n 0 111.5250n {vdd} 113.9750n {vdd} 114.0250n 0 116.4750n 0 116.5250n {vdd} 118.9750n {vdd} 119.0250n 0 121.4750n 0 121.5250n {vdd} 123.9750n {vdd} 124.0250n 0 126.4750n 0 126.5250n {vdd} 128.9750n {vdd} 129.0250n 0 131.4750n 0 131.5250n {vdd} 133.9750n {vdd} 134.0250n 0 136.4750n 0 136.5250n {vdd} 138.9750n {vdd} 139.0250n 0 141.4750n 0 141.5250n {vdd} 143.9750n {vdd} 144.0250n 0 146.4750n 0 146.5250n {vdd} 148.9750n {vdd} 149.0250n 0 151.4750n 0 151.5250n {vdd} 153.9750n {vdd} 154.0250n 0 156.4750n 0 156.5250n {vdd} 158.9750n {vdd} 159.0250n 0 161.4750n 0 161.5250n {vdd} 163.9750n {vdd} 164.0250n 0 166.4750n 0 166.5250n {vdd} 168.9750n {vdd} 169.0250n 0 171.4750n 0 171.5250n {vdd} 173.9750n {vdd} 174.0250n 0 176.4750n 0 176.5250n {vdd} 178.9750n {vdd} 179.0250n 0 181.4750n 0 181.5250n {vdd} 183.9750n {vdd} 184.0250n 0 186.4750n 0 186.5250n {vdd} 188.9750n {vdd} 189.0250n 0 191.4750n 0 191.5250n {vdd} 193.9750n {vdd} 194.0250n 0 196.4750n 0 196.5250n {vdd} 198.9750n {vdd} 199.0250n 0 201.4750n 0 201.5250n {vdd} 203.9750n {vdd} 204.0250n 0 206.4750n 0 206.5250n {vdd} 208.9750n {vdd} 209.0250n 0 211.4750n 0 211.5250n {vdd} 213.9750n {vdd} 214.0250n 0 216.4750n 0 216.5250n {vdd} 218.9750n {vdd} 219.0250n 0 221.4750n 0 221.5250n {vdd} 223.9750n {vdd} 224.0250n 0 226.4750n 0 226.5250n {vdd} 228.9750n {vdd} 229.0250n 0 231.4750n 0 231.5250n {vdd} 233.9750n {vdd} 234.0250n 0 236.4750n 0 236.5250n {vdd} 238.9750n {vdd} 239.0250n 0 241.4750n 0 241.5250n {vdd} 243.9750n {vdd} 244.0250n 0 246.4750n 0 246.5250n {vdd} 248.9750n {vdd} 249.0250n 0 251.4750n 0 251.5250n {vdd} 253.9750n {vdd} 254.0250n 0 256.4750n 0 256.5250n {vdd} 258.9750n {vdd} 259.0250n 0 261.4750n 0 261.5250n {vdd} 263.9750n {vdd} 264.0250n 0 266.4750n 0 266.5250n {vdd} 268.9750n {vdd} 269.0250n 0 271.4750n 0 271.5250n {vdd} 273.9750n {vdd} 274.0250n 0 276.4750n 0 276.5250n {vdd} 278.9750n {vdd} 279.0250n 0 281.4750n 0 281.5250n {vdd} 283.9750n {vdd} 284.0250n 0 286.4750n 0 286.5250n {vdd} 288.9750n {vdd} 289.0250n 0 291.4750n 0 291.5250n {vdd} 293.9750n {vdd} 294.0250n 0 296.4750n 0 296.5250n {vdd} 298.9750n {vdd} 299.0250n 0 301.4750n 0 301.5250n {vdd} 303.9750n {vdd} 304.0250n 0 306.4750n 0 306.5250n {vdd} 308.9750n {vdd} 309.0250n 0 311.4750n 0 311.5250n {vdd} 313.9750n {vdd} 314.0250n 0 316.4750n 0 316.5250n {vdd} 318.9750n {vdd} 319.0250n 0)
+vclk clk_src 0 pwl(0.0000n 0 0.9750n 0 1.0250n {vdd} 3.4750n {vdd} 3.5250n 0 5.9750n 0 6.0250n {vdd} 8.4750n {vdd} 8.5250n 0 10.9750n 0 11.0250n {vdd} 13.4750n {vdd} 13.5250n 0 15.9750n 0 16.0250n {vdd} 18.4750n {vdd} 18.5250n 0 20.9750n 0 21.0250n {vdd} 23.4750n {vdd} 23.5250n 0 25.9750n 0 26.0250n {vdd} 28.4750n {vdd} 28.5250n 0 30.9750n 0 31.0250n {vdd} 33.4750n {vdd} 33.5250n 0 35.9750n 0 36.0250n {vdd} 38.4750n {vdd} 38.5250n 0 40.9750n 0 41.0250n {vdd} 43.4750n {vdd} 43.5250n 0 45.9750n 0 46.0250n {vdd} 48.4750n {vdd} 48.5250n 0 50.9750n 0 51.0250n {vdd} 53.4750n {vdd} 53.5250n 0 55.9750n 0 56.0250n {vdd} 58.4750n {vdd} 58.5250n 0 60.9750n 0 61.0250n {vdd} 63.4750n {vdd} 63.5250n 0 65.9750n 0 66.0250n {vdd} 68.4750n {vdd} 68.5250n 0 70.9750n 0 71.0250n {vdd} 73.4750n {vdd} 73.5250n 0 75.9750n 0 76.0250n {vdd} 78.4750n {vdd} 78.5250n 0 80.9750n 0 81.0250n {vdd} 83.4750n {vdd} 83.5250n 0 85.9750n 0 86.0250n {vdd} 88.4750n {vdd} 88.5250n 0 90.9750n 0 91.0250n {vdd} 93.4750n {vdd} 93.5250n 0 95.9750n 0 96.0250n {vdd} 98.4750n {vdd} 98.5250n 0 100.9750n 0 101.0250n {vdd} 103.4750n {vdd} 103.5250n 0 105.9750n 0 106.0250n {vdd} 108.4750n {vdd} 108.5250n 0 110.9750n 0 111.0250n {vdd} 113.4750n {vdd} 113.5250n 0 115.9750n 0 116.0250n {vdd} 118.4750n {vdd} 118.5250n 0 120.9750n 0 121.0250n {vdd} 123.4750n {vdd} 123.5250n 0 125.9750n 0 126.0250n {vdd} 128.4750n {vdd} 128.5250n 0 130.9750n 0 131.0250n {vdd} 133.4750n {vdd} 133.5250n 0 135.9750n 0 136.0250n {vdd} 138.4750n {vdd} 138.5250n 0 140.9750n 0 141.0250n {vdd} 143.4750n {vdd} 143.5250n 0 145.9750n 0 146.0250n {vdd} 148.4750n {vdd} 148.5250n 0 150.9750n 0 151.0250n {vdd} 153.4750n {vdd} 153.5250n 0 155.9750n 0 156.0250n {vdd} 158.4750n {vdd} 158.5250n 0 160.9750n 0 161.0250n {vdd} 163.4750n {vdd} 163.5250n 0 165.9750n 0 166.0250n {vdd} 168.4750n {vdd} 168.5250n 0 170.9750n 0 171.0250n {vdd} 173.4750n {vdd} 173.5250n 0 175.9750n 0 176.0250n {vdd} 178.4750n {vdd} 178.5250n 0 180.9750n 0 181.0250n {vdd} 183.4750n {vdd} 183.5250n 0 185.9750n 0 186.0250n {vdd} 188.4750n {vdd} 188.5250n 0 190.9750n 0 191.0250n {vdd} 193.4750n {vdd} 193.5250n 0 195.9750n 0 196.0250n {vdd} 198.4750n {vdd} 198.5250n 0 200.9750n 0 201.0250n {vdd} 203.4750n {vdd} 203.5250n 0 205.9750n 0 206.0250n {vdd} 208.4750n {vdd} 208.5250n 0 210.9750n 0 211.0250n {vdd} 213.4750n {vdd} 213.5250n 0 215.9750n 0 216.0250n {vdd} 218.4750n {vdd} 218.5250n 0 220.9750n 0 221.0250n {vdd} 223.4750n {vdd} 223.5250n 0 225.9750n 0 226.0250n {vdd} 228.4750n {vdd} 228.5250n 0 230.9750n 0 231.0250n {vdd} 233.4750n {vdd} 233.5250n 0 235.9750n 0 236.0250n {vdd} 238.4750n {vdd} 238.5250n 0 240.9750n 0 241.0250n {vdd} 243.4750n {vdd} 243.5250n 0 245.9750n 0 246.0250n {vdd} 248.4750n {vdd} 248.5250n 0 250.9750n 0 251.0250n {vdd} 253.4750n {vdd} 253.5250n 0 255.9750n 0 256.0250n {vdd} 258.4750n {vdd} 258.5250n 0 260.9750n 0 261.0250n {vdd} 263.4750n {vdd} 263.5250n 0 265.9750n 0 266.0250n {vdd} 268.4750n {vdd} 268.5250n 0 270.9750n 0 271.0250n {vdd} 273.4750n {vdd} 273.5250n 0 275.9750n 0 276.0250n {vdd} 278.4750n {vdd} 278.5250n 0 280.9750n 0 281.0250n {vdd} 283.4750n {vdd} 283.5250n 0 285.9750n 0 286.0250n {vdd} 288.4750n {vdd} 288.5250n 0 290.9750n 0 291.0250n {vdd} 293.4750n {vdd} 293.5250n 0 295.9750n 0 296.0250n {vdd} 298.4750n {vdd} 298.5250n 0 300.9750n 0 301.0250n {vdd} 303.4750n {vdd} 303.5250n 0 305.9750n 0 306.0250n {vdd} 308.4750n {vdd} 308.5250n 0 310.9750n 0 311.0250n {vdd} 313.4750n {vdd} 313.5250n 0 315.9750n 0 316.0250n {vdd} 318.4750n {vdd} 318.5250n 0)
 rclk clk_src CLK 50
 vcen cen_src 0 pwl(0.0000n 0)
 rcen cen_src CEN 50
-vwe we_src 0 pwl(0.0000n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rwe we_src WE 50
-va0 a0_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 81.5750n 0 81.6250n {vdd} 86.5750n {vdd} 86.6250n 0 91.5750n 0 91.6250n {vdd} 96.5750n {vdd} 96.6250n 0 101.5750n 0 101.6250n {vdd} 106.5750n {vdd} 106.6250n 0 111.5750n 0 111.6250n {vdd} 116.5750n {vdd} 116.6250n 0 121.5750n 0 121.6250n {vdd} 126.5750n {vdd} 126.6250n 0 131.5750n 0 131.6250n {vdd} 136.5750n {vdd} 136.6250n 0 141.5750n 0 141.6250n {vdd} 146.5750n {vdd} 146.6250n 0 151.5750n 0 151.6250n {vdd} 156.5750n {vdd} 156.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 241.5750n {vdd} 241.6250n 0 246.5750n 0 246.6250n {vdd} 251.5750n {vdd} 251.6250n 0 256.5750n 0 256.6250n {vdd} 261.5750n {vdd} 261.6250n 0 266.5750n 0 266.6250n {vdd} 271.5750n {vdd} 271.6250n 0 276.5750n 0 276.6250n {vdd} 281.5750n {vdd} 281.6250n 0 286.5750n 0 286.6250n {vdd} 291.5750n {vdd} 291.6250n 0 296.5750n 0 296.6250n {vdd} 301.5750n {vdd} 301.6250n 0 306.5750n 0 306.6250n {vdd} 311.5750n {vdd} 311.6250n 0)
+va0 a0_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 81.0750n 0 81.1250n {vdd} 86.0750n {vdd} 86.1250n 0 91.0750n 0 91.1250n {vdd} 96.0750n {vdd} 96.1250n 0 101.0750n 0 101.1250n {vdd} 106.0750n {vdd} 106.1250n 0 111.0750n 0 111.1250n {vdd} 116.0750n {vdd} 116.1250n 0 121.0750n 0 121.1250n {vdd} 126.0750n {vdd} 126.1250n 0 131.0750n 0 131.1250n {vdd} 136.0750n {vdd} 136.1250n 0 141.0750n 0 141.1250n {vdd} 146.0750n {vdd} 146.1250n 0 151.0750n 0 151.1250n {vdd} 156.0750n {vdd} 156.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 241.0750n {vdd} 241.1250n 0 246.0750n 0 246.1250n {vdd} 251.0750n {vdd} 251.1250n 0 256.0750n 0 256.1250n {vdd} 261.0750n {vdd} 261.1250n 0 266.0750n 0 266.1250n {vdd} 271.0750n {vdd} 271.1250n 0 276.0750n 0 276.1250n {vdd} 281.0750n {vdd} 281.1250n 0 286.0750n 0 286.1250n {vdd} 291.0750n {vdd} 291.1250n 0 296.0750n 0 296.1250n {vdd} 301.0750n {vdd} 301.1250n 0 306.0750n 0 306.1250n {vdd} 311.0750n {vdd} 311.1250n 0)
 ra0 a0_src A0 50
-va1 a1_src 0 pwl(0.0000n 0 6.5750n 0 6.6250n {vdd} 16.5750n {vdd} 16.6250n 0 26.5750n 0 26.6250n {vdd} 36.5750n {vdd} 36.6250n 0 46.5750n 0 46.6250n {vdd} 56.5750n {vdd} 56.6250n 0 66.5750n 0 66.6250n {vdd} 76.5750n {vdd} 76.6250n 0 86.5750n 0 86.6250n {vdd} 96.5750n {vdd} 96.6250n 0 106.5750n 0 106.6250n {vdd} 116.5750n {vdd} 116.6250n 0 126.5750n 0 126.6250n {vdd} 136.5750n {vdd} 136.6250n 0 146.5750n 0 146.6250n {vdd} 156.5750n {vdd} 156.6250n 0 166.5750n 0 166.6250n {vdd} 176.5750n {vdd} 176.6250n 0 186.5750n 0 186.6250n {vdd} 196.5750n {vdd} 196.6250n 0 206.5750n 0 206.6250n {vdd} 216.5750n {vdd} 216.6250n 0 226.5750n 0 226.6250n {vdd} 246.5750n {vdd} 246.6250n 0 256.5750n 0 256.6250n {vdd} 266.5750n {vdd} 266.6250n 0 276.5750n 0 276.6250n {vdd} 286.5750n {vdd} 286.6250n 0 296.5750n 0 296.6250n {vdd} 306.5750n {vdd} 306.6250n 0)
+va1 a1_src 0 pwl(0.0000n 0 6.0750n 0 6.1250n {vdd} 16.0750n {vdd} 16.1250n 0 26.0750n 0 26.1250n {vdd} 36.0750n {vdd} 36.1250n 0 46.0750n 0 46.1250n {vdd} 56.0750n {vdd} 56.1250n 0 66.0750n 0 66.1250n {vdd} 76.0750n {vdd} 76.1250n 0 86.0750n 0 86.1250n {vdd} 96.0750n {vdd} 96.1250n 0 106.0750n 0 106.1250n {vdd} 116.0750n {vdd} 116.1250n 0 126.0750n 0 126.1250n {vdd} 136.0750n {vdd} 136.1250n 0 146.0750n 0 146.1250n {vdd} 156.0750n {vdd} 156.1250n 0 166.0750n 0 166.1250n {vdd} 176.0750n {vdd} 176.1250n 0 186.0750n 0 186.1250n {vdd} 196.0750n {vdd} 196.1250n 0 206.0750n 0 206.1250n {vdd} 216.0750n {vdd} 216.1250n 0 226.0750n 0 226.1250n {vdd} 246.0750n {vdd} 246.1250n 0 256.0750n 0 256.1250n {vdd} 266.0750n {vdd} 266.1250n 0 276.0750n 0 276.1250n {vdd} 286.0750n {vdd} 286.1250n 0 296.0750n 0 296.1250n {vdd} 306.0750n {vdd} 306.1250n 0)
 ra1 a1_src A1 50
-va2 a2_src 0 pwl(0.0000n 0 16.5750n 0 16.6250n {vdd} 36.5750n {vdd} 36.6250n 0 56.5750n 0 56.6250n {vdd} 76.5750n {vdd} 76.6250n 0 96.5750n 0 96.6250n {vdd} 116.5750n {vdd} 116.6250n 0 136.5750n 0 136.6250n {vdd} 156.5750n {vdd} 156.6250n 0 176.5750n 0 176.6250n {vdd} 196.5750n {vdd} 196.6250n 0 216.5750n 0 216.6250n {vdd} 256.5750n {vdd} 256.6250n 0 276.5750n 0 276.6250n {vdd} 296.5750n {vdd} 296.6250n 0)
+va2 a2_src 0 pwl(0.0000n 0 16.0750n 0 16.1250n {vdd} 36.0750n {vdd} 36.1250n 0 56.0750n 0 56.1250n {vdd} 76.0750n {vdd} 76.1250n 0 96.0750n 0 96.1250n {vdd} 116.0750n {vdd} 116.1250n 0 136.0750n 0 136.1250n {vdd} 156.0750n {vdd} 156.1250n 0 176.0750n 0 176.1250n {vdd} 196.0750n {vdd} 196.1250n 0 216.0750n 0 216.1250n {vdd} 256.0750n {vdd} 256.1250n 0 276.0750n 0 276.1250n {vdd} 296.0750n {vdd} 296.1250n 0)
 ra2 a2_src A2 50
-va3 a3_src 0 pwl(0.0000n 0 36.5750n 0 36.6250n {vdd} 76.5750n {vdd} 76.6250n 0 116.5750n 0 116.6250n {vdd} 156.5750n {vdd} 156.6250n 0 196.5750n 0 196.6250n {vdd} 276.5750n {vdd} 276.6250n 0)
+va3 a3_src 0 pwl(0.0000n 0 36.0750n 0 36.1250n {vdd} 76.0750n {vdd} 76.1250n 0 116.0750n 0 116.1250n {vdd} 156.0750n {vdd} 156.1250n 0 196.0750n 0 196.1250n {vdd} 276.0750n {vdd} 276.1250n 0)
 ra3 a3_src A3 50
-vd0 d0_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd0 d0_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd0 d0_src D0 50
-vd1 d1_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd1 d1_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd1 d1_src D1 50
-vd2 d2_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd2 d2_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd2 d2_src D2 50
-vd3 d3_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd3 d3_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd3 d3_src D3 50
-vd4 d4_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd4 d4_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd4 d4_src D4 50
-vd5 d5_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd5 d5_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd5 d5_src D5 50
-vd6 d6_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd6 d6_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd6 d6_src D6 50
-vd7 d7_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd7 d7_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd7 d7_src D7 50
-vd8 d8_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd8 d8_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd8 d8_src D8 50
-vd9 d9_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd9 d9_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd9 d9_src D9 50
-vd10 d10_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd10 d10_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd10 d10_src D10 50
-vd11 d11_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd11 d11_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd11 d11_src D11 50
-vd12 d12_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd12 d12_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd12 d12_src D12 50
-vd13 d13_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd13 d13_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd13 d13_src D13 50
-vd14 d14_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0 36.5750n 0 36.6250n {vdd} 41.5750n {vdd} 41.6250n 0 46.5750n 0 46.6250n {vdd} 51.5750n {vdd} 51.6250n 0 56.5750n 0 56.6250n {vdd} 61.5750n {vdd} 61.6250n 0 66.5750n 0 66.6250n {vdd} 71.5750n {vdd} 71.6250n 0 161.5750n 0 161.6250n {vdd} 166.5750n {vdd} 166.6250n 0 171.5750n 0 171.6250n {vdd} 176.5750n {vdd} 176.6250n 0 181.5750n 0 181.6250n {vdd} 186.5750n {vdd} 186.6250n 0 191.5750n 0 191.6250n {vdd} 196.5750n {vdd} 196.6250n 0 201.5750n 0 201.6250n {vdd} 206.5750n {vdd} 206.6250n 0 211.5750n 0 211.6250n {vdd} 216.5750n {vdd} 216.6250n 0 221.5750n 0 221.6250n {vdd} 226.5750n {vdd} 226.6250n 0 231.5750n 0 231.6250n {vdd} 236.5750n {vdd} 236.6250n 0)
+vd14 d14_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0 36.0750n 0 36.1250n {vdd} 41.0750n {vdd} 41.1250n 0 46.0750n 0 46.1250n {vdd} 51.0750n {vdd} 51.1250n 0 56.0750n 0 56.1250n {vdd} 61.0750n {vdd} 61.1250n 0 66.0750n 0 66.1250n {vdd} 71.0750n {vdd} 71.1250n 0 161.0750n 0 161.1250n {vdd} 166.0750n {vdd} 166.1250n 0 171.0750n 0 171.1250n {vdd} 176.0750n {vdd} 176.1250n 0 181.0750n 0 181.1250n {vdd} 186.0750n {vdd} 186.1250n 0 191.0750n 0 191.1250n {vdd} 196.0750n {vdd} 196.1250n 0 201.0750n 0 201.1250n {vdd} 206.0750n {vdd} 206.1250n 0 211.0750n 0 211.1250n {vdd} 216.0750n {vdd} 216.1250n 0 221.0750n 0 221.1250n {vdd} 226.0750n {vdd} 226.1250n 0 231.0750n 0 231.1250n {vdd} 236.0750n {vdd} 236.1250n 0)
 rd14 d14_src D14 50
-vd15 d15_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd} 36.5750n {vdd} 36.6250n 0 41.5750n 0 41.6250n {vdd} 46.5750n {vdd} 46.6250n 0 51.5750n 0 51.6250n {vdd} 56.5750n {vdd} 56.6250n 0 61.5750n 0 61.6250n {vdd} 66.5750n {vdd} 66.6250n 0 71.5750n 0 71.6250n {vdd} 76.5750n {vdd} 76.6250n 0 156.5750n 0 156.6250n {vdd} 161.5750n {vdd} 161.6250n 0 166.5750n 0 166.6250n {vdd} 171.5750n {vdd} 171.6250n 0 176.5750n 0 176.6250n {vdd} 181.5750n {vdd} 181.6250n 0 186.5750n 0 186.6250n {vdd} 191.5750n {vdd} 191.6250n 0 196.5750n 0 196.6250n {vdd} 201.5750n {vdd} 201.6250n 0 206.5750n 0 206.6250n {vdd} 211.5750n {vdd} 211.6250n 0 216.5750n 0 216.6250n {vdd} 221.5750n {vdd} 221.6250n 0 226.5750n 0 226.6250n {vdd} 231.5750n {vdd} 231.6250n 0)
+vd15 d15_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd} 36.0750n {vdd} 36.1250n 0 41.0750n 0 41.1250n {vdd} 46.0750n {vdd} 46.1250n 0 51.0750n 0 51.1250n {vdd} 56.0750n {vdd} 56.1250n 0 61.0750n 0 61.1250n {vdd} 66.0750n {vdd} 66.1250n 0 71.0750n 0 71.1250n {vdd} 76.0750n {vdd} 76.1250n 0 156.0750n 0 156.1250n {vdd} 161.0750n {vdd} 161.1250n 0 166.0750n 0 166.1250n {vdd} 171.0750n {vdd} 171.1250n 0 176.0750n 0 176.1250n {vdd} 181.0750n {vdd} 181.1250n 0 186.0750n 0 186.1250n {vdd} 191.0750n {vdd} 191.1250n 0 196.0750n 0 196.1250n {vdd} 201.0750n {vdd} 201.1250n 0 206.0750n 0 206.1250n {vdd} 211.0750n {vdd} 211.1250n 0 216.0750n 0 216.1250n {vdd} 221.0750n {vdd} 221.1250n 0 226.0750n 0 226.1250n {vdd} 231.0750n {vdd} 231.1250n 0)
 rd15 d15_src D15 50
 vtrim0 trim0_src 0 pwl(0.0000n {vdd})
 rtrim0 trim0_src TRIM0 50
@@ -423,11 +423,11 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)=0 v(xdut.xctl.xlatch_d14.qint)={vdd} v(xdut.xctl.xlatch_d14.qint_b)=0 v(xdut.din14)={vdd}
 .ic v(xdut.xctl.xhold_d15.net1)={vdd} v(xdut.xctl.xhold_d15.net2)=0 v(xdut.xctl.xhold_d15.net3)={vdd} v(xdut.xctl.d15_h)=0
 .ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)={vdd} v(xdut.xctl.xlatch_d15.qint)=0 v(xdut.xctl.xlatch_d15.qint_b)={vdd} v(xdut.din15)=0
-.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
 .ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
 .ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0
-.tran 0.1n 321.500n 0 0.1n uic
+.tran 0.1n 321.000n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,8 @@
 
 The pattern gives correct_bits (read bits that match), q_write_changes (Q bits that moved in a cycle with no
 read) and pch_margin_ps (the least time between the precharge and a wordline, SAE or WR; negative is an
-overlap). The write bench gives write_ns and the number of bits that were not written at all.
+overlap). The write bench gives write_ns and the number of bits that were not written at all. The late bench
+gives correct_bits, q_write_changes and latch_margin_ps (latched inputs settled ahead of the edge that uses them).
 """
 
 import os
@@ -95,12 +96,54 @@ def write_figures(waves, vdd, word, timing):
     return {"write_ns": worst * 1e9, "unwritten_bits": unwritten}
 
 
+# Latched inputs of the control block: CEN, WE, A and D after their input latches.
+LATCHED = ["xdut.xctl.cen_l", "xdut.xctl.we_l", *(f"xdut.a_l{i}" for i in range(4)), *(f"xdut.din{i}" for i in range(m.BITS))]
+
+# The latches are closed from a clock edge until at least the clock's fall, so a latched input that moves within
+# this time after an edge is a late arrival for that edge, not an early one for the next.
+LATCH_WINDOW_NS = 1.0
+
+
+def last_crossing(wave, level, start, stop):
+    """Last time in [start, stop] at which the wave crosses level, in either direction, or None."""
+    times, values = wave
+    last = None
+    for i in range(1, len(times)):
+        if times[i] < start:
+            continue
+        if times[i - 1] > stop:
+            break
+        a, b = values[i - 1] - level, values[i] - level
+        if (a < 0) != (b < 0) and a != b:
+            t = times[i - 1] + (times[i] - times[i - 1]) * a / (a - b)
+            if start <= t <= stop:
+                last = t
+    return last
+
+
+def latch_margin(waves, vdd, timing, cycles):
+    """Least time, in seconds, from the last latched input reaching vdd / 2 to the clock edge that uses it, over
+    the edges after the first; negative where an input arrives after its edge. None when no input moved."""
+    worst = None
+    for k in range(1, len(cycles)):
+        start = (timing.rise(k - 1) + LATCH_WINDOW_NS) * 1e-9
+        stop = (timing.rise(k) + LATCH_WINDOW_NS) * 1e-9
+        settled = [t for t in (last_crossing(waves[name], vdd / 2, start, stop) for name in LATCHED) if t is not None]
+        if settled:
+            margin = timing.rise(k) * 1e-9 - max(settled)
+            worst = margin if worst is None else min(worst, margin)
+    return worst
+
+
 def late_figures(waves, vdd):
     import typeout
     cycles, timing = typeout.late_cycles(), m.Timing(duty=typeout.LATE_DUTY)
     memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
     correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.CHECKERBOARD))
-    return {"correct_bits": correct, "q_write_changes": moved}
+    margin = latch_margin(waves, vdd, timing, cycles)
+    if margin is None:
+        raise SystemExit("no latched input moved in the late bench, so there is no latch margin")
+    return {"correct_bits": correct, "q_write_changes": moved, "latch_margin_ps": margin * 1e12}
 
 
 def main(argv):

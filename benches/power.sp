@@ -37,51 +37,51 @@ xload14 qload14 Q14 vdd 0 sg13g2_inv_1
 xcq14 Q14 0 cparasitic c=5f
 xload15 qload15 Q15 vdd 0 sg13g2_inv_1
 xcq15 Q15 0 cparasitic c=5f
-vclk clk_src 0 pwl(0.0000n 0 1.4750n 0 1.5250n {vdd} 3.9750n {vdd} 4.0250n 0 6.4750n 0 6.5250n {vdd} 8.9750n {vdd} 9.0250n 0 11.4750n 0 11.5250n {vdd} 13.9750n {vdd} 14.0250n 0 16.4750n 0 16.5250n {vdd} 18.9750n {vdd} 19.0250n 0 21.4750n 0 21.5250n {vdd} 23.9750n {vdd} 24.0250n 0 26.4750n 0 26.5250n {vdd} 28.9750n {vdd} 29.0250n 0 31.4750n 0 31.5250n {vdd} 33.9750n {vdd} 34.0250n 0 36.4750n 0 36.5250n {vdd} 38.9750n {vdd} 39.0250n 0)
+vclk clk_src 0 pwl(0.0000n 0 0.9750n 0 1.0250n {vdd} 3.4750n {vdd} 3.5250n 0 5.9750n 0 6.0250n {vdd} 8.4750n {vdd} 8.5250n 0 10.9750n 0 11.0250n {vdd} 13.4750n {vdd} 13.5250n 0 15.9750n 0 16.0250n {vdd} 18.4750n {vdd} 18.5250n 0 20.9750n 0 21.0250n {vdd} 23.4750n {vdd} 23.5250n 0 25.9750n 0 26.0250n {vdd} 28.4750n {vdd} 28.5250n 0 30.9750n 0 31.0250n {vdd} 33.4750n {vdd} 33.5250n 0 35.9750n 0 36.0250n {vdd} 38.4750n {vdd} 38.5250n 0)
 rclk clk_src CLK 50
 vcen cen_src 0 pwl(0.0000n 0)
 rcen cen_src CEN 50
-vwe we_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rwe we_src WE 50
-va0 a0_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd} 6.5750n {vdd} 6.6250n 0 11.5750n 0 11.6250n {vdd} 16.5750n {vdd} 16.6250n 0 21.5750n 0 21.6250n {vdd} 26.5750n {vdd} 26.6250n 0 31.5750n 0 31.6250n {vdd})
+va0 a0_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd} 6.0750n {vdd} 6.1250n 0 11.0750n 0 11.1250n {vdd} 16.0750n {vdd} 16.1250n 0 21.0750n 0 21.1250n {vdd} 26.0750n {vdd} 26.1250n 0 31.0750n 0 31.1250n {vdd})
 ra0 a0_src A0 50
-va1 a1_src 0 pwl(0.0000n 0 6.5750n 0 6.6250n {vdd} 16.5750n {vdd} 16.6250n 0 26.5750n 0 26.6250n {vdd})
+va1 a1_src 0 pwl(0.0000n 0 6.0750n 0 6.1250n {vdd} 16.0750n {vdd} 16.1250n 0 26.0750n 0 26.1250n {vdd})
 ra1 a1_src A1 50
-va2 a2_src 0 pwl(0.0000n 0 16.5750n 0 16.6250n {vdd})
+va2 a2_src 0 pwl(0.0000n 0 16.0750n 0 16.1250n {vdd})
 ra2 a2_src A2 50
 va3 a3_src 0 pwl(0.0000n 0)
 ra3 a3_src A3 50
 vd0 d0_src 0 pwl(0.0000n 0)
 rd0 d0_src D0 50
-vd1 d1_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd1 d1_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd1 d1_src D1 50
 vd2 d2_src 0 pwl(0.0000n 0)
 rd2 d2_src D2 50
-vd3 d3_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd3 d3_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd3 d3_src D3 50
 vd4 d4_src 0 pwl(0.0000n 0)
 rd4 d4_src D4 50
-vd5 d5_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd5 d5_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd5 d5_src D5 50
 vd6 d6_src 0 pwl(0.0000n 0)
 rd6 d6_src D6 50
-vd7 d7_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd7 d7_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd7 d7_src D7 50
 vd8 d8_src 0 pwl(0.0000n 0)
 rd8 d8_src D8 50
-vd9 d9_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd9 d9_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd9 d9_src D9 50
 vd10 d10_src 0 pwl(0.0000n 0)
 rd10 d10_src D10 50
-vd11 d11_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd11 d11_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd11 d11_src D11 50
 vd12 d12_src 0 pwl(0.0000n 0)
 rd12 d12_src D12 50
-vd13 d13_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd13 d13_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd13 d13_src D13 50
 vd14 d14_src 0 pwl(0.0000n 0)
 rd14 d14_src D14 50
-vd15 d15_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0 6.5750n 0 6.6250n {vdd} 11.5750n {vdd} 11.6250n 0 16.5750n 0 16.6250n {vdd} 21.5750n {vdd} 21.6250n 0 26.5750n 0 26.6250n {vdd} 31.5750n {vdd} 31.6250n 0)
+vd15 d15_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0 6.0750n 0 6.1250n {vdd} 11.0750n {vdd} 11.1250n 0 16.0750n 0 16.1250n {vdd} 21.0750n {vdd} 21.1250n 0 26.0750n 0 26.1250n {vdd} 31.0750n {vdd} 31.1250n 0)
 rd15 d15_src D15 50
 vtrim0 trim0_src 0 pwl(0.0000n {vdd})
 rtrim0 trim0_src TRIM0 50
@@ -423,16 +423,16 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)={vdd} v(xdut.xctl.xlatch_d14.qint)=0 v(xdut.xctl.xlatch_d14.qint_b)={vdd} v(xdut.din14)=0
 .ic v(xdut.xctl.xhold_d15.net1)=0 v(xdut.xctl.xhold_d15.net2)={vdd} v(xdut.xctl.xhold_d15.net3)=0 v(xdut.xctl.d15_h)={vdd}
 .ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)=0 v(xdut.xctl.xlatch_d15.qint)={vdd} v(xdut.xctl.xlatch_d15.qint_b)=0 v(xdut.din15)={vdd}
-.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
 .ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
 .ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0
-.tran 0.1n 41.500n 0 0.1n uic
+.tran 0.1n 41.000n 0 0.1n uic
 .control
 save i(vsupply) v(vdd)
 run
-meas tran idd avg i(vsupply) from=11.500n to=41.500n
-meas tran supply find v(vdd) at=11.500n
+meas tran idd avg i(vsupply) from=11.000n to=41.000n
+meas tran supply find v(vdd) at=11.000n
 let power_mw = -idd * supply * 1e3
 print power_mw
 echo cycles = 8

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import macro as m
+import post
 
 HERE = Path(__file__).resolve().parent
 
@@ -95,7 +96,7 @@ def late_deck():
     lines = header("daecol late reads: code 15, 40% duty, inputs moving right after the hold time")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     lines += m.preset_lines(memory, m.inverse(m.CHECKERBOARD), cycles[0])
-    probes = [f"v(q{j})" for j in range(m.BITS)]
+    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in post.LATCHED]
     lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes), "run",
               "wrdata late.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines

@@ -37,49 +37,49 @@ xload14 qload14 Q14 vdd 0 sg13g2_inv_1
 xcq14 Q14 0 cparasitic c=5f
 xload15 qload15 Q15 vdd 0 sg13g2_inv_1
 xcq15 Q15 0 cparasitic c=5f
-vclk clk_src 0 pwl(0.0000n 0 1.4750n 0 1.5250n {vdd} 3.9750n {vdd} 4.0250n 0 6.4750n 0 6.5250n {vdd} 8.9750n {vdd} 9.0250n 0)
+vclk clk_src 0 pwl(0.0000n 0 0.9750n 0 1.0250n {vdd} 3.4750n {vdd} 3.5250n 0 5.9750n 0 6.0250n {vdd} 8.4750n {vdd} 8.5250n 0)
 rclk clk_src CLK 50
-vcen cen_src 0 pwl(0.0000n 0 1.5750n 0 1.6250n {vdd})
+vcen cen_src 0 pwl(0.0000n 0 1.0750n 0 1.1250n {vdd})
 rcen cen_src CEN 50
-vwe we_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vwe we_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rwe we_src WE 50
-va0 a0_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+va0 a0_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 ra0 a0_src A0 50
-va1 a1_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+va1 a1_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 ra1 a1_src A1 50
 va2 a2_src 0 pwl(0.0000n 0)
 ra2 a2_src A2 50
 va3 a3_src 0 pwl(0.0000n 0)
 ra3 a3_src A3 50
-vd0 d0_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd0 d0_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd0 d0_src D0 50
 vd1 d1_src 0 pwl(0.0000n 0)
 rd1 d1_src D1 50
-vd2 d2_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd2 d2_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd2 d2_src D2 50
 vd3 d3_src 0 pwl(0.0000n 0)
 rd3 d3_src D3 50
-vd4 d4_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd4 d4_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd4 d4_src D4 50
 vd5 d5_src 0 pwl(0.0000n 0)
 rd5 d5_src D5 50
-vd6 d6_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd6 d6_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd6 d6_src D6 50
 vd7 d7_src 0 pwl(0.0000n 0)
 rd7 d7_src D7 50
-vd8 d8_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd8 d8_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd8 d8_src D8 50
 vd9 d9_src 0 pwl(0.0000n 0)
 rd9 d9_src D9 50
-vd10 d10_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd10 d10_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd10 d10_src D10 50
 vd11 d11_src 0 pwl(0.0000n 0)
 rd11 d11_src D11 50
-vd12 d12_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd12 d12_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd12 d12_src D12 50
 vd13 d13_src 0 pwl(0.0000n 0)
 rd13 d13_src D13 50
-vd14 d14_src 0 pwl(0.0000n {vdd} 1.5750n {vdd} 1.6250n 0)
+vd14 d14_src 0 pwl(0.0000n {vdd} 1.0750n {vdd} 1.1250n 0)
 rd14 d14_src D14 50
 vd15 d15_src 0 pwl(0.0000n 0)
 rd15 d15_src D15 50
@@ -423,11 +423,11 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)=0 v(xdut.xctl.xlatch_d14.qint)={vdd} v(xdut.xctl.xlatch_d14.qint_b)=0 v(xdut.din14)={vdd}
 .ic v(xdut.xctl.xhold_d15.net1)={vdd} v(xdut.xctl.xhold_d15.net2)=0 v(xdut.xctl.xhold_d15.net3)={vdd} v(xdut.xctl.d15_h)=0
 .ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)={vdd} v(xdut.xctl.xlatch_d15.qint)=0 v(xdut.xctl.xlatch_d15.qint_b)={vdd} v(xdut.din15)=0
-.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
 .ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
 .ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0
-.tran 0.1n 11.500n 0 0.1n uic
+.tran 0.1n 11.000n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -47,7 +47,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - Code 15 at ss hot ended after the clock's high phase, so the search failed at its first code.
      - serious
      - A read ends at its own SAE: RBUSY holds START and the wordline until the output latches have captured, and
-       the input latches stay closed until the precharge is back on.
+       the input latches stay closed until the access has ended (S1).
      - ``code15_reads_right`` of the code-15 probe in calibrated, access and split at every corner they run; the
        late bench (S1).
    * - R6
@@ -109,10 +109,13 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - At ss hot, code 15 and 40% duty, a read ends about 0.6 ns after the clock falls. Input latches that
        reopen at the falling clock let the next address or data reach the array while the wordline or WR is on.
      - serious
-     - The latches open only while CLK is low and PCH_B is low, and PCH_B stays high until RBUSY, SAE, the delayed
-       wordline enable and the clock gate are all low. Each input also passes a delay gate, which gives the
-       hold time its margin.
-     - The late bench at ss 85 C: code 15, 40% duty, inputs moving 0.1 ns after every edge, reads around a write.
+     - The latches open only while CLK, the clock gate, RBUSY, SAE and the wordline enable are all low; with the
+       wordline enable low no wordline can rise and WR is off. Each input also passes a delay gate, which gives
+       the hold time its margin. Waiting for the precharge instead, as first built, left the latched inputs only
+       about 0.1 ns ahead of the next edge after a code-15 read at ss hot.
+     - The late bench at ss 85 C: code 15, 40% duty, inputs moving 0.1 ns after every edge, reads around a write
+       (late_reads, late_q_hold), and ``latch_margin_ps``, the latched inputs' lead on the edge that uses them
+       (late_latch_margin).
    * - S2
      - The driver's latch nodes swing fully in a write, so an output latch set from them would take the written
        data, and Q would not hold until the next read.

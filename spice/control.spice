@@ -22,12 +22,16 @@ xout Q qn VDD VSS sg13g2_inv_1
 xclkn clkn CLK VDD VSS sg13g2_inv_2
 xclkb clkb clkn VDD VSS sg13g2_inv_4
 
-* Input latches are open only while CLK is low and the last access has fully ended (precharge back on), so an
-* input that changes right after the hold time never reaches a wordline, the driver or the address of a read
-* that outlives the clock's high phase.
+* Input latches are open only while CLK is low and the last access has ended: clock gate, RBUSY, SAE and the
+* wordline enable all low, so WR is low too. An input that changes right after the hold time then never reaches a
+* wordline, the driver or the address of a read that outlives the clock's high phase. The latches do not wait
+* for the precharge's delayed wordline enable: with WLEN low no wordline can rise whatever the address, and at
+* ss hot, code 15, that delay left the latched inputs only about 0.1 ns ahead of the next edge.
 * The delay gates ahead of the latches give the hold time its margin, because the latches close three gates
 * after CLK.
-xopen open CLK PCH_B VDD VSS sg13g2_nor2_2
+xidle_fast idle_fast SAE WLEN VDD VSS sg13g2_nor2_1
+xbusy_fast busy_fast idle_access idle_fast VDD VSS sg13g2_nand2_1
+xopen open CLK busy_fast VDD VSS sg13g2_nor2_2
 xhold_cen cen_h CEN VDD VSS sg13g2_dlygate4sd1_1
 xlatch_cen cen_l cen_h open VDD VSS sg13g2_dlhq_1
 xhold_we we_h WE VDD VSS sg13g2_dlygate4sd1_1

@@ -223,3 +223,28 @@ def test_idle_presets_follow_the_first_cycle():
     assert idle["xdut.xctl.cen_l"] == "{vdd}" and idle["xdut.xctl.req"] == "0" and idle["xdut.xctl.rd"] == "0"
     # a latch's inner nodes agree with its output
     assert write["xdut.xctl.xlatch_d1.qint"] == "{vdd}" and write["xdut.xctl.xlatch_d1.qint_b"] == "0"
+
+
+def test_latch_margin_takes_the_last_input_and_late_arrivals():
+    timing = m.Timing(duty=0.4)
+    cycles = [m.Cycle("read", 0)] * 3
+    edge1, edge2 = timing.rise(1) * 1e-9, timing.rise(2) * 1e-9
+    stop = timing.rise(3) * 1e-9
+    flat = ([0.0, stop], [0.0, 0.0])
+    waves = {name: flat for name in post.LATCHED}
+    # ahead of edge 1: A0 settles 300 ps early, D5 200 ps early; edge 2: WE arrives 50 ps after its edge
+    waves["xdut.a_l0"] = ramp(edge1 - 320e-12, edge1 - 280e-12, 0.0, VDD, stop=stop)
+    waves["xdut.din5"] = ramp(edge1 - 220e-12, edge1 - 180e-12, 0.0, VDD, stop=stop)
+    waves["xdut.xctl.we_l"] = ramp(edge2 + 30e-12, edge2 + 70e-12, 0.0, VDD, stop=stop)
+    assert post.latch_margin(waves, VDD, timing, cycles) == pytest.approx(-50e-12, abs=1e-13)
+    waves["xdut.xctl.we_l"] = flat
+    assert post.latch_margin(waves, VDD, timing, cycles) == pytest.approx(200e-12, abs=1e-13)
+    # the same inputs named the other way round give the same worst
+    waves["xdut.a_l0"], waves["xdut.din5"] = waves["xdut.din5"], waves["xdut.a_l0"]
+    assert post.latch_margin(waves, VDD, timing, cycles) == pytest.approx(200e-12, abs=1e-13)
+    # a falling input counts as well as a rising one
+    waves["xdut.din5"] = ramp(edge1 - 120e-12, edge1 - 80e-12, VDD, 0.0, stop=stop)
+    assert post.latch_margin(waves, VDD, timing, cycles) == pytest.approx(100e-12, abs=1e-13)
+    assert post.latch_margin({name: flat for name in post.LATCHED}, VDD, timing, cycles) is None
+    with pytest.raises(KeyError):
+        post.latch_margin({"xdut.a_l0": flat}, VDD, timing, cycles)

@@ -74,7 +74,8 @@ and footer. A read sets RBUSY, which holds START high, and raises the wordline o
 passed. The delay line starts with the clock buffer, and its output AND RBUSY is the sense enable (SAE). At SAE
 the driver's access devices isolate its latch, its footer turns on and the latch resolves, the wordline falls,
 and the output latches capture. A delay gate later RBUSY clears, which drops SAE. The precharge comes back only
-when the clock gate, RBUSY, SAE and a delayed wordline enable are all low, and the input latches open only then.
+when the clock gate, RBUSY, SAE and a delayed wordline enable are all low. The input latches open once CLK,
+the clock gate, RBUSY, SAE and the wordline enable are low, so no wordline can rise and WR is off whatever they pass.
 A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow corner.
 
 Each output latch is set and reset through gates enabled by SAE, so a write leaves Q alone.

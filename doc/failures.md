@@ -30,9 +30,10 @@ no code. The first read at 1 ns never raised the clock gate GO. ngspice does not
 kit cells at the first time point, so the clock gate's buffer, the delay gates and the input latches came up
 half-way: PCH_B rose to about 0.4 V for 0.3 ns, which closed the input latches, and they reopened only 0.2 ns
 before the edge, too late for the hold gates to pass CEN at ss. The benches now preset every node of the control
-block to its idle state, the input latches and their hold gates to the first cycle's inputs, and place the first
-edge at 1.5 ns. In a sample deck at ss cold the control block settles by 0.3 ns and the latches are open from
-0.5 ns on, and the code-15 probe reads right in both samples tried.
+block to its idle state, and the input latches and their hold gates to the first cycle's inputs, so the first
+cycle no longer depends on the latches passing it. In a sample deck at ss cold the control block settles by
+0.3 ns and the latches are open from 0.5 ns on, and the code-15 probe reads right in the samples tried; the first
+edge stays at 1 ns.
 
 ## Code 15 did not fit the cycle at ss
 
@@ -59,3 +60,15 @@ input latches, 22 hold delay gates, 16 output latches and the large drivers), th
 decoder and delay line 0.27 uA. Own latches and hold gates with longer-channel PMOS, at a quarter of the kit cells'
 leakage, were drawn as a next attempt but are not in the macro yet; with them the estimate is about 1.8 uA, so
 the drivers and the bit cell's widths have to follow.
+
+## Latched inputs only 0.1 ns ahead of the edge after a code-15 read
+
+With the benches at reltol 1e-3 (tried for speed), the late bench at ss, 85 C moved all 16 Q bits in its write
+cycle. The read before the write ended late: at code 15 its precharge came back 4.2 ns after the clock, the
+input latches opened only then (they waited for PCH_B), and WE reached its latch output 0.77 ns later, after the
+next edge, so the read-busy flop took the stale read request and ran a read inside the write. At reltol 1e-4 the
+same run passed, but with WE settled only about 0.1 ns ahead of the edge. The latches waited for the delayed
+wordline enable that only the precharge needs. They now open once CLK, the clock gate, RBUSY, SAE and WLEN are
+low; with WLEN low no wordline can rise and WR is low, whatever the latches pass. The late bench now prints
+latch_margin_ps, the least time from the last latched input settling to the edge that uses it, held by an own
+row at ss, 85 C.
