@@ -30,7 +30,45 @@ level above them is SPICE.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) and from one run: `CI, clean clone of commit ebe55d1, 2026-12-24` (the `.ci/run`
+of this checkout with an empty HOME, which ended in `SIGNOFF OPEN`). Where a row runs at several corners or
+samples, the figure is the worst, with the range. The model does not exist yet, so no figure comes from it.
+
+| Row | Figure (worst) | Limit | Where | Met |
+|---|---|---|---|---|
+| func_tt | 512 bits | at least 512 | tt, code 15 | yes |
+| func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | yes |
+| access_ss | 2.145 ns | at most 3.5 (stretch 2.5) | ss, -20 C | yes, stretch too |
+| access_ss_hot | 2.152 ns | at most 3.5 (stretch 2.5) | ss, 85 C | yes, stretch too |
+| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | yes, stretch too |
+| split_ss | 222.6 mV (222.6 to 364.5) | at least 80 | ss, -20 C, 8 samples | yes |
+| split_ss_hot | 246.3 mV (246.3 to 318.1) | at least 80 | ss, 85 C, 8 samples | yes |
+| trim_range | failing code 2 at every corner | 0 to 13 | five corners | yes |
+| trim_step | 177.8 mV (177.8 to 225.2) | at least 80 | ss, -20 C, 8 samples | yes |
+| trim_step_hot | 181.9 mV (181.9 to 228.9) | at least 80 | ss, 85 C, 8 samples | yes |
+| write_ss | 0.478 ns | at most 1.0 | ss, -20 C | yes |
+| write_ss_hot | 0.461 ns | at most 1.0 | ss, 85 C | yes |
+| leakage_ff | 2.39 uA | at most 1.5 | ff, 1.32 V, 85 C | **no**, listed in `signoff/pending` |
+| power_tt | 0.757 mW | at most 1.2 | tt, 200 MHz | yes |
+| model_access | none: the model is not built | at most 10% | | **no**, listed |
+| cal_bench, cal_reset, cal_setup_slack, cal_hold_slack, cal_routed | none: the calibration logic is not built | | | **no**, listed |
+
+The project's own rows, from the design review (`doc/design_review.rst`):
+
+| Row | Figure (worst) | Limit | Where | Met |
+|---|---|---|---|---|
+| code0_before_wordline | 339.1 ps (339.1 to 772.9) | at least 0 | five corners | yes |
+| precharge_interlock_tt | 175.8 ps | at least 50 | tt, code 15 | yes |
+| precharge_interlock | 134.8 ps (134.8 to 263.4) | at least 50 | five corners, calibrated code | yes |
+| code15_read | 1 at every corner | at least 1 | five corners | yes |
+| q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | yes |
+| late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | yes |
+| late_q_hold | 0 bits | 0 | ss, 85 C | yes |
+| late_latch_margin | 248.3 ps | at least 150 | ss, 85 C | yes |
+
+Other figures of the same run: the calibrated trim is 4 at every corner; the weakest column's bitline slew is 0.87 to 1.10 mV/ps
+in the split samples; the planted DIN swap is caught (the faults check passed). The bitline with its driver is 32.7 fF
+(`signoff sim signoff/daecol.toml column_cap --corner ss`, schematic, outside CI).
 
 ## Set-up and use
 
@@ -47,7 +85,26 @@ The project needs ngspice 45 with the kit's OSDI models, xschem, IHP SG13G2 unde
 names and holds each figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
 `signoff/pending`, a clean run ends in `SIGNOFF OPEN`.
 
-CPU_TABLE
+## CPU time
+
+Wall time of each run in the same CI run, on 8 cores with eight runs at a time; each run is one ngspice thread.
+The whole `.ci/run` took 70.3 minutes (4216 s), against the specification's aim of 30 minutes, which stays listed
+as `ci_time`. A 5 ns cycle of the whole macro costs about 30 s.
+
+| Bench | Cycles a run | Runs in CI | Minutes a run |
+|---|---|---|---|
+| pattern | 64 | 1 (tt) | 34.1 |
+| calibrated | 82 to 84 (search and pattern) | 5 corners | 36.7 to 41.1 |
+| access | 25 to 27 | 6 (every corner, and ss hot) | 10.9 to 13.9 |
+| split | 28 | 16 (8 samples at ss, cold and hot) | 13.0 to 15.4 |
+| offset | driver alone, bisection | 40 samples | under 0.1 |
+| write | 2 | 2, and 2 more for the planted DIN swap | 0.8 to 0.9 |
+| late | 5 | 1 | 2.4 |
+| power | 8 | 1 | 3.9 |
+| leakage | 30 ns, clock stopped | 1 | 0.2 |
+
+The access bench runs at every corner because model_access names no corner; until the model exists those four
+extra runs give only access times.
 
 ## Ports
 

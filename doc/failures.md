@@ -55,7 +55,7 @@ read cannot restart when RBUSY clears ahead of its delayed copy.
 
 ## Standby current over the limit
 
-The macro draws 2.38 uA at ff, 1.32 V, 85 C against 1.5 uA. The control block's kit cells draw 1.11 uA of it (22
+The macro draws 2.39 uA at ff, 1.32 V, 85 C against 1.5 uA. The control block's kit cells draw 1.11 uA of it (22
 input latches, 22 hold delay gates, 16 output latches and the large drivers), the 16 columns 0.73 uA, and the
 decoder and delay line 0.27 uA. Own latches and hold gates with longer-channel PMOS, at a quarter of the kit cells'
 leakage, were drawn as a next attempt but are not in the macro yet; with them the estimate is about 1.8 uA, so
