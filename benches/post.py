@@ -106,18 +106,10 @@ LATCH_WINDOW_NS = 1.0
 
 def last_crossing(wave, level, start, stop):
     """Last time in [start, stop] at which the wave crosses level, in either direction, or None."""
-    times, values = wave
-    last = None
-    for i in range(1, len(times)):
-        if times[i] < start:
-            continue
-        if times[i - 1] > stop:
-            break
-        a, b = values[i - 1] - level, values[i] - level
-        if (a < 0) != (b < 0) and a != b:
-            t = times[i - 1] + (times[i] - times[i - 1]) * a / (a - b)
-            if start <= t <= stop:
-                last = t
+    last, t = None, m.crossing(wave, level, start, stop)
+    while t is not None:
+        last = t
+        t = m.crossing(wave, level, t + 1e-15, stop)
     return last
 
 
