@@ -150,6 +150,12 @@ def cell_node(column, word, side="q"):
     return f"xdut.xcol{column}.xb{word}.{side}"
 
 
+# The control block's input latches: the input pin (lower case, as in the latch's instance name) and the latched
+# node as the macro names it.
+LATCHES = [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"xdut.a_l{i}") for i in range(4)),
+           *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
+
+
 def _hold_and_latch(pin, latched, high):
     """.ic of one input's hold gate (kit dlygate, four inverters) and its open latch (kit dlhq), input at high."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
@@ -166,11 +172,11 @@ def idle_lines(first):
     as the supply comes up, which can close the input latches just before the first edge."""
     first = first or Cycle("read", 0)
     enabled, write = first.op != "idle", first.op == "write"
-    lines = _hold_and_latch("cen", "xdut.xctl.cen_l", not enabled) + _hold_and_latch("we", "xdut.xctl.we_l", write)
-    for i in range(4):
-        lines += _hold_and_latch(f"a{i}", f"xdut.a_l{i}", bit(first.address, i))
-    for i in range(BITS):
-        lines += _hold_and_latch(f"d{i}", f"xdut.din{i}", write and bit(first.data, i))
+    level = {"cen": not enabled, "we": write, **{f"a{i}": bit(first.address, i) for i in range(4)},
+             **{f"d{i}": write and bit(first.data, i) for i in range(BITS)}}
+    lines = []
+    for pin, node in LATCHES:
+        lines += _hold_and_latch(pin, node, level[pin])
     v = lambda high: "{vdd}" if high else "0"
     ctl = {"clkn": 1, "clkb": 0, "req": enabled, "gon": 1, "go": 0, "rd": enabled and not write, "open": 1,
            "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "wa": 1, "rbusy_d": 0, "wr_read": 1, "wany": 0,

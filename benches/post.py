@@ -97,7 +97,7 @@ def write_figures(waves, vdd, word, timing):
 
 
 # Latched inputs of the control block: CEN, WE, A and D after their input latches.
-LATCHED = ["xdut.xctl.cen_l", "xdut.xctl.we_l", *(f"xdut.a_l{i}" for i in range(4)), *(f"xdut.din{i}" for i in range(m.BITS))]
+LATCHED = [node for _, node in m.LATCHES]
 
 # The latches are closed from a clock edge until at least the clock's fall, so a latched input that moves within
 # this time after an edge is a late arrival for that edge, not an early one for the next.
