@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists layout extracted rules sim test clean crossings recal
 
 all: netlists
 
@@ -19,15 +19,42 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $*\b' $@ || { cat build/xschem/$*.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# the column slice and two slices abutted, drawn by the kit's generators in Magic
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl \
+	  < /dev/null > build/layout/column.log 2>&1 || { cat build/layout/column.log; exit 1; }
+	@test -s build/layout/column.gds && test -s build/layout/column_pair.gds || { cat build/layout/column.log; exit 1; }
+
 clean:
 	rm -rf build spec
 
 # the pattern at typical: checkerboard and inverse, 64 cycles at 200 MHz, trim code 15
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/daecol.toml pattern --corner tt
 
+# the slice as the macro's benches simulate it, for the decks' inner names and their tests
+extracted: netlists layout
+	signoff extract signoff/daecol.toml column
+
 # build, every configuration through signoff, then the project's own tests
-test: netlists
+test: netlists layout extracted rules
 	@echo "== signoff/pending"; cat signoff/pending
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	python3 -m pytest -q tests
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings.log
+CROSSINGS := ss_high_cold,ff_low_hot,ff_wcs,ss_bcs
+crossings: netlists layout
+	set -o pipefail; signoff sim runs/crossings.toml write line late leakage offset --corner $(CROSSINGS) -j 3 --out build/crossings \
+	  2>&1 | tee build/crossings.log
+
+# calibrate at each end of supply and temperature, check at the opposite end; results in build/recal/results.csv
+recal: netlists layout
+	python3 runs/recal.py
+
+# latch-up ties and wide-line spacing of the drawn slice, on top of the kit's DRC
+rules: layout
+	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/rules.py build/layout/column.gds build/layout/column_pair.gds

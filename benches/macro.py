@@ -13,6 +13,7 @@ from pathlib import Path
 
 WORDS = 16
 BITS = 16
+CODES = 16
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 5.0
@@ -73,6 +74,22 @@ def pattern_cycles():
     cycles += [Cycle("write", a, inverse(checkerboard(a))) for a in range(WORDS)]
     cycles += [Cycle("read", a) for a in reversed(range(WORDS))]
     return cycles
+
+
+# Decks name inner nets as in the schematic, so they are the probes that the post scripts read.
+WRITE_WORD = 3
+TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(WORDS))]
+LATE_DUTY = 0.4
+
+# The split bench reads 512 half-cells (8 samples, 16 columns, 2 words, 2 sides), whose expected worst lies about
+# 2.9 sigma below the mean, about 0.78 of the nominal slew that the line bench measures without mismatch.
+WEAKEST_SLEW_SHARE = 0.78
+
+
+def late_cycles():
+    """Reads at code 15 that end after the clock's fall, with every input moving right after the hold time, and a
+    write between them: the inputs must not reach the array until the read and the write have ended."""
+    return [Cycle("read", 0), Cycle("read", 1), Cycle("write", 2, CHECKERBOARD), Cycle("read", 2), Cycle("read", 1)]
 
 
 def expected_reads(cycles, memory, q_start):
@@ -146,8 +163,106 @@ def source_lines(waves):
     return lines
 
 
+# names inside the column
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of every .subckt in a netlist, in lower case, continuation lines joined."""
+    joined = []
+    for line in text.lower().split("\n"):
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            found[current][1].append(words)
+    return found
+
+
+def _nodes(words, known):
+    """Nodes of one element line, and the subcircuit it instantiates when that is one of known."""
+    plain = [w for w in words[1:] if "=" not in w]
+    kind = words[0][0]
+    if kind == "x":
+        model = plain[-1]
+        return plain[:-1], model if model in known else None
+    count = {"m": 4, "q": 3}.get(kind, 2)
+    return plain[:count], None
+
+
+class ColumnNames:
+    """Nets inside the column as the netlist that a bench includes spells them. A schematic column keeps its
+    instances (xb3.q), an extracted slice is flat (xb3_q), and a net that neither has is an error."""
+
+    def __init__(self, text):
+        self.cells = subcircuits(text)
+        if "column" not in self.cells:
+            raise ValueError("the netlist holds no column subcircuit")
+        ports, lines = self.cells["column"]
+        self.nets, self.instances = set(ports), {}
+        for words in lines:
+            nodes, model = _nodes(words, self.cells)
+            self.nets.update(nodes)
+            if model:
+                self.instances[words[0]] = model
+        self.flat = not self.instances
+
+    def _inner(self, model):
+        ports, lines = self.cells[model]
+        return set(ports).union(*(_nodes(words, self.cells)[0] for words in lines))
+
+    def net(self, path):
+        """The name of path (bl, or instance.net such as xb3.q) inside one column."""
+        path = path.lower()
+        if "." not in path:
+            found = path in self.nets
+        else:
+            instance, net = path.split(".", 1)
+            if instance in self.instances:
+                found = net in self._inner(self.instances[instance])
+            else:
+                path = f"{instance}_{net}"
+                found = path in self.nets
+        if not found:
+            raise ValueError(f"the column netlist has no net {path}")
+        return path
+
+
+_column = None
+
+
+def use_column_netlist(text):
+    """Take the column's net names from this netlist text for every name built afterwards."""
+    global _column
+    _column = ColumnNames(text)
+    return _column
+
+
+def inside(instance, path):
+    """path inside a column instance, such as xdut.xcol3 or a bench's own xcol."""
+    if _column is None:
+        raise RuntimeError("no column netlist has been read, so inner names cannot be built")
+    return f"{instance}.{_column.net(path)}"
+
+
+def column_net(column, path):
+    return inside(f"xdut.xcol{column}", path)
+
+
 def cell_node(column, word, side="q"):
-    return f"xdut.xcol{column}.xb{word}.{side}"
+    return column_net(column, f"xb{word}.{side}")
+
+
+def bitline(column, side="bl"):
+    return column_net(column, side)
 
 
 # The control block's input latches: the input pin (lower case, as in the latch's instance name) and the latched
@@ -157,12 +272,11 @@ LATCHES = [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"x
 
 
 def _hold_and_latch(pin, latched, high):
-    """.ic of one input's hold gate (kit dlygate, four inverters) and its open latch (kit dlhq), input at high."""
+    """.ic of one input's hold delay (own leaf, two inverters) and its open latch (own leaf), input at high."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
     gate, latch = f"xdut.xctl.xhold_{pin}", f"xdut.xctl.xlatch_{pin}"
-    return [f".ic v({gate}.net1)={zero} v({gate}.net2)={one} v({gate}.net3)={zero} v(xdut.xctl.{pin}_h)={one}",
-            f".ic v({latch}.gate_b)=0 v({latch}.gate_bb)={{vdd}} v({latch}.db)={zero} v({latch}.qint)={one}"
-            f" v({latch}.qint_b)={zero} v({latched})={one}"]
+    return [f".ic v({gate}.n)={zero} v(xdut.xctl.{pin}_h)={one}",
+            f".ic v({latch}.x)={zero} v({latched})={one}"]
 
 
 def idle_lines(first):
@@ -179,9 +293,10 @@ def idle_lines(first):
         lines += _hold_and_latch(pin, node, level[pin])
     v = lambda high: "{vdd}" if high else "0"
     ctl = {"clkn": 1, "clkb": 0, "req": enabled, "gon": 1, "go": 0, "rd": enabled and not write, "open": 1,
-           "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "wa": 1, "rbusy_d": 0, "wr_read": 1, "wany": 0,
-           "wlenb": 1, "wlen_d": 0, "idle_access": 1, "idle_read": 1, "busy_any": 0, "pchn": 1, "wr0": 0,
-           "idle_fast": 1, "busy_fast": 0, "xpch.net1": 1, "xwr.net1": 1}
+           "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "rbusy_late": 0, "xrbusy_late.net1": 1, "xrbusy_d.n": 1,
+           "xsae.taper1": 0, "xsae.taper2": 1, "wa": 1, "rbusy_d": 0, "wr_read": 1, "wany": 0, "wlenb": 1, "wlen_d": 0,
+           "idle_access": 1, "idle_read": 1, "busy_any": 0, "pchn": 1, "wr0": 0, "openb": 0, "idle_fast": 1, "busy_fast": 0,
+           "pch_pre": 1, "wr_pre": 1}
     top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
     lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
     lines.append(".ic " + " ".join(f"v(xdut.{node})={v(high)}" for node, high in top.items()))
@@ -200,8 +315,9 @@ def preset_lines(memory, q_start, first=None, level="vdd"):
             lines.append(f".ic v({cell_node(j, word)})={{{level if high else 0}}} v({cell_node(j, word, 'qb')})={{{0 if high else level}}}")
     for j in range(BITS):
         high = bit(q_start, j)
-        lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}")
-        lines.append(f".ic v(xdut.xcol{j}.bl)={{vdd}} v(xdut.xcol{j}.blb)={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
+        lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}"
+                     f" v(xdut.xctl.xq{j}.s)=0 v(xdut.xctl.xq{j}.r)=0")
+        lines.append(f".ic v({bitline(j)})={{vdd}} v({bitline(j, 'blb')})={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
     return lines + idle_lines(first)
 
 
@@ -299,6 +415,16 @@ def check_q(cycles, timing, waves, vdd, memory, q_start):
 
 # running ngspice inside a command bench
 
+# ngspice only warns about a preset on a node that does not exist, and leaves that node unknown.
+MISSING_PRESET = r"IC on non-existent node"
+
+
+def check_log(text, where):
+    """Fails on a preset that named no node, which ngspice passes over with a warning."""
+    missing = [line.strip() for line in text.split("\n") if re.search(MISSING_PRESET, line)]
+    if missing:
+        raise RuntimeError(f"{where}: {len(missing)} presets name no node, first: {missing[0]}")
+
 def run_ngspice(deck_text, folder, stem):
     folder = Path(folder)
     deck = folder / f"{stem}.sp"
@@ -307,7 +433,7 @@ def run_ngspice(deck_text, folder, stem):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+           if re.search(MISSING_PRESET + r"|^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {log}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log.read_text()

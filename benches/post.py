@@ -7,6 +7,7 @@ gives correct_bits, q_write_changes and latch_margin_ps (latched inputs settled 
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -128,8 +129,7 @@ def latch_margin(waves, vdd, timing, cycles):
 
 
 def late_figures(waves, vdd):
-    import typeout
-    cycles, timing = typeout.late_cycles(), m.Timing(duty=typeout.LATE_DUTY)
+    cycles, timing = m.late_cycles(), m.Timing(duty=m.LATE_DUTY)
     memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
     correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.CHECKERBOARD))
     margin = latch_margin(waves, vdd, timing, cycles)
@@ -138,20 +138,124 @@ def late_figures(waves, vdd):
     return {"correct_bits": correct, "q_write_changes": moved, "latch_margin_ps": margin * 1e12}
 
 
+# delay-line bench
+
+def printed(text, name):
+    """The value that ngspice printed as `name = value` in a log, or an error when it is missing or garbled."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the log prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def line_figures(text, weakest_share):
+    """Smallest one-code step of SAE (ps), the code where it starts, and the split that step adds on the weakest
+    column (mV), from the SAE times at every code and the nominal bitline slew that the line bench printed."""
+    delays = [printed(text, f"sae_ps_{code}") for code in range(m.CODES)]
+    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    smallest = min(range(len(steps)), key=lambda code: steps[code])
+    slew = printed(text, "bitline_slew_mv_per_ps")
+    if not slew > 0:
+        raise ValueError(f"bitline slew {slew} mV/ps is not positive")
+    return {"min_step_ps": steps[smallest], "min_step_code": smallest,
+            "min_step_mv": steps[smallest] * slew * weakest_share, "code0_ps": delays[0], "code15_ps": delays[-1]}
+
+
+def bitline_probes():
+    return [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
+
+
+def read_windows(cycles, timing):
+    """(start, stop) in seconds of every read cycle, from its clock edge to where Q is read back."""
+    return [(timing.rise(k) * 1e-9, timing.sample(k) * 1e-9) for k, cycle in enumerate(cycles) if cycle.op == "read"]
+
+
+def lowest_level(waves, names, windows):
+    """Lowest value of the named waves inside the windows, in volts."""
+    lowest = None
+    for name in names:
+        times, values = waves[name]
+        for start, stop in windows:
+            inside = [v for t, v in zip(times, values) if start <= t <= stop]
+            level = min(inside + [m.value_at(waves[name], start), m.value_at(waves[name], stop)])
+            lowest = level if lowest is None else min(lowest, level)
+    if lowest is None:
+        raise ValueError("no read window or no bitline to look at")
+    return lowest
+
+
+def rise_time(wave, vdd, start, stop):
+    """10 to 90% time of the first rising edge in [start, stop], in seconds, or None without a full edge."""
+    low = m.crossing(wave, 0.1 * vdd, start, stop, rising=True)
+    if low is None:
+        return None
+    high = m.crossing(wave, 0.9 * vdd, low, stop, rising=True)
+    return None if high is None else high - low
+
+
+def sense_edge(waves, vdd, windows):
+    """Slowest 10 to 90% rise of SAE over the reads, in seconds. A read without a full SAE edge fails."""
+    worst = None
+    for start, stop in windows:
+        edge = rise_time(waves["xdut.sae"], vdd, start, stop)
+        if edge is None:
+            raise ValueError(f"no full sense-enable edge between {start:g} and {stop:g} s")
+        worst = edge if worst is None else max(worst, edge)
+    if worst is None:
+        raise ValueError("no read to time the sense enable in")
+    return worst
+
+
+def wordline_end(waves, vdd, cycles, timing):
+    """Latest fall (50%) of the read's wordline after SAE's rise (50%), in seconds, over the reads. A wordline
+    that SAEN cuts off before it reaches 50% cannot outlive SAE, so such a read is left out with a note; a read
+    without SAE, or a wordline that rises and never falls, fails."""
+    worst = None
+    for k, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        start, stop = timing.rise(k) * 1e-9, timing.rise(k + 1) * 1e-9
+        sense = m.crossing(waves["xdut.sae"], vdd / 2, start, stop, rising=True)
+        if sense is None:
+            raise ValueError(f"read {k} shows no sense enable")
+        wordline = waves[f"xdut.wl{cycle.address}"]
+        opened = m.crossing(wordline, vdd / 2, start, stop, rising=True)
+        if opened is None:
+            print(f"note: the wordline of read {k} stayed below half the supply")
+            continue
+        closed = m.crossing(wordline, vdd / 2, opened, stop, rising=False)
+        if closed is None:
+            raise ValueError(f"the wordline of read {k} never fell")
+        worst = closed - sense if worst is None else max(worst, closed - sense)
+    if worst is None:
+        raise ValueError("no read's wordline reached half the supply")
+    return worst
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("pattern", "write", "late"):
-        raise SystemExit("usage: post.py pattern|write|late")
+    if len(argv) != 1 or argv[0] not in ("pattern", "write", "late", "leakage", "power", "line"):
+        raise SystemExit("usage: post.py pattern|write|late|leakage|power|line")
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
-    waves = m.read_wrdata(Path(folder) / f"{argv[0]}.txt")
+    folder = Path(folder)
+    log = (folder / "run.log").read_text()
+    m.check_log(log, folder / "run.log")
+    if argv[0] in ("leakage", "power"):
+        return
+    if argv[0] == "line":
+        figures = line_figures(log, m.WEAKEST_SLEW_SHARE)
+        for name, value in figures.items():
+            print(f"{name} = {value:g}")
+        return
+    m.use_column_netlist((folder / "cells.spice").read_text())
+    waves = m.read_wrdata(folder / f"{argv[0]}.txt")
     if argv[0] == "pattern":
         figures = pattern_figures(waves, float(vdd))
     elif argv[0] == "late":
         figures = late_figures(waves, float(vdd))
     else:
-        import typeout
-        figures = write_figures(waves, float(vdd), typeout.WRITE_WORD, m.Timing())
+        figures = write_figures(waves, float(vdd), m.WRITE_WORD, m.Timing())
     for name, value in figures.items():
         print(f"{name} = {value:g}")
 

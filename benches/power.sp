@@ -91,339 +91,339 @@ vtrim2 trim2_src 0 pwl(0.0000n {vdd})
 rtrim2 trim2_src TRIM2 50
 vtrim3 trim3_src 0 pwl(0.0000n {vdd})
 rtrim3 trim3_src TRIM3 50
-.ic v(xdut.xcol0.xb0.q)={vdd} v(xdut.xcol0.xb0.qb)={0}
-.ic v(xdut.xcol1.xb0.q)={0} v(xdut.xcol1.xb0.qb)={vdd}
-.ic v(xdut.xcol2.xb0.q)={vdd} v(xdut.xcol2.xb0.qb)={0}
-.ic v(xdut.xcol3.xb0.q)={0} v(xdut.xcol3.xb0.qb)={vdd}
-.ic v(xdut.xcol4.xb0.q)={vdd} v(xdut.xcol4.xb0.qb)={0}
-.ic v(xdut.xcol5.xb0.q)={0} v(xdut.xcol5.xb0.qb)={vdd}
-.ic v(xdut.xcol6.xb0.q)={vdd} v(xdut.xcol6.xb0.qb)={0}
-.ic v(xdut.xcol7.xb0.q)={0} v(xdut.xcol7.xb0.qb)={vdd}
-.ic v(xdut.xcol8.xb0.q)={vdd} v(xdut.xcol8.xb0.qb)={0}
-.ic v(xdut.xcol9.xb0.q)={0} v(xdut.xcol9.xb0.qb)={vdd}
-.ic v(xdut.xcol10.xb0.q)={vdd} v(xdut.xcol10.xb0.qb)={0}
-.ic v(xdut.xcol11.xb0.q)={0} v(xdut.xcol11.xb0.qb)={vdd}
-.ic v(xdut.xcol12.xb0.q)={vdd} v(xdut.xcol12.xb0.qb)={0}
-.ic v(xdut.xcol13.xb0.q)={0} v(xdut.xcol13.xb0.qb)={vdd}
-.ic v(xdut.xcol14.xb0.q)={vdd} v(xdut.xcol14.xb0.qb)={0}
-.ic v(xdut.xcol15.xb0.q)={0} v(xdut.xcol15.xb0.qb)={vdd}
-.ic v(xdut.xcol0.xb1.q)={0} v(xdut.xcol0.xb1.qb)={vdd}
-.ic v(xdut.xcol1.xb1.q)={vdd} v(xdut.xcol1.xb1.qb)={0}
-.ic v(xdut.xcol2.xb1.q)={0} v(xdut.xcol2.xb1.qb)={vdd}
-.ic v(xdut.xcol3.xb1.q)={vdd} v(xdut.xcol3.xb1.qb)={0}
-.ic v(xdut.xcol4.xb1.q)={0} v(xdut.xcol4.xb1.qb)={vdd}
-.ic v(xdut.xcol5.xb1.q)={vdd} v(xdut.xcol5.xb1.qb)={0}
-.ic v(xdut.xcol6.xb1.q)={0} v(xdut.xcol6.xb1.qb)={vdd}
-.ic v(xdut.xcol7.xb1.q)={vdd} v(xdut.xcol7.xb1.qb)={0}
-.ic v(xdut.xcol8.xb1.q)={0} v(xdut.xcol8.xb1.qb)={vdd}
-.ic v(xdut.xcol9.xb1.q)={vdd} v(xdut.xcol9.xb1.qb)={0}
-.ic v(xdut.xcol10.xb1.q)={0} v(xdut.xcol10.xb1.qb)={vdd}
-.ic v(xdut.xcol11.xb1.q)={vdd} v(xdut.xcol11.xb1.qb)={0}
-.ic v(xdut.xcol12.xb1.q)={0} v(xdut.xcol12.xb1.qb)={vdd}
-.ic v(xdut.xcol13.xb1.q)={vdd} v(xdut.xcol13.xb1.qb)={0}
-.ic v(xdut.xcol14.xb1.q)={0} v(xdut.xcol14.xb1.qb)={vdd}
-.ic v(xdut.xcol15.xb1.q)={vdd} v(xdut.xcol15.xb1.qb)={0}
-.ic v(xdut.xcol0.xb2.q)={vdd} v(xdut.xcol0.xb2.qb)={0}
-.ic v(xdut.xcol1.xb2.q)={0} v(xdut.xcol1.xb2.qb)={vdd}
-.ic v(xdut.xcol2.xb2.q)={vdd} v(xdut.xcol2.xb2.qb)={0}
-.ic v(xdut.xcol3.xb2.q)={0} v(xdut.xcol3.xb2.qb)={vdd}
-.ic v(xdut.xcol4.xb2.q)={vdd} v(xdut.xcol4.xb2.qb)={0}
-.ic v(xdut.xcol5.xb2.q)={0} v(xdut.xcol5.xb2.qb)={vdd}
-.ic v(xdut.xcol6.xb2.q)={vdd} v(xdut.xcol6.xb2.qb)={0}
-.ic v(xdut.xcol7.xb2.q)={0} v(xdut.xcol7.xb2.qb)={vdd}
-.ic v(xdut.xcol8.xb2.q)={vdd} v(xdut.xcol8.xb2.qb)={0}
-.ic v(xdut.xcol9.xb2.q)={0} v(xdut.xcol9.xb2.qb)={vdd}
-.ic v(xdut.xcol10.xb2.q)={vdd} v(xdut.xcol10.xb2.qb)={0}
-.ic v(xdut.xcol11.xb2.q)={0} v(xdut.xcol11.xb2.qb)={vdd}
-.ic v(xdut.xcol12.xb2.q)={vdd} v(xdut.xcol12.xb2.qb)={0}
-.ic v(xdut.xcol13.xb2.q)={0} v(xdut.xcol13.xb2.qb)={vdd}
-.ic v(xdut.xcol14.xb2.q)={vdd} v(xdut.xcol14.xb2.qb)={0}
-.ic v(xdut.xcol15.xb2.q)={0} v(xdut.xcol15.xb2.qb)={vdd}
-.ic v(xdut.xcol0.xb3.q)={0} v(xdut.xcol0.xb3.qb)={vdd}
-.ic v(xdut.xcol1.xb3.q)={vdd} v(xdut.xcol1.xb3.qb)={0}
-.ic v(xdut.xcol2.xb3.q)={0} v(xdut.xcol2.xb3.qb)={vdd}
-.ic v(xdut.xcol3.xb3.q)={vdd} v(xdut.xcol3.xb3.qb)={0}
-.ic v(xdut.xcol4.xb3.q)={0} v(xdut.xcol4.xb3.qb)={vdd}
-.ic v(xdut.xcol5.xb3.q)={vdd} v(xdut.xcol5.xb3.qb)={0}
-.ic v(xdut.xcol6.xb3.q)={0} v(xdut.xcol6.xb3.qb)={vdd}
-.ic v(xdut.xcol7.xb3.q)={vdd} v(xdut.xcol7.xb3.qb)={0}
-.ic v(xdut.xcol8.xb3.q)={0} v(xdut.xcol8.xb3.qb)={vdd}
-.ic v(xdut.xcol9.xb3.q)={vdd} v(xdut.xcol9.xb3.qb)={0}
-.ic v(xdut.xcol10.xb3.q)={0} v(xdut.xcol10.xb3.qb)={vdd}
-.ic v(xdut.xcol11.xb3.q)={vdd} v(xdut.xcol11.xb3.qb)={0}
-.ic v(xdut.xcol12.xb3.q)={0} v(xdut.xcol12.xb3.qb)={vdd}
-.ic v(xdut.xcol13.xb3.q)={vdd} v(xdut.xcol13.xb3.qb)={0}
-.ic v(xdut.xcol14.xb3.q)={0} v(xdut.xcol14.xb3.qb)={vdd}
-.ic v(xdut.xcol15.xb3.q)={vdd} v(xdut.xcol15.xb3.qb)={0}
-.ic v(xdut.xcol0.xb4.q)={vdd} v(xdut.xcol0.xb4.qb)={0}
-.ic v(xdut.xcol1.xb4.q)={0} v(xdut.xcol1.xb4.qb)={vdd}
-.ic v(xdut.xcol2.xb4.q)={vdd} v(xdut.xcol2.xb4.qb)={0}
-.ic v(xdut.xcol3.xb4.q)={0} v(xdut.xcol3.xb4.qb)={vdd}
-.ic v(xdut.xcol4.xb4.q)={vdd} v(xdut.xcol4.xb4.qb)={0}
-.ic v(xdut.xcol5.xb4.q)={0} v(xdut.xcol5.xb4.qb)={vdd}
-.ic v(xdut.xcol6.xb4.q)={vdd} v(xdut.xcol6.xb4.qb)={0}
-.ic v(xdut.xcol7.xb4.q)={0} v(xdut.xcol7.xb4.qb)={vdd}
-.ic v(xdut.xcol8.xb4.q)={vdd} v(xdut.xcol8.xb4.qb)={0}
-.ic v(xdut.xcol9.xb4.q)={0} v(xdut.xcol9.xb4.qb)={vdd}
-.ic v(xdut.xcol10.xb4.q)={vdd} v(xdut.xcol10.xb4.qb)={0}
-.ic v(xdut.xcol11.xb4.q)={0} v(xdut.xcol11.xb4.qb)={vdd}
-.ic v(xdut.xcol12.xb4.q)={vdd} v(xdut.xcol12.xb4.qb)={0}
-.ic v(xdut.xcol13.xb4.q)={0} v(xdut.xcol13.xb4.qb)={vdd}
-.ic v(xdut.xcol14.xb4.q)={vdd} v(xdut.xcol14.xb4.qb)={0}
-.ic v(xdut.xcol15.xb4.q)={0} v(xdut.xcol15.xb4.qb)={vdd}
-.ic v(xdut.xcol0.xb5.q)={0} v(xdut.xcol0.xb5.qb)={vdd}
-.ic v(xdut.xcol1.xb5.q)={vdd} v(xdut.xcol1.xb5.qb)={0}
-.ic v(xdut.xcol2.xb5.q)={0} v(xdut.xcol2.xb5.qb)={vdd}
-.ic v(xdut.xcol3.xb5.q)={vdd} v(xdut.xcol3.xb5.qb)={0}
-.ic v(xdut.xcol4.xb5.q)={0} v(xdut.xcol4.xb5.qb)={vdd}
-.ic v(xdut.xcol5.xb5.q)={vdd} v(xdut.xcol5.xb5.qb)={0}
-.ic v(xdut.xcol6.xb5.q)={0} v(xdut.xcol6.xb5.qb)={vdd}
-.ic v(xdut.xcol7.xb5.q)={vdd} v(xdut.xcol7.xb5.qb)={0}
-.ic v(xdut.xcol8.xb5.q)={0} v(xdut.xcol8.xb5.qb)={vdd}
-.ic v(xdut.xcol9.xb5.q)={vdd} v(xdut.xcol9.xb5.qb)={0}
-.ic v(xdut.xcol10.xb5.q)={0} v(xdut.xcol10.xb5.qb)={vdd}
-.ic v(xdut.xcol11.xb5.q)={vdd} v(xdut.xcol11.xb5.qb)={0}
-.ic v(xdut.xcol12.xb5.q)={0} v(xdut.xcol12.xb5.qb)={vdd}
-.ic v(xdut.xcol13.xb5.q)={vdd} v(xdut.xcol13.xb5.qb)={0}
-.ic v(xdut.xcol14.xb5.q)={0} v(xdut.xcol14.xb5.qb)={vdd}
-.ic v(xdut.xcol15.xb5.q)={vdd} v(xdut.xcol15.xb5.qb)={0}
-.ic v(xdut.xcol0.xb6.q)={vdd} v(xdut.xcol0.xb6.qb)={0}
-.ic v(xdut.xcol1.xb6.q)={0} v(xdut.xcol1.xb6.qb)={vdd}
-.ic v(xdut.xcol2.xb6.q)={vdd} v(xdut.xcol2.xb6.qb)={0}
-.ic v(xdut.xcol3.xb6.q)={0} v(xdut.xcol3.xb6.qb)={vdd}
-.ic v(xdut.xcol4.xb6.q)={vdd} v(xdut.xcol4.xb6.qb)={0}
-.ic v(xdut.xcol5.xb6.q)={0} v(xdut.xcol5.xb6.qb)={vdd}
-.ic v(xdut.xcol6.xb6.q)={vdd} v(xdut.xcol6.xb6.qb)={0}
-.ic v(xdut.xcol7.xb6.q)={0} v(xdut.xcol7.xb6.qb)={vdd}
-.ic v(xdut.xcol8.xb6.q)={vdd} v(xdut.xcol8.xb6.qb)={0}
-.ic v(xdut.xcol9.xb6.q)={0} v(xdut.xcol9.xb6.qb)={vdd}
-.ic v(xdut.xcol10.xb6.q)={vdd} v(xdut.xcol10.xb6.qb)={0}
-.ic v(xdut.xcol11.xb6.q)={0} v(xdut.xcol11.xb6.qb)={vdd}
-.ic v(xdut.xcol12.xb6.q)={vdd} v(xdut.xcol12.xb6.qb)={0}
-.ic v(xdut.xcol13.xb6.q)={0} v(xdut.xcol13.xb6.qb)={vdd}
-.ic v(xdut.xcol14.xb6.q)={vdd} v(xdut.xcol14.xb6.qb)={0}
-.ic v(xdut.xcol15.xb6.q)={0} v(xdut.xcol15.xb6.qb)={vdd}
-.ic v(xdut.xcol0.xb7.q)={0} v(xdut.xcol0.xb7.qb)={vdd}
-.ic v(xdut.xcol1.xb7.q)={vdd} v(xdut.xcol1.xb7.qb)={0}
-.ic v(xdut.xcol2.xb7.q)={0} v(xdut.xcol2.xb7.qb)={vdd}
-.ic v(xdut.xcol3.xb7.q)={vdd} v(xdut.xcol3.xb7.qb)={0}
-.ic v(xdut.xcol4.xb7.q)={0} v(xdut.xcol4.xb7.qb)={vdd}
-.ic v(xdut.xcol5.xb7.q)={vdd} v(xdut.xcol5.xb7.qb)={0}
-.ic v(xdut.xcol6.xb7.q)={0} v(xdut.xcol6.xb7.qb)={vdd}
-.ic v(xdut.xcol7.xb7.q)={vdd} v(xdut.xcol7.xb7.qb)={0}
-.ic v(xdut.xcol8.xb7.q)={0} v(xdut.xcol8.xb7.qb)={vdd}
-.ic v(xdut.xcol9.xb7.q)={vdd} v(xdut.xcol9.xb7.qb)={0}
-.ic v(xdut.xcol10.xb7.q)={0} v(xdut.xcol10.xb7.qb)={vdd}
-.ic v(xdut.xcol11.xb7.q)={vdd} v(xdut.xcol11.xb7.qb)={0}
-.ic v(xdut.xcol12.xb7.q)={0} v(xdut.xcol12.xb7.qb)={vdd}
-.ic v(xdut.xcol13.xb7.q)={vdd} v(xdut.xcol13.xb7.qb)={0}
-.ic v(xdut.xcol14.xb7.q)={0} v(xdut.xcol14.xb7.qb)={vdd}
-.ic v(xdut.xcol15.xb7.q)={vdd} v(xdut.xcol15.xb7.qb)={0}
-.ic v(xdut.xcol0.xb8.q)={vdd} v(xdut.xcol0.xb8.qb)={0}
-.ic v(xdut.xcol1.xb8.q)={0} v(xdut.xcol1.xb8.qb)={vdd}
-.ic v(xdut.xcol2.xb8.q)={vdd} v(xdut.xcol2.xb8.qb)={0}
-.ic v(xdut.xcol3.xb8.q)={0} v(xdut.xcol3.xb8.qb)={vdd}
-.ic v(xdut.xcol4.xb8.q)={vdd} v(xdut.xcol4.xb8.qb)={0}
-.ic v(xdut.xcol5.xb8.q)={0} v(xdut.xcol5.xb8.qb)={vdd}
-.ic v(xdut.xcol6.xb8.q)={vdd} v(xdut.xcol6.xb8.qb)={0}
-.ic v(xdut.xcol7.xb8.q)={0} v(xdut.xcol7.xb8.qb)={vdd}
-.ic v(xdut.xcol8.xb8.q)={vdd} v(xdut.xcol8.xb8.qb)={0}
-.ic v(xdut.xcol9.xb8.q)={0} v(xdut.xcol9.xb8.qb)={vdd}
-.ic v(xdut.xcol10.xb8.q)={vdd} v(xdut.xcol10.xb8.qb)={0}
-.ic v(xdut.xcol11.xb8.q)={0} v(xdut.xcol11.xb8.qb)={vdd}
-.ic v(xdut.xcol12.xb8.q)={vdd} v(xdut.xcol12.xb8.qb)={0}
-.ic v(xdut.xcol13.xb8.q)={0} v(xdut.xcol13.xb8.qb)={vdd}
-.ic v(xdut.xcol14.xb8.q)={vdd} v(xdut.xcol14.xb8.qb)={0}
-.ic v(xdut.xcol15.xb8.q)={0} v(xdut.xcol15.xb8.qb)={vdd}
-.ic v(xdut.xcol0.xb9.q)={0} v(xdut.xcol0.xb9.qb)={vdd}
-.ic v(xdut.xcol1.xb9.q)={vdd} v(xdut.xcol1.xb9.qb)={0}
-.ic v(xdut.xcol2.xb9.q)={0} v(xdut.xcol2.xb9.qb)={vdd}
-.ic v(xdut.xcol3.xb9.q)={vdd} v(xdut.xcol3.xb9.qb)={0}
-.ic v(xdut.xcol4.xb9.q)={0} v(xdut.xcol4.xb9.qb)={vdd}
-.ic v(xdut.xcol5.xb9.q)={vdd} v(xdut.xcol5.xb9.qb)={0}
-.ic v(xdut.xcol6.xb9.q)={0} v(xdut.xcol6.xb9.qb)={vdd}
-.ic v(xdut.xcol7.xb9.q)={vdd} v(xdut.xcol7.xb9.qb)={0}
-.ic v(xdut.xcol8.xb9.q)={0} v(xdut.xcol8.xb9.qb)={vdd}
-.ic v(xdut.xcol9.xb9.q)={vdd} v(xdut.xcol9.xb9.qb)={0}
-.ic v(xdut.xcol10.xb9.q)={0} v(xdut.xcol10.xb9.qb)={vdd}
-.ic v(xdut.xcol11.xb9.q)={vdd} v(xdut.xcol11.xb9.qb)={0}
-.ic v(xdut.xcol12.xb9.q)={0} v(xdut.xcol12.xb9.qb)={vdd}
-.ic v(xdut.xcol13.xb9.q)={vdd} v(xdut.xcol13.xb9.qb)={0}
-.ic v(xdut.xcol14.xb9.q)={0} v(xdut.xcol14.xb9.qb)={vdd}
-.ic v(xdut.xcol15.xb9.q)={vdd} v(xdut.xcol15.xb9.qb)={0}
-.ic v(xdut.xcol0.xb10.q)={vdd} v(xdut.xcol0.xb10.qb)={0}
-.ic v(xdut.xcol1.xb10.q)={0} v(xdut.xcol1.xb10.qb)={vdd}
-.ic v(xdut.xcol2.xb10.q)={vdd} v(xdut.xcol2.xb10.qb)={0}
-.ic v(xdut.xcol3.xb10.q)={0} v(xdut.xcol3.xb10.qb)={vdd}
-.ic v(xdut.xcol4.xb10.q)={vdd} v(xdut.xcol4.xb10.qb)={0}
-.ic v(xdut.xcol5.xb10.q)={0} v(xdut.xcol5.xb10.qb)={vdd}
-.ic v(xdut.xcol6.xb10.q)={vdd} v(xdut.xcol6.xb10.qb)={0}
-.ic v(xdut.xcol7.xb10.q)={0} v(xdut.xcol7.xb10.qb)={vdd}
-.ic v(xdut.xcol8.xb10.q)={vdd} v(xdut.xcol8.xb10.qb)={0}
-.ic v(xdut.xcol9.xb10.q)={0} v(xdut.xcol9.xb10.qb)={vdd}
-.ic v(xdut.xcol10.xb10.q)={vdd} v(xdut.xcol10.xb10.qb)={0}
-.ic v(xdut.xcol11.xb10.q)={0} v(xdut.xcol11.xb10.qb)={vdd}
-.ic v(xdut.xcol12.xb10.q)={vdd} v(xdut.xcol12.xb10.qb)={0}
-.ic v(xdut.xcol13.xb10.q)={0} v(xdut.xcol13.xb10.qb)={vdd}
-.ic v(xdut.xcol14.xb10.q)={vdd} v(xdut.xcol14.xb10.qb)={0}
-.ic v(xdut.xcol15.xb10.q)={0} v(xdut.xcol15.xb10.qb)={vdd}
-.ic v(xdut.xcol0.xb11.q)={0} v(xdut.xcol0.xb11.qb)={vdd}
-.ic v(xdut.xcol1.xb11.q)={vdd} v(xdut.xcol1.xb11.qb)={0}
-.ic v(xdut.xcol2.xb11.q)={0} v(xdut.xcol2.xb11.qb)={vdd}
-.ic v(xdut.xcol3.xb11.q)={vdd} v(xdut.xcol3.xb11.qb)={0}
-.ic v(xdut.xcol4.xb11.q)={0} v(xdut.xcol4.xb11.qb)={vdd}
-.ic v(xdut.xcol5.xb11.q)={vdd} v(xdut.xcol5.xb11.qb)={0}
-.ic v(xdut.xcol6.xb11.q)={0} v(xdut.xcol6.xb11.qb)={vdd}
-.ic v(xdut.xcol7.xb11.q)={vdd} v(xdut.xcol7.xb11.qb)={0}
-.ic v(xdut.xcol8.xb11.q)={0} v(xdut.xcol8.xb11.qb)={vdd}
-.ic v(xdut.xcol9.xb11.q)={vdd} v(xdut.xcol9.xb11.qb)={0}
-.ic v(xdut.xcol10.xb11.q)={0} v(xdut.xcol10.xb11.qb)={vdd}
-.ic v(xdut.xcol11.xb11.q)={vdd} v(xdut.xcol11.xb11.qb)={0}
-.ic v(xdut.xcol12.xb11.q)={0} v(xdut.xcol12.xb11.qb)={vdd}
-.ic v(xdut.xcol13.xb11.q)={vdd} v(xdut.xcol13.xb11.qb)={0}
-.ic v(xdut.xcol14.xb11.q)={0} v(xdut.xcol14.xb11.qb)={vdd}
-.ic v(xdut.xcol15.xb11.q)={vdd} v(xdut.xcol15.xb11.qb)={0}
-.ic v(xdut.xcol0.xb12.q)={vdd} v(xdut.xcol0.xb12.qb)={0}
-.ic v(xdut.xcol1.xb12.q)={0} v(xdut.xcol1.xb12.qb)={vdd}
-.ic v(xdut.xcol2.xb12.q)={vdd} v(xdut.xcol2.xb12.qb)={0}
-.ic v(xdut.xcol3.xb12.q)={0} v(xdut.xcol3.xb12.qb)={vdd}
-.ic v(xdut.xcol4.xb12.q)={vdd} v(xdut.xcol4.xb12.qb)={0}
-.ic v(xdut.xcol5.xb12.q)={0} v(xdut.xcol5.xb12.qb)={vdd}
-.ic v(xdut.xcol6.xb12.q)={vdd} v(xdut.xcol6.xb12.qb)={0}
-.ic v(xdut.xcol7.xb12.q)={0} v(xdut.xcol7.xb12.qb)={vdd}
-.ic v(xdut.xcol8.xb12.q)={vdd} v(xdut.xcol8.xb12.qb)={0}
-.ic v(xdut.xcol9.xb12.q)={0} v(xdut.xcol9.xb12.qb)={vdd}
-.ic v(xdut.xcol10.xb12.q)={vdd} v(xdut.xcol10.xb12.qb)={0}
-.ic v(xdut.xcol11.xb12.q)={0} v(xdut.xcol11.xb12.qb)={vdd}
-.ic v(xdut.xcol12.xb12.q)={vdd} v(xdut.xcol12.xb12.qb)={0}
-.ic v(xdut.xcol13.xb12.q)={0} v(xdut.xcol13.xb12.qb)={vdd}
-.ic v(xdut.xcol14.xb12.q)={vdd} v(xdut.xcol14.xb12.qb)={0}
-.ic v(xdut.xcol15.xb12.q)={0} v(xdut.xcol15.xb12.qb)={vdd}
-.ic v(xdut.xcol0.xb13.q)={0} v(xdut.xcol0.xb13.qb)={vdd}
-.ic v(xdut.xcol1.xb13.q)={vdd} v(xdut.xcol1.xb13.qb)={0}
-.ic v(xdut.xcol2.xb13.q)={0} v(xdut.xcol2.xb13.qb)={vdd}
-.ic v(xdut.xcol3.xb13.q)={vdd} v(xdut.xcol3.xb13.qb)={0}
-.ic v(xdut.xcol4.xb13.q)={0} v(xdut.xcol4.xb13.qb)={vdd}
-.ic v(xdut.xcol5.xb13.q)={vdd} v(xdut.xcol5.xb13.qb)={0}
-.ic v(xdut.xcol6.xb13.q)={0} v(xdut.xcol6.xb13.qb)={vdd}
-.ic v(xdut.xcol7.xb13.q)={vdd} v(xdut.xcol7.xb13.qb)={0}
-.ic v(xdut.xcol8.xb13.q)={0} v(xdut.xcol8.xb13.qb)={vdd}
-.ic v(xdut.xcol9.xb13.q)={vdd} v(xdut.xcol9.xb13.qb)={0}
-.ic v(xdut.xcol10.xb13.q)={0} v(xdut.xcol10.xb13.qb)={vdd}
-.ic v(xdut.xcol11.xb13.q)={vdd} v(xdut.xcol11.xb13.qb)={0}
-.ic v(xdut.xcol12.xb13.q)={0} v(xdut.xcol12.xb13.qb)={vdd}
-.ic v(xdut.xcol13.xb13.q)={vdd} v(xdut.xcol13.xb13.qb)={0}
-.ic v(xdut.xcol14.xb13.q)={0} v(xdut.xcol14.xb13.qb)={vdd}
-.ic v(xdut.xcol15.xb13.q)={vdd} v(xdut.xcol15.xb13.qb)={0}
-.ic v(xdut.xcol0.xb14.q)={vdd} v(xdut.xcol0.xb14.qb)={0}
-.ic v(xdut.xcol1.xb14.q)={0} v(xdut.xcol1.xb14.qb)={vdd}
-.ic v(xdut.xcol2.xb14.q)={vdd} v(xdut.xcol2.xb14.qb)={0}
-.ic v(xdut.xcol3.xb14.q)={0} v(xdut.xcol3.xb14.qb)={vdd}
-.ic v(xdut.xcol4.xb14.q)={vdd} v(xdut.xcol4.xb14.qb)={0}
-.ic v(xdut.xcol5.xb14.q)={0} v(xdut.xcol5.xb14.qb)={vdd}
-.ic v(xdut.xcol6.xb14.q)={vdd} v(xdut.xcol6.xb14.qb)={0}
-.ic v(xdut.xcol7.xb14.q)={0} v(xdut.xcol7.xb14.qb)={vdd}
-.ic v(xdut.xcol8.xb14.q)={vdd} v(xdut.xcol8.xb14.qb)={0}
-.ic v(xdut.xcol9.xb14.q)={0} v(xdut.xcol9.xb14.qb)={vdd}
-.ic v(xdut.xcol10.xb14.q)={vdd} v(xdut.xcol10.xb14.qb)={0}
-.ic v(xdut.xcol11.xb14.q)={0} v(xdut.xcol11.xb14.qb)={vdd}
-.ic v(xdut.xcol12.xb14.q)={vdd} v(xdut.xcol12.xb14.qb)={0}
-.ic v(xdut.xcol13.xb14.q)={0} v(xdut.xcol13.xb14.qb)={vdd}
-.ic v(xdut.xcol14.xb14.q)={vdd} v(xdut.xcol14.xb14.qb)={0}
-.ic v(xdut.xcol15.xb14.q)={0} v(xdut.xcol15.xb14.qb)={vdd}
-.ic v(xdut.xcol0.xb15.q)={0} v(xdut.xcol0.xb15.qb)={vdd}
-.ic v(xdut.xcol1.xb15.q)={vdd} v(xdut.xcol1.xb15.qb)={0}
-.ic v(xdut.xcol2.xb15.q)={0} v(xdut.xcol2.xb15.qb)={vdd}
-.ic v(xdut.xcol3.xb15.q)={vdd} v(xdut.xcol3.xb15.qb)={0}
-.ic v(xdut.xcol4.xb15.q)={0} v(xdut.xcol4.xb15.qb)={vdd}
-.ic v(xdut.xcol5.xb15.q)={vdd} v(xdut.xcol5.xb15.qb)={0}
-.ic v(xdut.xcol6.xb15.q)={0} v(xdut.xcol6.xb15.qb)={vdd}
-.ic v(xdut.xcol7.xb15.q)={vdd} v(xdut.xcol7.xb15.qb)={0}
-.ic v(xdut.xcol8.xb15.q)={0} v(xdut.xcol8.xb15.qb)={vdd}
-.ic v(xdut.xcol9.xb15.q)={vdd} v(xdut.xcol9.xb15.qb)={0}
-.ic v(xdut.xcol10.xb15.q)={0} v(xdut.xcol10.xb15.qb)={vdd}
-.ic v(xdut.xcol11.xb15.q)={vdd} v(xdut.xcol11.xb15.qb)={0}
-.ic v(xdut.xcol12.xb15.q)={0} v(xdut.xcol12.xb15.qb)={vdd}
-.ic v(xdut.xcol13.xb15.q)={vdd} v(xdut.xcol13.xb15.qb)={0}
-.ic v(xdut.xcol14.xb15.q)={0} v(xdut.xcol14.xb15.qb)={vdd}
-.ic v(xdut.xcol15.xb15.q)={vdd} v(xdut.xcol15.xb15.qb)={0}
-.ic v(xdut.xctl.xq0.qi)={vdd} v(xdut.xctl.xq0.qn)={0}
+.ic v(xdut.xcol0.xb0_q)={vdd} v(xdut.xcol0.xb0_qb)={0}
+.ic v(xdut.xcol1.xb0_q)={0} v(xdut.xcol1.xb0_qb)={vdd}
+.ic v(xdut.xcol2.xb0_q)={vdd} v(xdut.xcol2.xb0_qb)={0}
+.ic v(xdut.xcol3.xb0_q)={0} v(xdut.xcol3.xb0_qb)={vdd}
+.ic v(xdut.xcol4.xb0_q)={vdd} v(xdut.xcol4.xb0_qb)={0}
+.ic v(xdut.xcol5.xb0_q)={0} v(xdut.xcol5.xb0_qb)={vdd}
+.ic v(xdut.xcol6.xb0_q)={vdd} v(xdut.xcol6.xb0_qb)={0}
+.ic v(xdut.xcol7.xb0_q)={0} v(xdut.xcol7.xb0_qb)={vdd}
+.ic v(xdut.xcol8.xb0_q)={vdd} v(xdut.xcol8.xb0_qb)={0}
+.ic v(xdut.xcol9.xb0_q)={0} v(xdut.xcol9.xb0_qb)={vdd}
+.ic v(xdut.xcol10.xb0_q)={vdd} v(xdut.xcol10.xb0_qb)={0}
+.ic v(xdut.xcol11.xb0_q)={0} v(xdut.xcol11.xb0_qb)={vdd}
+.ic v(xdut.xcol12.xb0_q)={vdd} v(xdut.xcol12.xb0_qb)={0}
+.ic v(xdut.xcol13.xb0_q)={0} v(xdut.xcol13.xb0_qb)={vdd}
+.ic v(xdut.xcol14.xb0_q)={vdd} v(xdut.xcol14.xb0_qb)={0}
+.ic v(xdut.xcol15.xb0_q)={0} v(xdut.xcol15.xb0_qb)={vdd}
+.ic v(xdut.xcol0.xb1_q)={0} v(xdut.xcol0.xb1_qb)={vdd}
+.ic v(xdut.xcol1.xb1_q)={vdd} v(xdut.xcol1.xb1_qb)={0}
+.ic v(xdut.xcol2.xb1_q)={0} v(xdut.xcol2.xb1_qb)={vdd}
+.ic v(xdut.xcol3.xb1_q)={vdd} v(xdut.xcol3.xb1_qb)={0}
+.ic v(xdut.xcol4.xb1_q)={0} v(xdut.xcol4.xb1_qb)={vdd}
+.ic v(xdut.xcol5.xb1_q)={vdd} v(xdut.xcol5.xb1_qb)={0}
+.ic v(xdut.xcol6.xb1_q)={0} v(xdut.xcol6.xb1_qb)={vdd}
+.ic v(xdut.xcol7.xb1_q)={vdd} v(xdut.xcol7.xb1_qb)={0}
+.ic v(xdut.xcol8.xb1_q)={0} v(xdut.xcol8.xb1_qb)={vdd}
+.ic v(xdut.xcol9.xb1_q)={vdd} v(xdut.xcol9.xb1_qb)={0}
+.ic v(xdut.xcol10.xb1_q)={0} v(xdut.xcol10.xb1_qb)={vdd}
+.ic v(xdut.xcol11.xb1_q)={vdd} v(xdut.xcol11.xb1_qb)={0}
+.ic v(xdut.xcol12.xb1_q)={0} v(xdut.xcol12.xb1_qb)={vdd}
+.ic v(xdut.xcol13.xb1_q)={vdd} v(xdut.xcol13.xb1_qb)={0}
+.ic v(xdut.xcol14.xb1_q)={0} v(xdut.xcol14.xb1_qb)={vdd}
+.ic v(xdut.xcol15.xb1_q)={vdd} v(xdut.xcol15.xb1_qb)={0}
+.ic v(xdut.xcol0.xb2_q)={vdd} v(xdut.xcol0.xb2_qb)={0}
+.ic v(xdut.xcol1.xb2_q)={0} v(xdut.xcol1.xb2_qb)={vdd}
+.ic v(xdut.xcol2.xb2_q)={vdd} v(xdut.xcol2.xb2_qb)={0}
+.ic v(xdut.xcol3.xb2_q)={0} v(xdut.xcol3.xb2_qb)={vdd}
+.ic v(xdut.xcol4.xb2_q)={vdd} v(xdut.xcol4.xb2_qb)={0}
+.ic v(xdut.xcol5.xb2_q)={0} v(xdut.xcol5.xb2_qb)={vdd}
+.ic v(xdut.xcol6.xb2_q)={vdd} v(xdut.xcol6.xb2_qb)={0}
+.ic v(xdut.xcol7.xb2_q)={0} v(xdut.xcol7.xb2_qb)={vdd}
+.ic v(xdut.xcol8.xb2_q)={vdd} v(xdut.xcol8.xb2_qb)={0}
+.ic v(xdut.xcol9.xb2_q)={0} v(xdut.xcol9.xb2_qb)={vdd}
+.ic v(xdut.xcol10.xb2_q)={vdd} v(xdut.xcol10.xb2_qb)={0}
+.ic v(xdut.xcol11.xb2_q)={0} v(xdut.xcol11.xb2_qb)={vdd}
+.ic v(xdut.xcol12.xb2_q)={vdd} v(xdut.xcol12.xb2_qb)={0}
+.ic v(xdut.xcol13.xb2_q)={0} v(xdut.xcol13.xb2_qb)={vdd}
+.ic v(xdut.xcol14.xb2_q)={vdd} v(xdut.xcol14.xb2_qb)={0}
+.ic v(xdut.xcol15.xb2_q)={0} v(xdut.xcol15.xb2_qb)={vdd}
+.ic v(xdut.xcol0.xb3_q)={0} v(xdut.xcol0.xb3_qb)={vdd}
+.ic v(xdut.xcol1.xb3_q)={vdd} v(xdut.xcol1.xb3_qb)={0}
+.ic v(xdut.xcol2.xb3_q)={0} v(xdut.xcol2.xb3_qb)={vdd}
+.ic v(xdut.xcol3.xb3_q)={vdd} v(xdut.xcol3.xb3_qb)={0}
+.ic v(xdut.xcol4.xb3_q)={0} v(xdut.xcol4.xb3_qb)={vdd}
+.ic v(xdut.xcol5.xb3_q)={vdd} v(xdut.xcol5.xb3_qb)={0}
+.ic v(xdut.xcol6.xb3_q)={0} v(xdut.xcol6.xb3_qb)={vdd}
+.ic v(xdut.xcol7.xb3_q)={vdd} v(xdut.xcol7.xb3_qb)={0}
+.ic v(xdut.xcol8.xb3_q)={0} v(xdut.xcol8.xb3_qb)={vdd}
+.ic v(xdut.xcol9.xb3_q)={vdd} v(xdut.xcol9.xb3_qb)={0}
+.ic v(xdut.xcol10.xb3_q)={0} v(xdut.xcol10.xb3_qb)={vdd}
+.ic v(xdut.xcol11.xb3_q)={vdd} v(xdut.xcol11.xb3_qb)={0}
+.ic v(xdut.xcol12.xb3_q)={0} v(xdut.xcol12.xb3_qb)={vdd}
+.ic v(xdut.xcol13.xb3_q)={vdd} v(xdut.xcol13.xb3_qb)={0}
+.ic v(xdut.xcol14.xb3_q)={0} v(xdut.xcol14.xb3_qb)={vdd}
+.ic v(xdut.xcol15.xb3_q)={vdd} v(xdut.xcol15.xb3_qb)={0}
+.ic v(xdut.xcol0.xb4_q)={vdd} v(xdut.xcol0.xb4_qb)={0}
+.ic v(xdut.xcol1.xb4_q)={0} v(xdut.xcol1.xb4_qb)={vdd}
+.ic v(xdut.xcol2.xb4_q)={vdd} v(xdut.xcol2.xb4_qb)={0}
+.ic v(xdut.xcol3.xb4_q)={0} v(xdut.xcol3.xb4_qb)={vdd}
+.ic v(xdut.xcol4.xb4_q)={vdd} v(xdut.xcol4.xb4_qb)={0}
+.ic v(xdut.xcol5.xb4_q)={0} v(xdut.xcol5.xb4_qb)={vdd}
+.ic v(xdut.xcol6.xb4_q)={vdd} v(xdut.xcol6.xb4_qb)={0}
+.ic v(xdut.xcol7.xb4_q)={0} v(xdut.xcol7.xb4_qb)={vdd}
+.ic v(xdut.xcol8.xb4_q)={vdd} v(xdut.xcol8.xb4_qb)={0}
+.ic v(xdut.xcol9.xb4_q)={0} v(xdut.xcol9.xb4_qb)={vdd}
+.ic v(xdut.xcol10.xb4_q)={vdd} v(xdut.xcol10.xb4_qb)={0}
+.ic v(xdut.xcol11.xb4_q)={0} v(xdut.xcol11.xb4_qb)={vdd}
+.ic v(xdut.xcol12.xb4_q)={vdd} v(xdut.xcol12.xb4_qb)={0}
+.ic v(xdut.xcol13.xb4_q)={0} v(xdut.xcol13.xb4_qb)={vdd}
+.ic v(xdut.xcol14.xb4_q)={vdd} v(xdut.xcol14.xb4_qb)={0}
+.ic v(xdut.xcol15.xb4_q)={0} v(xdut.xcol15.xb4_qb)={vdd}
+.ic v(xdut.xcol0.xb5_q)={0} v(xdut.xcol0.xb5_qb)={vdd}
+.ic v(xdut.xcol1.xb5_q)={vdd} v(xdut.xcol1.xb5_qb)={0}
+.ic v(xdut.xcol2.xb5_q)={0} v(xdut.xcol2.xb5_qb)={vdd}
+.ic v(xdut.xcol3.xb5_q)={vdd} v(xdut.xcol3.xb5_qb)={0}
+.ic v(xdut.xcol4.xb5_q)={0} v(xdut.xcol4.xb5_qb)={vdd}
+.ic v(xdut.xcol5.xb5_q)={vdd} v(xdut.xcol5.xb5_qb)={0}
+.ic v(xdut.xcol6.xb5_q)={0} v(xdut.xcol6.xb5_qb)={vdd}
+.ic v(xdut.xcol7.xb5_q)={vdd} v(xdut.xcol7.xb5_qb)={0}
+.ic v(xdut.xcol8.xb5_q)={0} v(xdut.xcol8.xb5_qb)={vdd}
+.ic v(xdut.xcol9.xb5_q)={vdd} v(xdut.xcol9.xb5_qb)={0}
+.ic v(xdut.xcol10.xb5_q)={0} v(xdut.xcol10.xb5_qb)={vdd}
+.ic v(xdut.xcol11.xb5_q)={vdd} v(xdut.xcol11.xb5_qb)={0}
+.ic v(xdut.xcol12.xb5_q)={0} v(xdut.xcol12.xb5_qb)={vdd}
+.ic v(xdut.xcol13.xb5_q)={vdd} v(xdut.xcol13.xb5_qb)={0}
+.ic v(xdut.xcol14.xb5_q)={0} v(xdut.xcol14.xb5_qb)={vdd}
+.ic v(xdut.xcol15.xb5_q)={vdd} v(xdut.xcol15.xb5_qb)={0}
+.ic v(xdut.xcol0.xb6_q)={vdd} v(xdut.xcol0.xb6_qb)={0}
+.ic v(xdut.xcol1.xb6_q)={0} v(xdut.xcol1.xb6_qb)={vdd}
+.ic v(xdut.xcol2.xb6_q)={vdd} v(xdut.xcol2.xb6_qb)={0}
+.ic v(xdut.xcol3.xb6_q)={0} v(xdut.xcol3.xb6_qb)={vdd}
+.ic v(xdut.xcol4.xb6_q)={vdd} v(xdut.xcol4.xb6_qb)={0}
+.ic v(xdut.xcol5.xb6_q)={0} v(xdut.xcol5.xb6_qb)={vdd}
+.ic v(xdut.xcol6.xb6_q)={vdd} v(xdut.xcol6.xb6_qb)={0}
+.ic v(xdut.xcol7.xb6_q)={0} v(xdut.xcol7.xb6_qb)={vdd}
+.ic v(xdut.xcol8.xb6_q)={vdd} v(xdut.xcol8.xb6_qb)={0}
+.ic v(xdut.xcol9.xb6_q)={0} v(xdut.xcol9.xb6_qb)={vdd}
+.ic v(xdut.xcol10.xb6_q)={vdd} v(xdut.xcol10.xb6_qb)={0}
+.ic v(xdut.xcol11.xb6_q)={0} v(xdut.xcol11.xb6_qb)={vdd}
+.ic v(xdut.xcol12.xb6_q)={vdd} v(xdut.xcol12.xb6_qb)={0}
+.ic v(xdut.xcol13.xb6_q)={0} v(xdut.xcol13.xb6_qb)={vdd}
+.ic v(xdut.xcol14.xb6_q)={vdd} v(xdut.xcol14.xb6_qb)={0}
+.ic v(xdut.xcol15.xb6_q)={0} v(xdut.xcol15.xb6_qb)={vdd}
+.ic v(xdut.xcol0.xb7_q)={0} v(xdut.xcol0.xb7_qb)={vdd}
+.ic v(xdut.xcol1.xb7_q)={vdd} v(xdut.xcol1.xb7_qb)={0}
+.ic v(xdut.xcol2.xb7_q)={0} v(xdut.xcol2.xb7_qb)={vdd}
+.ic v(xdut.xcol3.xb7_q)={vdd} v(xdut.xcol3.xb7_qb)={0}
+.ic v(xdut.xcol4.xb7_q)={0} v(xdut.xcol4.xb7_qb)={vdd}
+.ic v(xdut.xcol5.xb7_q)={vdd} v(xdut.xcol5.xb7_qb)={0}
+.ic v(xdut.xcol6.xb7_q)={0} v(xdut.xcol6.xb7_qb)={vdd}
+.ic v(xdut.xcol7.xb7_q)={vdd} v(xdut.xcol7.xb7_qb)={0}
+.ic v(xdut.xcol8.xb7_q)={0} v(xdut.xcol8.xb7_qb)={vdd}
+.ic v(xdut.xcol9.xb7_q)={vdd} v(xdut.xcol9.xb7_qb)={0}
+.ic v(xdut.xcol10.xb7_q)={0} v(xdut.xcol10.xb7_qb)={vdd}
+.ic v(xdut.xcol11.xb7_q)={vdd} v(xdut.xcol11.xb7_qb)={0}
+.ic v(xdut.xcol12.xb7_q)={0} v(xdut.xcol12.xb7_qb)={vdd}
+.ic v(xdut.xcol13.xb7_q)={vdd} v(xdut.xcol13.xb7_qb)={0}
+.ic v(xdut.xcol14.xb7_q)={0} v(xdut.xcol14.xb7_qb)={vdd}
+.ic v(xdut.xcol15.xb7_q)={vdd} v(xdut.xcol15.xb7_qb)={0}
+.ic v(xdut.xcol0.xb8_q)={vdd} v(xdut.xcol0.xb8_qb)={0}
+.ic v(xdut.xcol1.xb8_q)={0} v(xdut.xcol1.xb8_qb)={vdd}
+.ic v(xdut.xcol2.xb8_q)={vdd} v(xdut.xcol2.xb8_qb)={0}
+.ic v(xdut.xcol3.xb8_q)={0} v(xdut.xcol3.xb8_qb)={vdd}
+.ic v(xdut.xcol4.xb8_q)={vdd} v(xdut.xcol4.xb8_qb)={0}
+.ic v(xdut.xcol5.xb8_q)={0} v(xdut.xcol5.xb8_qb)={vdd}
+.ic v(xdut.xcol6.xb8_q)={vdd} v(xdut.xcol6.xb8_qb)={0}
+.ic v(xdut.xcol7.xb8_q)={0} v(xdut.xcol7.xb8_qb)={vdd}
+.ic v(xdut.xcol8.xb8_q)={vdd} v(xdut.xcol8.xb8_qb)={0}
+.ic v(xdut.xcol9.xb8_q)={0} v(xdut.xcol9.xb8_qb)={vdd}
+.ic v(xdut.xcol10.xb8_q)={vdd} v(xdut.xcol10.xb8_qb)={0}
+.ic v(xdut.xcol11.xb8_q)={0} v(xdut.xcol11.xb8_qb)={vdd}
+.ic v(xdut.xcol12.xb8_q)={vdd} v(xdut.xcol12.xb8_qb)={0}
+.ic v(xdut.xcol13.xb8_q)={0} v(xdut.xcol13.xb8_qb)={vdd}
+.ic v(xdut.xcol14.xb8_q)={vdd} v(xdut.xcol14.xb8_qb)={0}
+.ic v(xdut.xcol15.xb8_q)={0} v(xdut.xcol15.xb8_qb)={vdd}
+.ic v(xdut.xcol0.xb9_q)={0} v(xdut.xcol0.xb9_qb)={vdd}
+.ic v(xdut.xcol1.xb9_q)={vdd} v(xdut.xcol1.xb9_qb)={0}
+.ic v(xdut.xcol2.xb9_q)={0} v(xdut.xcol2.xb9_qb)={vdd}
+.ic v(xdut.xcol3.xb9_q)={vdd} v(xdut.xcol3.xb9_qb)={0}
+.ic v(xdut.xcol4.xb9_q)={0} v(xdut.xcol4.xb9_qb)={vdd}
+.ic v(xdut.xcol5.xb9_q)={vdd} v(xdut.xcol5.xb9_qb)={0}
+.ic v(xdut.xcol6.xb9_q)={0} v(xdut.xcol6.xb9_qb)={vdd}
+.ic v(xdut.xcol7.xb9_q)={vdd} v(xdut.xcol7.xb9_qb)={0}
+.ic v(xdut.xcol8.xb9_q)={0} v(xdut.xcol8.xb9_qb)={vdd}
+.ic v(xdut.xcol9.xb9_q)={vdd} v(xdut.xcol9.xb9_qb)={0}
+.ic v(xdut.xcol10.xb9_q)={0} v(xdut.xcol10.xb9_qb)={vdd}
+.ic v(xdut.xcol11.xb9_q)={vdd} v(xdut.xcol11.xb9_qb)={0}
+.ic v(xdut.xcol12.xb9_q)={0} v(xdut.xcol12.xb9_qb)={vdd}
+.ic v(xdut.xcol13.xb9_q)={vdd} v(xdut.xcol13.xb9_qb)={0}
+.ic v(xdut.xcol14.xb9_q)={0} v(xdut.xcol14.xb9_qb)={vdd}
+.ic v(xdut.xcol15.xb9_q)={vdd} v(xdut.xcol15.xb9_qb)={0}
+.ic v(xdut.xcol0.xb10_q)={vdd} v(xdut.xcol0.xb10_qb)={0}
+.ic v(xdut.xcol1.xb10_q)={0} v(xdut.xcol1.xb10_qb)={vdd}
+.ic v(xdut.xcol2.xb10_q)={vdd} v(xdut.xcol2.xb10_qb)={0}
+.ic v(xdut.xcol3.xb10_q)={0} v(xdut.xcol3.xb10_qb)={vdd}
+.ic v(xdut.xcol4.xb10_q)={vdd} v(xdut.xcol4.xb10_qb)={0}
+.ic v(xdut.xcol5.xb10_q)={0} v(xdut.xcol5.xb10_qb)={vdd}
+.ic v(xdut.xcol6.xb10_q)={vdd} v(xdut.xcol6.xb10_qb)={0}
+.ic v(xdut.xcol7.xb10_q)={0} v(xdut.xcol7.xb10_qb)={vdd}
+.ic v(xdut.xcol8.xb10_q)={vdd} v(xdut.xcol8.xb10_qb)={0}
+.ic v(xdut.xcol9.xb10_q)={0} v(xdut.xcol9.xb10_qb)={vdd}
+.ic v(xdut.xcol10.xb10_q)={vdd} v(xdut.xcol10.xb10_qb)={0}
+.ic v(xdut.xcol11.xb10_q)={0} v(xdut.xcol11.xb10_qb)={vdd}
+.ic v(xdut.xcol12.xb10_q)={vdd} v(xdut.xcol12.xb10_qb)={0}
+.ic v(xdut.xcol13.xb10_q)={0} v(xdut.xcol13.xb10_qb)={vdd}
+.ic v(xdut.xcol14.xb10_q)={vdd} v(xdut.xcol14.xb10_qb)={0}
+.ic v(xdut.xcol15.xb10_q)={0} v(xdut.xcol15.xb10_qb)={vdd}
+.ic v(xdut.xcol0.xb11_q)={0} v(xdut.xcol0.xb11_qb)={vdd}
+.ic v(xdut.xcol1.xb11_q)={vdd} v(xdut.xcol1.xb11_qb)={0}
+.ic v(xdut.xcol2.xb11_q)={0} v(xdut.xcol2.xb11_qb)={vdd}
+.ic v(xdut.xcol3.xb11_q)={vdd} v(xdut.xcol3.xb11_qb)={0}
+.ic v(xdut.xcol4.xb11_q)={0} v(xdut.xcol4.xb11_qb)={vdd}
+.ic v(xdut.xcol5.xb11_q)={vdd} v(xdut.xcol5.xb11_qb)={0}
+.ic v(xdut.xcol6.xb11_q)={0} v(xdut.xcol6.xb11_qb)={vdd}
+.ic v(xdut.xcol7.xb11_q)={vdd} v(xdut.xcol7.xb11_qb)={0}
+.ic v(xdut.xcol8.xb11_q)={0} v(xdut.xcol8.xb11_qb)={vdd}
+.ic v(xdut.xcol9.xb11_q)={vdd} v(xdut.xcol9.xb11_qb)={0}
+.ic v(xdut.xcol10.xb11_q)={0} v(xdut.xcol10.xb11_qb)={vdd}
+.ic v(xdut.xcol11.xb11_q)={vdd} v(xdut.xcol11.xb11_qb)={0}
+.ic v(xdut.xcol12.xb11_q)={0} v(xdut.xcol12.xb11_qb)={vdd}
+.ic v(xdut.xcol13.xb11_q)={vdd} v(xdut.xcol13.xb11_qb)={0}
+.ic v(xdut.xcol14.xb11_q)={0} v(xdut.xcol14.xb11_qb)={vdd}
+.ic v(xdut.xcol15.xb11_q)={vdd} v(xdut.xcol15.xb11_qb)={0}
+.ic v(xdut.xcol0.xb12_q)={vdd} v(xdut.xcol0.xb12_qb)={0}
+.ic v(xdut.xcol1.xb12_q)={0} v(xdut.xcol1.xb12_qb)={vdd}
+.ic v(xdut.xcol2.xb12_q)={vdd} v(xdut.xcol2.xb12_qb)={0}
+.ic v(xdut.xcol3.xb12_q)={0} v(xdut.xcol3.xb12_qb)={vdd}
+.ic v(xdut.xcol4.xb12_q)={vdd} v(xdut.xcol4.xb12_qb)={0}
+.ic v(xdut.xcol5.xb12_q)={0} v(xdut.xcol5.xb12_qb)={vdd}
+.ic v(xdut.xcol6.xb12_q)={vdd} v(xdut.xcol6.xb12_qb)={0}
+.ic v(xdut.xcol7.xb12_q)={0} v(xdut.xcol7.xb12_qb)={vdd}
+.ic v(xdut.xcol8.xb12_q)={vdd} v(xdut.xcol8.xb12_qb)={0}
+.ic v(xdut.xcol9.xb12_q)={0} v(xdut.xcol9.xb12_qb)={vdd}
+.ic v(xdut.xcol10.xb12_q)={vdd} v(xdut.xcol10.xb12_qb)={0}
+.ic v(xdut.xcol11.xb12_q)={0} v(xdut.xcol11.xb12_qb)={vdd}
+.ic v(xdut.xcol12.xb12_q)={vdd} v(xdut.xcol12.xb12_qb)={0}
+.ic v(xdut.xcol13.xb12_q)={0} v(xdut.xcol13.xb12_qb)={vdd}
+.ic v(xdut.xcol14.xb12_q)={vdd} v(xdut.xcol14.xb12_qb)={0}
+.ic v(xdut.xcol15.xb12_q)={0} v(xdut.xcol15.xb12_qb)={vdd}
+.ic v(xdut.xcol0.xb13_q)={0} v(xdut.xcol0.xb13_qb)={vdd}
+.ic v(xdut.xcol1.xb13_q)={vdd} v(xdut.xcol1.xb13_qb)={0}
+.ic v(xdut.xcol2.xb13_q)={0} v(xdut.xcol2.xb13_qb)={vdd}
+.ic v(xdut.xcol3.xb13_q)={vdd} v(xdut.xcol3.xb13_qb)={0}
+.ic v(xdut.xcol4.xb13_q)={0} v(xdut.xcol4.xb13_qb)={vdd}
+.ic v(xdut.xcol5.xb13_q)={vdd} v(xdut.xcol5.xb13_qb)={0}
+.ic v(xdut.xcol6.xb13_q)={0} v(xdut.xcol6.xb13_qb)={vdd}
+.ic v(xdut.xcol7.xb13_q)={vdd} v(xdut.xcol7.xb13_qb)={0}
+.ic v(xdut.xcol8.xb13_q)={0} v(xdut.xcol8.xb13_qb)={vdd}
+.ic v(xdut.xcol9.xb13_q)={vdd} v(xdut.xcol9.xb13_qb)={0}
+.ic v(xdut.xcol10.xb13_q)={0} v(xdut.xcol10.xb13_qb)={vdd}
+.ic v(xdut.xcol11.xb13_q)={vdd} v(xdut.xcol11.xb13_qb)={0}
+.ic v(xdut.xcol12.xb13_q)={0} v(xdut.xcol12.xb13_qb)={vdd}
+.ic v(xdut.xcol13.xb13_q)={vdd} v(xdut.xcol13.xb13_qb)={0}
+.ic v(xdut.xcol14.xb13_q)={0} v(xdut.xcol14.xb13_qb)={vdd}
+.ic v(xdut.xcol15.xb13_q)={vdd} v(xdut.xcol15.xb13_qb)={0}
+.ic v(xdut.xcol0.xb14_q)={vdd} v(xdut.xcol0.xb14_qb)={0}
+.ic v(xdut.xcol1.xb14_q)={0} v(xdut.xcol1.xb14_qb)={vdd}
+.ic v(xdut.xcol2.xb14_q)={vdd} v(xdut.xcol2.xb14_qb)={0}
+.ic v(xdut.xcol3.xb14_q)={0} v(xdut.xcol3.xb14_qb)={vdd}
+.ic v(xdut.xcol4.xb14_q)={vdd} v(xdut.xcol4.xb14_qb)={0}
+.ic v(xdut.xcol5.xb14_q)={0} v(xdut.xcol5.xb14_qb)={vdd}
+.ic v(xdut.xcol6.xb14_q)={vdd} v(xdut.xcol6.xb14_qb)={0}
+.ic v(xdut.xcol7.xb14_q)={0} v(xdut.xcol7.xb14_qb)={vdd}
+.ic v(xdut.xcol8.xb14_q)={vdd} v(xdut.xcol8.xb14_qb)={0}
+.ic v(xdut.xcol9.xb14_q)={0} v(xdut.xcol9.xb14_qb)={vdd}
+.ic v(xdut.xcol10.xb14_q)={vdd} v(xdut.xcol10.xb14_qb)={0}
+.ic v(xdut.xcol11.xb14_q)={0} v(xdut.xcol11.xb14_qb)={vdd}
+.ic v(xdut.xcol12.xb14_q)={vdd} v(xdut.xcol12.xb14_qb)={0}
+.ic v(xdut.xcol13.xb14_q)={0} v(xdut.xcol13.xb14_qb)={vdd}
+.ic v(xdut.xcol14.xb14_q)={vdd} v(xdut.xcol14.xb14_qb)={0}
+.ic v(xdut.xcol15.xb14_q)={0} v(xdut.xcol15.xb14_qb)={vdd}
+.ic v(xdut.xcol0.xb15_q)={0} v(xdut.xcol0.xb15_qb)={vdd}
+.ic v(xdut.xcol1.xb15_q)={vdd} v(xdut.xcol1.xb15_qb)={0}
+.ic v(xdut.xcol2.xb15_q)={0} v(xdut.xcol2.xb15_qb)={vdd}
+.ic v(xdut.xcol3.xb15_q)={vdd} v(xdut.xcol3.xb15_qb)={0}
+.ic v(xdut.xcol4.xb15_q)={0} v(xdut.xcol4.xb15_qb)={vdd}
+.ic v(xdut.xcol5.xb15_q)={vdd} v(xdut.xcol5.xb15_qb)={0}
+.ic v(xdut.xcol6.xb15_q)={0} v(xdut.xcol6.xb15_qb)={vdd}
+.ic v(xdut.xcol7.xb15_q)={vdd} v(xdut.xcol7.xb15_qb)={0}
+.ic v(xdut.xcol8.xb15_q)={0} v(xdut.xcol8.xb15_qb)={vdd}
+.ic v(xdut.xcol9.xb15_q)={vdd} v(xdut.xcol9.xb15_qb)={0}
+.ic v(xdut.xcol10.xb15_q)={0} v(xdut.xcol10.xb15_qb)={vdd}
+.ic v(xdut.xcol11.xb15_q)={vdd} v(xdut.xcol11.xb15_qb)={0}
+.ic v(xdut.xcol12.xb15_q)={0} v(xdut.xcol12.xb15_qb)={vdd}
+.ic v(xdut.xcol13.xb15_q)={vdd} v(xdut.xcol13.xb15_qb)={0}
+.ic v(xdut.xcol14.xb15_q)={0} v(xdut.xcol14.xb15_qb)={vdd}
+.ic v(xdut.xcol15.xb15_q)={vdd} v(xdut.xcol15.xb15_qb)={0}
+.ic v(xdut.xctl.xq0.qi)={vdd} v(xdut.xctl.xq0.qn)={0} v(xdut.xctl.xq0.s)=0 v(xdut.xctl.xq0.r)=0
 .ic v(xdut.xcol0.bl)={vdd} v(xdut.xcol0.blb)={vdd} v(xdut.sa_q0)={vdd} v(xdut.sa_qb0)={vdd}
-.ic v(xdut.xctl.xq1.qi)={0} v(xdut.xctl.xq1.qn)={vdd}
+.ic v(xdut.xctl.xq1.qi)={0} v(xdut.xctl.xq1.qn)={vdd} v(xdut.xctl.xq1.s)=0 v(xdut.xctl.xq1.r)=0
 .ic v(xdut.xcol1.bl)={vdd} v(xdut.xcol1.blb)={vdd} v(xdut.sa_q1)={vdd} v(xdut.sa_qb1)={vdd}
-.ic v(xdut.xctl.xq2.qi)={vdd} v(xdut.xctl.xq2.qn)={0}
+.ic v(xdut.xctl.xq2.qi)={vdd} v(xdut.xctl.xq2.qn)={0} v(xdut.xctl.xq2.s)=0 v(xdut.xctl.xq2.r)=0
 .ic v(xdut.xcol2.bl)={vdd} v(xdut.xcol2.blb)={vdd} v(xdut.sa_q2)={vdd} v(xdut.sa_qb2)={vdd}
-.ic v(xdut.xctl.xq3.qi)={0} v(xdut.xctl.xq3.qn)={vdd}
+.ic v(xdut.xctl.xq3.qi)={0} v(xdut.xctl.xq3.qn)={vdd} v(xdut.xctl.xq3.s)=0 v(xdut.xctl.xq3.r)=0
 .ic v(xdut.xcol3.bl)={vdd} v(xdut.xcol3.blb)={vdd} v(xdut.sa_q3)={vdd} v(xdut.sa_qb3)={vdd}
-.ic v(xdut.xctl.xq4.qi)={vdd} v(xdut.xctl.xq4.qn)={0}
+.ic v(xdut.xctl.xq4.qi)={vdd} v(xdut.xctl.xq4.qn)={0} v(xdut.xctl.xq4.s)=0 v(xdut.xctl.xq4.r)=0
 .ic v(xdut.xcol4.bl)={vdd} v(xdut.xcol4.blb)={vdd} v(xdut.sa_q4)={vdd} v(xdut.sa_qb4)={vdd}
-.ic v(xdut.xctl.xq5.qi)={0} v(xdut.xctl.xq5.qn)={vdd}
+.ic v(xdut.xctl.xq5.qi)={0} v(xdut.xctl.xq5.qn)={vdd} v(xdut.xctl.xq5.s)=0 v(xdut.xctl.xq5.r)=0
 .ic v(xdut.xcol5.bl)={vdd} v(xdut.xcol5.blb)={vdd} v(xdut.sa_q5)={vdd} v(xdut.sa_qb5)={vdd}
-.ic v(xdut.xctl.xq6.qi)={vdd} v(xdut.xctl.xq6.qn)={0}
+.ic v(xdut.xctl.xq6.qi)={vdd} v(xdut.xctl.xq6.qn)={0} v(xdut.xctl.xq6.s)=0 v(xdut.xctl.xq6.r)=0
 .ic v(xdut.xcol6.bl)={vdd} v(xdut.xcol6.blb)={vdd} v(xdut.sa_q6)={vdd} v(xdut.sa_qb6)={vdd}
-.ic v(xdut.xctl.xq7.qi)={0} v(xdut.xctl.xq7.qn)={vdd}
+.ic v(xdut.xctl.xq7.qi)={0} v(xdut.xctl.xq7.qn)={vdd} v(xdut.xctl.xq7.s)=0 v(xdut.xctl.xq7.r)=0
 .ic v(xdut.xcol7.bl)={vdd} v(xdut.xcol7.blb)={vdd} v(xdut.sa_q7)={vdd} v(xdut.sa_qb7)={vdd}
-.ic v(xdut.xctl.xq8.qi)={vdd} v(xdut.xctl.xq8.qn)={0}
+.ic v(xdut.xctl.xq8.qi)={vdd} v(xdut.xctl.xq8.qn)={0} v(xdut.xctl.xq8.s)=0 v(xdut.xctl.xq8.r)=0
 .ic v(xdut.xcol8.bl)={vdd} v(xdut.xcol8.blb)={vdd} v(xdut.sa_q8)={vdd} v(xdut.sa_qb8)={vdd}
-.ic v(xdut.xctl.xq9.qi)={0} v(xdut.xctl.xq9.qn)={vdd}
+.ic v(xdut.xctl.xq9.qi)={0} v(xdut.xctl.xq9.qn)={vdd} v(xdut.xctl.xq9.s)=0 v(xdut.xctl.xq9.r)=0
 .ic v(xdut.xcol9.bl)={vdd} v(xdut.xcol9.blb)={vdd} v(xdut.sa_q9)={vdd} v(xdut.sa_qb9)={vdd}
-.ic v(xdut.xctl.xq10.qi)={vdd} v(xdut.xctl.xq10.qn)={0}
+.ic v(xdut.xctl.xq10.qi)={vdd} v(xdut.xctl.xq10.qn)={0} v(xdut.xctl.xq10.s)=0 v(xdut.xctl.xq10.r)=0
 .ic v(xdut.xcol10.bl)={vdd} v(xdut.xcol10.blb)={vdd} v(xdut.sa_q10)={vdd} v(xdut.sa_qb10)={vdd}
-.ic v(xdut.xctl.xq11.qi)={0} v(xdut.xctl.xq11.qn)={vdd}
+.ic v(xdut.xctl.xq11.qi)={0} v(xdut.xctl.xq11.qn)={vdd} v(xdut.xctl.xq11.s)=0 v(xdut.xctl.xq11.r)=0
 .ic v(xdut.xcol11.bl)={vdd} v(xdut.xcol11.blb)={vdd} v(xdut.sa_q11)={vdd} v(xdut.sa_qb11)={vdd}
-.ic v(xdut.xctl.xq12.qi)={vdd} v(xdut.xctl.xq12.qn)={0}
+.ic v(xdut.xctl.xq12.qi)={vdd} v(xdut.xctl.xq12.qn)={0} v(xdut.xctl.xq12.s)=0 v(xdut.xctl.xq12.r)=0
 .ic v(xdut.xcol12.bl)={vdd} v(xdut.xcol12.blb)={vdd} v(xdut.sa_q12)={vdd} v(xdut.sa_qb12)={vdd}
-.ic v(xdut.xctl.xq13.qi)={0} v(xdut.xctl.xq13.qn)={vdd}
+.ic v(xdut.xctl.xq13.qi)={0} v(xdut.xctl.xq13.qn)={vdd} v(xdut.xctl.xq13.s)=0 v(xdut.xctl.xq13.r)=0
 .ic v(xdut.xcol13.bl)={vdd} v(xdut.xcol13.blb)={vdd} v(xdut.sa_q13)={vdd} v(xdut.sa_qb13)={vdd}
-.ic v(xdut.xctl.xq14.qi)={vdd} v(xdut.xctl.xq14.qn)={0}
+.ic v(xdut.xctl.xq14.qi)={vdd} v(xdut.xctl.xq14.qn)={0} v(xdut.xctl.xq14.s)=0 v(xdut.xctl.xq14.r)=0
 .ic v(xdut.xcol14.bl)={vdd} v(xdut.xcol14.blb)={vdd} v(xdut.sa_q14)={vdd} v(xdut.sa_qb14)={vdd}
-.ic v(xdut.xctl.xq15.qi)={0} v(xdut.xctl.xq15.qn)={vdd}
+.ic v(xdut.xctl.xq15.qi)={0} v(xdut.xctl.xq15.qn)={vdd} v(xdut.xctl.xq15.s)=0 v(xdut.xctl.xq15.r)=0
 .ic v(xdut.xcol15.bl)={vdd} v(xdut.xcol15.blb)={vdd} v(xdut.sa_q15)={vdd} v(xdut.sa_qb15)={vdd}
-.ic v(xdut.xctl.xhold_cen.net1)={vdd} v(xdut.xctl.xhold_cen.net2)=0 v(xdut.xctl.xhold_cen.net3)={vdd} v(xdut.xctl.cen_h)=0
-.ic v(xdut.xctl.xlatch_cen.gate_b)=0 v(xdut.xctl.xlatch_cen.gate_bb)={vdd} v(xdut.xctl.xlatch_cen.db)={vdd} v(xdut.xctl.xlatch_cen.qint)=0 v(xdut.xctl.xlatch_cen.qint_b)={vdd} v(xdut.xctl.cen_l)=0
-.ic v(xdut.xctl.xhold_we.net1)=0 v(xdut.xctl.xhold_we.net2)={vdd} v(xdut.xctl.xhold_we.net3)=0 v(xdut.xctl.we_h)={vdd}
-.ic v(xdut.xctl.xlatch_we.gate_b)=0 v(xdut.xctl.xlatch_we.gate_bb)={vdd} v(xdut.xctl.xlatch_we.db)=0 v(xdut.xctl.xlatch_we.qint)={vdd} v(xdut.xctl.xlatch_we.qint_b)=0 v(xdut.xctl.we_l)={vdd}
-.ic v(xdut.xctl.xhold_a0.net1)={vdd} v(xdut.xctl.xhold_a0.net2)=0 v(xdut.xctl.xhold_a0.net3)={vdd} v(xdut.xctl.a0_h)=0
-.ic v(xdut.xctl.xlatch_a0.gate_b)=0 v(xdut.xctl.xlatch_a0.gate_bb)={vdd} v(xdut.xctl.xlatch_a0.db)={vdd} v(xdut.xctl.xlatch_a0.qint)=0 v(xdut.xctl.xlatch_a0.qint_b)={vdd} v(xdut.a_l0)=0
-.ic v(xdut.xctl.xhold_a1.net1)={vdd} v(xdut.xctl.xhold_a1.net2)=0 v(xdut.xctl.xhold_a1.net3)={vdd} v(xdut.xctl.a1_h)=0
-.ic v(xdut.xctl.xlatch_a1.gate_b)=0 v(xdut.xctl.xlatch_a1.gate_bb)={vdd} v(xdut.xctl.xlatch_a1.db)={vdd} v(xdut.xctl.xlatch_a1.qint)=0 v(xdut.xctl.xlatch_a1.qint_b)={vdd} v(xdut.a_l1)=0
-.ic v(xdut.xctl.xhold_a2.net1)={vdd} v(xdut.xctl.xhold_a2.net2)=0 v(xdut.xctl.xhold_a2.net3)={vdd} v(xdut.xctl.a2_h)=0
-.ic v(xdut.xctl.xlatch_a2.gate_b)=0 v(xdut.xctl.xlatch_a2.gate_bb)={vdd} v(xdut.xctl.xlatch_a2.db)={vdd} v(xdut.xctl.xlatch_a2.qint)=0 v(xdut.xctl.xlatch_a2.qint_b)={vdd} v(xdut.a_l2)=0
-.ic v(xdut.xctl.xhold_a3.net1)={vdd} v(xdut.xctl.xhold_a3.net2)=0 v(xdut.xctl.xhold_a3.net3)={vdd} v(xdut.xctl.a3_h)=0
-.ic v(xdut.xctl.xlatch_a3.gate_b)=0 v(xdut.xctl.xlatch_a3.gate_bb)={vdd} v(xdut.xctl.xlatch_a3.db)={vdd} v(xdut.xctl.xlatch_a3.qint)=0 v(xdut.xctl.xlatch_a3.qint_b)={vdd} v(xdut.a_l3)=0
-.ic v(xdut.xctl.xhold_d0.net1)={vdd} v(xdut.xctl.xhold_d0.net2)=0 v(xdut.xctl.xhold_d0.net3)={vdd} v(xdut.xctl.d0_h)=0
-.ic v(xdut.xctl.xlatch_d0.gate_b)=0 v(xdut.xctl.xlatch_d0.gate_bb)={vdd} v(xdut.xctl.xlatch_d0.db)={vdd} v(xdut.xctl.xlatch_d0.qint)=0 v(xdut.xctl.xlatch_d0.qint_b)={vdd} v(xdut.din0)=0
-.ic v(xdut.xctl.xhold_d1.net1)=0 v(xdut.xctl.xhold_d1.net2)={vdd} v(xdut.xctl.xhold_d1.net3)=0 v(xdut.xctl.d1_h)={vdd}
-.ic v(xdut.xctl.xlatch_d1.gate_b)=0 v(xdut.xctl.xlatch_d1.gate_bb)={vdd} v(xdut.xctl.xlatch_d1.db)=0 v(xdut.xctl.xlatch_d1.qint)={vdd} v(xdut.xctl.xlatch_d1.qint_b)=0 v(xdut.din1)={vdd}
-.ic v(xdut.xctl.xhold_d2.net1)={vdd} v(xdut.xctl.xhold_d2.net2)=0 v(xdut.xctl.xhold_d2.net3)={vdd} v(xdut.xctl.d2_h)=0
-.ic v(xdut.xctl.xlatch_d2.gate_b)=0 v(xdut.xctl.xlatch_d2.gate_bb)={vdd} v(xdut.xctl.xlatch_d2.db)={vdd} v(xdut.xctl.xlatch_d2.qint)=0 v(xdut.xctl.xlatch_d2.qint_b)={vdd} v(xdut.din2)=0
-.ic v(xdut.xctl.xhold_d3.net1)=0 v(xdut.xctl.xhold_d3.net2)={vdd} v(xdut.xctl.xhold_d3.net3)=0 v(xdut.xctl.d3_h)={vdd}
-.ic v(xdut.xctl.xlatch_d3.gate_b)=0 v(xdut.xctl.xlatch_d3.gate_bb)={vdd} v(xdut.xctl.xlatch_d3.db)=0 v(xdut.xctl.xlatch_d3.qint)={vdd} v(xdut.xctl.xlatch_d3.qint_b)=0 v(xdut.din3)={vdd}
-.ic v(xdut.xctl.xhold_d4.net1)={vdd} v(xdut.xctl.xhold_d4.net2)=0 v(xdut.xctl.xhold_d4.net3)={vdd} v(xdut.xctl.d4_h)=0
-.ic v(xdut.xctl.xlatch_d4.gate_b)=0 v(xdut.xctl.xlatch_d4.gate_bb)={vdd} v(xdut.xctl.xlatch_d4.db)={vdd} v(xdut.xctl.xlatch_d4.qint)=0 v(xdut.xctl.xlatch_d4.qint_b)={vdd} v(xdut.din4)=0
-.ic v(xdut.xctl.xhold_d5.net1)=0 v(xdut.xctl.xhold_d5.net2)={vdd} v(xdut.xctl.xhold_d5.net3)=0 v(xdut.xctl.d5_h)={vdd}
-.ic v(xdut.xctl.xlatch_d5.gate_b)=0 v(xdut.xctl.xlatch_d5.gate_bb)={vdd} v(xdut.xctl.xlatch_d5.db)=0 v(xdut.xctl.xlatch_d5.qint)={vdd} v(xdut.xctl.xlatch_d5.qint_b)=0 v(xdut.din5)={vdd}
-.ic v(xdut.xctl.xhold_d6.net1)={vdd} v(xdut.xctl.xhold_d6.net2)=0 v(xdut.xctl.xhold_d6.net3)={vdd} v(xdut.xctl.d6_h)=0
-.ic v(xdut.xctl.xlatch_d6.gate_b)=0 v(xdut.xctl.xlatch_d6.gate_bb)={vdd} v(xdut.xctl.xlatch_d6.db)={vdd} v(xdut.xctl.xlatch_d6.qint)=0 v(xdut.xctl.xlatch_d6.qint_b)={vdd} v(xdut.din6)=0
-.ic v(xdut.xctl.xhold_d7.net1)=0 v(xdut.xctl.xhold_d7.net2)={vdd} v(xdut.xctl.xhold_d7.net3)=0 v(xdut.xctl.d7_h)={vdd}
-.ic v(xdut.xctl.xlatch_d7.gate_b)=0 v(xdut.xctl.xlatch_d7.gate_bb)={vdd} v(xdut.xctl.xlatch_d7.db)=0 v(xdut.xctl.xlatch_d7.qint)={vdd} v(xdut.xctl.xlatch_d7.qint_b)=0 v(xdut.din7)={vdd}
-.ic v(xdut.xctl.xhold_d8.net1)={vdd} v(xdut.xctl.xhold_d8.net2)=0 v(xdut.xctl.xhold_d8.net3)={vdd} v(xdut.xctl.d8_h)=0
-.ic v(xdut.xctl.xlatch_d8.gate_b)=0 v(xdut.xctl.xlatch_d8.gate_bb)={vdd} v(xdut.xctl.xlatch_d8.db)={vdd} v(xdut.xctl.xlatch_d8.qint)=0 v(xdut.xctl.xlatch_d8.qint_b)={vdd} v(xdut.din8)=0
-.ic v(xdut.xctl.xhold_d9.net1)=0 v(xdut.xctl.xhold_d9.net2)={vdd} v(xdut.xctl.xhold_d9.net3)=0 v(xdut.xctl.d9_h)={vdd}
-.ic v(xdut.xctl.xlatch_d9.gate_b)=0 v(xdut.xctl.xlatch_d9.gate_bb)={vdd} v(xdut.xctl.xlatch_d9.db)=0 v(xdut.xctl.xlatch_d9.qint)={vdd} v(xdut.xctl.xlatch_d9.qint_b)=0 v(xdut.din9)={vdd}
-.ic v(xdut.xctl.xhold_d10.net1)={vdd} v(xdut.xctl.xhold_d10.net2)=0 v(xdut.xctl.xhold_d10.net3)={vdd} v(xdut.xctl.d10_h)=0
-.ic v(xdut.xctl.xlatch_d10.gate_b)=0 v(xdut.xctl.xlatch_d10.gate_bb)={vdd} v(xdut.xctl.xlatch_d10.db)={vdd} v(xdut.xctl.xlatch_d10.qint)=0 v(xdut.xctl.xlatch_d10.qint_b)={vdd} v(xdut.din10)=0
-.ic v(xdut.xctl.xhold_d11.net1)=0 v(xdut.xctl.xhold_d11.net2)={vdd} v(xdut.xctl.xhold_d11.net3)=0 v(xdut.xctl.d11_h)={vdd}
-.ic v(xdut.xctl.xlatch_d11.gate_b)=0 v(xdut.xctl.xlatch_d11.gate_bb)={vdd} v(xdut.xctl.xlatch_d11.db)=0 v(xdut.xctl.xlatch_d11.qint)={vdd} v(xdut.xctl.xlatch_d11.qint_b)=0 v(xdut.din11)={vdd}
-.ic v(xdut.xctl.xhold_d12.net1)={vdd} v(xdut.xctl.xhold_d12.net2)=0 v(xdut.xctl.xhold_d12.net3)={vdd} v(xdut.xctl.d12_h)=0
-.ic v(xdut.xctl.xlatch_d12.gate_b)=0 v(xdut.xctl.xlatch_d12.gate_bb)={vdd} v(xdut.xctl.xlatch_d12.db)={vdd} v(xdut.xctl.xlatch_d12.qint)=0 v(xdut.xctl.xlatch_d12.qint_b)={vdd} v(xdut.din12)=0
-.ic v(xdut.xctl.xhold_d13.net1)=0 v(xdut.xctl.xhold_d13.net2)={vdd} v(xdut.xctl.xhold_d13.net3)=0 v(xdut.xctl.d13_h)={vdd}
-.ic v(xdut.xctl.xlatch_d13.gate_b)=0 v(xdut.xctl.xlatch_d13.gate_bb)={vdd} v(xdut.xctl.xlatch_d13.db)=0 v(xdut.xctl.xlatch_d13.qint)={vdd} v(xdut.xctl.xlatch_d13.qint_b)=0 v(xdut.din13)={vdd}
-.ic v(xdut.xctl.xhold_d14.net1)={vdd} v(xdut.xctl.xhold_d14.net2)=0 v(xdut.xctl.xhold_d14.net3)={vdd} v(xdut.xctl.d14_h)=0
-.ic v(xdut.xctl.xlatch_d14.gate_b)=0 v(xdut.xctl.xlatch_d14.gate_bb)={vdd} v(xdut.xctl.xlatch_d14.db)={vdd} v(xdut.xctl.xlatch_d14.qint)=0 v(xdut.xctl.xlatch_d14.qint_b)={vdd} v(xdut.din14)=0
-.ic v(xdut.xctl.xhold_d15.net1)=0 v(xdut.xctl.xhold_d15.net2)={vdd} v(xdut.xctl.xhold_d15.net3)=0 v(xdut.xctl.d15_h)={vdd}
-.ic v(xdut.xctl.xlatch_d15.gate_b)=0 v(xdut.xctl.xlatch_d15.gate_bb)={vdd} v(xdut.xctl.xlatch_d15.db)=0 v(xdut.xctl.xlatch_d15.qint)={vdd} v(xdut.xctl.xlatch_d15.qint_b)=0 v(xdut.din15)={vdd}
-.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.xpch.net1)={vdd} v(xdut.xctl.xwr.net1)={vdd}
+.ic v(xdut.xctl.xhold_cen.n)={vdd} v(xdut.xctl.cen_h)=0
+.ic v(xdut.xctl.xlatch_cen.x)={vdd} v(xdut.xctl.cen_l)=0
+.ic v(xdut.xctl.xhold_we.n)=0 v(xdut.xctl.we_h)={vdd}
+.ic v(xdut.xctl.xlatch_we.x)=0 v(xdut.xctl.we_l)={vdd}
+.ic v(xdut.xctl.xhold_a0.n)={vdd} v(xdut.xctl.a0_h)=0
+.ic v(xdut.xctl.xlatch_a0.x)={vdd} v(xdut.a_l0)=0
+.ic v(xdut.xctl.xhold_a1.n)={vdd} v(xdut.xctl.a1_h)=0
+.ic v(xdut.xctl.xlatch_a1.x)={vdd} v(xdut.a_l1)=0
+.ic v(xdut.xctl.xhold_a2.n)={vdd} v(xdut.xctl.a2_h)=0
+.ic v(xdut.xctl.xlatch_a2.x)={vdd} v(xdut.a_l2)=0
+.ic v(xdut.xctl.xhold_a3.n)={vdd} v(xdut.xctl.a3_h)=0
+.ic v(xdut.xctl.xlatch_a3.x)={vdd} v(xdut.a_l3)=0
+.ic v(xdut.xctl.xhold_d0.n)={vdd} v(xdut.xctl.d0_h)=0
+.ic v(xdut.xctl.xlatch_d0.x)={vdd} v(xdut.din0)=0
+.ic v(xdut.xctl.xhold_d1.n)=0 v(xdut.xctl.d1_h)={vdd}
+.ic v(xdut.xctl.xlatch_d1.x)=0 v(xdut.din1)={vdd}
+.ic v(xdut.xctl.xhold_d2.n)={vdd} v(xdut.xctl.d2_h)=0
+.ic v(xdut.xctl.xlatch_d2.x)={vdd} v(xdut.din2)=0
+.ic v(xdut.xctl.xhold_d3.n)=0 v(xdut.xctl.d3_h)={vdd}
+.ic v(xdut.xctl.xlatch_d3.x)=0 v(xdut.din3)={vdd}
+.ic v(xdut.xctl.xhold_d4.n)={vdd} v(xdut.xctl.d4_h)=0
+.ic v(xdut.xctl.xlatch_d4.x)={vdd} v(xdut.din4)=0
+.ic v(xdut.xctl.xhold_d5.n)=0 v(xdut.xctl.d5_h)={vdd}
+.ic v(xdut.xctl.xlatch_d5.x)=0 v(xdut.din5)={vdd}
+.ic v(xdut.xctl.xhold_d6.n)={vdd} v(xdut.xctl.d6_h)=0
+.ic v(xdut.xctl.xlatch_d6.x)={vdd} v(xdut.din6)=0
+.ic v(xdut.xctl.xhold_d7.n)=0 v(xdut.xctl.d7_h)={vdd}
+.ic v(xdut.xctl.xlatch_d7.x)=0 v(xdut.din7)={vdd}
+.ic v(xdut.xctl.xhold_d8.n)={vdd} v(xdut.xctl.d8_h)=0
+.ic v(xdut.xctl.xlatch_d8.x)={vdd} v(xdut.din8)=0
+.ic v(xdut.xctl.xhold_d9.n)=0 v(xdut.xctl.d9_h)={vdd}
+.ic v(xdut.xctl.xlatch_d9.x)=0 v(xdut.din9)={vdd}
+.ic v(xdut.xctl.xhold_d10.n)={vdd} v(xdut.xctl.d10_h)=0
+.ic v(xdut.xctl.xlatch_d10.x)={vdd} v(xdut.din10)=0
+.ic v(xdut.xctl.xhold_d11.n)=0 v(xdut.xctl.d11_h)={vdd}
+.ic v(xdut.xctl.xlatch_d11.x)=0 v(xdut.din11)={vdd}
+.ic v(xdut.xctl.xhold_d12.n)={vdd} v(xdut.xctl.d12_h)=0
+.ic v(xdut.xctl.xlatch_d12.x)={vdd} v(xdut.din12)=0
+.ic v(xdut.xctl.xhold_d13.n)=0 v(xdut.xctl.d13_h)={vdd}
+.ic v(xdut.xctl.xlatch_d13.x)=0 v(xdut.din13)={vdd}
+.ic v(xdut.xctl.xhold_d14.n)={vdd} v(xdut.xctl.d14_h)=0
+.ic v(xdut.xctl.xlatch_d14.x)={vdd} v(xdut.din14)=0
+.ic v(xdut.xctl.xhold_d15.n)=0 v(xdut.xctl.d15_h)={vdd}
+.ic v(xdut.xctl.xlatch_d15.x)=0 v(xdut.din15)={vdd}
+.ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)={vdd} v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.rbusy_late)=0 v(xdut.xctl.xrbusy_late.net1)={vdd} v(xdut.xctl.xrbusy_d.n)={vdd} v(xdut.xctl.xsae.taper1)=0 v(xdut.xctl.xsae.taper2)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.openb)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.pch_pre)={vdd} v(xdut.xctl.wr_pre)={vdd}
 .ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0
 .ic v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0
 .ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0

@@ -8,16 +8,20 @@ code 15 (must pass) gives the highest failing code f, and the trim is f + 2. The
 code 15 fails, code 0 passes or f is above 13, and code_fail is then not printed.
 """
 
+import os
 import sys
 from pathlib import Path
 
 import macro as m
 import post
-from typeout import TIMING_PROBES
 
 BACK_OFF = 2
 HIGHEST_CODE = 15
 HIGHEST_FAILING = 13
+
+# Where the split and access benches start their walk: with the wordline ended from the sense-enable NAND, code 4
+# reads only half of its bits at ss on the extracted slice. A code elsewhere costs one probe a step.
+EXPECTED_FAILING = 4
 
 # The level at which the wordline starts to turn the access devices on. It is one level for every corner, so
 # where the threshold is lower (fast corners) the R1 figure overstates the margin by the few picoseconds that
@@ -46,6 +50,21 @@ def bisect(fails):
     return low if low <= HIGHEST_FAILING else None
 
 
+def walk(fails, start):
+    """The highest failing code found by stepping from start, or None. A failing start walks up to the first
+    pass, a passing one walks down to the first failure; each code is probed once."""
+    code = start
+    if fails(code):
+        while code < HIGHEST_CODE and fails(code + 1):
+            code += 1
+        return code if code <= HIGHEST_FAILING else None
+    while code > 0:
+        code -= 1
+        if fails(code):
+            return code
+    return None
+
+
 def trim_of(code_fail):
     return HIGHEST_CODE if code_fail is None else code_fail + BACK_OFF
 
@@ -60,6 +79,7 @@ class Bench:
         self.context = context
         self.folder = Path(context["dir"])
         self.vdd = float(context["vdd"])
+        m.use_column_netlist(Path(context["netlist"]).read_text())
         self.cycles = 0
         self.runs = 0
 
@@ -111,9 +131,24 @@ class Bench:
             margin = (opened - sense) * 1e12
             self.r1 = min(margin, getattr(self, "r1", margin))
 
-    def calibrate(self):
-        code_fail = bisect(self.probe)
-        print(f"wl_on_minus_sae_ps = {self.r1:.1f}" if hasattr(self, "r1") else "note: code 0 was not probed")
+    def calibrate(self, near=None):
+        """Bisection from codes 0 and 15, whose probes give the R1 and R5 figures, or a walk from near. A code
+        given as the parameter trim (a recalibration run) is used as it is."""
+        given = os.environ.get("SIGNOFF_TRIM")
+        if given:
+            trim = int(float(given))
+            if not 0 <= trim <= HIGHEST_CODE:
+                raise SystemExit(f"the given trim {given} is not a code")
+            print(f"note: trim {trim} is given, so no calibration runs")
+            print(f"trim = {trim}")
+            return None, trim
+        if near is None:
+            code_fail = bisect(self.probe)
+        else:
+            print(f"note: the search walks from code {near}, so codes 0 and 15 are probed only if it reaches them")
+            code_fail = walk(self.probe, near)
+        if hasattr(self, "r1"):
+            print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
         if code_fail is None:
             print("note: the calibration found no failing code in range, so code_fail is not given and the trim stays 15")
         else:
@@ -129,16 +164,20 @@ class Bench:
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
-        waves, timing = self.simulate(cycles, trim, memory, q_start, TIMING_PROBES)
+        waves, timing = self.simulate(cycles, trim, memory, q_start, m.TIMING_PROBES + post.bitline_probes())
         correct, moved = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
         print(f"correct_bits = {correct}")
         print(f"q_write_changes = {moved}")
         margin = post.interlock_margin(waves, self.vdd)
         if margin is not None:
             print(f"pch_margin_ps = {margin * 1e12:.1f}")
+        reads = post.read_windows(cycles, timing)
+        print(f"bitline_low_mv = {post.lowest_level(waves, post.bitline_probes(), reads) * 1e3:.1f}")
+        print(f"sae_edge_ps = {post.sense_edge(waves, self.vdd, reads) * 1e12:.1f}")
+        print(f"wl_end_after_sae_ps = {post.wordline_end(waves, self.vdd, cycles, timing) * 1e12:.1f}")
 
     def access(self):
-        _, trim = self.calibrate()
+        _, trim = self.calibrate(near=EXPECTED_FAILING)
         memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
         cycles = [m.Cycle("read", a) for a in range(4)]
         cycles += [m.Cycle("write", 6, m.inverse(m.checkerboard(6))), m.Cycle("read", 4), m.Cycle("read", 6)]
@@ -152,7 +191,7 @@ class Bench:
         print(f"access_ns = {worst:.4f}")
 
     def split(self):
-        _, trim = self.calibrate()
+        _, trim = self.calibrate(near=EXPECTED_FAILING)
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
         rows = []
@@ -161,7 +200,7 @@ class Bench:
                 memory = worst_case_memory(word, data)
                 cycles = [m.Cycle("read", word, trim=trim), m.Cycle("read", word, trim=trim - 1)]
                 probes = ["xdut.sae", f"xdut.wl{word}"]
-                probes += [f"xdut.xcol{j}.{side}" for j in range(m.BITS) for side in ("bl", "blb")]
+                probes += [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
                 waves, timing = self.simulate(cycles, trim, memory, m.inverse(data), probes)
                 rows.append(split_rows(waves, timing, self.vdd, word, data))
         at_trim = [(s, j, k) for k, row in enumerate(rows) for j, s in enumerate(row[0])]
@@ -205,13 +244,13 @@ def split_rows(waves, timing, vdd, word, data):
             raise RuntimeError(f"read {k} of word {word} shows no sense enable or no wordline")
         row = []
         for j in range(m.BITS):
-            bl, blb = m.value_at(waves[f"xdut.xcol{j}.bl"], sense), m.value_at(waves[f"xdut.xcol{j}.blb"], sense)
+            bl, blb = m.value_at(waves[m.bitline(j)], sense), m.value_at(waves[m.bitline(j, "blb")], sense)
             row.append(bl - blb if m.bit(data, j) else blb - bl)
         splits.append(row)
         if k == 0 and sense > wordline:
             j = min(range(m.BITS), key=lambda i: row[i])
             low = "blb" if m.bit(data, j) else "bl"
-            drop = m.value_at(waves[f"xdut.xcol{j}.{low}"], wordline) - m.value_at(waves[f"xdut.xcol{j}.{low}"], sense)
+            drop = m.value_at(waves[m.bitline(j, low)], wordline) - m.value_at(waves[m.bitline(j, low)], sense)
             slew = drop * 1e3 / ((sense - wordline) * 1e12)
     return splits[0], splits[1], slew if slew is not None else float("nan")
 

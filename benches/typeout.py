@@ -4,17 +4,32 @@ Run `python3 benches/typeout.py` after changing macro.py; `make decks` checks th
 """
 
 import sys
+import tomllib
 from pathlib import Path
 
 import macro as m
-import post
 
 HERE = Path(__file__).resolve().parent
+CONFIG = m.ROOT / "signoff" / "daecol.toml"
+EXTRACTED = m.ROOT / "build" / "extracted" / "column.spice"
 
-# Decks name inner nets as in the schematic, so they are the probes that the post scripts read.
-WRITE_WORD = 3
-TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(m.WORDS))]
 
+def column_netlist():
+    """The column as the sign-off configuration simulates it: the extracted slice once the cell has a layout,
+    else its schematic files."""
+    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
+    column = next((cell for cell in cells if cell.get("name") == "column"), None)
+    if column is None:
+        raise SystemExit(f"{CONFIG} names no column cell")
+    if column.get("layout"):
+        if not EXTRACTED.exists():
+            raise SystemExit(f"{EXTRACTED} is missing: run signoff extract signoff/daecol.toml column")
+        return EXTRACTED.read_text()
+    files = [m.ROOT / name for name in column["schematic"]]
+    missing = [str(path) for path in files if not path.exists()]
+    if missing:
+        raise SystemExit("missing column netlists (run make netlists): " + " ".join(missing))
+    return "\n".join(path.read_text() for path in files)
 
 def header(title, generated=True):
     lines = [f"* {title}"]
@@ -27,7 +42,7 @@ def pattern_deck():
     cycles, timing = m.pattern_cycles(), m.Timing()
     memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
     q_start = m.inverse(m.checkerboard(0))
-    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in TIMING_PROBES]
+    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in m.TIMING_PROBES]
     lines = header("daecol pattern: checkerboard and its inverse at 200 MHz, trim code 15")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     lines += m.preset_lines(memory, q_start, cycles[0])
@@ -38,12 +53,12 @@ def pattern_deck():
 
 def write_deck():
     """Word 3 holds the checkerboard and is written with its inverse, so even columns write a 0 and odd ones a 1."""
-    word, old = WRITE_WORD, m.checkerboard(WRITE_WORD)
+    word, old = m.WRITE_WORD, m.checkerboard(m.WRITE_WORD)
     cycles, timing = [m.Cycle("write", word, m.inverse(old)), m.Cycle("idle")], m.Timing()
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
     lines = header("daecol write time: one write of each polarity in every column")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    probes = [f"v(xdut.wl{WRITE_WORD})"] + [f"v({m.cell_node(j, WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
+    probes = [f"v(xdut.wl{m.WRITE_WORD})"] + [f"v({m.cell_node(j, m.WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
     lines += m.preset_lines(memory, 0, cycles[0]) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS,
               "save " + " ".join(probes), "run", "wrdata write.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
@@ -81,31 +96,85 @@ def power_deck():
     return lines
 
 
-def late_cycles():
-    """Reads at code 15 that end after the clock's fall, with every input moving right after the hold time, and a
-    write between them: the inputs must not reach the array until the read and the write have ended."""
-    return [m.Cycle("read", 0), m.Cycle("read", 1), m.Cycle("write", 2, m.CHECKERBOARD), m.Cycle("read", 2), m.Cycle("read", 1)]
-
-
-LATE_DUTY = 0.4
-
-
 def late_deck():
-    cycles, timing = late_cycles(), m.Timing(duty=LATE_DUTY)
+    cycles, timing = m.late_cycles(), m.Timing(duty=m.LATE_DUTY)
     memory = {a: m.CHECKERBOARD if a == 0 else m.inverse(m.CHECKERBOARD) for a in range(m.WORDS)}
     lines = header("daecol late reads: code 15, 40% duty, inputs moving right after the hold time")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     lines += m.preset_lines(memory, m.inverse(m.CHECKERBOARD), cycles[0])
-    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in post.LATCHED]
+    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({node})" for _, node in m.LATCHES]
     lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes), "run",
               "wrdata late.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
 
-DECKS = {"pattern": pattern_deck, "write": write_deck, "leakage": leakage_deck, "power": power_deck, "late": late_deck}
+LINE_WORD = 0
+LINE_FIRST_NS = 2.0
+LINE_HIGH_NS = 4.0
+LINE_PERIOD_NS = 5.5
+CODES = m.CODES
+
+
+def line_waves():
+    """START pulses, one a code, and the trim moving half-way through each reset."""
+    clock, trims = [(0.0, "0")], {i: [(0.0, "0")] for i in range(4)}
+    half = m.EDGE_NS / 2
+    for code in range(CODES):
+        rise = LINE_FIRST_NS + code * LINE_PERIOD_NS
+        fall = rise + LINE_HIGH_NS
+        clock += [(rise - half, "0"), (rise + half, "{vdd}"), (fall - half, "{vdd}"), (fall + half, "0")]
+    for i in range(4):
+        codes = list(range(CODES))
+        moves = [0.0] + [LINE_FIRST_NS + (code - 1) * LINE_PERIOD_NS + (LINE_HIGH_NS + LINE_PERIOD_NS) / 2 for code in codes[1:]]
+        trims[i] = m._levels([m.bit(code, i) for code in codes], moves)
+    return {"CLK": clock, **{f"TRIM{i}": trims[i] for i in range(4)}}
+
+
+def line_deck():
+    """The delay line with its real load, SAE timed from START at every code in one transient, and one column
+    read through the decoder to give the nominal bitline slew. Cell 0 of the column holds a 1 against 15 cells
+    of 0, and the 16 drivers on SAE see a 100 mV split as in a read."""
+    lines = header("daecol delay line: SAE at all 16 codes into the sense-enable stage and 16 drivers")
+    lines += ["vsupply vdd 0 {vdd}", *m.source_lines(line_waves()), "",
+              "* start, as the control block drives it",
+              "xclkn clkn CLK vdd 0 sg13g2_inv_2", "xstart start clkn vdd vdd 0 sg13g2_nand2_2",
+              "xcstart start 0 cparasitic c=2f", "",
+              "xline start TRIM0 TRIM1 TRIM2 TRIM3 line vdd 0 delay_line", "xcline line 0 cparasitic c=2f", "",
+              "* sense-enable stage and its load, read busy held high",
+              "xsae line vdd saen sae saeb vdd 0 sae_gate",
+              "* SAE wire: 4.0 fF inside each of the 16 extracted slices, and 2 fF to the array's edge",
+              "xcsae sae 0 cparasitic c=66f", "vsplit blb_low 0 {vdd-0.1}"]
+    lines += [f"xdrv{j} vdd blb_low sae 0 0 vdd q{j} qb{j} vdd 0 driver" for j in range(m.BITS)]
+    wordlines = " ".join(f"wl{w}" for w in range(m.WORDS))
+    lines += ["", "* one column read from precharged bitlines, word 0 through the decoder",
+              "vwlen wlen_src 0 pwl(0 {vdd} 0.975n {vdd} 1.025n 0)", "rwlen wlen_src wlen_b 50",
+              "xwlen wlen wlen_b vdd 0 sg13g2_inv_4", f"xdec 0 0 0 0 wlen {wordlines} vdd 0 decoder",
+              "xcwl0 wl0 0 cparasitic c=9f", f"xcol {wordlines} vdd 0 0 0 col_q col_qb vdd 0 column"]
+    for word in range(m.WORDS):
+        high = word == LINE_WORD
+        q, qb = m.inside("xcol", f"xb{word}.q"), m.inside("xcol", f"xb{word}.qb")
+        lines.append(f".ic v({q})={{{'vdd' if high else 0}}} v({qb})={{{0 if high else 'vdd'}}}")
+    low = m.inside("xcol", "blb")
+    lines += [f".ic v({m.inside('xcol', 'bl')})={{vdd}} v({low})={{vdd}} v(col_q)={{vdd}} v(col_qb)={{vdd}}", ""]
+    stop = LINE_FIRST_NS + CODES * LINE_PERIOD_NS
+    lines += [f".tran 10p {stop:.1f}n 0 20p uic", ".control", "save v(vdd) v(start) v(sae) " + f"v({low})", "run",
+              "let half = v(vdd)[0] / 2", "let first = v(vdd)[0] - 0.05", "let second = v(vdd)[0] - 0.2",
+              "* bitline slew between 50 and 200 mV of fall, past the wordline's own rise",
+              f"meas tran bl_first when v({low})=$&first fall=1", f"meas tran bl_second when v({low})=$&second fall=1",
+              "let bitline_slew_mv_per_ps = 150 / ((bl_second - bl_first) * 1e12)", "print bitline_slew_mv_per_ps"]
+    for code in range(CODES):
+        lines += [f"meas tran start_{code} when v(start)=$&half rise={code + 1}",
+                  f"meas tran sae_{code} when v(sae)=$&half rise={code + 1}",
+                  f"let sae_ps_{code} = (sae_{code} - start_{code}) * 1e12", f"print sae_ps_{code}"]
+    lines += ["echo cycles = 0", ".endc", ".end"]
+    return lines
+
+
+DECKS = {"pattern": pattern_deck, "write": write_deck, "leakage": leakage_deck, "power": power_deck, "late": late_deck, "line": line_deck}
 
 
 def main(argv):
+    m.use_column_netlist(column_netlist())
     check = "--check" in argv
     stale = []
     for name, build in DECKS.items():

@@ -3,7 +3,7 @@ Design review
 
 The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
-review of the plan added the cases S1 to S4. The last column names the bench and figure that now covers each
+review of the plan added the cases S1 to S4, and a review after the first build added T1 to T8. The last column names the bench and figure that now covers each
 finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
@@ -22,8 +22,8 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - Each binary group of the delay line has a mux that takes it out of the path. START comes from the clock
        buffer, and a read's wordline waits for RBUSY and one delay gate, so the sense enable of code 0 comes
        before the wordline opens the cell.
-     - ``wl_on_minus_sae_ps`` of the code-0 probe in calibrated, access and split (time from SAE to the
-       wordline reaching 0.35 V, or to the end of the read where it never does); trim_range.
+     - ``wl_on_minus_sae_ps`` of the code-0 probe in calibrated (time from SAE to the wordline reaching 0.35 V,
+       or to the end of the read where it never does), code0_before_wordline; trim_range.
    * - R2
      - SAE reset through the whole delay line, so the precharge fought a footed latch in every read.
      - serious
@@ -48,8 +48,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - serious
      - A read ends at its own SAE: RBUSY holds START and the wordline until the output latches have captured, and
        the input latches stay closed until the access has ended (S1).
-     - ``code15_reads_right`` of the code-15 probe in calibrated, access and split at every corner they run; the
-       late bench (S1).
+     - ``code15_reads_right`` of the code-15 probe in calibrated at every corner (code15_read); the late bench (S1).
    * - R6
      - Enables launched from the clock raced flops that launched WE, A and D, so a write followed by a read pulled
        the bitlines with stale data.
@@ -109,10 +108,10 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - At ss hot, code 15 and 40% duty, a read ends about 0.6 ns after the clock falls. Input latches that
        reopen at the falling clock let the next address or data reach the array while the wordline or WR is on.
      - serious
-     - The latches open only while CLK, the clock gate, RBUSY, SAE and the wordline enable are all low; with the
-       wordline enable low no wordline can rise and WR is off. Each input also passes a delay gate, which gives
-       the hold time its margin. Waiting for the precharge instead, as first built, left the latched inputs only
-       about 0.1 ns ahead of the next edge after a code-15 read at ss hot.
+     - The latches open only while CLK, the clock gate, RBUSY and the wordline enable are all low; with the
+       wordline enable low no wordline can rise and WR is off. Each input also passes a hold delay, which gives
+       the hold time its margin. Waiting for the precharge, as first built, or for SAE to fall, as the second
+       build did, left the latched inputs only 0.1 to 0.15 ns ahead of the next edge after a code-15 read at ss hot.
      - The late bench at ss 85 C: code 15, 40% duty, inputs moving 0.1 ns after every edge, reads around a write
        (late_reads, late_q_hold), and ``latch_margin_ps``, the latched inputs' lead on the edge that uses them
        (late_latch_margin).
@@ -126,8 +125,10 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - A code calibrated once at one supply and temperature is never checked at the others, and the user has no
        rule for when to recalibrate.
      - serious
-     - Not built yet. Listed as ``recalibration`` in the pending list.
-     - none yet
+     - Calibration at each end of supply and temperature, checked at the opposite end. It has run at ss only, on
+       the control block before the wordline repair; the ff half, the rerun and the rule are still open and
+       listed as ``recalibration`` in the pending list.
+     - ``make recal``; the results so far in ``doc/recalibration.md``.
    * - S4
      - The model's offsets would come from a separate deck of 16 drivers, whose mismatch draws differ from the
        macro's at the same seed.
@@ -135,3 +136,49 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - Not built yet. The model's entry in the pending list requires its offsets from the same expanded macro
        netlist and seed as the macro it is compared with.
      - none yet
+   * - T1
+     - The extracted slice is flat (``xb3/q`` becomes ``xb3_q``), so presets and probes under the schematic's names
+       would miss, and ngspice only warns about a preset on a missing node.
+     - serious
+     - Every bench builds the inner names from the netlist that it includes (``ColumnNames`` in the bench code),
+       and a run whose log shows a preset on a missing node fails, as does a probe of a missing vector.
+     - ``tests/test_names.py`` (schematic and flat netlists, a real ngspice run of each, a wrong name); every macro
+       bench in CI simulates the extracted slice.
+   * - T2
+     - A 100 mV nominal step leaves the weakest column at 80 mV, and steps across a carry can be shorter.
+     - serious
+     - The line bench times SAE at all 16 codes with its real load, and holds the smallest step and the split it
+       adds on the weakest column, taken as 0.78 of the bench's nominal bitline slew.
+     - ``line_step_positive`` at every corner, ``line_step_split`` and ``line_step_split_hot`` at ss;
+       trim_step, trim_step_hot.
+   * - T3
+     - Recalibration runs that pair the benign corners would hide the drift between the line and the cell.
+     - serious
+     - Calibration at each of the four supply and temperature corners, checked at the opposite one, at ss and ff.
+     - ``make recal``; the README gives its results and the rule.
+   * - T4
+     - A lone slice's extraction drops the coupling to the neighbouring slice's bitline.
+     - serious
+     - A VSS line on Metal2 at each edge of the slice shields the bitlines.
+     - The extracted pair of abutted slices: 0.145 fF between one slice's BLB and the next slice's BL.
+   * - T5
+     - A wordline on budget would open the cell before the code-0 sense enable.
+     - serious
+     - The wordline waits for the code-0 path plus a margin.
+     - code0_before_wordline at every corner; trim_range.
+   * - T6
+     - The macro top counted the wire inside the slices a second time.
+     - minor
+     - The top keeps only the runs from the decoder and the control block to the array's edge. Magic's
+       capacitances are plain capacitors, so they do not follow the corners' cap setting.
+     - The macro netlist; the README's notes on the extracted figures.
+   * - T7
+     - The standby estimate did not add up, and a faster SAE needs a wider driver.
+     - minor
+     - Control 0.25 uA, decoder and delay line 0.25 uA, array with drivers 0.8 uA.
+     - leakage_ff.
+   * - T8
+     - With trim bits 1 and 2 swapped every listed row still passed.
+     - minor
+     - The line bench's every-step-positive row.
+     - The planted fault ``trim_bits_swapped``, caught by ``line_step_positive``.

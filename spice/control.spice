@@ -1,14 +1,16 @@
-* Typed out by spice/typeout.py; edit that, not this file.
+* daecol control block: input latches, clock gate, read busy, interlocks and output latches
 
-* Output latch of one column. Set and reset are gated by the active-low sense enable, so a write, which pulls
-* one of SA_Q/SA_QB low through the driver, leaves Q alone.
-.subckt out_latch SA_Q SA_QB SAEB Q VDD VSS
-xset s SA_QB SAEB VDD VSS sg13g2_nor2_1
-xreset r SA_Q SAEB VDD VSS sg13g2_nor2_1
-xhold qi r qn VDD VSS sg13g2_nor2_1
-xholdn qn s qi VDD VSS sg13g2_nor2_1
-xout Q qn VDD VSS sg13g2_inv_1
-.ends out_latch
+* Sense enable, LINE AND RBUSY. SAE drives 16 footers, 32 pass gates and its wire and must rise in 0.15 ns at
+* ss, so it is tapered up to two own drivers. The NAND output SAEN leads SAE by three gates and ends the
+* read's wordline from there.
+.subckt sae_gate LINE RBUSY SAEN SAE SAEB VDD VSS
+xnand SAEN LINE RBUSY VDD VSS sg13g2_nand2_2
+xtaper1 taper1 SAEN VDD VSS sg13g2_inv_1
+xtaper2 taper2 taper1 VDD VSS sg13g2_inv_8
+xdrive0 taper2 VDD VSS SAE sae_driver
+xdrive1 taper2 VDD VSS SAE sae_driver
+xsaeb SAEB SAE VDD VSS sg13g2_inv_4
+.ends sae_gate
 
 .subckt control CLK CEN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + LINE SA_Q0 SA_Q1 SA_Q2 SA_Q3 SA_Q4 SA_Q5 SA_Q6 SA_Q7 SA_Q8 SA_Q9 SA_Q10 SA_Q11 SA_Q12 SA_Q13 SA_Q14 SA_Q15
@@ -20,67 +22,69 @@ xout Q qn VDD VSS sg13g2_inv_1
 
 * clock buffer
 xclkn clkn CLK VDD VSS sg13g2_inv_2
-xclkb clkb clkn VDD VSS sg13g2_inv_4
+xclkb clkb clkn VDD VSS sg13g2_inv_1
 
-* Input latches are open only while CLK is low and the last access has ended: clock gate, RBUSY, SAE and the
+* Input latches are open only while CLK is low and the last access has ended: clock gate, RBUSY and the
 * wordline enable all low, so WR is low too. An input that changes right after the hold time then never reaches a
-* wordline, the driver or the address of a read that outlives the clock's high phase. The latches do not wait
-* for the precharge's delayed wordline enable: with WLEN low no wordline can rise whatever the address, and at
-* ss hot, code 15, that delay left the latched inputs only about 0.1 ns ahead of the next edge.
-* The delay gates ahead of the latches give the hold time its margin, because the latches close three gates
+* wordline, the driver or the address of a read that outlives the clock's high phase. The latches wait neither
+* for the precharge's delayed wordline enable nor for SAE to fall, which comes about 0.5 ns after RBUSY at ss:
+* with WLEN and WR low no wordline can rise and no driver writes whatever the latches pass, and at ss hot, code
+* 15, either wait left the latched address only about 0.1 ns ahead of the next edge.
+* The hold delays ahead of the latches give the hold time its margin, because the latches close two gates
 * after CLK.
-xidle_fast idle_fast SAE WLEN VDD VSS sg13g2_nor2_1
+xidle_fast idle_fast WLEN VDD VSS sg13g2_inv_1
 xbusy_fast busy_fast idle_access idle_fast VDD VSS sg13g2_nand2_1
 xopen open CLK busy_fast VDD VSS sg13g2_nor2_2
-xhold_cen cen_h CEN VDD VSS sg13g2_dlygate4sd1_1
-xlatch_cen cen_l cen_h open VDD VSS sg13g2_dlhq_1
-xhold_we we_h WE VDD VSS sg13g2_dlygate4sd1_1
-xlatch_we we_l we_h open VDD VSS sg13g2_dlhq_1
-xhold_a0 a0_h A0 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_a0 A_L0 a0_h open VDD VSS sg13g2_dlhq_1
-xhold_a1 a1_h A1 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_a1 A_L1 a1_h open VDD VSS sg13g2_dlhq_1
-xhold_a2 a2_h A2 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_a2 A_L2 a2_h open VDD VSS sg13g2_dlhq_1
-xhold_a3 a3_h A3 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_a3 A_L3 a3_h open VDD VSS sg13g2_dlhq_1
-xhold_d0 d0_h D0 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d0 DIN0 d0_h open VDD VSS sg13g2_dlhq_1
-xhold_d1 d1_h D1 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d1 DIN1 d1_h open VDD VSS sg13g2_dlhq_1
-xhold_d2 d2_h D2 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d2 DIN2 d2_h open VDD VSS sg13g2_dlhq_1
-xhold_d3 d3_h D3 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d3 DIN3 d3_h open VDD VSS sg13g2_dlhq_1
-xhold_d4 d4_h D4 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d4 DIN4 d4_h open VDD VSS sg13g2_dlhq_1
-xhold_d5 d5_h D5 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d5 DIN5 d5_h open VDD VSS sg13g2_dlhq_1
-xhold_d6 d6_h D6 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d6 DIN6 d6_h open VDD VSS sg13g2_dlhq_1
-xhold_d7 d7_h D7 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d7 DIN7 d7_h open VDD VSS sg13g2_dlhq_1
-xhold_d8 d8_h D8 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d8 DIN8 d8_h open VDD VSS sg13g2_dlhq_1
-xhold_d9 d9_h D9 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d9 DIN9 d9_h open VDD VSS sg13g2_dlhq_1
-xhold_d10 d10_h D10 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d10 DIN10 d10_h open VDD VSS sg13g2_dlhq_1
-xhold_d11 d11_h D11 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d11 DIN11 d11_h open VDD VSS sg13g2_dlhq_1
-xhold_d12 d12_h D12 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d12 DIN12 d12_h open VDD VSS sg13g2_dlhq_1
-xhold_d13 d13_h D13 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d13 DIN13 d13_h open VDD VSS sg13g2_dlhq_1
-xhold_d14 d14_h D14 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d14 DIN14 d14_h open VDD VSS sg13g2_dlhq_1
-xhold_d15 d15_h D15 VDD VSS sg13g2_dlygate4sd1_1
-xlatch_d15 DIN15 d15_h open VDD VSS sg13g2_dlhq_1
+xopenb openb open VDD VSS sg13g2_inv_1
+xhold_cen CEN VDD VSS cen_h hold_delay
+xlatch_cen cen_h open openb VDD VSS cen_l in_latch
+xhold_we WE VDD VSS we_h hold_delay
+xlatch_we we_h open openb VDD VSS we_l in_latch
+xhold_a0 A0 VDD VSS a0_h hold_delay
+xlatch_a0 a0_h open openb VDD VSS A_L0 in_latch
+xhold_a1 A1 VDD VSS a1_h hold_delay
+xlatch_a1 a1_h open openb VDD VSS A_L1 in_latch
+xhold_a2 A2 VDD VSS a2_h hold_delay
+xlatch_a2 a2_h open openb VDD VSS A_L2 in_latch
+xhold_a3 A3 VDD VSS a3_h hold_delay
+xlatch_a3 a3_h open openb VDD VSS A_L3 in_latch
+xhold_d0 D0 VDD VSS d0_h hold_delay
+xlatch_d0 d0_h open openb VDD VSS DIN0 in_latch
+xhold_d1 D1 VDD VSS d1_h hold_delay
+xlatch_d1 d1_h open openb VDD VSS DIN1 in_latch
+xhold_d2 D2 VDD VSS d2_h hold_delay
+xlatch_d2 d2_h open openb VDD VSS DIN2 in_latch
+xhold_d3 D3 VDD VSS d3_h hold_delay
+xlatch_d3 d3_h open openb VDD VSS DIN3 in_latch
+xhold_d4 D4 VDD VSS d4_h hold_delay
+xlatch_d4 d4_h open openb VDD VSS DIN4 in_latch
+xhold_d5 D5 VDD VSS d5_h hold_delay
+xlatch_d5 d5_h open openb VDD VSS DIN5 in_latch
+xhold_d6 D6 VDD VSS d6_h hold_delay
+xlatch_d6 d6_h open openb VDD VSS DIN6 in_latch
+xhold_d7 D7 VDD VSS d7_h hold_delay
+xlatch_d7 d7_h open openb VDD VSS DIN7 in_latch
+xhold_d8 D8 VDD VSS d8_h hold_delay
+xlatch_d8 d8_h open openb VDD VSS DIN8 in_latch
+xhold_d9 D9 VDD VSS d9_h hold_delay
+xlatch_d9 d9_h open openb VDD VSS DIN9 in_latch
+xhold_d10 D10 VDD VSS d10_h hold_delay
+xlatch_d10 d10_h open openb VDD VSS DIN10 in_latch
+xhold_d11 D11 VDD VSS d11_h hold_delay
+xlatch_d11 d11_h open openb VDD VSS DIN11 in_latch
+xhold_d12 D12 VDD VSS d12_h hold_delay
+xlatch_d12 d12_h open openb VDD VSS DIN12 in_latch
+xhold_d13 D13 VDD VSS d13_h hold_delay
+xlatch_d13 d13_h open openb VDD VSS DIN13 in_latch
+xhold_d14 D14 VDD VSS d14_h hold_delay
+xlatch_d14 d14_h open openb VDD VSS DIN14 in_latch
+xhold_d15 D15 VDD VSS d15_h hold_delay
+xlatch_d15 d15_h open openb VDD VSS DIN15 in_latch
 
 * clock gate
 xreq req cen_l VDD VSS sg13g2_inv_1
-xgon gon clkb req VDD VSS sg13g2_nand2_2
-xgo go gon VDD VSS sg13g2_inv_4
+xgon gon clkb req VDD VSS sg13g2_nand2_1
+xgo go gon VDD VSS sg13g2_inv_1
 
 * read busy: set at the clock edge of a read, cleared once the output latches have captured
 xrd rd cen_l we_l VDD VSS sg13g2_nor2_1
@@ -88,23 +92,24 @@ xbusy RBUSY rbusyn clkb rd capturedn VDD VSS sg13g2_dfrbp_1
 xcapture capturedn saen VDD VSS sg13g2_dlygate4sd1_1
 
 * START leads the clock gate and is held by RBUSY until the read ends
-xstart START clkn rbusyn VDD VSS sg13g2_nand2_2
+xstart START clkn rbusyn VDD VSS sg13g2_nand2_1
 
-* sense enable
-xsaen saen LINE RBUSY VDD VSS sg13g2_nand2_2
-xsae SAE saen VDD VSS sg13g2_inv_8
-xsaeb saeb SAE VDD VSS sg13g2_inv_4
+* Sense enable. Its RBUSY comes two gates late, so that at the end of a read the wordline enable's own
+* RBUSY term has fallen before SAEN rises again, which would otherwise pulse WLEN.
+xrbusy_late rbusy_late RBUSY VDD VSS sg13g2_buf_1
+xsae LINE rbusy_late saen SAE saeb VDD VSS sae_gate
 
 * Wordline enable. A write follows the clock gate, a read holds its wordline from RBUSY until its own sense
-* enable. Both wait for the precharge to be off. A read's wordline waits a further delay gate, so that the
-* sense enable of code 0 comes before the wordline opens the cell at every corner. RBUSY itself ends the
-* wordline, so the read cannot restart when RBUSY clears ahead of its delayed copy.
+* enable. Both wait for the precharge to be off. A read's wordline waits a further hold delay, so that the
+* sense enable of code 0 comes before the wordline opens the cell at every corner. SAEN ends the read's
+* wordline through one NAND and the rail driver, while SAE comes three gates after SAEN, so the wordline falls
+* right after SAE.
 xwa wa go we_l VDD VSS sg13g2_nand2_1
-xrbusy_d rbusy_d RBUSY VDD VSS sg13g2_dlygate4sd1_1
-xwr_read wr_read RBUSY rbusy_d saen VDD VSS sg13g2_nand3_1
-xwany wany wa wr_read VDD VSS sg13g2_nand2_1
-xwlenb wlenb wany PCH_B VDD VSS sg13g2_nand2_1
-xwlen WLEN wlenb VDD VSS sg13g2_inv_4
+xrbusy_d RBUSY VDD VSS rbusy_d hold_delay
+xwr_read wr_read RBUSY rbusy_d VDD VSS sg13g2_nand2_1
+xwany wany wa wr_read pchn VDD VSS sg13g2_a21oi_1
+xwlenb wlenb saen wany VDD VSS sg13g2_nand2_2
+xwlen wlenb VDD VSS WLEN rail_driver
 
 * Precharge interlock. The delayed WLEN covers the decoder's delay, so the precharge starts only after the
 * wordline is down. The OR is split in two levels because a NOR4's stacked pull-up took 0.9 ns at ss cold.
@@ -112,28 +117,30 @@ xwlend wlen_d WLEN VDD VSS sg13g2_dlygate4sd2_1
 xidle_access idle_access go RBUSY VDD VSS sg13g2_nor2_1
 xidle_read idle_read SAE wlen_d VDD VSS sg13g2_nor2_1
 xbusy_any busy_any idle_access idle_read VDD VSS sg13g2_nand2_1
-xpch PCH_B busy_any VDD VSS sg13g2_buf_8
+xpch_pre pch_pre busy_any VDD VSS sg13g2_inv_2
+xpch pch_pre VDD VSS PCH_B rail_driver
 
 * write enable
 xpchn pchn PCH_B VDD VSS sg13g2_inv_1
 xwr0 wr0 wa pchn VDD VSS sg13g2_nor2_1
-xwr WR wr0 VDD VSS sg13g2_buf_8
+xwr_pre wr_pre wr0 VDD VSS sg13g2_inv_2
+xwr wr_pre VDD VSS WR rail_driver
 
 * output latches
-xq0 SA_Q0 SA_QB0 saeb Q0 VDD VSS out_latch
-xq1 SA_Q1 SA_QB1 saeb Q1 VDD VSS out_latch
-xq2 SA_Q2 SA_QB2 saeb Q2 VDD VSS out_latch
-xq3 SA_Q3 SA_QB3 saeb Q3 VDD VSS out_latch
-xq4 SA_Q4 SA_QB4 saeb Q4 VDD VSS out_latch
-xq5 SA_Q5 SA_QB5 saeb Q5 VDD VSS out_latch
-xq6 SA_Q6 SA_QB6 saeb Q6 VDD VSS out_latch
-xq7 SA_Q7 SA_QB7 saeb Q7 VDD VSS out_latch
-xq8 SA_Q8 SA_QB8 saeb Q8 VDD VSS out_latch
-xq9 SA_Q9 SA_QB9 saeb Q9 VDD VSS out_latch
-xq10 SA_Q10 SA_QB10 saeb Q10 VDD VSS out_latch
-xq11 SA_Q11 SA_QB11 saeb Q11 VDD VSS out_latch
-xq12 SA_Q12 SA_QB12 saeb Q12 VDD VSS out_latch
-xq13 SA_Q13 SA_QB13 saeb Q13 VDD VSS out_latch
-xq14 SA_Q14 SA_QB14 saeb Q14 VDD VSS out_latch
-xq15 SA_Q15 SA_QB15 saeb Q15 VDD VSS out_latch
+xq0 SA_Q0 SA_QB0 saeb VDD VSS Q0 q_latch
+xq1 SA_Q1 SA_QB1 saeb VDD VSS Q1 q_latch
+xq2 SA_Q2 SA_QB2 saeb VDD VSS Q2 q_latch
+xq3 SA_Q3 SA_QB3 saeb VDD VSS Q3 q_latch
+xq4 SA_Q4 SA_QB4 saeb VDD VSS Q4 q_latch
+xq5 SA_Q5 SA_QB5 saeb VDD VSS Q5 q_latch
+xq6 SA_Q6 SA_QB6 saeb VDD VSS Q6 q_latch
+xq7 SA_Q7 SA_QB7 saeb VDD VSS Q7 q_latch
+xq8 SA_Q8 SA_QB8 saeb VDD VSS Q8 q_latch
+xq9 SA_Q9 SA_QB9 saeb VDD VSS Q9 q_latch
+xq10 SA_Q10 SA_QB10 saeb VDD VSS Q10 q_latch
+xq11 SA_Q11 SA_QB11 saeb VDD VSS Q11 q_latch
+xq12 SA_Q12 SA_QB12 saeb VDD VSS Q12 q_latch
+xq13 SA_Q13 SA_QB13 saeb VDD VSS Q13 q_latch
+xq14 SA_Q14 SA_QB14 saeb VDD VSS Q14 q_latch
+xq15 SA_Q15 SA_QB15 saeb VDD VSS Q15 q_latch
 .ends control

@@ -31,27 +31,28 @@ xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch
 xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b sae wr din14 sa_q14 sa_qb14 VDD VSS column
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b sae wr din15 sa_q15 sa_qb15 VDD VSS column
 
-* Wire loads. A wordline and the column-wide controls run across 16 columns of about 2.6 um on Metal1
-* or Metal3, about 45 um at 0.2 fF/um. The data and delay-line nets are local.
-xcwl0 wl0 VSS cparasitic c=9f
-xcwl1 wl1 VSS cparasitic c=9f
-xcwl2 wl2 VSS cparasitic c=9f
-xcwl3 wl3 VSS cparasitic c=9f
-xcwl4 wl4 VSS cparasitic c=9f
-xcwl5 wl5 VSS cparasitic c=9f
-xcwl6 wl6 VSS cparasitic c=9f
-xcwl7 wl7 VSS cparasitic c=9f
-xcwl8 wl8 VSS cparasitic c=9f
-xcwl9 wl9 VSS cparasitic c=9f
-xcwl10 wl10 VSS cparasitic c=9f
-xcwl11 wl11 VSS cparasitic c=9f
-xcwl12 wl12 VSS cparasitic c=9f
-xcwl13 wl13 VSS cparasitic c=9f
-xcwl14 wl14 VSS cparasitic c=9f
-xcwl15 wl15 VSS cparasitic c=9f
-xcpch_b pch_b VSS cparasitic c=9f
-xcsae sae VSS cparasitic c=9f
-xcwr wr VSS cparasitic c=9f
+* Wire loads outside the array. The drawn slices carry the wordlines and the column-wide controls
+* across the array, so only the runs from the decoder and the control block to its edge stay here:
+* about 5 um of Metal3 for a wordline, 10 um for PCH_B, SAE and WR, at 0.2 fF/um.
+xcwl0 wl0 VSS cparasitic c=1f
+xcwl1 wl1 VSS cparasitic c=1f
+xcwl2 wl2 VSS cparasitic c=1f
+xcwl3 wl3 VSS cparasitic c=1f
+xcwl4 wl4 VSS cparasitic c=1f
+xcwl5 wl5 VSS cparasitic c=1f
+xcwl6 wl6 VSS cparasitic c=1f
+xcwl7 wl7 VSS cparasitic c=1f
+xcwl8 wl8 VSS cparasitic c=1f
+xcwl9 wl9 VSS cparasitic c=1f
+xcwl10 wl10 VSS cparasitic c=1f
+xcwl11 wl11 VSS cparasitic c=1f
+xcwl12 wl12 VSS cparasitic c=1f
+xcwl13 wl13 VSS cparasitic c=1f
+xcwl14 wl14 VSS cparasitic c=1f
+xcwl15 wl15 VSS cparasitic c=1f
+xcpch_b pch_b VSS cparasitic c=2f
+xcsae sae VSS cparasitic c=2f
+xcwr wr VSS cparasitic c=2f
 xcdin0 din0 VSS cparasitic c=1f
 xcdin1 din1 VSS cparasitic c=1f
 xcdin2 din2 VSS cparasitic c=1f

@@ -133,6 +133,25 @@ def test_bisect_finds_highest_failing_code():
     assert search.trim_of(None) == 15
 
 
+def test_walk_goes_up_or_down_from_its_start():
+    for threshold in range(1, 15):
+        for start in (0, 2, 7, 15):
+            probed = []
+
+            def fails(code):
+                probed.append(code)
+                return code < threshold
+
+            assert search.walk(fails, start) == (threshold - 1 if threshold - 1 <= 13 else None)
+            expected = threshold - start + 1 if start < threshold else start - threshold + 2
+            assert len(probed) == len(set(probed)) == min(expected, 16 - start if start < threshold else start + 1)
+    assert search.walk(lambda code: code < 3, 2) == 2
+    assert search.walk(lambda code: code < 3, 5) == 2
+    assert search.walk(lambda code: True, 2) is None       # code 15 fails
+    assert search.walk(lambda code: False, 2) is None      # code 0 passes
+    assert search.walk(lambda code: code < 15, 2) is None  # f = 14
+
+
 def test_bisect_errors():
     assert search.bisect(lambda code: True) is None       # code 15 fails
     assert search.bisect(lambda code: False) is None      # code 0 passes
@@ -222,7 +241,7 @@ def test_idle_presets_follow_the_first_cycle():
     idle = ic(m.idle_lines(m.Cycle("idle")))
     assert idle["xdut.xctl.cen_l"] == "{vdd}" and idle["xdut.xctl.req"] == "0" and idle["xdut.xctl.rd"] == "0"
     # a latch's inner nodes agree with its output
-    assert write["xdut.xctl.xlatch_d1.qint"] == "{vdd}" and write["xdut.xctl.xlatch_d1.qint_b"] == "0"
+    assert write["xdut.xctl.xlatch_d1.x"] == "0" and write["xdut.xctl.xhold_d1.n"] == "0"
 
 
 def test_latch_margin_takes_the_last_input_and_late_arrivals():
@@ -248,3 +267,120 @@ def test_latch_margin_takes_the_last_input_and_late_arrivals():
     assert post.latch_margin({name: flat for name in post.LATCHED}, VDD, timing, cycles) is None
     with pytest.raises(KeyError):
         post.latch_margin({"xdut.a_l0": flat}, VDD, timing, cycles)
+
+
+def line_log(delays, slew=1.5):
+    lines = [f"bitline_slew_mv_per_ps = {slew:.6e}"]
+    lines += [f"sae_ps_{code}              =  {delay:.6e}" for code, delay in enumerate(delays)]
+    return "\n".join(lines) + "\n"
+
+
+def test_line_figures_take_the_smallest_step_in_either_place():
+    delays = [800 + 120 * code for code in range(16)]
+    late = list(delays)
+    late[12:] = [d - 50 for d in delays[12:]]  # step 11 to 12 is 70 ps
+    early = list(delays)
+    early[1:] = [d - 50 for d in delays[1:]]  # step 0 to 1 is 70 ps
+    for case, code in ((late, 11), (early, 0)):
+        figures = post.line_figures(line_log(case), 0.8)
+        assert figures["min_step_ps"] == pytest.approx(70)
+        assert figures["min_step_code"] == code
+        assert figures["min_step_mv"] == pytest.approx(70 * 1.5 * 0.8)
+    backwards = list(delays)
+    backwards[4] = delays[3] - 30
+    assert post.line_figures(line_log(backwards), 0.8)["min_step_ps"] == pytest.approx(-30)
+
+
+def test_line_figures_refuse_missing_or_garbled_logs():
+    delays = [800 + 120 * code for code in range(16)]
+    with pytest.raises(ValueError):
+        post.line_figures(line_log(delays[:15]), 0.8)
+    with pytest.raises(ValueError):
+        post.line_figures(line_log(delays).replace("sae_ps_7              =  1.640000e+03", "sae_ps_7 = garbage"), 0.8)
+    with pytest.raises(ValueError):
+        post.line_figures(line_log(delays, slew=0.0), 0.8)
+    with pytest.raises(ValueError):
+        post.line_figures(line_log(delays) + "sae_ps_3 = 1.0\n", 0.8)
+
+
+# sense timing of the calibrated bench
+
+def test_bitline_probes_name_every_column_once():
+    probes = post.bitline_probes()
+    assert len(probes) == 2 * m.BITS == len(set(probes))
+    assert "xdut.xcol0.bl" in probes and "xdut.xcol15.blb" in probes
+
+
+def test_lowest_level_only_inside_reads():
+    timing = m.Timing()
+    cycles = [m.Cycle("write", 0, 0), m.Cycle("read", 0), m.Cycle("read", 1)]
+    t1, t2 = timing.rise(1) * 1e-9, timing.rise(2) * 1e-9
+    windows = post.read_windows(cycles, timing)
+    assert windows == [(t1, timing.sample(1) * 1e-9), (t2, timing.sample(2) * 1e-9)]
+    stop = timing.rise(3) * 1e-9
+    # the write pulls bl to 0 V, the reads to 0.7 V and 0.9 V
+    bl = ([0, 1.5e-9, 2e-9, 3e-9, t1 + 1e-9, t1 + 2e-9, t2 + 1e-9, t2 + 2e-9, stop],
+          [VDD, VDD, 0.0, VDD, 0.7, VDD, 0.9, VDD, VDD])
+    blb = ([0, stop], [VDD, VDD])
+    waves = {"xdut.xcol0.bl": bl, "xdut.xcol0.blb": blb}
+    assert post.lowest_level(waves, ["xdut.xcol0.bl", "xdut.xcol0.blb"], windows) == pytest.approx(0.7)
+    # the same lines named the other way round
+    assert post.lowest_level(waves, ["xdut.xcol0.blb", "xdut.xcol0.bl"], windows) == pytest.approx(0.7)
+    assert post.lowest_level(waves, ["xdut.xcol0.bl"], windows[1:]) == pytest.approx(0.9)
+    with pytest.raises(KeyError):
+        post.lowest_level(waves, ["xdut.xcol1.bl"], windows)
+    with pytest.raises(ValueError):
+        post.lowest_level(waves, ["xdut.xcol0.bl"], [])
+
+
+def sense_wave(edges, stop=20e-9):
+    """SAE rising at each (start, 10 to 90% time) and falling 1 ns later."""
+    times, values = [0.0], [0.0]
+    for start, edge in edges:
+        full = edge / 0.8
+        times += [start, start + full, start + 1e-9, start + 1.05e-9]
+        values += [0.0, VDD, VDD, 0.0]
+    return times + [stop], values + [0.0]
+
+
+def test_sense_edge_takes_the_slowest_read():
+    timing = m.Timing()
+    t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
+    windows = [(t0, t1), (t1, timing.rise(2) * 1e-9)]
+    waves = {"xdut.sae": sense_wave([(t0 + 1e-9, 100e-12), (t1 + 1e-9, 300e-12)])}
+    assert post.sense_edge(waves, VDD, windows) == pytest.approx(300e-12, rel=1e-6)
+    waves = {"xdut.sae": sense_wave([(t0 + 1e-9, 300e-12), (t1 + 1e-9, 100e-12)])}
+    assert post.sense_edge(waves, VDD, windows) == pytest.approx(300e-12, rel=1e-6)
+    # a falling edge is not a rise, and a read without SAE fails
+    falling = ([0, t0 + 1e-9, t0 + 1.2e-9, 20e-9], [VDD, VDD, 0.0, 0.0])
+    assert post.rise_time(falling, VDD, t0, t1) is None
+    with pytest.raises(ValueError):
+        post.sense_edge({"xdut.sae": falling}, VDD, windows)
+
+
+def test_wordline_end_after_sense_enable():
+    timing = m.Timing()
+    cycles = [m.Cycle("read", 0), m.Cycle("read", 1)]
+    t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
+    sae = sense_wave([(t0 + 1e-9, 100e-12), (t1 + 1e-9, 100e-12)])
+    sense0, sense1 = t0 + 1e-9 + 62.5e-12, t1 + 1e-9 + 62.5e-12
+
+    def pulse(start, end):
+        return ([0, start - 25e-12, start + 25e-12, end - 25e-12, end + 25e-12, 20e-9], [0, 0, VDD, VDD, 0, 0])
+
+    waves = {"xdut.sae": sae, "xdut.wl0": pulse(t0 + 0.5e-9, sense0 + 120e-12), "xdut.wl1": pulse(t1 + 0.5e-9, sense1 + 500e-12)}
+    assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(500e-12, abs=1e-15)
+    waves["xdut.wl0"], waves["xdut.wl1"] = pulse(t0 + 0.5e-9, sense0 + 500e-12), pulse(t1 + 0.5e-9, sense1 + 120e-12)
+    assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(500e-12, abs=1e-15)
+    # a wordline that falls ahead of SAE gives a negative figure
+    waves["xdut.wl0"], waves["xdut.wl1"] = pulse(t0 + 0.5e-9, sense0 - 50e-12), pulse(t1 + 0.5e-9, sense1 - 80e-12)
+    assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(-50e-12, abs=1e-15)
+    # a wordline cut off below half the supply is left out, a wordline that never falls fails
+    waves["xdut.wl1"] = ([0, 20e-9], [0, 0])
+    assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(-50e-12, abs=1e-15)
+    waves["xdut.wl0"] = ([0, 20e-9], [0, 0])
+    with pytest.raises(ValueError):
+        post.wordline_end(waves, VDD, cycles, timing)
+    waves["xdut.wl0"] = ramp(t0 + 0.5e-9, t0 + 0.55e-9, 0.0, VDD, stop=20e-9)
+    with pytest.raises(ValueError):
+        post.wordline_end(waves, VDD, cycles, timing)

@@ -4,44 +4,68 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout_column.py} -400 -480 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=BL}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=BLB}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=WL}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 20 -130 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -70 0 1 {name=l3 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {pull-up weaker than the access device, so the cell can be written.
-L 0.18 cuts its leakage by three} 70 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 20 0 0 {name=l5 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 20 -10 0 1 {name=l6 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 50 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 20 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {pull-down 1.5 x access for read stability.
-Minimum L leaks least here (reverse short-channel effect)} 70 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M3 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -100 0 0 {name=l9 sig_type=std_logic lab=q}
-C {lab_pin.sym} 520 -130 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 -70 0 1 {name=l11 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 520 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 20 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 20 0 0 {name=l13 sig_type=std_logic lab=q}
-C {lab_pin.sym} 520 -10 0 1 {name=l14 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 520 50 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 20 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 20 170 0 1 {name=l18 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {access: 54 uA read current at ss 1.08 V -20 C} 70 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 200 0 0 {name=l21 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 520 170 0 1 {name=l22 sig_type=std_logic lab=BLB}
-C {lab_pin.sym} 520 230 0 1 {name=l23 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 520 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {iopin.sym} -300 -220 0 1 {name=p1 lab=BL}
+C {iopin.sym} 900 -220 0 0 {name=p2 lab=BLB}
+C {ipin.sym} -300 -300 0 0 {name=p3 lab=WL}
+C {iopin.sym} -300 260 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -300 180 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -80 0 1 {name=M1 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 1 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=M3 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -20 3 1 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -20 1 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -300 -300 660 -300 {lab=WL}
+N -300 -220 -100 -220 {lab=BL}
+N -100 -220 -100 0 {lab=BL}
+N -100 0 10 0 {lab=BL}
+N 900 -220 800 -220 {lab=BLB}
+N 800 -220 800 0 {lab=BLB}
+N 690 0 800 0 {lab=BLB}
+T {M5, M6: access, 54 uA read
+current at ss, 1.08 V, -20 C} -290 40 0 0 0.2 0.2 {}
+N 40 -300 40 -40 {lab=WL}
+N 40 0 40 180 {lab=VSS}
+N 70 0 180 0 {lab=q}
+N 660 -300 660 -40 {lab=WL}
+N 660 0 660 180 {lab=VSS}
+N 520 0 630 0 {lab=qb}
+N 100 -180 580 -180 {lab=VDD}
+C {lab_pin.sym} 100 -180 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N -300 180 660 180 {lab=VSS}
+T {M1, M3: pull-ups weaker than the access
+devices, so the cell can be written.
+L 0.18 cuts their leakage by three} 240 -160 0 0 0.2 0.2 {}
+T {M2, M4: pull-downs 1.5 x access for read
+stability. Minimum L leaks least here
+(reverse short-channel effect)} 240 100 0 0 0.2 0.2 {}
+N 180 -180 180 -110 {lab=VDD}
+N 180 -80 100 -80 {lab=VDD}
+N 100 -80 100 -180 {lab=VDD}
+N 180 110 180 180 {lab=VSS}
+N 180 80 100 80 {lab=VSS}
+N 100 80 100 180 {lab=VSS}
+N 180 -50 180 -20 {lab=q}
+N 180 -20 180 0 {lab=q}
+N 180 0 180 50 {lab=q}
+N 220 -80 260 -80 {lab=qb}
+N 220 80 260 80 {lab=qb}
+N 260 -80 260 20 {lab=qb}
+N 260 20 260 80 {lab=qb}
+N 520 -180 520 -110 {lab=VDD}
+N 520 -80 580 -80 {lab=VDD}
+N 580 -80 580 -180 {lab=VDD}
+N 520 110 520 180 {lab=VSS}
+N 520 80 580 80 {lab=VSS}
+N 580 80 580 180 {lab=VSS}
+N 520 -50 520 0 {lab=qb}
+N 520 0 520 20 {lab=qb}
+N 520 20 520 50 {lab=qb}
+N 480 -80 440 -80 {lab=q}
+N 480 80 440 80 {lab=q}
+N 440 -80 440 -20 {lab=q}
+N 440 -20 440 80 {lab=q}
+N 180 -20 440 -20 {lab=q}
+N 520 20 260 20 {lab=qb}
+C {lab_wire.sym} 130 0 0 0 {name=l2 sig_type=std_logic lab=q}
+C {lab_wire.sym} 580 0 0 0 {name=l3 sig_type=std_logic lab=qb}

@@ -4,32 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout_periph.py from periph_sizes.py} -400 -80 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=A}
-C {opin.sym} -400 40 0 0 {name=p2 lab=Y}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=ab}
-C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {kept small for the load on START} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 0 0 1 {name=l7 sig_type=std_logic lab=A}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {same as M1} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 580 0 0 1 {name=l11 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {EN of 14 units and its wire} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 0 0 1 {name=l15 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {EN falls to start the reset} 940 40 0 0 0.2 0.2 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
+C {opin.sym} 860 0 0 0 {name=p2 lab=Y}
+C {iopin.sym} -200 -140 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -200 140 0 1 {name=p4 lab=VSS}
+N -200 -140 580 -140 {lab=VDD}
+N -200 140 580 140 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, for the load on START} 110 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M1} 110 40 0 0 0.2 0.2 {}
+N 20 -140 20 -90 {lab=VDD}
+N 20 -60 80 -60 {lab=VDD}
+N 80 -60 80 -140 {lab=VDD}
+N 20 90 20 140 {lab=VSS}
+N 20 60 80 60 {lab=VSS}
+N 80 60 80 140 {lab=VSS}
+N -200 0 -60 0 {lab=A}
+N -60 -60 -60 0 {lab=A}
+N -60 0 -60 60 {lab=A}
+N -60 -60 -20 -60 {lab=A}
+N -60 60 -20 60 {lab=A}
+N 20 -30 20 0 {lab=ab}
+N 20 0 20 30 {lab=ab}
+N 20 0 260 0 {lab=ab}
+N 260 0 420 0 {lab=ab}
+C {lab_wire.sym} 260 0 0 0 {name=l1 sig_type=std_logic lab=ab}
+N 420 -60 420 0 {lab=ab}
+N 420 0 420 60 {lab=ab}
+N 420 -60 480 -60 {lab=ab}
+N 420 60 480 60 {lab=ab}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives EN of 14 units
+and its wire} 610 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {EN falls to start the reset} 610 40 0 0 0.2 0.2 {}
+N 520 -140 520 -90 {lab=VDD}
+N 520 -60 580 -60 {lab=VDD}
+N 580 -60 580 -140 {lab=VDD}
+N 520 90 520 140 {lab=VSS}
+N 520 60 580 60 {lab=VSS}
+N 580 60 580 140 {lab=VSS}
+N 520 -30 520 0 {lab=Y}
+N 520 0 520 30 {lab=Y}
+N 520 0 860 0 {lab=Y}

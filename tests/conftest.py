@@ -1,0 +1,16 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro as m  # noqa: E402
+
+
+@pytest.fixture(autouse=True)
+def schematic_column():
+    """Every test starts with the schematic column's names; tests of other netlists choose their own."""
+    files = [ROOT / "spice" / "column.spice", *(ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in ("bitcell", "precharge", "driver"))]
+    m.use_column_netlist("\n".join(path.read_text() for path in files))

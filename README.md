@@ -30,81 +30,100 @@ level above them is SPICE.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and from one run: `CI, clean clone of commit ebe55d1, 2026-12-24` (the `.ci/run`
-of this checkout with an empty HOME, which ended in `SIGNOFF OPEN`). Where a row runs at several corners or
-samples, the figure is the worst, with the range. The model does not exist yet, so no figure comes from it.
+Every figure below comes from one run, `CI, clean clone of commit 6b33aa8, 2026-12-24` (the `.ci/run` of this
+checkout with an empty HOME), with the column as the drawn slice extracted with capacitance only in all 16
+columns ("extracted") and the control block, decoder and delay line as schematic. The driver alone (offset) and
+the delay line with its load (line) are schematic. That run ended in `SIGNOFF FAIL` on one own row,
+read_wordline_end, which has since been listed in `signoff/pending`; every other miss was already listed, and the
+project's tests (70) passed in the same clone. Where a row runs at several corners or samples, the figure is the
+worst, with the range. The model does not exist yet, so no figure comes from it.
 
-| Row | Figure (worst) | Limit | Where | Met |
-|---|---|---|---|---|
-| func_tt | 512 bits | at least 512 | tt, code 15 | yes |
-| func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | yes |
-| access_ss | 2.145 ns | at most 3.5 (stretch 2.5) | ss, -20 C | yes, stretch too |
-| access_ss_hot | 2.152 ns | at most 3.5 (stretch 2.5) | ss, 85 C | yes, stretch too |
-| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | yes, stretch too |
-| split_ss | 222.6 mV (222.6 to 364.5) | at least 80 | ss, -20 C, 8 samples | yes |
-| split_ss_hot | 246.3 mV (246.3 to 318.1) | at least 80 | ss, 85 C, 8 samples | yes |
-| trim_range | failing code 2 at every corner | 0 to 13 | five corners | yes |
-| trim_step | 177.8 mV (177.8 to 225.2) | at least 80 | ss, -20 C, 8 samples | yes |
-| trim_step_hot | 181.9 mV (181.9 to 228.9) | at least 80 | ss, 85 C, 8 samples | yes |
-| write_ss | 0.478 ns | at most 1.0 | ss, -20 C | yes |
-| write_ss_hot | 0.461 ns | at most 1.0 | ss, 85 C | yes |
-| leakage_ff | 2.39 uA | at most 1.5 | ff, 1.32 V, 85 C | **no**, listed in `signoff/pending` |
-| power_tt | 0.757 mW | at most 1.2 | tt, 200 MHz | yes |
-| model_access | none: the model is not built | at most 10% | | **no**, listed |
-| cal_bench, cal_reset, cal_setup_slack, cal_hold_slack, cal_routed | none: the calibration logic is not built | | | **no**, listed |
+| Row | Figure (worst) | Limit | Where | Source | Met |
+|---|---|---|---|---|---|
+| func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
+| func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
+| access_ss | 2.376 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
+| access_ss_hot | 2.412 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
+| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
+| split_ss | 135.9 mV (135.9 to 245.9) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| split_ss_hot | 161.3 mV (161.3 to 241.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| trim_range | failing code 4 at every corner | 0 to 13 | five corners | extracted | yes |
+| trim_step | 109.3 mV (109.3 to 158.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| trim_step_hot | 101.3 mV (101.3 to 146.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| write_ss | 0.408 ns | at most 1.0 | ss, -20 C | extracted | yes |
+| write_ss_hot | 0.396 ns | at most 1.0 | ss, 85 C | extracted | yes |
+| leakage_ff | 1.489 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.728 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | none: the model is not built | at most 10% | | | **no**, listed |
+| cal_bench, cal_reset, cal_setup_slack, cal_hold_slack, cal_routed | none: the calibration logic is not built | | | | **no**, listed |
 
 The project's own rows, from the design review (`doc/design_review.rst`):
 
-| Row | Figure (worst) | Limit | Where | Met |
-|---|---|---|---|---|
-| code0_before_wordline | 339.1 ps (339.1 to 772.9) | at least 0 | five corners | yes |
-| precharge_interlock_tt | 175.8 ps | at least 50 | tt, code 15 | yes |
-| precharge_interlock | 134.8 ps (134.8 to 263.4) | at least 50 | five corners, calibrated code | yes |
-| code15_read | 1 at every corner | at least 1 | five corners | yes |
-| q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | yes |
-| late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | yes |
-| late_q_hold | 0 bits | 0 | ss, 85 C | yes |
-| late_latch_margin | 248.3 ps | at least 150 | ss, 85 C | yes |
+| Row | Figure (worst) | Limit | Where | Source | Met |
+|---|---|---|---|---|---|
+| code0_before_wordline | 378.3 ps (378.3 to 841.3) | at least 0 | five corners | extracted | yes |
+| precharge_interlock_tt | 313.3 ps | at least 50 | tt, code 15 | extracted | yes |
+| precharge_interlock | 225.3 ps (225.3 to 489.1) | at least 50 | five corners, calibrated code | extracted | yes |
+| code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
+| q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
+| late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
+| late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
+| late_latch_margin | 698.8 ps | at least 150 | ss, 85 C | extracted | yes |
+| line_step_positive | 50.0 ps (50.0 to 113.0) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 131.2 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 129.7 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 174.5 ps (46.4 to 174.5) | at most 150 | five corners, calibrated code | extracted | **no** at ss, listed |
+| read_bitline_low | 387.5 mV (387.5 to 520.4) | at least 250 | five corners | extracted | yes |
+| sense_edge | 121.7 ps | at most 150 | ss, -20 C | extracted | yes |
 
-Other figures of the same run: the calibrated trim is 4 at every corner; the weakest column's bitline slew is 0.87 to 1.10 mV/ps
-in the split samples; the planted DIN swap is caught (the faults check passed). The bitline with its driver is 32.7 fF
-(`signoff sim signoff/daecol.toml column_cap --corner ss`, schematic, outside CI).
+Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
+a bitline via left out of the slice) are all caught; the slice configuration (`signoff/column.toml`) ends in
+`SIGNOFF PASS` with DRC, LVS, extraction and its own row. Before the wordline and sense-enable repair, the first
+build's access at ss was 2.145 ns on the schematic; the repair cuts the read's wordline off from the sense-enable
+NAND, so the lowest codes lose split and every corner now calibrates one or two codes higher (trim 6), which is
+where the slower access comes from. The crossings of the ranges are in `doc/crossings.md` and the recalibration
+runs in `doc/recalibration.md`.
 
 ## Set-up and use
 
 Two commands do all the set-up on a machine with the tools below:
 
     make sim     # the pattern at typical: checkerboard and inverse, 64 cycles at 200 MHz, code 15
-    make test    # netlists, every configuration through signoff, then the project's own tests
+    make test    # netlists, slice, every configuration through signoff, the rule script, then the project's own tests
 
 `make test` prints `signoff/pending`, the list of open items, before it starts. CI runs `.ci/run`, which installs
-pytest and calls `make test`.
+pytest and calls `make test`. Runs outside CI have their own targets:
 
-The project needs ngspice 45 with the kit's OSDI models, xschem, IHP SG13G2 under `$PDK_ROOT`, Python 3 and
-`signoff`. signoff is the project's sign-off command: it runs the benches at every corner and sample that a row
-names and holds each figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
+    make layout      # build/layout/column.gds and column_pair.gds from layout/column.tcl
+    make rules       # LU.b and the wide-line spacing rules on both, counted by layout/rules.py
+    make crossings   # each block's shortest bench at the crossings of the ranges (runs/crossings.toml)
+    make recal       # calibrate at each end of supply and temperature, check at the opposite end (runs/recal.py)
+
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module under
+`$PYTHON_EXE`, IHP SG13G2 under `$PDK_ROOT`, Python 3 and `signoff`. signoff is the project's sign-off command: it
+runs the benches at every corner and sample that a row names and holds each figure to its limit, and it checks the
+drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
 `signoff/pending`, a clean run ends in `SIGNOFF OPEN`.
 
 ## CPU time
 
-Wall time of each run in the same CI run, on 8 cores with eight runs at a time; each run is one ngspice thread.
-The whole `.ci/run` took 70.3 minutes (4216 s), against the specification's aim of 30 minutes, which stays listed
-as `ci_time`. A 5 ns cycle of the whole macro costs about 30 s.
+The whole `.ci/run` of the run above took 63.9 minutes (3832 s) on 8 cores with eight runs at a time, each run
+one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. The signoff
+run of the macro spent 3639 s in its rows and 173 s in the planted faults; the slice's configuration took under
+half a minute. A 5 ns cycle of the whole macro costs about 30 to 40 s on the extracted slice.
 
 | Bench | Cycles a run | Runs in CI | Minutes a run |
 |---|---|---|---|
-| pattern | 64 | 1 (tt) | 34.1 |
-| calibrated | 82 to 84 (search and pattern) | 5 corners | 36.7 to 41.1 |
-| access | 25 to 27 | 6 (every corner, and ss hot) | 10.9 to 13.9 |
-| split | 28 | 16 (8 samples at ss, cold and hot) | 13.0 to 15.4 |
-| offset | driver alone, bisection | 40 samples | under 0.1 |
-| write | 2 | 2, and 2 more for the planted DIN swap | 0.8 to 0.9 |
-| late | 5 | 1 | 2.4 |
-| power | 8 | 1 | 3.9 |
-| leakage | 30 ns, clock stopped | 1 | 0.2 |
+| pattern | 64 | 1 (tt) | about 35 |
+| calibrated | bisection and pattern | 5 corners | about 40 |
+| access | walk from code 4, then 7 cycles | 6 | about 10 |
+| split | walk from code 4, then 8 cycles | 16 (8 samples at ss, cold and hot) | about 8 |
+| line | one 90 ns transient, line, 16 drivers and one column | 6, and 5 more for the planted fault | 1.5 |
+| offset, write, late, power, leakage | as before | | under 4 |
+| slice (signoff/column.toml) | two writes and reads of one cell | 3 corners | under 0.2 |
 
-The access bench runs at every corner because model_access names no corner; until the model exists those four
-extra runs give only access times.
+The split and access benches walk from the expected failing code instead of bisecting from codes 0 and 15; the
+calibrated bench keeps the code-0 and code-15 probes that its own rows need.
 
 ## Ports
 
@@ -125,25 +144,63 @@ right after the hold time even when a read outlives the clock's high phase.
 
 ## How an access runs
 
-At the rising edge the clock gate turns the precharge off (PCH_B high). A write then raises the selected
-wordline and WR, and the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices, latch pull-down
-and footer. A read sets RBUSY, which holds START high, and raises the wordline once RBUSY and one delay gate have
-passed. The delay line starts with the clock buffer, and its output AND RBUSY is the sense enable (SAE). At SAE
-the driver's access devices isolate its latch, its footer turns on and the latch resolves, the wordline falls,
-and the output latches capture. A delay gate later RBUSY clears, which drops SAE. The precharge comes back only
-when the clock gate, RBUSY, SAE and a delayed wordline enable are all low. The input latches open once CLK,
-the clock gate, RBUSY, SAE and the wordline enable are low, so no wordline can rise and WR is off whatever they pass.
-A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow corner.
+At the rising edge the clock gate turns the precharge off (PCH_B high). A write then raises WLEN and WR, the
+selected wordline follows WLEN by two gates (each row is a NAND3 of WLEN and the two static predecode lines), and
+the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices, latch pull-down and footer. A read sets
+RBUSY, which holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts
+with the clock buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows
+SAEN through a taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch,
+its footer turns on and the latch resolves, and the output latches capture. A delay gate later RBUSY clears,
+which drops SAE. The precharge comes back only when the clock gate, RBUSY, SAE and a delayed wordline enable are
+all low. The input latches open once CLK, the clock gate, RBUSY and WLEN are low, so no wordline can rise and WR
+is off whatever they pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow
+corner.
 
-Each output latch is set and reset through gates enabled by SAE, so a write leaves Q alone.
+Each output latch is set and reset through devices enabled by SAE, so a write leaves Q alone.
+
+## Layout
+
+One column slice is drawn by `layout/column.tcl` in Magic with the kit's device generators and plain paint for the
+wiring. The driver sits at the bottom, with its NMOS and PMOS latch pairs each drawn as one row of four fingers
+mirrored about the column's centre line and dummy poly outside. Above it, 16 bit cells are mirrored in pairs, with
+a row of substrate and well ties after cells 3 and 11, and the precharge sits on top. BL and BLB run straight on
+Metal2 with a VSS line at each edge of the slice. The wordlines and the VDD, PCH_B, SAE and WR rails run across on
+Metal3, so copies abut at the pitch. Two copies side by side (`column_pair`) are drawn too, to show that slices
+abut without a DRC error.
+
+| Figure | Value | Source |
+|---|---|---|
+| Pitch and height | 4.18 um by 55.79 um (driver 16.8, cells 35.24, precharge 3.75) | the script |
+| Bit cell | 4.18 um by 2.065 um, 8.6 um2 | the script |
+| Slice area (column.area_um2) | 233.2 um2 | `signoff run signoff/column.toml` |
+| Macro area | about 7700 um2, an estimate: 16 slices (3731 um2) and the periphery (control, decoder and delay line) at 3950 um2 | `python3 runs/area.py 233.2` |
+| Bitline wire, each line | 15.7 fF | extracted slice |
+| Wire inside a slice: wordline, PCH_B, SAE, WR | 1.94, 7.6, 4.0, 2.6 fF | extracted slice |
+
+The periphery is not drawn. Its estimate takes the kit cells at their LEF size and our own devices at the density
+of the drawn driver, plus 30% for wiring. The pitch is set by the bit cell, whose width goes on the pull-downs, two
+well gaps, the pull-up gate spacing and the VSS vias at the edges; a denser cell was not attempted.
+
+The extraction holds capacitance only. Magic writes plain capacitors, so the extracted slice does not follow the
+corners' cap setting (checked once in each corner's netlist): the slow and fast corners see the nominal wiring of
+the slice, while the wire loads outside it (the kit's cparasitic) do follow. With the edge shields in place, two
+abutted slices read with the same data in both (one slice's falling BLB beside its neighbour's high BL) differ in
+split by 1.3 mV out of 428 mV at ss (`signoff sim signoff/column.toml pair --corner ss`, extracted pair), and the
+extracted coupling between the two lines is 0.145 fF.
+
+Benches that preset or probe nets inside a column build their names from the netlist that they include, so the
+same bench code serves the schematic (`xcol3.xb5.q`) and the extracted slice (`xcol3.xb5_q`). A preset that names
+no node fails the run, because ngspice only warns about it.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux. `typeout_column.py` and `typeout_periph.py` type them out from their size tables |
-| `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out column, control and daecol; decoder and delay line are hand-written |
-| `benches/` | The plain decks (pattern, write, leakage, power, offset, late, column_cap; `typeout.py` types out the macro decks), the command benches in `search.py`, and the post-processing in `post.py` and `macro.py` |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code and of the typed-out files, and the planted DIN swap |
-| `doc/` | The design review table and the design failures met so far |
+| `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches |
+| `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out the column and the macro top; the others are hand-written |
+| `layout/` | The slice script and the rule script |
+| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py`, the post-processing in `post.py` and `macro.py`, and the slice's own decks |
+| `runs/` | Crossings and recalibration runs outside CI, and the area estimate |
+| `signoff/` | The configurations of the macro and of the slice, the locked limits and the pending list |
+| `tests/` | Tests of the measurement code, the names, the rule script and the typed-out files, and the planted faults |
+| `doc/` | The design review table, the design failures met so far and the picture of the slice |

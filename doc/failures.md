@@ -72,3 +72,114 @@ wordline enable that only the precharge needs. They now open once CLK, the clock
 low; with WLEN low no wordline can rise and WR is low, whatever the latches pass. The late bench now prints
 latch_margin_ps, the least time from the last latched input settling to the edge that uses it, held by an own
 row at ss, 85 C.
+
+## Implants merged between the bit cells and the driver
+
+In the first drawing of the slice the pSD of the lowest cells' pull-ups and of the driver's PMOS taps stood 0.14 um
+apart, and Magic filled the gap, which put pSD within 0.1 um of the lowest pull-down's N+ area (pSD.d). The driver
+was moved 0.4 um down.
+
+## Latch nodes shorted to the foot
+
+LVS of the slice reported SA_Q shorted to SA_QB. The generator's drain strips on the 2 um latch devices reach to
+within 0.07 um of the diffusion edge, and the foot bar touched them. The foot bar now runs 0.21 um below the strips.
+
+## VSS vias of abutted slices too close
+
+With the VSS lines at the slice edges touching, two abutted slices put their VSS vias 0.03 um apart (V1.b), and
+staggering them in y ran into the pull-down drain pads (M1.b). The vias now sit 0.105 um inside each edge line,
+which took the pitch from 3.97 to 4.18 um. The VSS Metal1 rows run to the slice edge so that neighbours join;
+without that, the second slice of the pair reached VSS only through the substrate and LVS failed.
+
+## Metal1 in the bit cell
+
+The storage-node strap was 0.15 um wide (M1.a) and the cross-coupling link ran 0.12 um from the pull-up drain pads
+(M1.b). Widening the strap and moving the link raised the cell from 2.01 to 2.065 um.
+
+## Latch nodes split from the driver's outputs
+
+In the first redrawing of the driver schematic the Q and QB pins were not wired to the latch, so xschem named the
+latch nodes net1 and net2, apart from Q and QB. Comparing the netlist with the one before the redrawing showed it,
+and labels on the cross-coupling wires mended it. Every leaf's netlist is now the same as before, byte for byte.
+
+## Read wordline outlived its sense enable
+
+At ss, -20 C, code 4, a read's wordline fell 0.59 ns after SAE, so the selected cells pulled the low bitline to
+ground (-66 mV) in every read and the precharge restored the whole swing. WLEN fell 0.19 ns after SAE through
+four gates, and the decoder took another 0.4 ns through the WLEN-gated high predecode, its driver, the row NAND
+and the wordline driver. SAE itself rose in 0.30 ns from one inv_8 into 16 footers and 32 pass gates, so the
+latch began to resolve while its access devices still tied it to the bitlines.
+
+The decoder's predecode is now static and each row is a NAND3 of WLEN and the two predecode lines, so a
+wordline follows WLEN by two gates. WLEN is the NAND of SAEN (the sense-enable NAND) and the access term into a
+rail driver, while SAE comes from SAEN through a taper of three inverters into two own drivers, so the
+wordline's fall starts one gate ahead of SAE. At the end of a read SAEN rises one gate after RBUSY falls, ahead
+of the access term's own RBUSY input, which would pulse WLEN, so the sense-enable NAND takes RBUSY through a
+buffer. A first version drove WLEN from two a21oi gates directly, and their stacked pull-down gave WLEN a
+240 ps fall, so the wordline still ended 0.50 ns after SAE.
+
+The sense bench (`signoff sim signoff/daecol.toml sense --corner ss`, code 4, schematic) now gives:
+
+| Figure | ss, -20 C | ss, 85 C |
+|---|---|---|
+| SAE 10 to 90% | 120 ps | 139 ps |
+| Wordline 50% fall after SAE 50% | 82 ps | 83 ps |
+| Lowest bitline in a read | 552 mV | 504 mV |
+| Code-0 SAE ahead of the wordline at 0.35 V | 837 ps | 838 ps |
+| Access, two reads | 2.133 ns | 2.165 ns |
+
+Because SAEN now cuts the wordline off, the split no longer grows while SAE is still rising, and the lowest
+codes lose their margin. The access bench at ss (schematic) now fails code 3 and trims to 5 (first build: 2
+and 4), which puts the access at 2.249 ns cold and 2.281 ns hot (first build 2.145 and 2.152 ns). At ff, code 4
+reads 24 of 32 bits in the sense bench, because its wordline is cut off at about 0.45 V, so the fast corners
+will calibrate to a higher code as well.
+
+## Output latch too slow to reset
+
+In the third standby attempt the output latch was a NOR latch of small long-channel devices. A read that reset
+Q came 0.33 ns late at ss, 85 C (access 2.46 ns in the sense bench), because qn rose only through the latch's
+reset NMOS and then a series pair of 0.3 um PMOS. A series pair gated by SAEB and SA_Q now raises qn directly,
+both devices off in standby, and the access is back to 2.17 ns.
+
+## Standby current, attempts 2 and 3
+
+Attempt 2 replaced the 22 input latches (kit dlhq) and their hold delay gates (kit dlygate4sd1) with own leaves:
+a clocked-inverter latch with a keeper, driven by one shared enable and its complement, and two slow
+inverters with a stacked NMOS and a long PMOS. In this kit a longer channel cuts PMOS leakage (0.13 um 4.3 nA/um,
+0.2 um 1.0 nA/um at ff, 85 C) but raises NMOS leakage (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um), so the
+leaves use long PMOS, minimum-length NMOS and stacks. The faster SAE stage and WLEN driver first cost 0.06 uA in kit cells (an inv_16 and an inv_8).
+`signoff sim signoff/daecol.toml leakage --corner ff` gave 1.89 uA (control 0.69 uA).
+
+Attempt 3 added an own output latch with its set and reset PMOS stacked and off in standby, own drivers with
+L 0.2 um PMOS for SAE, WLEN, PCH_B and WR, a wordline driver with an L 0.3 um PMOS, predecode gates with L 0.18 um
+PMOS, smaller kit gates where they drive little (clock gate, START, precharge complement), and hold delays in
+place of two kit delay gates. The same run gives 1.495 uA, against 1.5 uA. Split by supply in a copy of that
+deck: control 0.359 uA, decoder 0.106 uA, delay line 0.135 uA, and 0.895 uA for the 16 columns and the bench's
+16 Q loads. The control is still over its 0.25 uA share (output latches 66 nA, sense-enable stage 63 nA, input
+latches 41 nA, the other kit gates and the read-busy flop most of the rest), and the margin to the limit is 5 nA.
+
+## Latched address late again after the standby attempts
+
+With the own input latches of the third standby attempt, the late bench at ss, 85 C gave a latch margin of
+145 ps against its own row's 150 ps. After the code-15 read, SAE fell about 0.5 ns after RBUSY, the latches
+opened 0.37 ns after that through the idle gates and their shared enable, and the long-channel latch then took
+0.4 ns to drive the predecode gates on A_L0. Nothing that the latches feed acts while SAE is still high once RBUSY
+and WLEN are low (the decoder waits for WLEN, the drivers' write pair for WR, and CEN and WE are sampled at the
+next edge), so the latches no longer wait for SAE.
+
+## Consecutive writes stored the previous data
+
+After the third standby attempt, the calibrated bench at ss (schematic column, trim 5) read 264 of 512 bits and
+moved 128 Q bits in writes: from word 1 on, every write stored the data of the write before it. The kit output
+latch in place of the own one gave the same wrong writes. In the macro as merged, with the extracted slice and
+the input latches no longer waiting for SAE (above), a deck of the pattern's first six writes and six reads at
+ss read 96 of 96 bits with no Q bit moving in a write, and three writes and reads at tt were right too; the
+sign-off run's pattern and calibrated benches are the full check. Which of the two changes cured it was not
+isolated.
+
+## Read wordline end on the extracted slice
+
+The read's wordline, 137.7 ps after SAE at ss on the schematic column, falls 174.5 ps after it on the extracted
+slice (sign-off run of 6b33aa8), against the own row's 150 ps. Each slice carries 1.94 fF of wordline wire, so
+the 16 slices add about 31 fF that the schematic's 9 fF estimate left out, and the wordline driver and the WLEN
+rail driver were sized for the lighter load. Not fixed yet; listed in the pending list as the first attempt.
