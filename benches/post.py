@@ -208,8 +208,9 @@ def sense_edge(waves, vdd, windows):
 
 def wordline_end(waves, vdd, cycles, timing):
     """Latest fall (50%) of the read's wordline after SAE's rise (50%), in seconds, over the reads. A wordline
-    that SAEN cuts off before it reaches 50% cannot outlive SAE, so such a read is left out with a note; a read
-    without SAE, or a wordline that rises and never falls, fails."""
+    that SAEN cuts off before it reaches half the supply (the fast corners at low codes) is timed at half of its
+    own peak instead, with a note; one that stays below a tenth of the supply never opened and is left out with
+    a note. A read without SAE, a wordline that rises and never falls, or no timed read at all, fails."""
     worst = None
     for k, cycle in enumerate(cycles):
         if cycle.op != "read":
@@ -219,11 +220,16 @@ def wordline_end(waves, vdd, cycles, timing):
         if sense is None:
             raise ValueError(f"read {k} shows no sense enable")
         wordline = waves[f"xdut.wl{cycle.address}"]
-        opened = m.crossing(wordline, vdd / 2, start, stop, rising=True)
-        if opened is None:
-            print(f"note: the wordline of read {k} stayed below half the supply")
+        peak = max((v for t, v in zip(*wordline) if start <= t <= stop), default=0.0)
+        if peak < vdd / 10:
+            print(f"note: the wordline of read {k} did not open")
             continue
-        closed = m.crossing(wordline, vdd / 2, opened, stop, rising=False)
+        level = vdd / 2
+        if peak < level:
+            level = peak / 2
+            print(f"note: the wordline of read {k} was cut off at {peak * 1e3:.0f} mV, timed at half of that")
+        opened = m.crossing(wordline, level, start, stop, rising=True)
+        closed = m.crossing(wordline, level, opened, stop, rising=False)
         if closed is None:
             raise ValueError(f"the wordline of read {k} never fell")
         worst = closed - sense if worst is None else max(worst, closed - sense)

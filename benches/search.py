@@ -74,6 +74,17 @@ def worst_case_memory(word, data):
     return {a: data if a == word else m.inverse(data) for a in range(m.WORDS)}
 
 
+def given_trim():
+    """The code given as the parameter trim (`--at trim=N`), or None."""
+    given = os.environ.get("SIGNOFF_TRIM")
+    if not given:
+        return None
+    trim = int(float(given))
+    if trim != float(given) or not 0 <= trim <= HIGHEST_CODE:
+        raise SystemExit(f"the given trim {given} is not a code")
+    return trim
+
+
 class Bench:
     def __init__(self, context):
         self.context = context
@@ -134,11 +145,8 @@ class Bench:
     def calibrate(self, near=None):
         """Bisection from codes 0 and 15, whose probes give the R1 and R5 figures, or a walk from near. A code
         given as the parameter trim (a recalibration run) is used as it is."""
-        given = os.environ.get("SIGNOFF_TRIM")
-        if given:
-            trim = int(float(given))
-            if not 0 <= trim <= HIGHEST_CODE:
-                raise SystemExit(f"the given trim {given} is not a code")
+        trim = given_trim()
+        if trim is not None:
             print(f"note: trim {trim} is given, so no calibration runs")
             print(f"trim = {trim}")
             return None, trim

@@ -1,6 +1,8 @@
 """Scratch bench of a read's sense timing: code 0 against the wordline, then two reads at a fixed code.
 
     python3 benches/sense.py [code]
+
+Without an argument the code is the one given as `--at trim=N`, else 4.
 """
 
 import sys
@@ -11,7 +13,8 @@ import search
 
 
 def main(argv):
-    code = int(argv[0]) if argv else 4
+    code = int(argv[0]) if argv else search.given_trim()
+    code = 4 if code is None else code
     bench = search.Bench(m.signoff_context())
 
     # code 0 against the wordline (R1)

@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Calibrate at one corner of supply and temperature, then check the pattern and the split at the opposite one."""
+"""Calibrate at one corner of supply and temperature, then check the pattern and the split at the opposite one.
+
+Every case runs at the process corner given, with the code that the split bench's search chose at the calibration
+point (`--at trim=N` at the check). The nominal die runs at all four points of both process corners. Mismatch
+samples (same seeds at both points) run for the cases in MISMATCH only, where their pattern also runs at the
+calibration point, so that a sample that fails anywhere is told apart from a code that fails away from its point.
+"""
 
 import csv
 import re
@@ -13,8 +19,10 @@ CONFIG = "signoff/daecol.toml"
 OUT = ROOT / "build" / "recal"
 PROCESSES = ["ss", "ff"]
 POINTS = [(1.08, -20), (1.08, 85), (1.32, -20), (1.32, 85)]
-PARALLEL = 4
-SAMPLES = 2
+MISMATCH = {("ss", (1.32, 85)): 2}  # the case that lost bits in a sample on the earlier control block
+PARALLEL = 9
+FIELDS = ["process", "calibrated_at", "checked_at", "sample", "trim", "split_at_calibration_mv", "split_at_check_mv",
+          "pattern_bits_at_check", "q_moves_at_check", "pattern_bits_at_calibration", "note"]
 
 
 def opposite(point):
@@ -22,19 +30,29 @@ def opposite(point):
     return (1.32 if vdd == 1.08 else 1.08, 85 if temp == -20 else -20)
 
 
+def label(point):
+    return f"{point[0]} V {point[1]} C"
+
+
+def sample_of(name):
+    """Mismatch sample of a run folder's name, 0 for the nominal run."""
+    found = re.search(r"sample_?(\d+)", name)
+    return int(found.group(1)) if found else 0
+
+
 def runs(folder, bench):
-    """{run folder name: {figure: value}} from the command logs of one bench under a signoff sim output folder."""
+    """{sample: {figure: value}} from the command logs of one bench under a signoff sim output folder."""
     found = {}
     for log in sorted((folder / "spec" / bench).glob("*/command.log")):
         values = dict(re.findall(r"^(\w+) = ([-\d.e+]+)$", log.read_text(), re.MULTILINE))
-        found[log.parent.name] = {name: float(value) for name, value in values.items()}
+        found[sample_of(log.parent.name)] = {name: float(value) for name, value in values.items()}
     return found
 
 
-def sim(benches, process, point, folder, trim=None):
+def sim(benches, process, point, folder, samples, trim=None):
     vdd, temp = point
     command = ["signoff", "sim", CONFIG, *benches, "--corner", process, "--at", f"vdd={vdd}", "--at", f"temp={temp}",
-               "--samples", str(SAMPLES), "-j", "1", "--out", str(folder)]
+               "--samples", str(samples), "-j", str(samples + 1), "--out", str(folder)]
     if trim is not None:
         command += ["--at", f"trim={trim}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -42,37 +60,38 @@ def sim(benches, process, point, folder, trim=None):
     (folder / "sim.log").write_text(done.stdout + done.stderr)
 
 
-def sample_of(name):
-    found = re.search(r"sample_?(\d+)", name)
-    return int(found.group(1)) if found else None
-
-
 def case(process, point):
-    """Each sample calibrates at point; the split at the opposite point uses that sample's own code, and the
-    pattern there runs without mismatch at the lowest code that a sample chose."""
     name = f"{process}_{point[0]}V_{point[1]}C"
-    sim(["split"], process, point, OUT / name / "calibrate")
+    samples = MISMATCH.get((process, point), 0)
+    head = {"process": process, "calibrated_at": label(point), "checked_at": label(opposite(point))}
+    sim(["split"], process, point, OUT / name / "calibrate", samples)
     calibration = runs(OUT / name / "calibrate", "split")
+    expected = set(range(samples + 1))
+    if set(calibration) != expected or any("trim" not in values for values in calibration.values()):
+        return [head | {"note": f"the calibration gave no trim in some runs (see {name}/calibrate/sim.log)"}]
+    trims = {sample: int(values["trim"]) for sample, values in calibration.items()}
     rows = []
-    trims = {sample_of(run): values.get("trim") for run, values in calibration.items()}
-    if not trims or None in trims.values():
-        return [{"process": process, "calibrated_at": f"{point[0]} V {point[1]} C", "note": "the calibration gave no trim"}]
     for trim in sorted(set(trims.values())):
-        folder = OUT / name / f"check_{int(trim)}"
-        benches = ["calibrated", "split"] if trim == min(trims.values()) else ["split"]
-        sim(benches, process, opposite(point), folder, trim=int(trim))
-        pattern = runs(folder, "calibrated")
-        checked = runs(folder, "split")
-        for run, values in checked.items():
-            sample = sample_of(run)
-            if trims.get(sample) != trim:
-                continue
-            before = next(v for r, v in calibration.items() if sample_of(r) == sample)
-            rows.append({"process": process, "calibrated_at": f"{point[0]} V {point[1]} C",
-                         "checked_at": "%s V %s C" % opposite(point), "sample": sample, "trim": int(trim),
-                         "split_at_calibration_mv": before.get("split_mv"), "split_at_check_mv": values.get("split_mv"),
-                         "pattern_correct_bits": next(iter(pattern.values()), {}).get("correct_bits") if pattern else "",
-                         "note": ""})
+        check = OUT / name / f"check_{trim}"
+        own = OUT / name / f"own_{trim}"
+        with ThreadPoolExecutor(2) as pool:
+            jobs = [pool.submit(sim, ["calibrated", "split"], process, opposite(point), check, samples, trim)]
+            if samples:
+                jobs.append(pool.submit(sim, ["calibrated"], process, point, own, samples, trim))
+            for job in jobs:
+                job.result()
+        pattern, split, at_own = runs(check, "calibrated"), runs(check, "split"), runs(own, "calibrated")
+        for sample in sorted(s for s, t in trims.items() if t == trim):
+            checked = pattern.get(sample, {})
+            row = head | {"sample": sample or "nominal", "trim": trim,
+                          "split_at_calibration_mv": calibration[sample].get("split_mv"),
+                          "split_at_check_mv": split.get(sample, {}).get("split_mv"),
+                          "pattern_bits_at_check": checked.get("correct_bits"),
+                          "q_moves_at_check": checked.get("q_write_changes"),
+                          "pattern_bits_at_calibration": at_own.get(sample, {}).get("correct_bits", "not run")}
+            missing = [field for field in FIELDS[5:9] if row[field] is None]
+            row["note"] = f"no figure: {', '.join(missing)} (see {check.name}/sim.log)" if missing else ""
+            rows.append(row)
     return rows
 
 
@@ -81,15 +100,13 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         rows = [row for found in pool.map(lambda args: case(*args), cases) for row in found]
     OUT.mkdir(parents=True, exist_ok=True)
-    fields = ["process", "calibrated_at", "checked_at", "sample", "trim", "split_at_calibration_mv",
-              "split_at_check_mv", "pattern_correct_bits", "note"]
     with open(OUT / "results.csv", "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=fields, restval="")
+        writer = csv.DictWriter(out, fieldnames=FIELDS, restval="")
         writer.writeheader()
         writer.writerows(rows)
     for row in rows:
         print(row)
-    return 1 if any(row["note"] or row.get("split_at_check_mv") is None for row in rows) else 0
+    return 1 if any(row["note"] for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -375,7 +375,15 @@ def test_wordline_end_after_sense_enable():
     # a wordline that falls ahead of SAE gives a negative figure
     waves["xdut.wl0"], waves["xdut.wl1"] = pulse(t0 + 0.5e-9, sense0 - 50e-12), pulse(t1 + 0.5e-9, sense1 - 80e-12)
     assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(-50e-12, abs=1e-15)
-    # a wordline cut off below half the supply is left out, a wordline that never falls fails
+    # a wordline cut off below half the supply is timed at half of its own peak
+    cut = ([0, t1 + 0.5e-9, t1 + 0.6e-9, sense1 + 30e-12, sense1 + 90e-12, 20e-9], [0, 0, 0.5, 0.5, 0, 0])
+    waves["xdut.wl1"] = cut
+    assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(60e-12, abs=1e-15)
+    # ... and fails when it stays there
+    waves["xdut.wl1"] = ([0, t1 + 0.5e-9, t1 + 0.6e-9, 20e-9], [0, 0, 0.5, 0.5])
+    with pytest.raises(ValueError):
+        post.wordline_end(waves, VDD, cycles, timing)
+    # a wordline that never opened is left out, a wordline that never falls fails
     waves["xdut.wl1"] = ([0, 20e-9], [0, 0])
     assert post.wordline_end(waves, VDD, cycles, timing) == pytest.approx(-50e-12, abs=1e-15)
     waves["xdut.wl0"] = ([0, 20e-9], [0, 0])

@@ -39,7 +39,7 @@ def test_recalibration_pairs_opposite_corners():
     assert recal.opposite((1.08, -20)) == (1.32, 85)
     assert recal.opposite((1.32, -20)) == (1.08, 85)
     assert recal.sample_of("ss_temp_85.0_vdd_1.08_sample_2") == 2
-    assert recal.sample_of("ss_temp_85.0_vdd_1.08") is None
+    assert recal.sample_of("ss_temp_85.0_vdd_1.08") == 0
 
 
 def test_recalibration_reads_each_run_folder(tmp_path):
@@ -48,6 +48,43 @@ def test_recalibration_reads_each_run_folder(tmp_path):
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"probe: code 2 fails\ntrim = {trim}\nsplit_mv = {100 + sample}.5\nnote: x = y\n")
     found = recal.runs(tmp_path, "split")
-    assert found["ss_vdd_1.32_sample_1"] == {"trim": 4.0, "split_mv": 101.5}
-    assert found["ss_vdd_1.32_sample_2"]["trim"] == 5.0
+    assert found[1] == {"trim": 4.0, "split_mv": 101.5}
+    assert found[2]["trim"] == 5.0
     assert recal.runs(tmp_path, "calibrated") == {}
+
+
+def fake_sim(trims, bits):
+    """A stand-in for signoff sim: the calibration gives each sample its trim, the pattern gives bits[sample]."""
+    def sim(benches, process, point, folder, samples, trim=None):
+        for bench in benches:
+            for sample in range(samples + 1):
+                run = folder / "spec" / bench / (f"{process}_sample_{sample}" if sample else process)
+                run.mkdir(parents=True)
+                if trim is None:
+                    text = f"trim = {trims[sample]}\nsplit_mv = {150 + sample}.0\n"
+                elif bench == "split":
+                    text = f"trim = {trim}\nsplit_mv = {90 + sample}.0\n"
+                else:
+                    text = f"correct_bits = {bits[sample]}\nq_write_changes = 0\n"
+                (run / "command.log").write_text(text)
+    return sim
+
+
+@pytest.mark.parametrize("bits", [{0: 512, 1: 500, 2: 470}, {0: 512, 1: 470, 2: 500}])
+def test_recalibration_takes_each_samples_own_figures(tmp_path, monkeypatch, bits):
+    monkeypatch.setattr(recal, "OUT", tmp_path)
+    monkeypatch.setattr(recal, "sim", fake_sim({0: 6, 1: 5, 2: 6}, bits))
+    monkeypatch.setattr(recal, "MISMATCH", {("ss", (1.32, 85)): 2})
+    rows = {row["sample"]: row for row in recal.case("ss", (1.32, 85))}
+    assert rows[1]["trim"] == 5 and rows[2]["trim"] == 6 and rows["nominal"]["trim"] == 6
+    assert rows[1]["pattern_bits_at_check"] == bits[1] and rows[2]["pattern_bits_at_check"] == bits[2]
+    assert rows[2]["pattern_bits_at_calibration"] == bits[2]
+    assert rows[2]["split_at_calibration_mv"] == 152.0 and rows[2]["split_at_check_mv"] == 92.0
+    assert rows[1]["checked_at"] == "1.08 V -20 C" and all(not row["note"] for row in rows.values())
+
+
+def test_recalibration_without_a_trim_is_a_failed_case(tmp_path, monkeypatch):
+    monkeypatch.setattr(recal, "OUT", tmp_path)
+    monkeypatch.setattr(recal, "sim", lambda *args, **kwargs: None)
+    rows = recal.case("ff", (1.08, -20))
+    assert len(rows) == 1 and rows[0]["note"].startswith("the calibration gave no trim")

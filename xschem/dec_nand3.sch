@@ -12,11 +12,12 @@ C {iopin.sym} -300 -180 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 420 0 1 {name=p6 lab=VSS}
 N -300 -180 560 -180 {lab=VDD}
 N -300 420 120 420 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {the word line fall path,
-three devices in parallel} 600 -150 0 0 0.2 0.2 {}
+T {the word line fall path, three devices in parallel;
+M1 on WLEN twice as wide, as WLEN ends the read's
+wordline and drives the wider wordline-driver NMOS} 600 -150 0 0 0.2 0.2 {}
 N 20 -180 20 -130 {lab=VDD}
 N 20 -100 80 -100 {lab=VDD}
 N 80 -100 80 -180 {lab=VDD}

@@ -182,4 +182,20 @@ isolated.
 The read's wordline, 137.7 ps after SAE at ss on the schematic column, falls 174.5 ps after it on the extracted
 slice (sign-off run of 6b33aa8), against the own row's 150 ps. Each slice carries 1.94 fF of wordline wire, so
 the 16 slices add about 31 fF that the schematic's 9 fF estimate left out, and the wordline driver and the WLEN
-rail driver were sized for the lighter load. Not fixed yet; listed in the pending list as the first attempt.
+rail driver were sized for the lighter load.
+
+The second attempt widened the wordline driver's NMOS from 1.2 to 2.4 um and the row NAND3's WLEN PMOS from 1 to
+2 um, both on in standby, so they add no subthreshold leakage. The sense bench on the extracted slice at trim 6
+(`signoff sim signoff/daecol.toml sense --corner ss --at trim=6`, and `--corner ff`) gives:
+
+| Figure | before, ss | after, ss | before, ff | after, ff |
+|---|---|---|---|---|
+| Wordline 50% fall after SAE 50% | 175.3 ps | 78.2 ps | 48.0 ps | 6.5 ps |
+| Access, two reads | 2.3759 ns | 2.3788 ns | 1.0965 ns | 1.1022 ns |
+| Code-0 SAE ahead of the wordline at 0.35 V | 841.3 ps | 841.1 ps | 378.3 ps | 378.3 ps |
+
+leakage_ff went from 1.489 to 1.4949 uA (`signoff sim signoff/daecol.toml leakage --corner ff`), under the 1.5
+uA limit with 5 nA to spare. A variant that also widened the rail driver's NMOS from 6 to 9 um (WLEN, PCH_B and
+WR) gave 59.8 ps at ss but 1.4991 uA, and at ff its wordline was cut off before half the supply at trim 6, which
+the wordline-end measure then could not time; the measure now times such a cut-off wordline at half of its own
+peak. The sign-off run is the full check at every corner.
