@@ -57,7 +57,7 @@ def fake_sim(trims, bits):
     """A stand-in for signoff sim: the calibration gives each sample its trim, the pattern gives bits[sample]."""
     def sim(benches, process, point, folder, samples, trim=None):
         for bench in benches:
-            for sample in range(samples + 1):
+            for sample in (range(1, samples + 1) if samples else [0]):
                 run = folder / "spec" / bench / (f"{process}_sample_{sample}" if sample else process)
                 run.mkdir(parents=True)
                 if trim is None:
@@ -74,13 +74,23 @@ def fake_sim(trims, bits):
 def test_recalibration_takes_each_samples_own_figures(tmp_path, monkeypatch, bits):
     monkeypatch.setattr(recal, "OUT", tmp_path)
     monkeypatch.setattr(recal, "sim", fake_sim({0: 6, 1: 5, 2: 6}, bits))
-    monkeypatch.setattr(recal, "MISMATCH", {("ss", (1.32, 85)): 2})
-    rows = {row["sample"]: row for row in recal.case("ss", (1.32, 85))}
-    assert rows[1]["trim"] == 5 and rows[2]["trim"] == 6 and rows["nominal"]["trim"] == 6
+    rows = {row["sample"]: row for row in recal.case("ss", (1.32, 85), 2)}
+    assert set(rows) == {1, 2} and rows[1]["trim"] == 5 and rows[2]["trim"] == 6
     assert rows[1]["pattern_bits_at_check"] == bits[1] and rows[2]["pattern_bits_at_check"] == bits[2]
     assert rows[2]["pattern_bits_at_calibration"] == bits[2]
     assert rows[2]["split_at_calibration_mv"] == 152.0 and rows[2]["split_at_check_mv"] == 92.0
     assert rows[1]["checked_at"] == "1.08 V -20 C" and all(not row["note"] for row in rows.values())
+    nominal = recal.case("ss", (1.08, 85))
+    assert [row["sample"] for row in nominal] == ["nominal"] and nominal[0]["trim"] == 6
+    assert nominal[0]["pattern_bits_at_check"] == bits[0] and nominal[0]["pattern_bits_at_calibration"] == "not run"
+
+
+def test_recalibration_reads_its_cases():
+    assert recal.parse_case("ss:1.32:85:2") == ("ss", (1.32, 85), 2)
+    assert recal.parse_case("ff:1.08:-20") == ("ff", (1.08, -20), 0)
+    for wrong in ("tt:1.2:27", "ss:1.2:85", "ss:1.32", "nokit:1.08:-20"):
+        with pytest.raises(SystemExit):
+            recal.parse_case(wrong)
 
 
 def test_recalibration_without_a_trim_is_a_failed_case(tmp_path, monkeypatch):
