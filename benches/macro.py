@@ -400,16 +400,17 @@ def q_words(waves, times_ns, vdd):
 
 
 def check_q(cycles, timing, waves, vdd, memory, q_start):
-    """correct_bits over reads, and the Q bits that moved during writes or idle cycles."""
+    """correct_bits over reads, and the Q bits that moved during writes or idle cycles: a bit that differs from
+    Q at the end of the cycle before, so that a wrong read held through the writes after it counts only once, as a
+    wrong read."""
     expected = expected_reads(cycles, memory, q_start)
     seen = q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
     correct = moved = 0
-    for (want, is_read), got in zip(expected, seen):
-        differing = bin(want ^ got).count("1")
+    for (want, is_read), got, before in zip(expected, seen, [q_start] + seen):
         if is_read:
-            correct += BITS - differing
+            correct += BITS - bin(want ^ got).count("1")
         else:
-            moved += differing
+            moved += bin(before ^ got).count("1")
     return correct, moved
 
 

@@ -285,7 +285,7 @@ stack 1.06 $y_wr 3
 stack 2.91 $y_wr 3
 rect m3 -$margin [expr {$y_wr - 0.15}] [expr {$width + $margin}] [expr {$y_wr + 0.15}]
 
-# write stacks of foot, data gate, WR gate and Q, mirrored with DIN on the QB side
+# write stacks of VSS, data gate, WR gate and Q, mirrored with DIN on the QB side
 set y6 -10.70
 place n_write 1.04 $y6
 place n_write 2.93 $y6
@@ -297,8 +297,10 @@ foreach x {0.58 3.39} {
     via via1 $x $y6
     via via2 $x $y6
 }
-rect m3 0.43 [expr {$y6 - 0.15}] 3.54 [expr {$y6 + 0.15}]
-via via2 $center $y6
+# the stacks' sources on a VSS rail across the slice, down to the edge lines; they stay off the latch's foot
+rect m3 -$margin [expr {$y6 - 0.15}] [expr {$width + $margin}] [expr {$y6 + 0.15}]
+via via2 0.11 $y6
+via via2 [expr {$width - 0.11}] $y6
 
 # foot track on Metal2 down the centre
 

@@ -75,6 +75,18 @@ def test_check_q_counts_right_bits_and_moves_in_writes():
     assert m.check_q(cycles, timing, bad, VDD, memory, 0xAAAA) == (31, 2)
 
 
+def test_check_q_counts_a_wrong_read_held_through_a_write_once():
+    timing = m.Timing()
+    memory = {0: 0x5555, 1: 0xAAAA}
+    cycles = [m.Cycle("read", 0), m.Cycle("write", 2, 0x0F0F), m.Cycle("read", 1)]
+    # bit 0 read wrong and held, unmoved, through the write
+    held = q_waves([0x5554, 0x5554, 0xAAAA], timing)
+    assert m.check_q(cycles, timing, held, VDD, memory, 0xAAAA) == (31, 0)
+    # the same Q moving back to the right value in the write is a move
+    back = q_waves([0x5554, 0x5555, 0xAAAA], timing)
+    assert m.check_q(cycles, timing, back, VDD, memory, 0xAAAA) == (31, 1)
+
+
 def test_expected_reads_refuses_unknown_word():
     with pytest.raises(ValueError):
         m.expected_reads([m.Cycle("read", 3)], {}, 0)

@@ -64,8 +64,9 @@ N 320 -340 320 -230 {lab=VDD}
 N 320 -200 360 -200 {lab=VDD}
 N 360 -200 360 -340 {lab=VDD}
 N 320 -170 320 -100 {lab=Q}
-T {M14 to M17: write pairs,
-tip the latch toward DIN} 100 220 0 0 0.2 0.2 {}
+T {M14 to M17: write pairs, straight to VSS,
+not on the latch's foot, so the latch's own
+offset and the cell cannot outpull them} 100 220 0 0 0.2 0.2 {}
 N 220 -100 220 -50 {lab=Q}
 N 220 10 220 50 {lab=write_q}
 N 220 50 220 90 {lab=write_q}
@@ -74,8 +75,8 @@ N 140 -20 180 -20 {lab=WR}
 C {lab_pin.sym} 140 -20 0 0 {name=l4 sig_type=std_logic lab=WR}
 N 140 120 180 120 {lab=din_b}
 C {lab_pin.sym} 140 120 0 0 {name=l5 sig_type=std_logic lab=din_b}
-N 220 150 220 180 {lab=foot}
-C {lab_pin.sym} 220 180 0 1 {name=l6 sig_type=std_logic lab=foot}
+N 220 150 220 180 {lab=VSS}
+C {lab_pin.sym} 220 180 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 220 -20 300 -20 {lab=VSS}
 N 220 120 300 120 {lab=VSS}
 N 300 -20 300 120 {lab=VSS}
@@ -155,8 +156,8 @@ N 1120 -20 1160 -20 {lab=WR}
 C {lab_pin.sym} 1160 -20 0 1 {name=l14 sig_type=std_logic lab=WR}
 N 1120 120 1160 120 {lab=DIN}
 C {lab_pin.sym} 1160 120 0 1 {name=l15 sig_type=std_logic lab=DIN}
-N 1080 150 1080 180 {lab=foot}
-C {lab_pin.sym} 1080 180 0 0 {name=l16 sig_type=std_logic lab=foot}
+N 1080 150 1080 180 {lab=VSS}
+C {lab_pin.sym} 1080 180 0 0 {name=l16 sig_type=std_logic lab=VSS}
 N 1080 -20 1000 -20 {lab=VSS}
 N 1080 120 1000 120 {lab=VSS}
 N 1000 -20 1000 120 {lab=VSS}

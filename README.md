@@ -146,15 +146,15 @@ right after the hold time even when a read outlives the clock's high phase.
 
 At the rising edge the clock gate turns the precharge off (PCH_B high). A write then raises WLEN and WR, the
 selected wordline follows WLEN by two gates (each row is a NAND3 of WLEN and the two static predecode lines), and
-the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices, latch pull-down and footer. A read sets
-RBUSY, which holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts
-with the clock buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows
-SAEN through a taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch,
-its footer turns on and the latch resolves, and the output latches capture. A delay gate later RBUSY clears,
-which drops SAE. The precharge comes back only when the clock gate, RBUSY, SAE and a delayed wordline enable are
-all low. The input latches open once CLK, the clock gate, RBUSY and WLEN are low, so no wordline can rise and WR
-is off whatever they pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow
-corner.
+the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices and a write stack of two NMOS (WR and the
+data) straight to VSS, while its latch, footed by WR, regenerates toward the same side. A read sets RBUSY, which
+holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts with the clock
+buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows SAEN through a
+taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch, its footer turns
+on and the latch resolves, and the output latches capture. A delay gate later RBUSY clears, which drops SAE. The
+precharge comes back only when the clock gate, RBUSY, SAE and a delayed wordline enable are all low. The input
+latches open once CLK, the clock gate, RBUSY and WLEN are low, so no wordline can rise and WR is off whatever they
+pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow corner.
 
 Each output latch is set and reset through devices enabled by SAE, so a write leaves Q alone.
 

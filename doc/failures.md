@@ -199,3 +199,30 @@ uA limit with 5 nA to spare. A variant that also widened the rail driver's NMOS 
 WR) gave 59.8 ps at ss but 1.4991 uA, and at ff its wordline was cut off before half the supply at trim 6, which
 the wordline-end measure then could not time; the measure now times such a cut-off wordline at half of its own
 peak. The sign-off run is the full check at every corner.
+
+## Writes lost in mismatch at the low supply, cold
+
+`make recal` (runs/recal.py at 1c07d11, 2026-12-25) calibrated mismatch sample 1 at ss, 1.32 V, 85 C (trim 6)
+and ran the pattern with that code at 1.08 V, -20 C: 428 of 512 bits. The sample read all 512 at its own point,
+and its split at the check point was 165.3 mV, so the code was not at fault. The run's waveforms showed DIN right
+at every write, yet in six columns the driver pulled the wrong bitline low: in column 2, BL sat 34 mV under BLB
+0.2 ns after WR rose, before the wordline had opened the cell, with DIN high. The write pairs (two 0.5 um NMOS in
+series) pulled from the latch's foot, which the 4 um latch pair and the 1 um write footer share, so they only
+tipped a latch that then resolved with its own offset and, once the wordline rose, with the cell's old data.
+The write bench at ss, 1.08 V, -20 C with 8 mismatch samples
+(`signoff sim signoff/daecol.toml write --corner ss --at vdd=1.08 --at temp=-20 --samples 8`) left 1 to 4 bits
+unwritten in every sample. No bench in CI ran a write in mismatch, so CI did not see it. The symptom matches the
+earlier "Consecutive writes stored the previous data" at ss (the old data was the previous write's there too);
+that netlist was not rerun to confirm it.
+
+Fix: the write stacks' sources go straight to VSS (a Metal3 rail across the driver, down to the slice's VSS edge
+lines) instead of the foot. The same bench then wrote every bit in all 8 samples, in 0.276 to 0.294 ns from the
+wordline (0.266 ns without mismatch, 0.376 ns before), sf with 8 samples too; leakage_ff went from 1.4949 to 1.4802
+uA (`signoff sim ... leakage --corner ff`), all on the extracted slice. The slice stays DRC and LVS clean
+(`signoff run signoff/column.toml`). The own row write_mismatch holds it: no bit unwritten in 8 samples at ss and
+at sf.
+
+The same run printed q_write_changes = 16, although no Q bit moved in a write: the count compared Q in a write
+cycle with the last read's expected word, so column 12's wrong read, held through the 16 writes after it, counted
+again in each. A move is now a bit that differs from Q at the end of the cycle before; on that run's waveforms
+the count is 0 and correct_bits stays 428 (tests/test_measure.py holds both cases).
