@@ -125,10 +125,12 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - A code calibrated once at one supply and temperature is never checked at the others, and the user has no
        rule for when to recalibrate.
      - serious
-     - Calibration at each end of supply and temperature, checked at the opposite end. It has run at ss only, on
-       the control block before the wordline repair; the ff half, the rerun and the rule are still open and
-       listed as ``recalibration`` in the pending list.
-     - ``make recal``; the results so far in ``doc/recalibration.md``.
+     - Calibration at each end of supply and temperature, checked at the opposite end, at ss and ff. The code
+       was the same at all four points of each process and every check read all 512 bits, so the README's rule
+       is to calibrate once after power-up, before data is stored. A mismatch sample that lost bits at the
+       opposite point turned out to lose writes, which the driver's write repair fixed.
+     - ``make recal`` (outside CI), results in ``doc/recalibration.md``; write_mismatch for the write failure it
+       found.
    * - S4
      - The model's offsets would come from a separate deck of 16 drivers, whose mismatch draws differ from the
        macro's at the same seed.
@@ -154,8 +156,9 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - T3
      - Recalibration runs that pair the benign corners would hide the drift between the line and the cell.
      - serious
-     - Calibration at each of the four supply and temperature corners, checked at the opposite one, at ss and ff.
-     - ``make recal``; the README gives its results and the rule.
+     - Calibration at each of the four supply and temperature corners, checked at the opposite one, at ss and ff,
+       with mismatch for ss calibrated at 1.32 V, 85 C and checked at 1.08 V, -20 C.
+     - ``make recal`` (outside CI), results in ``doc/recalibration.md``; the README gives the rule.
    * - T4
      - A lone slice's extraction drops the coupling to the neighbouring slice's bitline.
      - serious

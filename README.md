@@ -158,6 +158,21 @@ pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at t
 
 Each output latch is set and reset through devices enabled by SAE, so a write leaves Q alone.
 
+## Trim and recalibration
+
+TRIM[3:0] sets the sense-enable delay, and 15 is the longest. The calibration search (not built yet) reads back
+a checkerboard from code 15 down until a read fails, in both polarities, and sets TRIM two codes above the
+highest failing code. On the extracted slice the nominal die fails at code 4 at ss and at code 5 at ff, so it
+runs at trim 6 and 7.
+
+A die calibrates once after power-up, before any data is stored, because the calibration writes all 16 words.
+The code then holds across 1.08 to 1.32 V and -20 to 85 C, so changes of supply or temperature within the
+ranges need no recalibration. The code is not kept through a power-down. This rule comes from `make recal`
+(`doc/recalibration.md`): calibrated at each corner of supply and temperature and run at the opposite one, the
+search chose the same code at all four points of ss and of ff, and every pattern at the opposite point read all
+512 bits, with a split of at least 165.9 mV. Those runs cover the nominal die at ss and ff and two mismatch
+samples of one case. tt, sf, fs and the other mismatch pairings were not run.
+
 ## Layout
 
 One column slice is drawn by `layout/column.tcl` in Magic with the kit's device generators and plain paint for the
