@@ -30,30 +30,30 @@ level above them is SPICE.
 
 ## Results
 
-Every figure below comes from one run, `CI, clean clone of commit 6b33aa8, 2026-12-24` (the `.ci/run` of this
+Every figure below comes from one run, `CI, clean clone of commit fdb67c6, 2026-12-25` (the `.ci/run` of this
 checkout with an empty HOME), with the column as the drawn slice extracted with capacitance only in all 16
 columns ("extracted") and the control block, decoder and delay line as schematic. The driver alone (offset) and
-the delay line with its load (line) are schematic. That run ended in `SIGNOFF FAIL` on one own row,
-read_wordline_end, which has since been listed in `signoff/pending`; every other miss was already listed, and the
-project's tests (70) passed in the same clone. Where a row runs at several corners or samples, the figure is the
-worst, with the range. The model does not exist yet, so no figure comes from it.
+the delay line with its load (line) are schematic. That run ended in `SIGNOFF OPEN`: every row that failed is
+listed in `signoff/pending`, and the project's tests (75) passed in the same clone. Where a row runs at several
+corners or samples, the figure is the worst, with the range. The model does not exist yet, so no figure comes
+from it.
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
 | func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
 | func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
-| access_ss | 2.376 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
-| access_ss_hot | 2.412 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
+| access_ss | 2.378 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
+| access_ss_hot | 2.415 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
 | offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 135.9 mV (135.9 to 245.9) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| split_ss_hot | 161.3 mV (161.3 to 241.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| trim_range | failing code 4 at every corner | 0 to 13 | five corners | extracted | yes |
-| trim_step | 109.3 mV (109.3 to 158.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| trim_step_hot | 101.3 mV (101.3 to 146.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| write_ss | 0.408 ns | at most 1.0 | ss, -20 C | extracted | yes |
-| write_ss_hot | 0.396 ns | at most 1.0 | ss, 85 C | extracted | yes |
-| leakage_ff | 1.489 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
-| power_tt | 0.728 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| split_ss | 150.7 mV (150.7 to 272.5) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| split_ss_hot | 131.2 mV (131.2 to 251.3) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| trim_range | failing code 4 to 5 (5 at ff) | 0 to 13 | five corners | extracted | yes |
+| trim_step | 112.1 mV (112.1 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| trim_step_hot | 101.6 mV (101.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| write_ss | 0.266 ns | at most 1.0 | ss, -20 C | extracted | yes |
+| write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
+| leakage_ff | 1.480 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.696 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
 | model_access | none: the model is not built | at most 10% | | | **no**, listed |
 | cal_bench, cal_reset, cal_setup_slack, cal_hold_slack, cal_routed | none: the calibration logic is not built | | | | **no**, listed |
 
@@ -61,27 +61,31 @@ The project's own rows, from the design review (`doc/design_review.rst`):
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 378.3 ps (378.3 to 841.3) | at least 0 | five corners | extracted | yes |
-| precharge_interlock_tt | 313.3 ps | at least 50 | tt, code 15 | extracted | yes |
-| precharge_interlock | 225.3 ps (225.3 to 489.1) | at least 50 | five corners, calibrated code | extracted | yes |
+| code0_before_wordline | 378.4 ps (378.4 to 841.4) | at least 0 | five corners | extracted | yes |
+| precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
+| precharge_interlock | 226.8 ps (226.8 to 492.4) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
 | q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
 | late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
 | late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
-| late_latch_margin | 698.8 ps | at least 150 | ss, 85 C | extracted | yes |
-| line_step_positive | 50.0 ps (50.0 to 113.0) | at least 1 | five corners | schematic line, extracted column read | yes |
-| line_step_split | 131.2 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
-| line_step_split_hot | 129.7 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
-| read_wordline_end | 174.5 ps (46.4 to 174.5) | at most 150 | five corners, calibrated code | extracted | **no** at ss, listed |
-| read_bitline_low | 387.5 mV (387.5 to 520.4) | at least 250 | five corners | extracted | yes |
-| sense_edge | 121.7 ps | at most 150 | ss, -20 C | extracted | yes |
+| late_latch_margin | 699.7 ps | at least 150 | ss, 85 C | extracted | yes |
+| write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
+| line_step_positive | 50.3 ps (50.3 to 112.8) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 131.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 130.1 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 77.5 ps (25.5 to 77.5) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
+| sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
 
 Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
 a bitline via left out of the slice) are all caught; the slice configuration (`signoff/column.toml`) ends in
 `SIGNOFF PASS` with DRC, LVS, extraction and its own row. Before the wordline and sense-enable repair, the first
 build's access at ss was 2.145 ns on the schematic; the repair cuts the read's wordline off from the sense-enable
-NAND, so the lowest codes lose split and every corner now calibrates one or two codes higher (trim 6), which is
-where the slower access comes from. The crossings of the ranges are in `doc/crossings.md` and the recalibration
+NAND, so the lowest codes lose split and every corner now calibrates one or two codes higher (trim 6 at ss, 7 at
+ff), which is where the slower access comes from. The read's wordline fell 174.5 ps after SAE in the CI run of
+commit 6b33aa8 and 77.5 ps after it here, once its driver had been widened for the slices' wire. The write took
+0.408 ns at ss in that run and 0.266 ns here, after the driver's write stacks were moved from the latch's foot to
+VSS (see `doc/failures.md`, "Writes lost in mismatch at the low supply, cold"). The crossings of the ranges are in `doc/crossings.md` and the recalibration
 runs in `doc/recalibration.md`.
 
 ## Set-up and use
@@ -107,10 +111,11 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 ## CPU time
 
-The whole `.ci/run` of the run above took 63.9 minutes (3832 s) on 8 cores with eight runs at a time, each run
-one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. The signoff
-run of the macro spent 3639 s in its rows and 173 s in the planted faults; the slice's configuration took under
-half a minute. A 5 ns cycle of the whole macro costs about 30 to 40 s on the extracted slice.
+The whole `.ci/run` of the run above took 52.7 minutes (3162 s) on 8 cores with eight runs at a time, each run
+one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. For its
+first 15 minutes two ngspice runs of `make recal` shared the machine. The signoff run of the macro spent 3001 s
+in its rows and 138 s in the planted faults, and the slice's configuration took under half a minute. A 5 ns cycle
+of the whole macro costs about 30 to 40 s on the extracted slice.
 
 | Bench | Cycles a run | Runs in CI | Minutes a run |
 |---|---|---|---|
@@ -119,6 +124,7 @@ half a minute. A 5 ns cycle of the whole macro costs about 30 to 40 s on the ext
 | access | walk from code 4, then 7 cycles | 6 | about 10 |
 | split | walk from code 4, then 8 cycles | 16 (8 samples at ss, cold and hot) | about 8 |
 | line | one 90 ns transient, line, 16 drivers and one column | 6, and 5 more for the planted fault | 1.5 |
+| write in mismatch (write_mismatch) | one write of each polarity in every column | 16 (8 samples at ss and at sf) | about 2 |
 | offset, write, late, power, leakage | as before | | under 4 |
 | slice (signoff/column.toml) | two writes and reads of one cell | 3 corners | under 0.2 |
 

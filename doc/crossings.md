@@ -6,6 +6,9 @@ temperature and wiring ranges: `make crossings` (the configuration `runs/crossin
 bench's rows set 85 C, so at every crossing it ran hot; its cold case at ss, 1.32 V was run apart with
 `signoff sim runs/crossings.toml late --corner ss_high_cold --at temp=-20`.
 
+These runs came before the driver's write stacks were moved from the latch's foot to VSS (commit fdb67c6), so
+every figure here is of the earlier driver. They were not run again after that repair.
+
 | Crossing | Process | Supply | Temperature | Wiring |
 |---|---|---|---|---|
 | ss_high_cold | ss | 1.32 V | -20 C | wcs |

@@ -198,7 +198,7 @@ leakage_ff went from 1.489 to 1.4949 uA (`signoff sim signoff/daecol.toml leakag
 uA limit with 5 nA to spare. A variant that also widened the rail driver's NMOS from 6 to 9 um (WLEN, PCH_B and
 WR) gave 59.8 ps at ss but 1.4991 uA, and at ff its wordline was cut off before half the supply at trim 6, which
 the wordline-end measure then could not time; the measure now times such a cut-off wordline at half of its own
-peak. The sign-off run is the full check at every corner.
+peak. In the CI run of fdb67c6 the row held at every corner, 77.5 ps at the worst (ss).
 
 ## Writes lost in mismatch at the low supply, cold
 
