@@ -185,9 +185,9 @@ One column slice is drawn by `layout/column.tcl` in Magic with the kit's device 
 wiring. The driver sits at the bottom, with its NMOS and PMOS latch pairs each drawn as one row of four fingers
 mirrored about the column's centre line and dummy poly outside. Above it, 16 bit cells are mirrored in pairs, with
 a row of substrate and well ties after cells 3 and 11, and the precharge sits on top. BL and BLB run straight on
-Metal2 with a VSS line at each edge of the slice. The wordlines and the VDD, PCH_B, SAE and WR rails run across on
-Metal3, so copies abut at the pitch. Two copies side by side (`column_pair`) are drawn too, to show that slices
-abut without a DRC error.
+Metal2 with a VSS line at each edge of the slice. The wordlines, the VDD, PCH_B, SAE and WR rails and the write
+stacks' VSS rail run across on Metal3, so copies abut at the pitch. Two copies side by side (`column_pair`) are
+drawn too, to show that slices abut without a DRC error.
 
 | Figure | Value | Source |
 |---|---|---|
