@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists layout extracted rules sim test clean crossings recal
+.PHONY: all netlists layout extracted rules plot sim test clean crossings recal
 
 all: netlists
 
@@ -58,3 +58,7 @@ recal: netlists layout
 # latch-up ties and wide-line spacing of the drawn slice, on top of the kit's DRC
 rules: layout
 	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/rules.py build/layout/column.gds build/layout/column_pair.gds
+
+# doc/column_slice.png, the picture of the drawn slice in the README
+plot: layout
+	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/plot.py

@@ -100,6 +100,7 @@ pytest and calls `make test`. Runs outside CI have their own targets:
 
     make layout      # build/layout/column.gds and column_pair.gds from layout/column.tcl
     make rules       # LU.b and the wide-line spacing rules on both, counted by layout/rules.py
+    make plot        # doc/column_slice.png from build/layout/column.gds (layout/plot.py)
     make crossings   # each block's shortest bench at the crossings of the ranges (runs/crossings.toml)
     make recal       # calibrate at each end of supply and temperature, check at the opposite end (runs/recal.py)
 
@@ -219,7 +220,7 @@ no node fails the run, because ngspice only warns about it.
 |---|---|
 | `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches |
 | `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out the column and the macro top; the others are hand-written |
-| `layout/` | The slice script and the rule script |
+| `layout/` | The slice script, the rule script and `plot.py`, which draws `doc/column_slice.png` from the slice's GDS (`make plot`) |
 | `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py`, the post-processing in `post.py` and `macro.py`, and the slice's own decks |
 | `runs/` | Crossings and recalibration runs outside CI, and the area estimate |
 | `signoff/` | The configurations of the macro and of the slice, the locked limits and the pending list |
