@@ -2,10 +2,10 @@
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's supply, temperature
 and wiring ranges: the configuration `runs/crossings.toml` on the circuits of commit fdb67c6, 2026-12-25, with the
-column as the extracted slice in all 16 columns and the periphery as schematic. The command was that of `make
-crossings` with `-j 8` in place of `-j 3` (9.3 minutes). The late bench's rows set 85 C, so at every crossing it
-ran hot; its cold case at ss, 1.32 V was run apart with `signoff sim runs/crossings.toml late --corner ss_high_cold
---at temp=-20`.
+column as the extracted slice in all 16 columns and the periphery as schematic. The command was that of
+`make crossings` with `-j 8` in place of `-j 3` (9.3 minutes). The late bench's rows set 85 C, so at every
+crossing it ran hot. Its cold case at ss, 1.32 V was run apart with
+`signoff sim runs/crossings.toml late --corner ss_high_cold --at temp=-20`.
 
 | Crossing | Process | Supply | Temperature | Wiring |
 |---|---|---|---|---|
