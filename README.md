@@ -85,8 +85,8 @@ NAND, so the lowest codes lose split and every corner now calibrates one or two 
 ff), which is where the slower access comes from. The read's wordline fell 174.5 ps after SAE in the CI run of
 commit 6b33aa8 and 77.5 ps after it here, once its driver had been widened for the slices' wire. The write took
 0.408 ns at ss in that run and 0.266 ns here, after the driver's write stacks were moved from the latch's foot to
-VSS (see `doc/failures.md`, "Writes lost in mismatch at the low supply, cold"). The crossings of the ranges are in `doc/crossings.md` and the recalibration
-runs in `doc/recalibration.md`.
+VSS (see `doc/failures.md`, "Writes lost in mismatch at the low supply, cold").
+The crossings of the ranges are in `doc/crossings.md` and the recalibration runs in `doc/recalibration.md`.
 
 ## Set-up and use
 
