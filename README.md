@@ -116,7 +116,8 @@ The whole `.ci/run` of the run above took 52.7 minutes (3162 s) on 8 cores with 
 one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. For its
 first 15 minutes two ngspice runs of `make recal` shared the machine. The signoff run of the macro spent 3001 s
 in its rows and 138 s in the planted faults, and the slice's configuration took under half a minute. A 5 ns cycle
-of the whole macro costs about 30 to 40 s on the extracted slice.
+of the whole macro costs about 30 to 40 s on the extracted slice. A second clean-clone run, of commit 7993d9b with the
+same circuits and nothing else running, took 58.2 minutes (3491 s), so run-to-run spread is several minutes.
 
 | Bench | Cycles a run | Runs in CI | Minutes a run |
 |---|---|---|---|
