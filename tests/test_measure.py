@@ -64,10 +64,13 @@ def q_waves(words, timing, vdd=VDD):
     return waves
 
 
+# a read of word 0, a write of word 2 and a read of word 1
+READ_WRITE_READ = [m.Cycle("read", 0), m.Cycle("write", 2, 0x0F0F), m.Cycle("read", 1)]
+READ_WRITE_READ_MEMORY = {0: 0x5555, 1: 0xAAAA}
+
+
 def test_check_q_counts_right_bits_and_moves_in_writes():
-    timing = m.Timing()
-    memory = {0: 0x5555, 1: 0xAAAA}
-    cycles = [m.Cycle("read", 0), m.Cycle("write", 2, 0x0F0F), m.Cycle("read", 1)]
+    timing, memory, cycles = m.Timing(), READ_WRITE_READ_MEMORY, READ_WRITE_READ
     good = q_waves([0x5555, 0x5555, 0xAAAA], timing)
     assert m.check_q(cycles, timing, good, VDD, memory, 0xAAAA) == (32, 0)
     # one wrong bit in the last read, and a write that disturbed two bits
@@ -76,9 +79,7 @@ def test_check_q_counts_right_bits_and_moves_in_writes():
 
 
 def test_check_q_counts_a_wrong_read_held_through_a_write_once():
-    timing = m.Timing()
-    memory = {0: 0x5555, 1: 0xAAAA}
-    cycles = [m.Cycle("read", 0), m.Cycle("write", 2, 0x0F0F), m.Cycle("read", 1)]
+    timing, memory, cycles = m.Timing(), READ_WRITE_READ_MEMORY, READ_WRITE_READ
     # bit 0 read wrong and held, unmoved, through the write
     held = q_waves([0x5554, 0x5554, 0xAAAA], timing)
     assert m.check_q(cycles, timing, held, VDD, memory, 0xAAAA) == (31, 0)
