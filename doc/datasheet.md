@@ -1,0 +1,285 @@
+# daecol datasheet
+
+daecol is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2, built from sg13_lv devices for a 1.2 V
+supply. A word is one row, so each of the 16 columns has its own precharge, its own read-write driver and its
+own output latch, with no column mux. The driver is a dual-functionality circuit that senses through the same
+access devices that it writes through, so each bitline carries a single peripheral load. The sense enable (SAE)
+comes from a delay line with a 4-bit trim code on pins, and a calibration search sets that code for each die,
+so the macro reads at the delay its own cells need rather than at a fixed worst-case delay.
+
+Every figure below names the row that holds it, the run that made it and its source: the SystemVerilog model,
+a schematic, or the drawn column slice extracted with capacitance only ("extracted"). In every macro run the 16
+columns are the extracted slice, while the control block, the decoder and the delay line are schematics with
+estimated wire loads.
+
+## Block diagram
+
+```
+          CLK CEN WE A[3:0] D[15:0]                        TRIM[3:0]
+            |    |   |    |      |                             |
+        +---v----v---v----v------v---+  START  +---------------v--+
+        | control: input latches,   |-------->| delay line       |
+        | clock gate, read busy,    |<--------| (muxed groups of |
+        | output latches            |  LINE   |  starved INVs)   |
+        +--+-------+------+-----+---+         +------------------+
+   A_L,WLEN  PCH_B,WR,SAE DIN  SA_Q/SA_QB (16 pairs)
+           |       |       |     ^
+   +-------v--+  +-v-------v-----+------------------------------+
+   | decoder  |  | column 0 .. column 15                        |
+   | 4 to 16, |  |   precharge and equalizer   (top)            |
+   | NAND +   |==|   16 x 6T bit cell  <- WL[15:0]              |
+   | WL driver|  |   merged read-write driver  (bottom)         |
+   +----------+  +----------------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | A rising edge starts one access |
+| CEN | in | Chip enable, active low |
+| WE | in | 1 writes, 0 reads |
+| A[3:0] | in | Word address |
+| D[15:0] | in | Write data |
+| TRIM[3:0] | in | Sense-enable delay code, static. 15 is the longest delay |
+| Q[15:0] | out | Read data, held until the next read. A write leaves Q unchanged |
+| VDD, VSS | supply | 1.2 V nominal |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Clock frequency | | | 200 | MHz |
+| Clock duty cycle | 40 | | 60 | % |
+
+The figures in this datasheet were simulated with every input driven through 50 ohm with 50 ps edges, and with
+each Q loaded by one sg13g2 gate input and 5 fF of wire.
+
+## Access cycle
+
+CEN, WE, A and D pass through latches that are open while CLK is low and the previous access has ended, so the
+address is decoded before the rising edge and nothing launched by the edge races the enables. At the rising edge
+the clock gate turns the precharge off (PCH_B high).
+
+In a write, WLEN and WR rise, the selected wordline follows, and the driver pulls BL (D = 0) or BLB (D = 1) low
+through its access devices and a write stack straight to VSS. Its latch regenerates toward the same side. The
+wordline and the driver release when CLK falls.
+
+In a read, RBUSY is set, the delay line starts with the clock buffer, and the selected wordline rises once RBUSY
+and a hold delay have passed. The cell develops a split on the bitlines until SAE. At SAE the driver's access
+devices isolate its latch from the bitlines, its footer turns on and the latch resolves into the output latch.
+The delay line's output also ends the wordline, so a read moves the low bitline by a few hundred millivolts
+rather than the whole supply. RBUSY clears a gate delay after the capture, which drops SAE.
+
+The precharge returns only when the clock gate, RBUSY, SAE and a delayed wordline enable are all low, so it never
+overlaps a wordline or an active driver. A read therefore ends at its own SAE rather than at the falling clock,
+and code 15 fits the 5 ns cycle at the slow corner.
+
+| Parameter | Value | Condition | Row | Source |
+|---|---|---|---|---|
+| Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, run A |
+| Input setup to CLK rising | about 0.3 ns | ss | none, a design estimate | not verified |
+| Input hold after CLK rising | 0.1 ns | every corner | func_tt, func_corners (every macro bench applies its inputs 0.1 ns after the edge) | extracted, run A |
+| Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, run A |
+| Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, run A |
+| Write time, wordline 50% to the cell's nodes crossing | 0.266 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, run A |
+
+No bench applies an input later than 0.1 ns after the previous edge, so the setup time is the predecode time
+that the design was budgeted for and has not been measured.
+
+## Trim and calibration
+
+TRIM[3:0] selects the SAE delay. The delay line has a short base path and four groups of 1, 2, 4 and 8
+current-starved inverter pairs, each with a mux that passes or bypasses the group, so code c adds c steps. At ss
+and 1.08 V the line alone, with its SAE load, gives 0.98 ns from START at code 0 and 2.85 ns at code 15 at -20 C,
+and 2.92 ns at code 15 at 85 C (line bench, schematic, run B). The smallest one-code step is 50.3 ps, at ff (row
+line_step_positive, schematic line, run A). Each step adds at least 100 mV of split on the weakest column at ss,
+both cold and hot (rows line_step_split and line_step_split_hot), so the two-code back-off below leaves every
+column one full step of split above the code at which it last passed.
+
+The calibration logic daecol_cal is a synthesised SystemVerilog block placed between the chip's logic and the
+macro. While it is busy it takes over the macro's CEN, WE, A and D, and it passes the macro's Q through to the
+user at all times. A calibration runs as follows:
+
+1. On `start`, word 0 is written with 16'h5555 and words 1 to 15 with 16'hAAAA, so every column reads its cell
+   against 15 cells of the opposite data.
+2. Word 0 and word 1 are read in turn at codes 15, 14, 13 and so on. Every correct read changes Q, so a read
+   that leaves Q unchanged compares wrong. The highest code at which a read of word 0 is wrong is kept.
+3. Steps 1 and 2 are repeated with the inverse pattern, and the failing code f is the higher of the two.
+4. TRIM is set to f + 2, code_fail to f, and done is asserted.
+
+`error` is asserted and TRIM stays at 15 when code 15 fails, when f is 14 (f + 2 does not exist), or when code 0
+passes in either polarity, because then the search has not found the edge. code_fail reads 31 when the search
+found no failing code. TRIM is 15 after reset.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | in | Clock and active-low reset |
+| start | in | Starts a calibration |
+| cen, we, a, d | in | The user's macro inputs, passed to the macro while no calibration runs |
+| q | out | The macro's Q, passed through |
+| macro side (CEN, WE, A, D, Q) | out, in | The macro's own pins |
+| trim[3:0] | out | To the macro's TRIM. 15 after reset |
+| code_fail[4:0] | out | The highest failing code f, or 31 when the search found none |
+| busy, done, error | out | Calibration running, finished, and finished without a valid code |
+
+For example, the nominal die at ss on the extracted slice fails at code 4 and runs at TRIM 6, and at ff it fails
+at code 5 and runs at TRIM 7 (row trim_range, run A). These codes come from the benches' own transistor search,
+which uses the same pass rule. The codes that daecol_cal finds on the model are among the rows to be filled
+from the landing run.
+
+### Recalibration
+
+A die must calibrate once after power-up, before any data is stored, because the calibration writes all 16
+words. The code then holds across 1.08 to 1.32 V and -20 to 85 C, so supply and temperature changes within those
+ranges need no recalibration. The code is not kept through a power-down, so every power-up calibrates again.
+
+This rule comes from runs outside CI (`make recal`) on the circuits of commit fdb67c6. At ss and at ff the
+search was run at each corner of supply and temperature and the 64-cycle pattern was checked at the opposite
+corner with the code found. The code was the same at all four points of each process, every check read all 512
+bits, and the smallest split at a check was 165.9 mV. These runs cover the nominal die at ss and ff and two
+mismatch samples at ss. The tt, sf and fs corners and the other mismatch pairings were not run.
+
+## Standby current and power
+
+| Parameter | Value | Limit | Condition | Row | Source |
+|---|---|---|---|---|---|
+| Standby current | 1.480 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, run A |
+| Active power | 0.696 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, run A |
+
+## Area
+
+| Item | Value | Source |
+|---|---|---|
+| Bit cell | 4.18 um by 2.065 um, 8.6 um2 | the slice script |
+| Column slice (16 cells, precharge and driver) | 4.18 um by 55.79 um, 233.2 um2 | drawn, column.area_um2 of the slice's signoff configuration, run A |
+| Array of 16 slices | 3731 um2 | 16 drawn slices |
+| Periphery (control, decoder, delay line) | about 3950 um2, an estimate | kit cells at their LEF size, own devices at the drawn driver's density, plus 30% for wiring |
+| Macro | about 7700 um2, an estimate | array plus the periphery's estimate |
+
+Only the column slice is drawn. The periphery's area is an estimate until it is drawn.
+
+## Results
+
+Run A is the CI run of a clean clone of commit fdb67c6 on 2026-12-25, which ended in `SIGNOFF OPEN` with every
+failing row listed as pending. Run B is the same for commit 7993d9b, which has the same circuits and gave the
+same figure in every row of the table. Where a row runs at several corners or samples, the worst figure is
+given, with the range.
+
+| Row | Figure (worst) | Limit | Where | Source | Run |
+|---|---|---|---|---|---|
+| func_tt | 512 bits | 512 min | tt, code 15 | extracted | A |
+| func_corners | 512 bits at every corner | 512 min | tt, ss, ff, sf, fs, calibrated code | extracted | A |
+| access_ss | 2.378 ns | 3.5 max (stretch 2.5) | ss, -20 C | extracted | A |
+| access_ss_hot | 2.415 ns | 3.5 max (stretch 2.5) | ss, 85 C | extracted | A |
+| offset_sigma | 7.00 mV | 12 max (stretch 8) | tt, 40 samples | schematic | A |
+| split_ss | 150.7 mV (150.7 to 272.5) | 80 min | ss, -20 C, 8 samples | extracted | A |
+| split_ss_hot | 131.2 mV (131.2 to 251.3) | 80 min | ss, 85 C, 8 samples | extracted | A |
+| trim_range | failing code 4 to 5 (5 at ff) | 0 to 13 | five corners, transistor search | extracted | A |
+| trim_step | 112.1 mV (112.1 to 156.0) | 80 min | ss, -20 C, 8 samples | extracted | A |
+| trim_step_hot | 101.6 mV (101.6 to 139.1) | 80 min | ss, 85 C, 8 samples | extracted | A |
+| write_ss | 0.266 ns | 1.0 max | ss, -20 C | extracted | A |
+| write_ss_hot | 0.272 ns | 1.0 max | ss, 85 C | extracted | A |
+| leakage_ff | 1.480 uA | 1.5 max | ff, 1.32 V, 85 C | extracted | A |
+| power_tt | 0.696 mW | 1.2 max | tt, 200 MHz | extracted | A |
+| code0_before_wordline | 378.4 ps (378.4 to 841.4) | 0 min | five corners | extracted | A |
+| precharge_interlock_tt | 315.1 ps | 50 min | tt, code 15 | extracted | A |
+| precharge_interlock | 226.8 ps (226.8 to 492.4) | 50 min | five corners, calibrated code | extracted | A |
+| code15_read | 1 at every corner | 1 min | five corners | extracted | A |
+| q_hold_tt, q_hold | 0 bits | 0 | tt code 15, five corners | extracted | A |
+| late_reads | 64 bits | 64 min | ss, 85 C, code 15, 40% duty | extracted | A |
+| late_q_hold | 0 bits | 0 | ss, 85 C | extracted | A |
+| late_latch_margin | 699.7 ps | 150 min | ss, 85 C | extracted | A |
+| write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | A |
+| line_step_positive | 50.3 ps (50.3 to 112.8) | 1 min | five corners | schematic line | A |
+| line_step_split | 131.3 mV | 100 min | ss, -20 C | schematic line, extracted column read | A |
+| line_step_split_hot | 130.1 mV | 100 min | ss, 85 C | schematic line, extracted column read | A |
+| read_wordline_end | 77.5 ps (25.5 to 77.5) | 150 max | five corners, calibrated code | extracted | A |
+| read_bitline_low | 389.7 mV (389.7 to 574.9) | 250 min | five corners | extracted | A |
+| sense_edge | 122.1 ps | 150 max | ss, -20 C | extracted | A |
+
+Every row above met its limit, and access_ss, access_ss_hot and offset_sigma met their stretch limits too.
+
+### Rows to be filled from the landing run
+
+The rows below have no figure in this checkout because the model and the calibration logic were not built when
+runs A and B were made. Each is listed as open in the project's pending list.
+
+| Row | Figure | Limit | Where | Source | Run |
+|---|---|---|---|---|---|
+| model_access | to be filled from the landing run | 10% max | five corners and ss at 85 C | model against extracted | landing run |
+| trim_range at the model's code | to be filled from the landing run | 0 to 13, and on transistors f fails and f + 1 passes | five corners | model, checked on extracted | landing run |
+| cal_bench | to be filled from the landing run | 0 failures | no corner | daecol_cal on the model | landing run |
+| cal_reset | to be filled from the landing run | 0 unknown outputs | no corner | daecol_cal in Icarus | landing run |
+| cal_setup_slack, cal_hold_slack | to be filled from the landing run | 0 ns min | slow and fast Liberty corners, 5% derate | routed daecol_cal | landing run |
+| cal_routed | to be filled from the landing run | 0 violations | no corner | routed daecol_cal | landing run |
+
+## Block failure probability (estimate)
+
+A read fails when the split that a cell puts on the bitlines at SAE is smaller than the offset of its column's
+driver. We estimate the probability that a macro has at least one such failing cell at its calibrated code by
+the method of "Yield Estimation of SRAM and Design of a Dual Functionality Read-Write Driver for SRAM" (Chapter
+3) and "A yield centric statistical design method for optimization of the SRAM active column" (Section II).
+A Gaussian is fitted to the driver offsets (f_o) and another to the half-cell splits (F_s), and a column fails
+when the weakest of its 16 cells, read in either data, splits less than the offset it faces:
+
+```
+P_col   = integral of f_o(o) [1 - (1 - F_s(o))^16 (1 - F_s(-o))^16] do
+P_block = 1 - (1 - P_col)^16
+```
+
+A read of 0 faces the offset o and a read of 1 faces -o, because the offset bench gives the split by which BL
+must sit below BLB before the driver reads a 0. The integral is taken numerically in log form, so it keeps its
+digits far into the tails. The cold and hot splits are fitted and estimated separately, and the worse of the two
+is the estimate. `make estimate` (`runs/estimate.py`) prints the inputs and the result.
+
+| Input | Samples | Mean | Sigma | Lowest | Source |
+|---|---|---|---|---|---|
+| Driver read offset | 40 drivers at tt | 0.12 mV | 7.00 mV | | schematic, offset bench, run B |
+| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 234.97 mV | 49.60 mV | 150.67 mV | extracted, split bench, run B |
+| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 204.19 mV | 47.15 mV | 131.16 mV | extracted, split bench, run B |
+
+| Corner | P_col | P_block | log10 P_block |
+|---|---|---|---|
+| ss, 1.08 V, -20 C | 4.4e-5 | 7.0e-4 | -3.16 |
+| ss, 1.08 V, 85 C | 2.9e-4 | 4.7e-3 | -2.33 |
+
+The estimate for the macro is therefore a block failure probability of 4.7e-3, set by ss at 85 C. Run B
+predates the split bench's own list of half-cell splits, so the splits above were taken from run B's waveform
+files at SAE 50%, the way the bench takes its worst split, and their lowest values match the bench's split_ss
+and split_ss_hot figures in every sample.
+
+The fit assumes that the offset and the split are each one Gaussian, pooled over samples, columns, words and
+data, that every cell of a column draws its splits from it independently, and that the 16 columns fail
+independently. The estimate is pessimistic for two reasons:
+- Most of the split's spread lies between dice rather than between cells. Each sample alone has a sigma of 13 to
+  25 mV, but the sample means range from 160 to 340 mV (one sample calibrated a code higher than the others),
+  and the pooled fit gives that whole spread to every cell. Its lower tail is wider than the data, since the
+  lowest of 512 measured half-cells lies 1.55 sigma below the mean at 85 C, where the lowest of 512 Gaussian
+  draws lies about 3 sigma below.
+- It ignores that the calibration reads word 0 in every column before it chooses the code, so a driver with a
+  large offset moves the code up rather than failing.
+
+Note also that only words 0 and 15, the two ends of the column, were measured, and they stand for all 16 words.
+The offsets come from the driver alone at tt, while the splits come from the macro at ss.
+
+## Plots
+
+The plots are made by `make plots` (`runs/plots.py`) from the spec folder of a signoff run. Those below come
+from run B, and the split histogram uses the half-cell splits taken from its waveform files, as above.
+
+![SAE delay against trim code at each corner, line bench, schematic](sae_delay.png)
+
+The SAE delay from START against the trim code, for the delay line alone with its SAE load (schematic).
+
+![Half-cell split at the calibrated code, ss cold and hot](split_histogram.png)
+
+The half-cell splits at SAE at the calibrated code, for 8 mismatch samples at ss, cold and hot (extracted
+slice). Sample 6 calibrated to TRIM 7 and the others to TRIM 6, which gives the group above 300 mV. The other
+samples differ by their own delay lines and cells.
+
+![Driver read offset, 40 samples at tt](offset_histogram.png)
+
+The driver's read-mode offset for 40 mismatch samples at tt (schematic).
