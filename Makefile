@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists layout extracted rules plot sim test clean crossings recal
+.PHONY: all netlists layout extracted rules plot plots estimate sim test clean crossings recal
 
 all: netlists
 
@@ -62,3 +62,12 @@ rules: layout
 # doc/column_slice.png, the picture of the drawn slice in the README
 plot: layout
 	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/plot.py
+
+# the block failure estimate and the datasheet's plots (doc/*.png), from the last signoff run of the macro
+SPEC := build/signoff/daecol/spec
+
+estimate:
+	python3 runs/estimate.py $(SPEC)
+
+plots:
+	python3 runs/plots.py $(SPEC) "signoff run of commit $$(git describe --always --dirty)"

@@ -81,68 +81,68 @@ meas tran bl_first when v(xcol.blb)=$&first fall=1
 meas tran bl_second when v(xcol.blb)=$&second fall=1
 let bitline_slew_mv_per_ps = 150 / ((bl_second - bl_first) * 1e12)
 print bitline_slew_mv_per_ps
-meas tran start_0 when v(start)=$&half rise=1
-meas tran sae_0 when v(sae)=$&half rise=1
+meas tran start_0 when v(start)=$&half rise=1 td=1.0n
+meas tran sae_0 when v(sae)=$&half rise=1 td=1.0n
 let sae_ps_0 = (sae_0 - start_0) * 1e12
 print sae_ps_0
-meas tran start_1 when v(start)=$&half rise=2
-meas tran sae_1 when v(sae)=$&half rise=2
+meas tran start_1 when v(start)=$&half rise=2 td=1.0n
+meas tran sae_1 when v(sae)=$&half rise=2 td=1.0n
 let sae_ps_1 = (sae_1 - start_1) * 1e12
 print sae_ps_1
-meas tran start_2 when v(start)=$&half rise=3
-meas tran sae_2 when v(sae)=$&half rise=3
+meas tran start_2 when v(start)=$&half rise=3 td=1.0n
+meas tran sae_2 when v(sae)=$&half rise=3 td=1.0n
 let sae_ps_2 = (sae_2 - start_2) * 1e12
 print sae_ps_2
-meas tran start_3 when v(start)=$&half rise=4
-meas tran sae_3 when v(sae)=$&half rise=4
+meas tran start_3 when v(start)=$&half rise=4 td=1.0n
+meas tran sae_3 when v(sae)=$&half rise=4 td=1.0n
 let sae_ps_3 = (sae_3 - start_3) * 1e12
 print sae_ps_3
-meas tran start_4 when v(start)=$&half rise=5
-meas tran sae_4 when v(sae)=$&half rise=5
+meas tran start_4 when v(start)=$&half rise=5 td=1.0n
+meas tran sae_4 when v(sae)=$&half rise=5 td=1.0n
 let sae_ps_4 = (sae_4 - start_4) * 1e12
 print sae_ps_4
-meas tran start_5 when v(start)=$&half rise=6
-meas tran sae_5 when v(sae)=$&half rise=6
+meas tran start_5 when v(start)=$&half rise=6 td=1.0n
+meas tran sae_5 when v(sae)=$&half rise=6 td=1.0n
 let sae_ps_5 = (sae_5 - start_5) * 1e12
 print sae_ps_5
-meas tran start_6 when v(start)=$&half rise=7
-meas tran sae_6 when v(sae)=$&half rise=7
+meas tran start_6 when v(start)=$&half rise=7 td=1.0n
+meas tran sae_6 when v(sae)=$&half rise=7 td=1.0n
 let sae_ps_6 = (sae_6 - start_6) * 1e12
 print sae_ps_6
-meas tran start_7 when v(start)=$&half rise=8
-meas tran sae_7 when v(sae)=$&half rise=8
+meas tran start_7 when v(start)=$&half rise=8 td=1.0n
+meas tran sae_7 when v(sae)=$&half rise=8 td=1.0n
 let sae_ps_7 = (sae_7 - start_7) * 1e12
 print sae_ps_7
-meas tran start_8 when v(start)=$&half rise=9
-meas tran sae_8 when v(sae)=$&half rise=9
+meas tran start_8 when v(start)=$&half rise=9 td=1.0n
+meas tran sae_8 when v(sae)=$&half rise=9 td=1.0n
 let sae_ps_8 = (sae_8 - start_8) * 1e12
 print sae_ps_8
-meas tran start_9 when v(start)=$&half rise=10
-meas tran sae_9 when v(sae)=$&half rise=10
+meas tran start_9 when v(start)=$&half rise=10 td=1.0n
+meas tran sae_9 when v(sae)=$&half rise=10 td=1.0n
 let sae_ps_9 = (sae_9 - start_9) * 1e12
 print sae_ps_9
-meas tran start_10 when v(start)=$&half rise=11
-meas tran sae_10 when v(sae)=$&half rise=11
+meas tran start_10 when v(start)=$&half rise=11 td=1.0n
+meas tran sae_10 when v(sae)=$&half rise=11 td=1.0n
 let sae_ps_10 = (sae_10 - start_10) * 1e12
 print sae_ps_10
-meas tran start_11 when v(start)=$&half rise=12
-meas tran sae_11 when v(sae)=$&half rise=12
+meas tran start_11 when v(start)=$&half rise=12 td=1.0n
+meas tran sae_11 when v(sae)=$&half rise=12 td=1.0n
 let sae_ps_11 = (sae_11 - start_11) * 1e12
 print sae_ps_11
-meas tran start_12 when v(start)=$&half rise=13
-meas tran sae_12 when v(sae)=$&half rise=13
+meas tran start_12 when v(start)=$&half rise=13 td=1.0n
+meas tran sae_12 when v(sae)=$&half rise=13 td=1.0n
 let sae_ps_12 = (sae_12 - start_12) * 1e12
 print sae_ps_12
-meas tran start_13 when v(start)=$&half rise=14
-meas tran sae_13 when v(sae)=$&half rise=14
+meas tran start_13 when v(start)=$&half rise=14 td=1.0n
+meas tran sae_13 when v(sae)=$&half rise=14 td=1.0n
 let sae_ps_13 = (sae_13 - start_13) * 1e12
 print sae_ps_13
-meas tran start_14 when v(start)=$&half rise=15
-meas tran sae_14 when v(sae)=$&half rise=15
+meas tran start_14 when v(start)=$&half rise=15 td=1.0n
+meas tran sae_14 when v(sae)=$&half rise=15 td=1.0n
 let sae_ps_14 = (sae_14 - start_14) * 1e12
 print sae_ps_14
-meas tran start_15 when v(start)=$&half rise=16
-meas tran sae_15 when v(sae)=$&half rise=16
+meas tran start_15 when v(start)=$&half rise=16 td=1.0n
+meas tran sae_15 when v(sae)=$&half rise=16 td=1.0n
 let sae_ps_15 = (sae_15 - start_15) * 1e12
 print sae_ps_15
 echo cycles = 0

@@ -449,7 +449,8 @@ def signoff_context():
     return {name[8:].lower(): os.environ[name] for name in needed} | {"seed": os.environ.get("SIGNOFF_SEED", "")}
 
 
-def macro_deck(title, context, body):
-    """A whole deck for a command bench: signoff's header and cells, the macro top, then the bench."""
+def macro_deck(title, context, body, top=None):
+    """A whole deck for a command bench: signoff's header and cells, the macro top (or a copy of it at top),
+    then the bench."""
     return "\n".join([f"* {title}", f".include {context['header']}", f".include {context['netlist']}",
-                      f".include {ROOT / 'spice' / 'daecol.spice'}", *body, ".end", ""])
+                      f".include {top or ROOT / 'spice' / 'daecol.spice'}", *body, ".end", ""])

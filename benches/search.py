@@ -1,72 +1,40 @@
-"""Command benches that calibrate the macro's trim code on transistors, then measure at that code.
+"""Command benches that calibrate the macro's trim code on the real-number model, check that code on
+transistors, then measure at it.
 
     python3 benches/search.py calibrated|access|split
 
-The search reads word 0 against 15 words of the opposite data, then word 1, from preset cells, in both
-polarities. A code passes when every bit of both reads is right. Bisection between code 0 (must fail) and
-code 15 (must pass) gives the highest failing code f, and the trim is f + 2. The search finds nothing when
-code 15 fails, code 0 passes or f is above 13, and code_fail is then not printed.
+The model's parameters come from transistor runs at the bench's own corner and seed: a read of words 0 and 1 at
+code 15 in both polarities with bitline probes (wordline, ramp, leakage, SAE and output latch), the delay line
+alone at all 16 codes, the driver's resolve time, and, in a mismatch sample, the 16 drivers' offsets measured in
+the same macro netlist. The calibration logic then runs on the model in Icarus, and the transistors must fail at
+its failing code f and pass at f + 1 in the same reads that the logic makes.
 """
 
 import os
+import re
+import statistics
 import sys
 from pathlib import Path
 
 import macro as m
+import model
 import post
 
 BACK_OFF = 2
 HIGHEST_CODE = 15
-HIGHEST_FAILING = 13
-
-# Where the split and access benches start their walk: with the wordline ended from the sense-enable NAND, code 4
-# reads only half of its bits at ss on the extracted slice. A code elsewhere costs one probe a step.
-EXPECTED_FAILING = 4
 
 # The level at which the wordline starts to turn the access devices on. It is one level for every corner, so
 # where the threshold is lower (fast corners) the R1 figure overstates the margin by the few picoseconds that
 # the wordline takes from the threshold to this level.
 ACCESS_ON_V = 0.35
 
+# Ramp samples are taken from the simulator's points by interpolation at this step.
+RAMP_STEP_S = 2e-12
 
-def bisect(fails):
-    """The highest failing code, or None. fails(code) simulates one probe; codes are probed once each."""
-    seen = {}
-
-    def failing(code):
-        if code not in seen:
-            seen[code] = bool(fails(code))
-        return seen[code]
-
-    if failing(HIGHEST_CODE) or not failing(0):
-        return None
-    low, high = 0, HIGHEST_CODE
-    while high - low > 1:
-        middle = (low + high) // 2
-        if failing(middle):
-            low = middle
-        else:
-            high = middle
-    return low if low <= HIGHEST_FAILING else None
-
-
-def walk(fails, start):
-    """The highest failing code found by stepping from start, or None. A failing start walks up to the first
-    pass, a passing one walks down to the first failure; each code is probed once."""
-    code = start
-    if fails(code):
-        while code < HIGHEST_CODE and fails(code + 1):
-            code += 1
-        return code if code <= HIGHEST_FAILING else None
-    while code > 0:
-        code -= 1
-        if fails(code):
-            return code
-    return None
-
-
-def trim_of(code_fail):
-    return HIGHEST_CODE if code_fail is None else code_fail + BACK_OFF
+# Bitline levels while a driver's offset is measured: the common level sits where a read's bitlines are at SAE.
+OFFSET_COMMON_DROP_V = 0.1
+OFFSET_RANGE_V = 0.04
+OFFSET_STEPS = 5
 
 
 def worst_case_memory(word, data):
@@ -85,16 +53,45 @@ def given_trim():
     return trim
 
 
+def read_results(cycles, timing, waves, vdd, memory, q_start):
+    """For each read, whether every bit of Q was right at its end."""
+    expected = m.expected_reads(cycles, memory, q_start)
+    seen = m.q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
+    return [want == got for (want, is_read), got in zip(expected, seen) if is_read]
+
+
+def data_split(waves, column, stored):
+    """The column's bitline split in the direction of the stored bit, as a function of time."""
+    bl, blb = waves[m.bitline(column)], waves[m.bitline(column, "blb")]
+    if stored:
+        return lambda t: m.value_at(bl, t) - m.value_at(blb, t)
+    return lambda t: m.value_at(blb, t) - m.value_at(bl, t)
+
+
 class Bench:
     def __init__(self, context):
         self.context = context
         self.folder = Path(context["dir"])
         self.vdd = float(context["vdd"])
-        m.use_column_netlist(Path(context["netlist"]).read_text())
+        self.netlist = Path(context["netlist"]).read_text()
+        self.mismatch = "_mismatch" in Path(context["header"]).read_text()
+        m.use_column_netlist(self.netlist)
         self.cycles = 0
         self.runs = 0
 
-    def simulate(self, cycles, trim, memory, q_start, probes, timing=None):
+    def run(self, stem, body, top=None):
+        """One ngspice run of the macro deck with this body. top = (name, cells, macro top) replaces the cells
+        and the macro top with these texts, written to the run folder."""
+        context, top_file = self.context, None
+        if top is not None:
+            name, cells, macro_top = top
+            context = dict(context, netlist=str(self.folder / name))
+            top_file = self.folder / name.replace(".spice", "_top.spice")
+            (self.folder / name).write_text(cells)
+            top_file.write_text(macro_top)
+        m.run_ngspice(m.macro_deck(f"daecol {stem}", context, body, top=top_file), self.folder, stem)
+
+    def simulate(self, cycles, trim, memory, q_start, probes, timing=None, top=None):
         """Run the cycles from preset cells; returns the waveforms of Q and of the probes."""
         timing = timing or m.Timing()
         self.runs += 1
@@ -103,72 +100,191 @@ class Bench:
         body = m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim))
         body += m.preset_lines(memory, q_start, cycles[0]) + [m.tran_line(cycles, timing)]
         body += [".control", *m.WRDATA_OPTIONS, "save " + " ".join(names), "run", f"wrdata {stem}.txt " + " ".join(names), ".endc"]
-        m.run_ngspice(m.macro_deck(f"daecol {stem}", self.context, body), self.folder, stem)
+        self.run(stem, body, top)
         self.cycles += len(cycles)
         return m.read_wrdata(self.folder / f"{stem}.txt"), timing
 
-    def probe(self, code):
-        """Whether both polarities read right at this code. Code 0 also gives the R1 figure."""
-        passed = True
-        for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
-            memory = worst_case_memory(0, data)
-            cycles = [m.Cycle("read", 0), m.Cycle("read", 1)]
-            probes = ["xdut.wl0", "xdut.wl1", "xdut.sae"] if code == 0 else []
-            waves, timing = self.simulate(cycles, code, memory, m.inverse(data), probes)
-            correct, _ = m.check_q(cycles, timing, waves, self.vdd, memory, m.inverse(data))
-            if code == 0:
-                self.record_r1(waves, timing)
-            if correct != 2 * m.BITS:
-                passed = False
-                break
-        print(f"probe: code {code} {'passes' if passed else 'fails'}")
-        if code == HIGHEST_CODE:
-            print(f"code15_reads_right = {int(passed)}")
-        return not passed
+    def block_run(self, stem, deck):
+        """A block deck of benches/ (its title and own includes dropped) under this bench's header and cells;
+        returns its printed figures."""
+        lines = [line for line in (m.ROOT / "benches" / deck).read_text().split("\n")[1:]
+                 if not line.lower().startswith(".include")]
+        text = "\n".join([f"* daecol {stem}", f".include {self.context['header']}", f".include {self.context['netlist']}",
+                          f".include {m.ROOT / 'spice' / 'daecol.spice'}", *lines])
+        log = m.run_ngspice(text, self.folder, stem)
+        return model.parse_figures(log)
 
-    def record_r1(self, waves, timing):
-        """Time from SAE to the wordline reaching ACCESS_ON_V at code 0. A wordline that never gets there before
-        SAE falls again counts from the fall, since the cell was never opened during the read."""
-        for k in range(2):
+    def record_r1(self, waves, timing, reads=(0, 1)):
+        """Time from SAE to the wordline reaching ACCESS_ON_V at code 0, reads of words 0 and 1 in turn. A
+        wordline that never gets there before SAE falls again counts from the fall, since the cell was never
+        opened during the read."""
+        for word, k in enumerate(reads):
             start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
             sense = m.crossing(waves["xdut.sae"], self.vdd / 2, start, stop, rising=True)
             if sense is None:
                 raise RuntimeError(f"the code-0 read {k} shows no sense enable")
             end = m.crossing(waves["xdut.sae"], self.vdd / 2, sense, stop, rising=False)
-            wordline = m.crossing(waves[f"xdut.wl{k}"], ACCESS_ON_V, start, stop, rising=True)
+            wordline = m.crossing(waves[f"xdut.wl{word}"], ACCESS_ON_V, start, stop, rising=True)
             opened = wordline if wordline is not None else end
             if opened is None:
                 raise RuntimeError(f"the code-0 read {k} neither opened its wordline nor ended")
             margin = (opened - sense) * 1e12
             self.r1 = min(margin, getattr(self, "r1", margin))
 
-    def calibrate(self, near=None):
-        """Bisection from codes 0 and 15, whose probes give the R1 and R5 figures, or a walk from near. A code
-        given as the parameter trim (a recalibration run) is used as it is."""
+    # model parameters from transistor runs
+
+    def read_parameters(self, with_code0=False):
+        """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration.
+        Returns the ramp and latch figures; also prints code15_reads_right and, with code-0 reads, the R1 figure."""
+        probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes(),
+                  *(f"xdut.sa_q{j}" for j in range(m.BITS)), *(f"xdut.sa_qb{j}" for j in range(m.BITS))]
+        halves, sense, latch, right = [], [], [], True
+        for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
+            memory = worst_case_memory(0, data)
+            cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
+            if with_code0 and n == 0:
+                cycles += [m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
+            waves, timing = self.simulate(cycles, HIGHEST_CODE, memory, m.inverse(data), probes)
+            right = right and all(read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))[:2])
+            if len(cycles) > 2:
+                self.record_r1(waves, timing, reads=(2, 3))
+            for k, word in enumerate((0, 1)):
+                edge = timing.rise(k) * 1e-9
+                stop = timing.sample(k) * 1e-9
+                sae = m.crossing(waves["xdut.sae"], self.vdd / 2, edge, stop, rising=True)
+                opening = m.crossing(waves[f"xdut.wl{word}"], ACCESS_ON_V, edge, stop, rising=True)
+                if sae is None or opening is None:
+                    raise RuntimeError(f"the code-15 read of word {word} shows no SAE or no wordline")
+                sense.append((sae - edge) * 1e9)
+                for j in range(m.BITS):
+                    stored = m.bit(memory[word], j)
+                    split = data_split(waves, j, stored)
+                    samples = [(t - edge, split(t)) for t in frange(opening, sae, RAMP_STEP_S)]
+                    halves.append({"column": j, "points": model.ramp_window(*zip(*samples), 0.0, sae - edge),
+                                   "leak": -split(opening)})
+                    falling = waves[f"xdut.sa_qb{j}" if stored else f"xdut.sa_q{j}"]
+                    resolved = m.crossing(falling, self.vdd / 2, sae, stop, rising=False)
+                    out = m.crossing(waves[f"q{j}"], self.vdd / 2, sae, stop, rising=bool(stored))
+                    if resolved is None or out is None:
+                        raise RuntimeError(f"column {j} did not resolve or drive Q in the code-15 read of word {word}")
+                    latch.append((out - resolved) * 1e9)
+        print(f"code15_reads_right = {int(right)}")
+        if hasattr(self, "r1"):
+            print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
+        v_leak = statistics.mean(h["leak"] for h in halves)
+        starts = []
+        for h in halves:
+            slope, intercept = model.fit_line([t * 1e9 for t, _ in h["points"]], [s for _, s in h["points"]])
+            starts.append(-intercept / slope - v_leak / slope)
+        t_wl = statistics.median(starts)
+        r = [min(model.ramp_rate(h["points"], t_wl, v_leak) for h in halves if h["column"] == j) for j in range(m.BITS)]
+        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "t_latch": statistics.mean(latch)}
+
+    def line_table(self):
+        """SAE delay of the delay line with its load at every code, ns from START (benches/line.sp)."""
+        figures = self.block_run("line", "line.sp")
+        missing = [c for c in range(m.CODES) if f"sae_ps_{c}" not in figures]
+        if missing:
+            raise RuntimeError(f"the line run printed no SAE time for codes {missing}")
+        return [figures[f"sae_ps_{c}"] * 1e-3 for c in range(m.CODES)]
+
+    def resolve(self):
+        """tau and the fixed part of the driver's resolve time, ns (benches/resolve.sp)."""
+        figures = self.block_run("resolve", "resolve.sp")
+        names = [f"{kind}_{k}" for k in range(len(model.RESOLVE_SPLITS)) for kind in ("split_mv", "resolve_ps")]
+        if any(name not in figures for name in names):
+            raise RuntimeError("the resolve run printed no split or resolve time for some driver")
+        splits = [figures[f"split_mv_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
+        delays = [figures[f"resolve_ps_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
+        return model.resolve_fit(splits, delays, self.vdd / 2)
+
+    def offsets(self):
+        """BL minus BLB at which each driver flips, bisected on bitlines held by sources inside the macro netlist
+        that the bench checks. The sources add no device that draws mismatch, so the drivers keep their draws."""
+        low, high = [-OFFSET_RANGE_V] * m.BITS, [OFFSET_RANGE_V] * m.BITS
+        memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
+        cycles = [m.Cycle("read", 0, trim=8)]
+        for step in range(OFFSET_STEPS):
+            middle = [(a + b) / 2 for a, b in zip(low, high)]
+            netlist, top = forced_bitlines(self.netlist, middle)
+            waves, timing = self.simulate(cycles, 8, memory, q_start, [], timing=m.Timing(period_ns=4.0),
+                                          top=(f"forced{step}.spice", netlist, top))
+            word = m.q_words(waves, [timing.sample(0)], self.vdd)[0]
+            for j in range(m.BITS):
+                if m.bit(word, j):
+                    high[j] = middle[j]
+                else:
+                    low[j] = middle[j]
+        if any(a == -OFFSET_RANGE_V or b == OFFSET_RANGE_V for a, b in zip(low, high)):
+            raise RuntimeError(f"a driver's offset lies outside +-{OFFSET_RANGE_V * 1e3:.0f} mV, so the bisection did not decide it")
+        return [(a + b) / 2 for a, b in zip(low, high)]
+
+    def parameters(self, with_code0=False):
+        read = self.read_parameters(with_code0)
+        line = self.line_table()
+        tau, fixed = self.resolve()
+        t_sae = [read["t_sae15"] + line[c] - line[HIGHEST_CODE] for c in range(m.CODES)]
+        params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
+                                  t_out=fixed + read["t_latch"], t_sae=t_sae, r=read["r"])
+        if self.mismatch:
+            params.o = self.offsets()
+        params.check()
+        print(f"note: model t_wl {params.t_wl:.4f} ns, v_leak {params.v_leak * 1e3:.2f} mV, weakest r "
+              f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
+              f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets "
+              f"{'from this sample' if self.mismatch else '0 (no mismatch)'}")
+        return params
+
+    # calibration on the model, checked on transistors
+
+    def calibrate(self, access=False, with_code0=False):
+        """The trim from daecol_cal on the model with this corner's parameters, then the transistor check of
+        its failing code. A code given as the parameter trim (a recalibration run) is used as it is."""
         trim = given_trim()
         if trim is not None:
             print(f"note: trim {trim} is given, so no calibration runs")
             print(f"trim = {trim}")
-            return None, trim
-        if near is None:
-            code_fail = bisect(self.probe)
-        else:
-            print(f"note: the search walks from code {near}, so codes 0 and 15 are probed only if it reaches them")
-            code_fail = walk(self.probe, near)
-        if hasattr(self, "r1"):
-            print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
-        if code_fail is None:
-            print("note: the calibration found no failing code in range, so code_fail is not given and the trim stays 15")
-        else:
-            print(f"code_fail = {code_fail}")
-        trim = trim_of(code_fail)
+            return None, trim, None
+        params = self.parameters(with_code0)
+        params_file = self.folder / "model.params"
+        params_file.write_text(params.text(f"daecol_model parameters, {self.context['corner']}, from this run's transistor reads"))
+        result = model.run_model(params_file, self.folder, access=access)
+        trim = int(result["trim"])
+        if result["cal_error"]:
+            print("note: the calibration on the model raised error, so code_fail is not given and the trim stays 15")
+            print(f"trim = {trim}")
+            self.agrees = False
+            return None, trim, result
+        code_fail = int(result["code_fail"])
+        print(f"code_fail = {code_fail}")
         print(f"trim = {trim}")
-        return code_fail, trim
+        self.agrees = self.check_code(code_fail)
+        return code_fail, trim, result
+
+    def check_code(self, code_fail):
+        """The calibration's reads at f + 1 (both polarities, every bit right) and at f (some bit wrong)."""
+        passes, fails = True, False
+        for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+            memory = worst_case_memory(0, data)
+            cycles = [m.Cycle("read", 0, trim=code_fail + 1), m.Cycle("read", 1, trim=code_fail + 1),
+                      m.Cycle("read", 0, trim=code_fail), m.Cycle("read", 1, trim=code_fail)]
+            waves, timing = self.simulate(cycles, code_fail + 1, memory, m.inverse(data), [])
+            results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
+            passes = passes and all(results[:2])
+            fails = fails or not all(results[2:])
+        print(f"transistors_fail_at_code_fail = {int(fails)}")
+        print(f"transistors_pass_above = {int(passes)}")
+        print(f"model_agrees = {int(fails and passes)}")
+        return fails and passes
+
+    def finish(self):
+        if getattr(self, "agrees", True) is False:
+            raise SystemExit("the transistors do not agree with the model's failing code, or the model raised error")
 
     # benches
 
     def calibrated(self):
-        _, trim = self.calibrate()
+        _, trim, _ = self.calibrate(with_code0=True)
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
@@ -185,7 +301,7 @@ class Bench:
         print(f"wl_end_after_sae_ps = {post.wordline_end(waves, self.vdd, cycles, timing) * 1e12:.1f}")
 
     def access(self):
-        _, trim = self.calibrate(near=EXPECTED_FAILING)
+        _, trim, result = self.calibrate(access=True)
         memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
         cycles = [m.Cycle("read", a) for a in range(4)]
         cycles += [m.Cycle("write", 6, m.inverse(m.checkerboard(6))), m.Cycle("read", 4), m.Cycle("read", 6)]
@@ -197,9 +313,13 @@ class Bench:
         if worst is None:
             raise SystemExit("no read changed every bit of Q, so there is no access time")
         print(f"access_ns = {worst:.4f}")
+        if result is not None and not result["cal_error"]:
+            modelled = result["model_access_ns"]
+            print(f"model_access_ns = {modelled:.4f}")
+            print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
 
     def split(self):
-        _, trim = self.calibrate(near=EXPECTED_FAILING)
+        _, trim, _ = self.calibrate()
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
         rows = []
@@ -216,6 +336,40 @@ class Bench:
         print(f"split_mv = {weakest * 1e3:.2f}")
         print(f"step_mv = {(weakest - rows[case][1][column]) * 1e3:.2f}")
         print(f"bitline_slew_mv_per_ps = {min(row[2] for row in rows):.3f}")
+        cases = [(word, data) for word in (0, m.WORDS - 1) for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))]
+        lines = ["word column data split_mv"]
+        lines += [f"{word} {j} {m.bit(data, j)} {s * 1e3:.2f}"
+                  for (word, data), row in zip(cases, rows) for j, s in enumerate(row[0])]
+        (self.folder / "splits_mv.txt").write_text("\n".join(lines) + "\n")
+
+
+def frange(start, stop, step):
+    count = int((stop - start) / step)
+    return [start + i * step for i in range(count + 1)]
+
+
+def forced_bitlines(netlist, splits):
+    """The netlist with every column's bitlines held by sources, BL - BLB = the column's parameter split, and the
+    macro top with each column's split. Sources are placed last in the column, after its devices."""
+    lines, out, inside = netlist.split("\n"), [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "column":
+            line += " split=0"
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            out += [f"vforce_bl {m._column.net('bl')} 0 {{vdd-{OFFSET_COMMON_DROP_V}+split/2}}",
+                    f"vforce_blb {m._column.net('blb')} 0 {{vdd-{OFFSET_COMMON_DROP_V}-split/2}}"]
+            inside = False
+        out.append(line)
+    if inside or not any("vforce_bl " in line for line in out):
+        raise RuntimeError("the netlist holds no complete column subcircuit to hold the bitlines in")
+    top = (m.ROOT / "spice" / "daecol.spice").read_text()
+    for j, split in enumerate(splits):
+        top, count = re.subn(rf"^(xcol{j} .* column)\s*$", rf"\1 split={split:.6f}", top, flags=re.M | re.I)
+        if count != 1:
+            raise RuntimeError(f"the macro top has no single instance xcol{j}")
+    return "\n".join(out), top
 
 
 def access_time(cycles, timing, waves, vdd, memory, q_start):

@@ -162,9 +162,11 @@ def line_deck():
               "* bitline slew between 50 and 200 mV of fall, past the wordline's own rise",
               f"meas tran bl_first when v({low})=$&first fall=1", f"meas tran bl_second when v({low})=$&second fall=1",
               "let bitline_slew_mv_per_ps = 150 / ((bl_second - bl_first) * 1e12)", "print bitline_slew_mv_per_ps"]
+    # Edges count from half way to the first clock edge, since START can glitch as the supply comes up.
+    settle = LINE_FIRST_NS / 2
     for code in range(CODES):
-        lines += [f"meas tran start_{code} when v(start)=$&half rise={code + 1}",
-                  f"meas tran sae_{code} when v(sae)=$&half rise={code + 1}",
+        lines += [f"meas tran start_{code} when v(start)=$&half rise={code + 1} td={settle:.1f}n",
+                  f"meas tran sae_{code} when v(sae)=$&half rise={code + 1} td={settle:.1f}n",
                   f"let sae_ps_{code} = (sae_{code} - start_{code}) * 1e12", f"print sae_ps_{code}"]
     lines += ["echo cycles = 0", ".endc", ".end"]
     return lines

@@ -132,45 +132,6 @@ def test_access_time_takes_the_last_bit_and_skips_partial_changes():
     assert search.access_time([m.Cycle("read", 2)], timing, q_waves([0xAAAA], timing), VDD, memory, 0xAAAA) is None
 
 
-def test_bisect_finds_highest_failing_code():
-    for threshold in range(1, 15):
-        probed = []
-
-        def fails(code):
-            probed.append(code)
-            return code < threshold
-
-        assert search.bisect(fails) == (threshold - 1 if threshold - 1 <= 13 else None)
-        assert len(probed) == len(set(probed)) <= 6
-    assert search.trim_of(3) == 5
-    assert search.trim_of(None) == 15
-
-
-def test_walk_goes_up_or_down_from_its_start():
-    for threshold in range(1, 15):
-        for start in (0, 2, 7, 15):
-            probed = []
-
-            def fails(code):
-                probed.append(code)
-                return code < threshold
-
-            assert search.walk(fails, start) == (threshold - 1 if threshold - 1 <= 13 else None)
-            expected = threshold - start + 1 if start < threshold else start - threshold + 2
-            assert len(probed) == len(set(probed)) == min(expected, 16 - start if start < threshold else start + 1)
-    assert search.walk(lambda code: code < 3, 2) == 2
-    assert search.walk(lambda code: code < 3, 5) == 2
-    assert search.walk(lambda code: True, 2) is None       # code 15 fails
-    assert search.walk(lambda code: False, 2) is None      # code 0 passes
-    assert search.walk(lambda code: code < 15, 2) is None  # f = 14
-
-
-def test_bisect_errors():
-    assert search.bisect(lambda code: True) is None       # code 15 fails
-    assert search.bisect(lambda code: False) is None      # code 0 passes
-    assert search.bisect(lambda code: code < 15) is None  # f = 14
-
-
 def test_precharge_margin_both_orders_and_overlap():
     off = [(1.0, 3.0), (6.0, 8.0)]
     assert post.precharge_margin(off, [(1.2, 2.5), (6.05, 7.0)]) == pytest.approx(0.05)

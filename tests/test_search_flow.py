@@ -1,6 +1,10 @@
-"""The command benches' flow on a stand-in for ngspice: reads pass from code 3 on, SAE fires 0.5 ns plus
-0.1 ns a code after the edge, and the low bitline falls at 1 mV/ps from the wordline, column 7 at 0.8 mV/ps."""
+"""The command benches' flow on a stand-in for ngspice: reads pass from code 2 on, SAE fires 0.5 ns plus
+0.1 ns a code after the edge, the wordline is up 0.65 ns after it and the low bitline falls at 1 mV/ps from
+there, column 7 at 0.8 mV/ps. The driver's latch node falls 0.1 ns after SAE and Q follows 0.2 ns later. The
+calibration runs on the real model in Icarus."""
 
+import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,7 +16,12 @@ import macro as m  # noqa: E402
 import search  # noqa: E402
 
 VDD = 1.2
-PASSING = 3
+PASSING = 2
+WORDLINE_NS, RAMP_NS = 0.6, 0.65
+TAU, FIXED = 0.02, 0.08
+
+if not (shutil.which("iverilog") and shutil.which("vvp")):
+    raise RuntimeError("iverilog and vvp are needed for the calibration on the model")
 
 
 def step(t, before, after, end=40e-9):
@@ -20,28 +29,42 @@ def step(t, before, after, end=40e-9):
 
 
 class StandIn(search.Bench):
-    def __init__(self):
+    def __init__(self, folder, passing=PASSING):
         self.vdd, self.cycles, self.runs = VDD, 0, 0
+        self.folder, self.mismatch, self.passing = Path(folder), False, passing
+        self.context = {"corner": "stand-in"}
 
-    def simulate(self, cycles, trim, memory, q_start, probes, timing=None):
+    def block_run(self, stem, deck):
+        if deck == "line.sp":
+            return {f"sae_ps_{c}": 300.0 + 100.0 * c for c in range(m.CODES)}
+        splits = [0.025, 0.05, 0.1, 0.2]
+        figures = {f"split_mv_{k}": s * 1e3 for k, s in enumerate(splits)}
+        figures |= {f"resolve_ps_{k}": (TAU * math.log(VDD / 2 / s) + FIXED) * 1e3 for k, s in enumerate(splits)}
+        return figures
+
+    def simulate(self, cycles, trim, memory, q_start, probes, timing=None, top=None):
         timing = timing or m.Timing()
         self.cycles += len(cycles)
         end = timing.rise(len(cycles)) * 1e-9
         expected = m.expected_reads(cycles, memory, q_start)
+        stored = dict(memory)
         sae_times, sae_values = [0.0], [0.0]
-        words = {}
+        reads, changes = {}, [(0.0, q_start)]
         for k, (cycle, (want, is_read)) in enumerate(zip(cycles, expected)):
             code = trim if cycle.trim is None else cycle.trim
             rise = timing.rise(k) * 1e-9
+            if cycle.op == "write":
+                stored[cycle.address] = cycle.data
             if is_read:
                 fire = rise + (0.5 + 0.1 * code) * 1e-9
-                sae_times += [fire, fire + 20e-12, fire + 0.5e-9, fire + 0.52e-9]
+                sae_times += [fire - 10e-12, fire + 10e-12, fire + 0.5e-9, fire + 0.52e-9]
                 sae_values += [0.0, VDD, VDD, 0.0]
-                words[k] = (cycle.address, rise + 0.6e-9, fire)
+                reads[k] = (cycle.address, rise, fire, stored[cycle.address])
+                if code >= self.passing:
+                    changes.append((fire + 0.3e-9, want))
         sae_times.append(end)
         sae_values.append(0.0)
         waves = {"xdut.sae": (sae_times, sae_values)}
-        changes = [(0.0, q_start), *q_changes(cycles, expected, timing, trim)]
         for j in range(m.BITS):
             times, values = [], []
             for t, word in changes:
@@ -58,61 +81,101 @@ class StandIn(search.Bench):
             if name.startswith("xdut.wl"):
                 address = int(name[7:])
                 times, values = [0.0], [0.0]
-                for k, (word, on, fire) in sorted(words.items()):
+                for k, (word, rise, fire, _) in sorted(reads.items()):
                     if word == address:
+                        on = rise + WORDLINE_NS * 1e-9
                         times += [on, on + 50e-12, fire + 0.2e-9, fire + 0.25e-9]
                         values += [0.0, VDD, VDD, 0.0]
                 waves[name] = (times + [end], values + [0.0])
             elif name in ("xdut.pch_b", "xdut.wr"):
                 waves[name] = ([0.0, end], [VDD, VDD] if name == "xdut.pch_b" else [0.0, 0.0])
+            elif name.startswith("xdut.sa_q"):
+                column, side = int(name.split("sa_qb" if "sa_qb" in name else "sa_q")[1]), "sa_qb" in name
+                times, values = [0.0], [VDD]
+                for k, (word, rise, fire, data) in sorted(reads.items()):
+                    if m.bit(data, column) == side:  # the side away from the stored bit falls
+                        times += [fire + 0.09e-9, fire + 0.11e-9, fire + 0.5e-9, fire + 0.52e-9]
+                        values += [VDD, 0.0, 0.0, VDD]
+                waves[name] = (times + [end], values + [VDD])
             elif ".xcol" in name:
                 column, side = name.split(".")[1][4:], name.split(".")[2]
                 slope = (0.8 if column == "7" else 1.0) * 1e9  # volts a second
                 times, values = [0.0], [VDD]
-                for k, (word, on, fire) in sorted(words.items()):
-                    stored = m.bit(memory[word], int(column))
-                    low = "blb" if stored else "bl"
+                for k, (word, rise, fire, data) in sorted(reads.items()):
+                    low = "blb" if m.bit(data, int(column)) else "bl"
                     if side == low:
+                        on = rise + RAMP_NS * 1e-9
                         times += [on, fire + 0.25e-9, fire + 0.3e-9]
                         values += [VDD, VDD - slope * (fire + 0.25e-9 - on), VDD]
                 waves[name] = (times + [end], values + [VDD])
         return waves, timing
 
 
-def q_changes(cycles, expected, timing, trim):
-    for k, (cycle, (want, is_read)) in enumerate(zip(cycles, expected)):
-        code = trim if cycle.trim is None else cycle.trim
-        if is_read and code >= PASSING:
-            yield timing.rise(k) * 1e-9 + 1.5e-9, want
+def figures_of(out):
+    return dict(line.split(" = ") for line in out.split("\n") if " = " in line and not line.startswith("note"))
 
 
-def test_calibration_and_split_on_the_stand_in(capsys):
-    bench = StandIn()
+def test_model_parameters_on_the_stand_in(tmp_path, capsys):
+    params = StandIn(tmp_path).parameters()
+    assert params.t_wl == pytest.approx(RAMP_NS, abs=2e-3)
+    assert params.v_leak == pytest.approx(0.0, abs=1e-3)
+    assert params.r[0] == pytest.approx(1.0, rel=0.01)
+    assert params.r[7] == pytest.approx(0.8, rel=0.01)
+    assert params.t_sae[0] == pytest.approx(0.5, abs=2e-3)
+    assert params.t_sae[15] == pytest.approx(2.0, abs=2e-3)
+    assert params.tau == pytest.approx(TAU, rel=1e-3)
+    assert params.t_out == pytest.approx(FIXED + 0.21, abs=2e-3)  # Q's 50% lies 10 ps into its edge
+    assert figures_of(capsys.readouterr().out)["code15_reads_right"] == "1"
+
+
+def test_calibration_and_split_on_the_stand_in(tmp_path, capsys):
+    bench = StandIn(tmp_path)
     bench.split()
-    out = capsys.readouterr().out
-    assert "code_fail = 2" in out
-    assert "trim = 4" in out
-    # SAE 50% at code 4 comes 0.31 ns after the wordline, and column 7 slews at 0.8 mV/ps; a code is 0.1 ns
-    figures = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
-    assert float(figures["split_mv"]) == pytest.approx(0.8 * 310, rel=0.01)
+    bench.finish()
+    figures = figures_of(capsys.readouterr().out)
+    # the model's split at code 1 is -50 mV and at code 2 +40 mV on column 7, so f = 1 and the trim is 3
+    assert figures["code_fail"] == "1"
+    assert figures["trim"] == "3"
+    assert figures["model_agrees"] == "1"
+    # SAE 50% at code 3 comes 0.15 ns after the ramp starts, column 7 slews at 0.8 mV/ps, and a code is 0.1 ns
+    assert float(figures["split_mv"]) == pytest.approx(0.8 * 150, rel=0.01)
     assert float(figures["step_mv"]) == pytest.approx(0.8 * 100, rel=0.01)
-    assert float(figures["bitline_slew_mv_per_ps"]) == pytest.approx(0.8, rel=0.02)
+    # the slew counts from the wordline's 50% (25 ps before the ramp starts)
+    assert float(figures["bitline_slew_mv_per_ps"]) == pytest.approx(0.8 * 150 / 175, rel=0.02)
+    lines = (tmp_path / "splits_mv.txt").read_text().split("\n")
+    assert lines[0] == "word column data split_mv" and len([x for x in lines[1:] if x]) == 64
 
 
-def test_access_on_the_stand_in(capsys):
-    bench = StandIn()
+def test_disagreement_fails_the_run(tmp_path, capsys):
+    # transistors that pass only from code 3 on: the model's f + 1 = 2 fails on them
+    bench = StandIn(tmp_path, passing=3)
+    bench.split()
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["transistors_pass_above"] == "0"
+    assert figures["model_agrees"] == "0"
+    with pytest.raises(SystemExit):
+        bench.finish()
+
+
+def test_access_on_the_stand_in(tmp_path, capsys):
+    bench = StandIn(tmp_path)
     bench.access()
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
-    assert float(figures["access_ns"]) == pytest.approx(1.5, abs=0.05)
+    figures = figures_of(capsys.readouterr().out)
+    # Q's 50% follows SAE at code 3 (0.8 ns) by 0.31 ns
+    assert float(figures["access_ns"]) == pytest.approx(1.11, abs=0.003)
     assert figures["access_correct_bits"] == str(6 * m.BITS)
+    # model: 0.8 + tau ln(0.6 / 0.12) + 0.29 on column 7
+    modelled = 0.8 + TAU * math.log(0.6 / 0.12) + FIXED + 0.21
+    assert float(figures["model_access_ns"]) == pytest.approx(modelled, abs=0.005)
+    assert float(figures["model_error_pct"]) == pytest.approx(abs(modelled - float(figures["access_ns"])) / float(figures["access_ns"]) * 100, abs=0.1)
 
 
-def test_calibrated_pattern_on_the_stand_in(capsys):
-    StandIn().calibrated()
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
+def test_calibrated_pattern_on_the_stand_in(tmp_path, capsys):
+    StandIn(tmp_path).calibrated()
+    figures = figures_of(capsys.readouterr().out)
     assert figures["correct_bits"] == "512"
     assert figures["q_write_changes"] == "0"
     assert figures["code15_reads_right"] == "1"
     assert float(figures["pch_margin_ps"]) > 0
+    # code 0 fires at 0.5 ns, and the wordline reaches 0.35 V 0.6 ns plus 15 ps after the edge
+    assert float(figures["wl_on_minus_sae_ps"]) == pytest.approx(100 + 50 * 0.35 / VDD, abs=2)

@@ -1,0 +1,147 @@
+"""Parameters of the real-number model (rtl/daecol_model.sv) from transistor waveforms, and runs of the
+calibration logic on the model in Icarus."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 16
+CODES = 16
+
+# The part of the bitline ramp that decides a read: the split between these levels, past the wordline's own rise
+# and before the cell's current sags.
+RAMP_LOW_V = 0.02
+RAMP_HIGH_V = 0.15
+
+# Splits of the driver's resolve deck (benches/resolve.sp), volts
+RESOLVE_SPLITS = (0.025, 0.05, 0.1, 0.2)
+
+
+def fit_line(xs, ys):
+    """Least-squares slope and intercept."""
+    n = len(xs)
+    if n < 2:
+        raise ValueError("a line needs two points or more")
+    mean_x, mean_y = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise ValueError("the points share one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def ramp_window(times, splits, start, stop):
+    """Samples of one split waveform (seconds, volts) inside the deciding part of the ramp, between start and
+    stop (seconds). Only the first rise through the window counts."""
+    points = []
+    for t, s in zip(times, splits):
+        if t < start or t > stop:
+            continue
+        if s > RAMP_HIGH_V:
+            break
+        if s >= RAMP_LOW_V:
+            points.append((t, s))
+    if len(points) < 3:
+        raise ValueError(f"the split never ramps through {RAMP_LOW_V * 1e3:.0f} to {RAMP_HIGH_V * 1e3:.0f} mV "
+                         f"with three samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return points
+
+
+def ramp_start(points):
+    """Time (ns) at which the straight line through the ramp's points crosses zero split."""
+    slope, intercept = fit_line([t * 1e9 for t, _ in points], [s for _, s in points])
+    if slope <= 0:
+        raise ValueError("the split falls through the window")
+    return -intercept / slope
+
+
+def ramp_rate(points, t_wl, v_leak):
+    """r (V/ns) of s = r (t - t_wl) - v_leak through the ramp's points, with t_wl (ns) and v_leak (V) fixed."""
+    num = sum((s + v_leak) * (t * 1e9 - t_wl) for t, s in points)
+    den = sum((t * 1e9 - t_wl) ** 2 for t, _ in points)
+    if den == 0 or num <= 0:
+        raise ValueError("the ramp's points do not rise after the wordline")
+    return num / den
+
+
+def resolve_fit(splits, delays, v_half):
+    """tau and the fixed part t0 (ns) of delay = tau ln(v_half / split) + t0."""
+    if len(splits) != len(delays) or len(splits) < 2 or min(splits) <= 0:
+        raise ValueError("the resolve fit needs two positive splits or more, one delay each")
+    tau, t0 = fit_line([math.log(v_half / s) for s in splits], delays)
+    if tau <= 0:
+        raise ValueError(f"the driver resolves slower from a larger split (tau {tau:.4f} ns)")
+    return tau, t0
+
+
+@dataclass
+class Parameters:
+    vdd: float
+    t_wl: float
+    v_leak: float
+    tau: float
+    t_out: float
+    t_sae: list
+    r: list
+    o: list = field(default_factory=lambda: [0.0] * BITS)
+
+    @property
+    def v_half(self):
+        return self.vdd / 2
+
+    def split(self, column, code):
+        return self.r[column] * (self.t_sae[code] - self.t_wl) - self.v_leak
+
+    def text(self, source):
+        numbers = lambda values: " ".join(f"{v:.6g}" for v in values)
+        return "\n".join([f"# {source}", f"t_wl {self.t_wl:.6g}", f"v_leak {self.v_leak:.6g}",
+                          f"tau {self.tau:.6g}", f"t_out {self.t_out:.6g}", f"v_half {self.v_half:.6g}",
+                          f"t_sae {numbers(self.t_sae)}", f"r {numbers(self.r)}", f"o {numbers(self.o)}", ""])
+
+    def check(self):
+        if len(self.t_sae) != CODES or len(self.r) != BITS or len(self.o) != BITS:
+            raise ValueError("t_sae needs 16 codes, r and o 16 columns")
+        if self.t_sae[0] <= 0 or any(b <= a for a, b in zip(self.t_sae, self.t_sae[1:])):
+            raise ValueError("t_sae does not start after the clock edge and rise with the code")
+        if min(self.r) <= 0 or self.tau <= 0:
+            raise ValueError("r and tau must be positive")
+
+
+# the calibration logic on the model, in Icarus
+
+MODEL_SOURCES = ["rtl/daecol_model.sv", "rtl/daecol_cal.sv", "benches/model_top.sv"]
+
+
+def parse_figures(text):
+    """name = number lines of a run's output."""
+    figures = {}
+    for line in text.split("\n"):
+        found = re.match(r"^\s*([a-z_0-9]+) = (\S+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def run_model(params_file, folder, access=False):
+    """Calibration on the model with these parameters: {code_fail (absent after an error), trim, cal_error,
+    and model_access_ns with access}."""
+    folder = Path(folder)
+    binary = folder / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / s) for s in MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    command = ["vvp", "-n", str(binary), f"+params={params_file}"] + (["+access"] if access else [])
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
+    (folder / ("model_access.log" if access else "model.log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", done.stdout + done.stderr, re.I):
+        raise RuntimeError(f"the model run failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    figures = parse_figures(done.stdout)
+    needed = ["trim", "cal_error"] + (["model_access_ns"] if access else [])
+    missing = [name for name in needed if name not in figures]
+    if missing or (figures.get("cal_error") == 0 and "code_fail" not in figures):
+        raise RuntimeError(f"the model run printed no {' or '.join(missing or ['code_fail'])}")
+    return figures
