@@ -59,15 +59,20 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - R7
      - TRIM = f + 2 wrapped to 0 for f = 14, and the error exits were not told apart from a real f = 13.
      - serious
-     - Open. It belongs to the calibration logic, which is not built yet. The transistor search in the command
-       benches already gives no code_fail when code 15 fails, code 0 passes or f is above 13.
-     - cal_bench, once the logic exists; ``test_bisect_errors`` for the transistor search.
+     - daecol_cal raises error, keeps TRIM at 15 and sets code_fail to 31 when code 15 fails, when f is 14 or
+       15, or when code 0 passes in either polarity. The command benches print no code_fail after an error, so
+       trim_range fails.
+     - cal_bench: the model cases "code 15 fails", "14 fails with 15 passing" and "code 0 passes", and the
+       scripted stand-in dies of ``benches/cal_standin.sv`` (one polarity never fails, f = 14 or 15 in either
+       polarity, a repeat after an error).
    * - R8
      - A read that never updated Q compared equal, and the model's resolve time was undefined for a split of 0.
      - serious
-     - Open for the calibration logic and the model, which are not built yet. The transistor search already
-       alternates word 0 and word 1, so a correct read always changes Q.
-     - cal_bench and a model test, once they exist.
+     - The search alternates word 0 and word 1, so a correct read always changes Q. The model takes
+       max(abs(s - o), 0.1 mV) in the resolve time and returns the wrong bit when the split is not above the
+       offset in the data's direction.
+     - cal_bench; the model tests in ``tests/test_logic.py`` (a split of exactly 0, just above and just below
+       the offset, for both data values).
    * - R9
      - A 64-cycle macro run takes 40 to 50 minutes, so the first count of runs overran CI.
      - serious
@@ -87,13 +92,15 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - R12
      - The model's times were taken from different points.
      - minor
-     - Every bench time counts from CLK 50%. The model is not built yet.
-     - model_access, once the model exists.
+     - Every time of the model counts from CLK 50%: t_wl, t_sae and the access are measured from the clock's
+       50% crossing in the same macro read.
+     - model_access.
    * - R13
      - The offset row ran at typical only, while the model needs offsets at each corner.
      - minor
-     - offset_sigma is held at tt. Taking the model's offsets from the macro's own sample is part of the model.
-     - offset_sigma; model_access once the model exists.
+     - offset_sigma is held at tt. In a mismatch sample the model's offsets are bisected inside the macro of
+       that sample (see S4); runs without mismatch use 0.
+     - offset_sigma; split (model_agrees in every sample); model_access.
    * - R14
      - The first read of the inverse pass returned the same word as the last read, so Q did not move.
      - minor
@@ -102,8 +109,10 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - R15
      - The reset test would see Q unknown if the macro's Q were X at power-up.
      - minor
-     - Open. It belongs to the calibration logic's reset test.
-     - cal_reset, once the logic exists.
+     - The reset test drives every input of daecol_cal, macro_q included, to a known value, and counts the
+       output bits that are X or Z after reset.
+     - cal_reset, and a test in ``tests/test_logic.py`` that leaves a register out of the reset in a copy and
+       sees a non-zero count.
    * - S1
      - At ss hot, code 15 and 40% duty, a read ends about 0.6 ns after the clock falls. Input latches that
        reopen at the falling clock let the next address or data reach the array while the wordline or WR is on.
@@ -135,9 +144,11 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - The model's offsets would come from a separate deck of 16 drivers, whose mismatch draws differ from the
        macro's at the same seed.
      - serious
-     - Not built yet. The model's entry in the pending list requires its offsets from the same expanded macro
-       netlist and seed as the macro it is compared with.
-     - none yet
+     - The offsets are bisected with each column's bitlines held by two sources placed last in the column
+       subcircuit of the same netlist, so no device that draws mismatch moves. A run with an extra element
+       placed the same way reproduced the sample's bitline waveforms within 0.3 uV (ss sample 1, run once
+       outside CI).
+     - split: the model's f fails and f + 1 passes on the same sample (model_agrees).
    * - T1
      - The extracted slice is flat (``xb3/q`` becomes ``xb3_q``), so presets and probes under the schematic's names
        would miss, and ngspice only warns about a preset on a missing node.

@@ -29,10 +29,11 @@ module daecol_cal (
 
   localparam logic [4:0] NONE = 5'd31;
 
-  // The macro takes the inputs launched at one edge on the next, and its Q is compared one edge later
-  // still. The trim moves only on an edge at which the macro is idle, and the idle SETTLE cycle follows,
-  // so a new code stands a full cycle before its first read.
-  typedef enum logic [2:0] {IDLE, WRITE, GAP, SETTLE, READ0, READ1, CHECK, FINISH} state_t;
+  // The macro takes the inputs launched at one edge on the next, and its Q is registered one edge later
+  // still, since it arrives late in the cycle (up to 3.5 ns of 5): the compare works on the registered copy.
+  // The trim moves only on an edge at which the macro is idle, and the idle SETTLE cycle follows, so a new
+  // code stands a full cycle before its first read.
+  typedef enum logic [3:0] {IDLE, WRITE, GAP, SETTLE, READ0, READ1, CHECK0, CHECK, FINISH} state_t;
 
   state_t      state;
   logic        polarity;
@@ -47,13 +48,14 @@ module daecol_cal (
   logic [15:0] run_d;
 
   logic [15:0] word0;
+  logic [15:0] q_sample;
   logic        read_wrong;
   logic [4:0]  this_fail;
   logic [4:0]  higher_fail;
   logic        fail_error;
 
   assign word0 = polarity ? 16'hAAAA : 16'h5555;
-  assign read_wrong = word0_wrong || macro_q != ~word0;
+  assign read_wrong = word0_wrong || q_sample != ~word0;
   assign this_fail = read_wrong ? {1'b0, code} : NONE;
   assign higher_fail = first_fail > this_fail ? first_fail : this_fail;
   assign fail_error = first_fail == NONE || this_fail == NONE || higher_fail >= 5'd14;
@@ -75,7 +77,10 @@ module daecol_cal (
       run_we <= 1'b0;
       run_a <= 4'd0;
       run_d <= 16'h0000;
+      q_sample <= 16'h0000;
     end else begin
+      q_sample <= macro_q;
+
       case (state)
         IDLE:
           if (start) begin
@@ -124,7 +129,11 @@ module daecol_cal (
 
         READ1: begin
           run_cen <= 1'b1;
-          word0_wrong <= macro_q != word0;
+          state <= CHECK0;
+        end
+
+        CHECK0: begin
+          word0_wrong <= q_sample != word0;
           state <= CHECK;
         end
 
