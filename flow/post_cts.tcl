@@ -1,0 +1,11 @@
+# Port budgets against the built tree, then the timing repair that the CTS step skipped
+set ::clock_tree_built 1
+source $::env(CAL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose
