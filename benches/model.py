@@ -77,6 +77,14 @@ def resolve_fit(splits, delays, v_half):
     return tau, t0
 
 
+def output_delay(outputs, tau, v_half):
+    """t_out (ns) from (SAE-to-Q delay in ns, split at SAE in V) of a read's columns: what is left of each delay
+    once the driver's resolve term is taken out, averaged."""
+    if not outputs:
+        raise ValueError("no SAE-to-Q delay to take t_out from")
+    return sum(delay - tau * math.log(v_half / max(abs(split), 1e-4)) for delay, split in outputs) / len(outputs)
+
+
 @dataclass
 class Parameters:
     vdd: float

@@ -5,9 +5,10 @@ transistors, then measure at it.
 
 The model's parameters come from transistor runs at the bench's own corner and seed: a read of words 0 and 1 at
 code 15 in both polarities with bitline probes (wordline, ramp, leakage, SAE and output latch), the delay line
-alone at all 16 codes, the driver's resolve time, and, in a mismatch sample, the 16 drivers' offsets measured in
-the same macro netlist. The calibration logic then runs on the model in Icarus, and the transistors must fail at
-its failing code f and pass at f + 1 in the same reads that the logic makes.
+alone at all 16 codes, the driver's resolve time, and the 16 drivers' offsets measured in the same macro
+netlist. The offsets are measured at every corner, not only in mismatch samples, because the drawn driver has a
+systematic offset of its own. The calibration logic then runs on the model in Icarus, and the transistors must
+fail at its failing code f and pass at f + 1 in the same reads that the logic makes.
 """
 
 import os
@@ -32,7 +33,7 @@ ACCESS_ON_V = 0.35
 RAMP_STEP_S = 2e-12
 
 # Bitline levels while a driver's offset is measured: the common level sits where a read's bitlines are at SAE.
-OFFSET_COMMON_DROP_V = 0.1
+OFFSET_COMMON_DROP_V = 0.02
 OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
 
@@ -135,10 +136,10 @@ class Bench:
 
     def read_parameters(self, with_code0=False):
         """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration.
-        Returns the ramp and latch figures; also prints code15_reads_right and, with code-0 reads, the R1 figure."""
-        probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes(),
-                  *(f"xdut.sa_q{j}" for j in range(m.BITS)), *(f"xdut.sa_qb{j}" for j in range(m.BITS))]
-        halves, sense, latch, right = [], [], [], True
+        Returns the ramp figures and, for each column and read, the time from SAE to Q with the split at SAE;
+        also prints code15_reads_right and, with code-0 reads, the R1 figure."""
+        probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes()]
+        halves, sense, outputs, right = [], [], [], True
         for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
             memory = worst_case_memory(0, data)
             cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
@@ -162,12 +163,10 @@ class Bench:
                     samples = [(t - edge, split(t)) for t in frange(opening, sae, RAMP_STEP_S)]
                     halves.append({"column": j, "points": model.ramp_window(*zip(*samples), 0.0, sae - edge),
                                    "leak": -split(opening)})
-                    falling = waves[f"xdut.sa_qb{j}" if stored else f"xdut.sa_q{j}"]
-                    resolved = m.crossing(falling, self.vdd / 2, sae, stop, rising=False)
                     out = m.crossing(waves[f"q{j}"], self.vdd / 2, sae, stop, rising=bool(stored))
-                    if resolved is None or out is None:
-                        raise RuntimeError(f"column {j} did not resolve or drive Q in the code-15 read of word {word}")
-                    latch.append((out - resolved) * 1e9)
+                    if out is None:
+                        raise RuntimeError(f"column {j} did not drive Q in the code-15 read of word {word}")
+                    outputs.append(((out - sae) * 1e9, split(sae)))
         print(f"code15_reads_right = {int(right)}")
         if hasattr(self, "r1"):
             print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
@@ -178,7 +177,7 @@ class Bench:
             starts.append(-intercept / slope - v_leak / slope)
         t_wl = statistics.median(starts)
         r = [min(model.ramp_rate(h["points"], t_wl, v_leak) for h in halves if h["column"] == j) for j in range(m.BITS)]
-        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "t_latch": statistics.mean(latch)}
+        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "outputs": outputs}
 
     def line_table(self):
         """SAE delay of the delay line with its load at every code, ns from START (benches/line.sp)."""
@@ -222,17 +221,16 @@ class Bench:
     def parameters(self, with_code0=False):
         read = self.read_parameters(with_code0)
         line = self.line_table()
-        tau, fixed = self.resolve()
+        tau, _ = self.resolve()
         t_sae = [read["t_sae15"] + line[c] - line[HIGHEST_CODE] for c in range(m.CODES)]
+        t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
         params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
-                                  t_out=fixed + read["t_latch"], t_sae=t_sae, r=read["r"])
-        if self.mismatch:
-            params.o = self.offsets()
+                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets())
         params.check()
         print(f"note: model t_wl {params.t_wl:.4f} ns, v_leak {params.v_leak * 1e3:.2f} mV, weakest r "
               f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
-              f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets "
-              f"{'from this sample' if self.mismatch else '0 (no mismatch)'}")
+              f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets {min(params.o) * 1e3:.2f} to "
+              f"{max(params.o) * 1e3:.2f} mV{' (mismatch sample)' if self.mismatch else ''}")
         return params
 
     # calibration on the model, checked on transistors

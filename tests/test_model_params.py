@@ -118,8 +118,8 @@ def test_forced_bitlines_keep_the_devices_and_their_order():
     cells, top = search.forced_bitlines(netlist, splits)
     devices = lambda text: [line.split()[0] for line in text.split("\n") if line[:1].lower() in ("x", "m", "r", "c")]
     assert devices(cells) == devices(netlist)
-    assert "vforce_bl bl 0 {vdd-0.1+split/2}" in cells
-    assert "vforce_blb blb 0 {vdd-0.1-split/2}" in cells
+    assert "vforce_bl bl 0 {vdd-0.02+split/2}" in cells
+    assert "vforce_blb blb 0 {vdd-0.02-split/2}" in cells
     assert " split=0.015000" in [line for line in top.split("\n") if line.startswith("xcol15 ")][0]
     with pytest.raises(RuntimeError):
         search.forced_bitlines(netlist.replace(".ends", "* no end"), splits)

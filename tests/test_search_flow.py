@@ -1,9 +1,10 @@
 """The command benches' flow on a stand-in for ngspice: reads pass from code 2 on, SAE fires 0.5 ns plus
 0.1 ns a code after the edge, the wordline is up 0.65 ns after it and the low bitline falls at 1 mV/ps from
-there, column 7 at 0.8 mV/ps. The driver's latch node falls 0.1 ns after SAE and Q follows 0.2 ns later. The
-calibration runs on the real model in Icarus."""
+there, column 7 at 0.8 mV/ps. Q follows SAE by 0.31 ns (50%), and driver j flips at (j - 8) mV when its
+bitlines are held. The calibration runs on the real model in Icarus."""
 
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -32,6 +33,7 @@ class StandIn(search.Bench):
     def __init__(self, folder, passing=PASSING):
         self.vdd, self.cycles, self.runs = VDD, 0, 0
         self.folder, self.mismatch, self.passing = Path(folder), False, passing
+        self.netlist = (Path(__file__).resolve().parent / "cases" / "column_flat.spice").read_text()
         self.context = {"corner": "stand-in"}
 
     def block_run(self, stem, deck):
@@ -47,6 +49,11 @@ class StandIn(search.Bench):
         self.cycles += len(cycles)
         end = timing.rise(len(cycles)) * 1e-9
         expected = m.expected_reads(cycles, memory, q_start)
+        if top is not None:
+            # bitlines held at BL - BLB = split: driver j reads 1 above its flip point
+            splits = [float(x) for x in re.findall(r"split=(\S+)", top[2])]
+            held = sum(1 << j for j, split in enumerate(splits) if split > offset(j))
+            expected = [(held, True)] * len(cycles)
         stored = dict(memory)
         sae_times, sae_values = [0.0], [0.0]
         reads, changes = {}, [(0.0, q_start)]
@@ -89,14 +96,6 @@ class StandIn(search.Bench):
                 waves[name] = (times + [end], values + [0.0])
             elif name in ("xdut.pch_b", "xdut.wr"):
                 waves[name] = ([0.0, end], [VDD, VDD] if name == "xdut.pch_b" else [0.0, 0.0])
-            elif name.startswith("xdut.sa_q"):
-                column, side = int(name.split("sa_qb" if "sa_qb" in name else "sa_q")[1]), "sa_qb" in name
-                times, values = [0.0], [VDD]
-                for k, (word, rise, fire, data) in sorted(reads.items()):
-                    if m.bit(data, column) == side:  # the side away from the stored bit falls
-                        times += [fire + 0.09e-9, fire + 0.11e-9, fire + 0.5e-9, fire + 0.52e-9]
-                        values += [VDD, 0.0, 0.0, VDD]
-                waves[name] = (times + [end], values + [VDD])
             elif ".xcol" in name:
                 column, side = name.split(".")[1][4:], name.split(".")[2]
                 slope = (0.8 if column == "7" else 1.0) * 1e9  # volts a second
@@ -109,6 +108,10 @@ class StandIn(search.Bench):
                         values += [VDD, VDD - slope * (fire + 0.25e-9 - on), VDD]
                 waves[name] = (times + [end], values + [VDD])
         return waves, timing
+
+
+def offset(column):
+    return (column - 8) * 1e-3
 
 
 def figures_of(out):
@@ -124,7 +127,10 @@ def test_model_parameters_on_the_stand_in(tmp_path, capsys):
     assert params.t_sae[0] == pytest.approx(0.5, abs=2e-3)
     assert params.t_sae[15] == pytest.approx(2.0, abs=2e-3)
     assert params.tau == pytest.approx(TAU, rel=1e-3)
-    assert params.t_out == pytest.approx(FIXED + 0.21, abs=2e-3)  # Q's 50% lies 10 ps into its edge
+    # Q's 50% lies 0.31 ns after SAE, and the code-15 split is 1.35 V (column 7: 1.08 V)
+    t_out = [0.31 - TAU * math.log(VDD / 2 / (1.35 * (0.8 if j == 7 else 1.0))) for j in range(m.BITS)]
+    assert params.t_out == pytest.approx(sum(t_out) / len(t_out), abs=2e-3)
+    assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.01 * search.OFFSET_RANGE_V * 2 ** -search.OFFSET_STEPS)
     assert figures_of(capsys.readouterr().out)["code15_reads_right"] == "1"
 
 
@@ -164,8 +170,10 @@ def test_access_on_the_stand_in(tmp_path, capsys):
     # Q's 50% follows SAE at code 3 (0.8 ns) by 0.31 ns
     assert float(figures["access_ns"]) == pytest.approx(1.11, abs=0.003)
     assert figures["access_correct_bits"] == str(6 * m.BITS)
-    # model: 0.8 + tau ln(0.6 / 0.12) + 0.29 on column 7
-    modelled = 0.8 + TAU * math.log(0.6 / 0.12) + FIXED + 0.21
+    # model on column 7: 0.8 + tau ln(0.6 / (0.12 + its offset)) + t_out
+    bench = StandIn(tmp_path)
+    t_out = bench.parameters().t_out
+    modelled = 0.8 + TAU * math.log(0.6 / (0.12 - offset(7))) + t_out
     assert float(figures["model_access_ns"]) == pytest.approx(modelled, abs=0.005)
     assert float(figures["model_error_pct"]) == pytest.approx(abs(modelled - float(figures["access_ns"])) / float(figures["access_ns"]) * 100, abs=0.1)
 
