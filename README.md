@@ -103,9 +103,13 @@ pytest and calls `make test`. Runs outside CI have their own targets:
     make plot        # doc/column_slice.png from build/layout/column.gds (layout/plot.py)
     make crossings   # each block's shortest bench at the crossings of the ranges (runs/crossings.toml)
     make recal       # calibrate at each end of supply and temperature, check at the opposite end (runs/recal.py)
+    make estimate    # the block failure estimate from the last signoff run of the macro (runs/estimate.py)
+    make plots       # the datasheet's plots from the same run (runs/plots.py, needs matplotlib)
 
 The project needs ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module under
-`$PYTHON_EXE`, IHP SG13G2 under `$PDK_ROOT`, Python 3 and `signoff`. signoff is the project's sign-off command: it
+`$PYTHON_EXE`, IHP SG13G2 under `$PDK_ROOT`, Icarus Verilog 13 (iverilog and vvp), Yosys with `read_slang`,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and `signoff`; `make plots` also needs
+matplotlib. signoff is the project's sign-off command: it
 runs the benches at every corner and sample that a row names and holds each figure to its limit, and it checks the
 drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
 `signoff/pending`, a clean run ends in `SIGNOFF OPEN`.
@@ -166,20 +170,61 @@ pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at t
 
 Each output latch is set and reset through devices enabled by SAE, so a write leaves Q alone.
 
-## Trim and recalibration
+## Trim and calibration
 
-TRIM[3:0] sets the sense-enable delay, and 15 is the longest. The calibration search (not built yet) reads back
-a checkerboard from code 15 down until a read fails, in both polarities, and sets TRIM two codes above the
-highest failing code. On the extracted slice the nominal die fails at code 4 at ss and at code 5 at ff, so it
-runs at trim 6 and 7.
+TRIM[3:0] sets the sense-enable delay, and 15 is the longest. The calibration logic `daecol_cal`
+(`rtl/daecol_cal.sv`, synthesised) sits between the chip's logic and the macro and takes over CEN, WE, A and D
+while it runs. On `start` it writes word 0 with 5555 and words 1 to 15 with AAAA, then reads word 0 and word 1 in
+turn at codes 15, 14, ... until a read comes back wrong, so every correct read changes Q. It repeats with the
+inverse pattern, takes the higher failing code f of the two, and sets TRIM to f + 2. It raises `error`, keeps
+TRIM at 15 and sets code_fail to 31 when code 15 fails, when f is 14, or when code 0 passes in either polarity.
+Each code costs five cycles, because Q is registered before it is compared.
+
+| Port | Dir | Description |
+|---|---|---|
+| clk, rst_n | in | The macro's clock, asynchronous active-low reset |
+| start | in | Starts a calibration while idle |
+| cen, we, a, d | in | The user's macro inputs, passed to the macro while idle |
+| q | out | The macro's Q, passed through |
+| macro_cen, macro_we, macro_a, macro_d | out | To the macro |
+| macro_q | in | From the macro |
+| trim[3:0] | out | To the macro's TRIM, 15 after reset |
+| code_fail[4:0] | out | f, or 31 when there is none |
+| busy, done, error | out | Running, finished, finished without a code |
 
 A die calibrates once after power-up, before any data is stored, because the calibration writes all 16 words.
 The code then holds across 1.08 to 1.32 V and -20 to 85 C, so changes of supply or temperature within the
 ranges need no recalibration. The code is not kept through a power-down. This rule comes from `make recal`
 (`doc/recalibration.md`): calibrated at each corner of supply and temperature and run at the opposite one, the
 search chose the same code at all four points of ss and of ff, and every pattern at the opposite point read all
-512 bits, with a split of at least 165.9 mV. Those runs cover the nominal die at ss and ff and two mismatch
+512 bits, with a split of at least 165.9 mV. Those runs were made with the transistor search that the benches
+used before the logic existed, on the same circuits. They cover the nominal die at ss and ff and two mismatch
 samples of one case. tt, sf, fs and the other mismatch pairings were not run.
+
+## Real-number model
+
+`daecol_model` (`rtl/daecol_model.sv`) has the macro's ports and serves the chip's simulations. All its times
+count from CLK 50%. A read at code c gives column i the split s_i = r_i (t_sae(c) - t_wl) - v_leak in the
+direction of the stored bit. The bit comes out right when s_i exceeds the driver's offset o_i in that direction,
+and Q moves at t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out. It reads its terms from a file
+(`+params=FILE`), and a missing or garbled file stops it.
+
+The command benches (calibrated, access, split) measure the terms at their own corner and seed, write them to
+`model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code on
+transistors: the calibration's reads must fail at f and pass at f + 1 in both polarities (`model_agrees`), or
+the run fails. The benches then run at TRIM = f + 2.
+
+| Term | Taken from |
+|---|---|
+| t_wl, r_i | The bitline split of the calibration's reads of words 0 and 1 at code 15, both polarities, fitted between 20 and 150 mV. r_i is the weakest of a column's four half-cells |
+| v_leak | The split against the data that the 15 opposite cells leave before the wordline opens the cell |
+| t_sae(c) | SAE 50% at code 15 in the same read, and the steps of the line bench's circuit (`benches/line.sp`) at the 16 codes |
+| tau | The driver alone at four splits (`benches/resolve.sp`) |
+| t_out | SAE to Q in the code-15 read, less the resolve term at the split measured there |
+| o_i | Each driver's flip point, bisected to 2.5 mV with its bitlines held near the precharge level by two sources placed last in the column of the same netlist, so every device keeps its mismatch draw |
+
+The drawn driver has a systematic offset of its own in the macro, which the schematic driver alone does not
+show. The offsets are therefore measured at every corner, not only in mismatch samples.
 
 ## Layout
 
@@ -221,9 +266,11 @@ no node fails the run, because ngspice only warns about it.
 |---|---|
 | `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches |
 | `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out the column and the macro top; the others are hand-written |
+| `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` |
+| `flow/` | The stock OpenROAD flow's configuration and constraints for `daecol_cal` |
 | `layout/` | The slice script, the rule script and `plot.py`, which draws `doc/column_slice.png` from the slice's GDS (`make plot`) |
-| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py`, the post-processing in `post.py` and `macro.py`, and the slice's own decks |
-| `runs/` | Crossings and recalibration runs outside CI, and the area estimate |
+| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, and the slice's own decks |
+| `runs/` | Crossings and recalibration runs outside CI, the area estimate, the block failure estimate (`estimate.py`) and the datasheet's plots (`plots.py`) |
 | `signoff/` | The configurations of the macro and of the slice, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code, the names, the rule script and the typed-out files, and the planted faults |
-| `doc/` | The design review table, the design failures met so far and the picture of the slice |
+| `tests/` | Tests of the measurement code, the model's parameters, the logic, the flow's parser, the estimate, the names, the rule script and the typed-out files, and the planted faults |
+| `doc/` | The datasheet and its plots, the design review table, the design failures met so far, the crossings and recalibration records, and the picture of the slice |

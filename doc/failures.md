@@ -226,3 +226,20 @@ The same run printed q_write_changes = 16, although no Q bit moved in a write: t
 cycle with the last read's expected word, so column 12's wrong read, held through the 16 writes after it, counted
 again in each. A move is now a bit that differs from Q at the end of the cycle before; on that run's waveforms
 the count is 0 and correct_bits stays 428 (tests/test_measure.py holds both cases).
+
+## Line table shifted by one code in a mismatch sample
+
+In the split bench's first mismatch sample, the model's t_sae at code 0 came out 2.3 ns before the clock edge.
+The line deck, which the command benches now run for the model's SAE table, counted START's rising edges from
+time 0, and in that sample START glitched high at the first time point as the supply came up, so every START
+time belonged to the code before. Codes 1 to 15 came out right only because each period cancelled in the
+differences. The deck now counts edges from half way to the first clock edge (`td` in its measures), and the model
+rejects a table whose code 0 fires before the clock edge.
+
+## Calibration logic missed setup at the slow corner
+
+The first daecol_cal compared the macro's Q with the expected word in the cycle that Q arrived. Q comes up to
+3.5 ns after the edge, so the path from macro_q through the 16-bit compare into the search's registers had
+-0.415 ns of setup slack at the slow Liberty corner with the 5% derate (cal_flow). Telling synthesis the short
+budget, and taking the port buffers out, left it at -0.415 and -0.307 ns. The logic now registers Q first and
+compares the registered copy a cycle later, one more cycle a code, and the flow gives +0.726 ns of setup slack.

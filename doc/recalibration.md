@@ -8,9 +8,11 @@ temperature pairs are opposite in both, so the drift of the delay line against t
 cancels (1.08 V, 85 C against 1.32 V, -20 C is the worst pair, because the line's long starving device slows
 more than the cell both hot and at low supply).
 
-The runs below were made with runs/recal.py of commit 1c07d11 on the circuits of commit fdb67c6, 2026-12-25:
-the extracted slice in all 16 columns, with the control block, decoder and delay line as schematic. The nominal
-die ran at ss and ff. Mismatch ran for one case, ss calibrated at 1.32 V, 85 C, with 2 samples, where the pattern
+The runs below were made with runs/recal.py of commit 1c07d11 on the circuits of commit fdb67c6, 2026-12-25,
+when the benches still found the code by a transistor search (bisection over codes, the same pass rule as the
+calibration logic). The benches now take the code from daecol_cal on the model, and `make recal` uses it that way,
+but it has not been run again since, and the circuits are unchanged. The runs used the extracted slice in all 16
+columns, with the control block, decoder and delay line as schematic. The nominal die ran at ss and ff. Mismatch ran for one case, ss calibrated at 1.32 V, 85 C, with 2 samples, where the pattern
 also ran at the calibration point.
 
 | Process | Calibrated at | Failing code, trim | Split at calibration | Checked at | Split at check | Pattern at check |
