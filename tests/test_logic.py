@@ -187,9 +187,14 @@ def figures(text):
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
 
 
+SLOW_SAE = "1.329 1.449 1.567 1.696 1.811 1.933 2.052 2.182 2.333 2.465 2.585 2.705 2.825 2.945 3.065 3.185"
+
+
 def test_model_top_at_the_slow_corner(tmp_path):
     # f = 4, trim 6: split 1.3 x (2.052 - 1.9) - 0.005 = 0.1926 V, 2.052 + 0.06 ln(0.54 / 0.1926) + 0.45 = 2.5639 ns
-    result = run_model_top(tmp_path, f"+params={ROOT / 'tests' / 'cases' / 'cal_ss.params'}", "+access")
+    (tmp_path / "slow.params").write_text(params_text(t_wl=1.9, v_leak=0.005, tau=0.06, t_out=0.45, v_half=0.54,
+                                                      r=1.3, t_sae=SLOW_SAE))
+    result = run_model_top(tmp_path, f"+params={tmp_path / 'slow.params'}", "+access")
     assert result.returncode == 0, result.stdout
     found = figures(result.stdout)
     assert found == {"code_fail": 4, "trim": 6, "cal_error": 0, "model_access_ns": pytest.approx(2.5639, abs=0.0015)}
