@@ -17,7 +17,7 @@ RAMP_LOW_V = 0.02
 RAMP_HIGH_V = 0.15
 
 # Splits of the driver's resolve deck (benches/resolve.sp), volts
-RESOLVE_SPLITS = (0.025, 0.05, 0.1, 0.2)
+RESOLVE_SPLITS = (0.05, 0.1, 0.2, 0.4)
 
 
 def fit_line(xs, ys):

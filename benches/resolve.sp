@@ -1,7 +1,8 @@
 * daecol driver resolve time against the bitline split, four drivers side by side
 
 .param cbl=40f tpch=0.2n tsae=1.3n sae_edge=150p
-.param ramp0=25m ramp1=50m ramp2=100m ramp3=200m
+* splits well past the driver's offset, so that a mismatch sample resolves each driver the same way
+.param ramp0=50m ramp1=100m ramp2=200m ramp3=400m
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -36,6 +36,9 @@ RAMP_STEP_S = 2e-12
 OFFSET_COMMON_DROP_V = 0.02
 OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
+# A mid-range code leaves the latch nodes time to follow the held bitlines; Q settles inside 4 ns at every corner.
+OFFSET_CODE = 8
+OFFSET_PERIOD_NS = 4.0
 
 
 def worst_case_memory(word, data):
@@ -202,11 +205,11 @@ class Bench:
         that the bench checks. The sources add no device that draws mismatch, so the drivers keep their draws."""
         low, high = [-OFFSET_RANGE_V] * m.BITS, [OFFSET_RANGE_V] * m.BITS
         memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
-        cycles = [m.Cycle("read", 0, trim=8)]
+        cycles = [m.Cycle("read", 0, trim=OFFSET_CODE)]
         for step in range(OFFSET_STEPS):
             middle = [(a + b) / 2 for a, b in zip(low, high)]
             netlist, top = forced_bitlines(self.netlist, middle)
-            waves, timing = self.simulate(cycles, 8, memory, q_start, [], timing=m.Timing(period_ns=4.0),
+            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, [], timing=m.Timing(period_ns=OFFSET_PERIOD_NS),
                                           top=(f"forced{step}.spice", netlist, top))
             word = m.q_words(waves, [timing.sample(0)], self.vdd)[0]
             for j in range(m.BITS):
@@ -235,7 +238,7 @@ class Bench:
 
     # calibration on the model, checked on transistors
 
-    def calibrate(self, access=False, with_code0=False):
+    def calibrate(self, access=False, with_code0=False, check=True):
         """The trim from daecol_cal on the model with this corner's parameters, then the transistor check of
         its failing code. A code given as the parameter trim (a recalibration run) is used as it is."""
         trim = given_trim()
@@ -256,7 +259,8 @@ class Bench:
         code_fail = int(result["code_fail"])
         print(f"code_fail = {code_fail}")
         print(f"trim = {trim}")
-        self.agrees = self.check_code(code_fail)
+        if check:
+            self.check_code(code_fail)
         return code_fail, trim, result
 
     def check_code(self, code_fail):
@@ -270,10 +274,14 @@ class Bench:
             results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
             passes = passes and all(results[:2])
             fails = fails or not all(results[2:])
+        return self.report_check(fails, passes)
+
+    def report_check(self, fails, passes):
         print(f"transistors_fail_at_code_fail = {int(fails)}")
         print(f"transistors_pass_above = {int(passes)}")
         print(f"model_agrees = {int(fails and passes)}")
-        return fails and passes
+        self.agrees = fails and passes
+        return self.agrees
 
     def finish(self):
         if getattr(self, "agrees", True) is False:
@@ -317,18 +325,32 @@ class Bench:
             print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
 
     def split(self):
-        _, trim, _ = self.calibrate()
+        code_fail, trim, _ = self.calibrate(check=False)
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
-        rows = []
+        rows, passes, fails = [], True, False
         for word in (0, m.WORDS - 1):
             for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
                 memory = worst_case_memory(word, data)
                 cycles = [m.Cycle("read", word, trim=trim), m.Cycle("read", word, trim=trim - 1)]
+                at_trim, below = 0, 1
+                if word == 0 and code_fail is not None:
+                    # The calibration's reads at f + 1 and f ride along with word 0's split reads: f + 1 first
+                    # from Q's opposite word, so every right read changes Q.
+                    cycles = [m.Cycle("read", 0, trim=trim - 1), m.Cycle("read", 1, trim=trim - 1),
+                              m.Cycle("read", 0, trim=trim), m.Cycle("read", 0, trim=code_fail),
+                              m.Cycle("read", 1, trim=code_fail)]
+                    at_trim, below = 2, 0
                 probes = ["xdut.sae", f"xdut.wl{word}"]
                 probes += [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
-                waves, timing = self.simulate(cycles, trim, memory, m.inverse(data), probes)
-                rows.append(split_rows(waves, timing, self.vdd, word, data))
+                waves, timing = self.simulate(cycles, cycles[0].trim, memory, m.inverse(data), probes)
+                rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
+                if len(cycles) == 5:
+                    results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
+                    passes = passes and all(results[:2])
+                    fails = fails or not all(results[3:])
+        if code_fail is not None:
+            self.report_check(fails, passes)
         at_trim = [(s, j, k) for k, row in enumerate(rows) for j, s in enumerate(row[0])]
         weakest, column, case = min(at_trim)
         print(f"split_mv = {weakest * 1e3:.2f}")
@@ -392,11 +414,12 @@ def access_time(cycles, timing, waves, vdd, memory, q_start):
     return worst
 
 
-def split_rows(waves, timing, vdd, word, data):
-    """Per read: the split of each column at SAE 50% in the direction of the stored bit (volts), and the
-    weakest column's bitline slew in mV/ps between the wordline's 50% and SAE."""
+def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):
+    """The split of each column at SAE 50% in the direction of the stored bit (volts) in the reads at the trim
+    and one code below, and the weakest column's bitline slew in mV/ps between the wordline's 50% and SAE in
+    the read at the trim."""
     splits, slew = [], None
-    for k in range(2):
+    for k in reads:
         start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
         sense = m.crossing(waves["xdut.sae"], vdd / 2, start, stop, rising=True)
         wordline = m.crossing(waves[f"xdut.wl{word}"], vdd / 2, start, stop, rising=True)
@@ -407,7 +430,7 @@ def split_rows(waves, timing, vdd, word, data):
             bl, blb = m.value_at(waves[m.bitline(j)], sense), m.value_at(waves[m.bitline(j, "blb")], sense)
             row.append(bl - blb if m.bit(data, j) else blb - bl)
         splits.append(row)
-        if k == 0 and sense > wordline:
+        if k == reads[0] and sense > wordline:
             j = min(range(m.BITS), key=lambda i: row[i])
             low = "blb" if m.bit(data, j) else "bl"
             drop = m.value_at(waves[m.bitline(j, low)], wordline) - m.value_at(waves[m.bitline(j, low)], sense)

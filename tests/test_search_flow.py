@@ -67,7 +67,7 @@ class StandIn(search.Bench):
                 sae_times += [fire - 10e-12, fire + 10e-12, fire + 0.5e-9, fire + 0.52e-9]
                 sae_values += [0.0, VDD, VDD, 0.0]
                 reads[k] = (cycle.address, rise, fire, stored[cycle.address])
-                if code >= self.passing:
+                if code >= self.passing or top is not None:
                     changes.append((fire + 0.3e-9, want))
         sae_times.append(end)
         sae_values.append(0.0)
