@@ -98,8 +98,9 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - R13
      - The offset row ran at typical only, while the model needs offsets at each corner.
      - minor
-     - offset_sigma is held at tt. In a mismatch sample the model's offsets are bisected inside the macro of
-       that sample (see S4); runs without mismatch use 0.
+     - offset_sigma is held at tt. The model's offsets are bisected inside the macro at each bench's own corner
+       and sample (see S4). Runs without mismatch measure them too, because the drawn driver has a systematic
+       offset of -6 to -11 mV in the macro.
      - offset_sigma; split (model_agrees in every sample); model_access.
    * - R14
      - The first read of the inverse pass returned the same word as the last read, so Q did not move.

@@ -30,13 +30,15 @@ level above them is SPICE.
 
 ## Results
 
-Every figure below comes from one run, `CI, clean clone of commit fdb67c6, 2026-12-25` (the `.ci/run` of this
+Every figure below comes from one run, `CI, clean clone of commit aae9599, 2026-12-25` (the `.ci/run` of this
 checkout with an empty HOME), with the column as the drawn slice extracted with capacitance only in all 16
 columns ("extracted") and the control block, decoder and delay line as schematic. The driver alone (offset) and
-the delay line with its load (line) are schematic. That run ended in `SIGNOFF OPEN`: every row that failed is
-listed in `signoff/pending`, and the project's tests (75) passed in the same clone. Where a row runs at several
-corners or samples, the figure is the worst, with the range. The model does not exist yet, so no figure comes
-from it.
+the delay line with its load (line) are schematic. The model's figures come from `daecol_model` in Icarus with
+terms measured in the same run ("model"), and the logic's from `daecol_cal` in Icarus and through the stock
+OpenROAD flow. That run ended in `SIGNOFF PASS` for both configurations, and the project's tests (167) passed in
+the same clone. Where a row runs at several corners or samples, the figure is the worst, with the range.
+signoff's `spec/values.csv` labels the macro rows "schematic" in its netlist column, although the column in those
+runs is the extracted slice (the benches preset and probe its flat net names, which the schematic does not have).
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
@@ -45,23 +47,34 @@ from it.
 | access_ss | 2.378 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
 | access_ss_hot | 2.415 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
 | offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 150.7 mV (150.7 to 272.5) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| split_ss_hot | 131.2 mV (131.2 to 251.3) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| trim_range | failing code 4 to 5 (5 at ff) | 0 to 13 | five corners | extracted | yes |
-| trim_step | 112.1 mV (112.1 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| trim_step_hot | 101.6 mV (101.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| split_ss | 141.3 mV (141.3 to 219.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| split_ss_hot | 120.3 mV (120.3 to 190.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| trim_range | failing code 4 (tt, ss, fs) and 5 (ff, sf) | 0 to 13 | five corners | model, confirmed on extracted | yes |
+| trim_step | 92.0 mV (92.0 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| trim_step_hot | 81.6 mV (81.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
 | write_ss | 0.266 ns | at most 1.0 | ss, -20 C | extracted | yes |
 | write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
 | leakage_ff | 1.480 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
 | power_tt | 0.696 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
-| model_access | none: the model is not built | at most 10% | | | **no**, listed |
-| cal_bench, cal_reset, cal_setup_slack, cal_hold_slack, cal_routed | none: the calibration logic is not built | | | | **no**, listed |
+| model_access | 1.12% (0.07 to 1.12, ff) | at most 10% | five corners | model against extracted | yes |
+| cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
+| cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
+| cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
+| cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
+| cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
+
+In every calibrated, access and split run the transistors failed the calibration's reads at the model's code and
+passed them one code higher. The access times beside the model's (ns, transistors then model, at the calibrated
+code): tt 1.5136 and 1.5160, ss 2.3777 and 2.3760, ss at 85 C 2.4148 and 2.4210, ff 1.1551 and 1.1680, sf
+1.9903 and 1.9930, fs 1.9511 and 1.9530. trim_step_hot keeps 1.6 mV of margin in its worst sample. At sf the
+model's failing code rests on a margin under 1 mV (see `doc/failures.md`, "Model's failing code against the
+transistors at sf").
 
 The project's own rows, from the design review (`doc/design_review.rst`):
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 378.4 ps (378.4 to 841.4) | at least 0 | five corners | extracted | yes |
+| code0_before_wordline | 378.4 ps (378.4 to 841.2) | at least 0 | five corners | extracted | yes |
 | precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
 | precharge_interlock | 226.8 ps (226.8 to 492.4) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
@@ -78,15 +91,11 @@ The project's own rows, from the design review (`doc/design_review.rst`):
 | sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
 
 Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
-a bitline via left out of the slice) are all caught; the slice configuration (`signoff/column.toml`) ends in
-`SIGNOFF PASS` with DRC, LVS, extraction and its own row. Before the wordline and sense-enable repair, the first
-build's access at ss was 2.145 ns on the schematic; the repair cuts the read's wordline off from the sense-enable
-NAND, so the lowest codes lose split and every corner now calibrates one or two codes higher (trim 6 at ss, 7 at
-ff), which is where the slower access comes from. The read's wordline fell 174.5 ps after SAE in the CI run of
-commit 6b33aa8 and 77.5 ps after it here, once its driver had been widened for the slices' wire. The write took
-0.408 ns at ss in that run and 0.266 ns here, after the driver's write stacks were moved from the latch's foot to
-VSS (see `doc/failures.md`, "Writes lost in mismatch at the low supply, cold").
-The crossings of the ranges are in `doc/crossings.md` and the recalibration runs in `doc/recalibration.md`.
+one code of back-off in the calibration logic, a bitline via left out of the slice) are all caught; the slice
+configuration (`signoff/column.toml`) ends in `SIGNOFF PASS` with DRC, LVS, extraction and its own row. The
+block failure estimate from the same run's offsets and splits is 4.6e-8 (`make estimate`, see the datasheet).
+The datasheet is `doc/datasheet.md`, the crossings of the ranges are in `doc/crossings.md` and the recalibration
+runs in `doc/recalibration.md`.
 
 ## Set-up and use
 
@@ -116,26 +125,28 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 ## CPU time
 
-The whole `.ci/run` of the run above took 52.7 minutes (3162 s) on 8 cores with eight runs at a time, each run
-one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. For its
-first 15 minutes two ngspice runs of `make recal` shared the machine. The signoff run of the macro spent 3001 s
-in its rows and 138 s in the planted faults, and the slice's configuration took under half a minute. A 5 ns cycle
-of the whole macro costs about 30 to 40 s on the extracted slice. A second clean-clone run, of commit 7993d9b with the
-same circuits and nothing else running, took 58.2 minutes (3491 s), so run-to-run spread is several minutes.
+The whole `.ci/run` of the run above took 66.8 minutes (4006 s) on 8 cores with eight runs at a time, each run
+one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. The signoff
+run of the macro spent 3777 s in its rows and 205 s in the planted faults, and the slice's configuration took
+under half a minute. A 5 ns cycle of the whole macro costs about 30 to 40 s on the extracted slice. Before the
+model, clean-clone runs of the same circuits took 52.7 and 58.2 minutes; the model's parameters (a code-15 read
+in both polarities, the line and resolve decks, five offset runs) and the check of f and f + 1 cost more than the
+transistor search that they replace.
 
 | Bench | Cycles a run | Runs in CI | Minutes a run |
 |---|---|---|---|
-| pattern | 64 | 1 (tt) | about 35 |
-| calibrated | bisection and pattern | 5 corners | about 40 |
-| access | walk from code 4, then 7 cycles | 6 | about 10 |
-| split | walk from code 4, then 8 cycles | 16 (8 samples at ss, cold and hot) | about 8 |
-| line | one 90 ns transient, line, 16 drivers and one column | 6, and 5 more for the planted fault | 1.5 |
+| pattern | 64 | 1 (tt) | about 28 |
+| calibrated | model parameters (6 cycles with the code-0 reads), five offset runs, check (8), pattern (64) | 5 corners | about 35 |
+| access | model parameters (4), five offset runs, check (8), then 7 cycles | 6 | about 12 |
+| split | model parameters (4), five offset runs, word 0 with the check (2 x 5), word 15 (2 x 2) | 16 (8 samples at ss, cold and hot) | about 11 |
+| line | one 90 ns transient, line, 16 drivers and one column | 6, and 5 more for the planted fault; also inside every command bench run | 1.5 |
 | write in mismatch (write_mismatch) | one write of each polarity in every column | 16 (8 samples at ss and at sf) | about 2 |
 | offset, write, late, power, leakage | as before | | under 4 |
+| cal_bench, cal_reset | Icarus, no transistors | 1 each | under 0.1 |
+| cal_flow | the stock OpenROAD flow on 2 threads | 1 | about 2 |
 | slice (signoff/column.toml) | two writes and reads of one cell | 3 corners | under 0.2 |
 
-The split and access benches walk from the expected failing code instead of bisecting from codes 0 and 15; the
-calibrated bench keeps the code-0 and code-15 probes that its own rows need.
+Each offset run is one read of a 4 ns cycle, and the resolve deck (four drivers alone) takes seconds.
 
 ## Ports
 
@@ -224,7 +235,8 @@ the run fails. The benches then run at TRIM = f + 2.
 | o_i | Each driver's flip point, bisected to 2.5 mV with its bitlines held near the precharge level by two sources placed last in the column of the same netlist, so every device keeps its mismatch draw |
 
 The drawn driver has a systematic offset of its own in the macro, which the schematic driver alone does not
-show. The offsets are therefore measured at every corner, not only in mismatch samples.
+show: every column flips at -6 to -11 mV (BL below BLB still reads 1) at the five corners. The offsets are
+therefore measured at every corner, not only in mismatch samples.
 
 ## Layout
 

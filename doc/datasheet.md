@@ -79,12 +79,12 @@ and code 15 fits the 5 ns cycle at the slow corner.
 
 | Parameter | Value | Condition | Row | Source |
 |---|---|---|---|---|
-| Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, run A |
+| Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, CI run |
 | Input setup to CLK rising | about 0.3 ns | ss | none, a design estimate | not verified |
-| Input hold after CLK rising | 0.1 ns | every corner | func_tt, func_corners (every macro bench applies its inputs 0.1 ns after the edge) | extracted, run A |
-| Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, run A |
-| Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, run A |
-| Write time, wordline 50% to the cell's nodes crossing | 0.266 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, run A |
+| Input hold after CLK rising | 0.1 ns | every corner | func_tt, func_corners (every macro bench applies its inputs 0.1 ns after the edge) | extracted, CI run |
+| Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
+| Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
+| Write time, wordline 50% to the cell's nodes crossing | 0.266 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
 
 No bench applies an input later than 0.1 ns after the previous edge, so the setup time is the predecode time
 that the design was budgeted for and has not been measured.
@@ -94,8 +94,8 @@ that the design was budgeted for and has not been measured.
 TRIM[3:0] selects the SAE delay. The delay line has a short base path and four groups of 1, 2, 4 and 8
 current-starved inverter pairs, each with a mux that passes or bypasses the group, so code c adds c steps. At ss
 and 1.08 V the line alone, with its SAE load, gives 0.98 ns from START at code 0 and 2.85 ns at code 15 at -20 C,
-and 2.92 ns at code 15 at 85 C (line bench, schematic, run B). The smallest one-code step is 50.3 ps, at ff (row
-line_step_positive, schematic line, run A). Each step adds at least 100 mV of split on the weakest column at ss,
+and 2.92 ns at code 15 at 85 C (line bench, schematic, CI run). The smallest one-code step is 50.3 ps, at ff (row
+line_step_positive, schematic line, CI run). Each step adds at least 100 mV of split on the weakest column at ss,
 both cold and hot (rows line_step_split and line_step_split_hot), so the two-code back-off below leaves every
 column one full step of split above the code at which it last passed.
 
@@ -125,10 +125,11 @@ found no failing code. TRIM is 15 after reset.
 | code_fail[4:0] | out | The highest failing code f, or 31 when the search found none |
 | busy, done, error | out | Calibration running, finished, and finished without a valid code |
 
-For example, the nominal die at ss on the extracted slice fails at code 4 and runs at TRIM 6, and at ff it fails
-at code 5 and runs at TRIM 7 (row trim_range, run A). These codes come from the benches' own transistor search,
-which uses the same pass rule. The codes that daecol_cal finds on the model are among the rows to be filled
-from the landing run.
+For example, daecol_cal on the model finds code 4 at tt, ss and fs, so the macro runs at TRIM 6 there, and code
+5 at ff and sf, so it runs at TRIM 7 (row trim_range, CI run). In every run the transistors fail the calibration's
+reads at that code and pass them one code higher. Each code takes five clock cycles, because the logic
+registers Q before it compares it, so a whole calibration takes at most 195 cycles (a die that fails only at
+code 0, counted by cal_bench), about 1 us at 200 MHz.
 
 ### Recalibration
 
@@ -142,19 +143,46 @@ corner with the code found. The code was the same at all four points of each pro
 bits, and the smallest split at a check was 165.9 mV. These runs cover the nominal die at ss and ff and two
 mismatch samples at ss. The tt, sf and fs corners and the other mismatch pairings were not run.
 
+## Real-number model
+
+`daecol_model` (`rtl/daecol_model.sv`) is the macro's view for logic and chip simulation. It has the macro's
+ports and writes and reads like the macro, with Q held until the next read. A read at code c is right in
+column i when the split r_i (t_sae(c) - t_wl) - v_leak exceeds the driver's offset o_i in the data's direction,
+and Q moves t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out after CLK 50%. The terms come from a
+parameter file given as `+params=FILE`; the files that the benches write at each corner (`model.params` in the
+run folder, and the five corner files kept as `tests/cases/cal_*.params`) are the ones to use.
+
+| Term | Unit | ss, 1.08 V, -20 C (CI run, calibrated bench) | Meaning |
+|---|---|---|---|
+| t_wl | ns | 1.686 | Start of the bitline ramp after CLK 50% |
+| r_i | V/ns | 0.788 to 0.790 | Bitline ramp of the weakest half-cell in the column |
+| v_leak | mV | 0.0 | Split lost to the 15 cells of opposite data before the ramp |
+| t_sae(c) | ns | 1.161 (code 0) to 3.028 (code 15) | SAE 50% after CLK 50% at each code |
+| tau, v_half | ps, V | 20.9, 0.54 | The driver's regeneration time constant, half the supply |
+| t_out | ns | 0.466 | SAE to Q, less the resolve term |
+| o_i | mV | -6.25 in every column | The driver's flip point in the macro |
+
+In the macro the drawn driver flips at -6 to -11 mV (BL below BLB still reads 1) at the five corners, a
+systematic offset that the schematic driver alone does not show, so the benches measure o_i in the macro at every
+corner and not only in mismatch samples.
+
+The model's access time is held within 10% of the transistors' at every corner (row model_access), and its
+failing code is the transistors' at every corner and in every mismatch sample of the split bench (the benches
+fail the run otherwise).
+
 ## Standby current and power
 
 | Parameter | Value | Limit | Condition | Row | Source |
 |---|---|---|---|---|---|
-| Standby current | 1.480 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, run A |
-| Active power | 0.696 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, run A |
+| Standby current | 1.480 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, CI run |
+| Active power | 0.696 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, CI run |
 
 ## Area
 
 | Item | Value | Source |
 |---|---|---|
 | Bit cell | 4.18 um by 2.065 um, 8.6 um2 | the slice script |
-| Column slice (16 cells, precharge and driver) | 4.18 um by 55.79 um, 233.2 um2 | drawn, column.area_um2 of the slice's signoff configuration, run A |
+| Column slice (16 cells, precharge and driver) | 4.18 um by 55.79 um, 233.2 um2 | drawn, column.area_um2 of the slice's signoff configuration, CI run |
 | Array of 16 slices | 3731 um2 | 16 drawn slices |
 | Periphery (control, decoder, delay line) | about 3950 um2, an estimate | kit cells at their LEF size, own devices at the drawn driver's density, plus 30% for wiring |
 | Macro | about 7700 um2, an estimate | array plus the periphery's estimate |
@@ -163,58 +191,62 @@ Only the column slice is drawn. The periphery's area is an estimate until it is 
 
 ## Results
 
-Run A is the CI run of a clean clone of commit fdb67c6 on 2026-12-25, which ended in `SIGNOFF OPEN` with every
-failing row listed as pending. Run B is the same for commit 7993d9b, which has the same circuits and gave the
-same figure in every row of the table. Where a row runs at several corners or samples, the worst figure is
-given, with the range.
+Every figure in this datasheet, unless it names another run, comes from the CI run: `.ci/run` on a clean clone
+of commit aae9599 on 2026-12-25, which ended in `SIGNOFF PASS` for the macro and for the slice. The column is the
+drawn slice extracted with capacitance only; the control block, decoder and delay line are schematic. Where a
+row runs at several corners or samples, the worst figure is given, with the range.
 
-| Row | Figure (worst) | Limit | Where | Source | Run |
+| Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| func_tt | 512 bits | 512 min | tt, code 15 | extracted | A |
-| func_corners | 512 bits at every corner | 512 min | tt, ss, ff, sf, fs, calibrated code | extracted | A |
-| access_ss | 2.378 ns | 3.5 max (stretch 2.5) | ss, -20 C | extracted | A |
-| access_ss_hot | 2.415 ns | 3.5 max (stretch 2.5) | ss, 85 C | extracted | A |
-| offset_sigma | 7.00 mV | 12 max (stretch 8) | tt, 40 samples | schematic | A |
-| split_ss | 150.7 mV (150.7 to 272.5) | 80 min | ss, -20 C, 8 samples | extracted | A |
-| split_ss_hot | 131.2 mV (131.2 to 251.3) | 80 min | ss, 85 C, 8 samples | extracted | A |
-| trim_range | failing code 4 to 5 (5 at ff) | 0 to 13 | five corners, transistor search | extracted | A |
-| trim_step | 112.1 mV (112.1 to 156.0) | 80 min | ss, -20 C, 8 samples | extracted | A |
-| trim_step_hot | 101.6 mV (101.6 to 139.1) | 80 min | ss, 85 C, 8 samples | extracted | A |
-| write_ss | 0.266 ns | 1.0 max | ss, -20 C | extracted | A |
-| write_ss_hot | 0.272 ns | 1.0 max | ss, 85 C | extracted | A |
-| leakage_ff | 1.480 uA | 1.5 max | ff, 1.32 V, 85 C | extracted | A |
-| power_tt | 0.696 mW | 1.2 max | tt, 200 MHz | extracted | A |
-| code0_before_wordline | 378.4 ps (378.4 to 841.4) | 0 min | five corners | extracted | A |
-| precharge_interlock_tt | 315.1 ps | 50 min | tt, code 15 | extracted | A |
-| precharge_interlock | 226.8 ps (226.8 to 492.4) | 50 min | five corners, calibrated code | extracted | A |
-| code15_read | 1 at every corner | 1 min | five corners | extracted | A |
-| q_hold_tt, q_hold | 0 bits | 0 | tt code 15, five corners | extracted | A |
-| late_reads | 64 bits | 64 min | ss, 85 C, code 15, 40% duty | extracted | A |
-| late_q_hold | 0 bits | 0 | ss, 85 C | extracted | A |
-| late_latch_margin | 699.7 ps | 150 min | ss, 85 C | extracted | A |
-| write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | A |
-| line_step_positive | 50.3 ps (50.3 to 112.8) | 1 min | five corners | schematic line | A |
-| line_step_split | 131.3 mV | 100 min | ss, -20 C | schematic line, extracted column read | A |
-| line_step_split_hot | 130.1 mV | 100 min | ss, 85 C | schematic line, extracted column read | A |
-| read_wordline_end | 77.5 ps (25.5 to 77.5) | 150 max | five corners, calibrated code | extracted | A |
-| read_bitline_low | 389.7 mV (389.7 to 574.9) | 250 min | five corners | extracted | A |
-| sense_edge | 122.1 ps | 150 max | ss, -20 C | extracted | A |
+| func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
+| func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
+| access_ss | 2.378 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
+| access_ss_hot | 2.415 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
+| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
+| split_ss | 141.3 mV (141.3 to 219.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| split_ss_hot | 120.3 mV (120.3 to 190.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| trim_range | failing code 4 (tt, ss, fs) and 5 (ff, sf) | 0 to 13 | five corners | model, confirmed on extracted | yes |
+| trim_step | 92.0 mV (92.0 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
+| trim_step_hot | 81.6 mV (81.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
+| write_ss | 0.266 ns | at most 1.0 | ss, -20 C | extracted | yes |
+| write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
+| leakage_ff | 1.480 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.696 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | 1.12% (0.07 to 1.12, ff) | at most 10% | five corners | model against extracted | yes |
+| cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
+| cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
+| cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
+| cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
+| cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
+
+In every calibrated, access and split run the transistors failed the calibration's reads at the model's code and
+passed them one code higher. The access times beside the model's (ns, transistors then model, at the calibrated
+code): tt 1.5136 and 1.5160, ss 2.3777 and 2.3760, ss at 85 C 2.4148 and 2.4210, ff 1.1551 and 1.1680, sf
+1.9903 and 1.9930, fs 1.9511 and 1.9530. trim_step_hot keeps 1.6 mV of margin in its worst sample. At sf the
+model's failing code rests on a margin under 1 mV (see `doc/failures.md`, "Model's failing code against the
+transistors at sf").
+
+The design review's own rows:
+
+| Row | Figure (worst) | Limit | Where | Source | Met |
+|---|---|---|---|---|---|
+| code0_before_wordline | 378.4 ps (378.4 to 841.2) | at least 0 | five corners | extracted | yes |
+| precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
+| precharge_interlock | 226.8 ps (226.8 to 492.4) | at least 50 | five corners, calibrated code | extracted | yes |
+| code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
+| q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
+| late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
+| late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
+| late_latch_margin | 699.7 ps | at least 150 | ss, 85 C | extracted | yes |
+| write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
+| line_step_positive | 50.3 ps (50.3 to 112.8) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 131.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 130.1 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 77.5 ps (25.5 to 77.5) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
+| sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
 
 Every row above met its limit, and access_ss, access_ss_hot and offset_sigma met their stretch limits too.
-
-### Rows to be filled from the landing run
-
-The rows below have no figure in this checkout because the model and the calibration logic were not built when
-runs A and B were made. Each is listed as open in the project's pending list.
-
-| Row | Figure | Limit | Where | Source | Run |
-|---|---|---|---|---|---|
-| model_access | to be filled from the landing run | 10% max | five corners and ss at 85 C | model against extracted | landing run |
-| trim_range at the model's code | to be filled from the landing run | 0 to 13, and on transistors f fails and f + 1 passes | five corners | model, checked on extracted | landing run |
-| cal_bench | to be filled from the landing run | 0 failures | no corner | daecol_cal on the model | landing run |
-| cal_reset | to be filled from the landing run | 0 unknown outputs | no corner | daecol_cal in Icarus | landing run |
-| cal_setup_slack, cal_hold_slack | to be filled from the landing run | 0 ns min | slow and fast Liberty corners, 5% derate | routed daecol_cal | landing run |
-| cal_routed | to be filled from the landing run | 0 violations | no corner | routed daecol_cal | landing run |
 
 ## Block failure probability (estimate)
 
@@ -237,38 +269,38 @@ is the estimate. `make estimate` (`runs/estimate.py`) prints the inputs and the 
 
 | Input | Samples | Mean | Sigma | Lowest | Source |
 |---|---|---|---|---|---|
-| Driver read offset | 40 drivers at tt | 0.12 mV | 7.00 mV | | schematic, offset bench, run B |
-| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 234.97 mV | 49.60 mV | 150.67 mV | extracted, split bench, run B |
-| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 204.19 mV | 47.15 mV | 131.16 mV | extracted, split bench, run B |
+| Driver read offset | 40 drivers at tt | 0.12 mV | 7.00 mV | | schematic, offset bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 212.21 mV | 31.21 mV | 141.27 mV | extracted, split bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 181.47 mV | 27.58 mV | 120.26 mV | extracted, split bench, CI run |
 
 | Corner | P_col | P_block | log10 P_block |
 |---|---|---|---|
-| ss, 1.08 V, -20 C | 4.4e-5 | 7.0e-4 | -3.16 |
-| ss, 1.08 V, 85 C | 2.9e-4 | 4.7e-3 | -2.33 |
+| ss, 1.08 V, -20 C | 5.3e-10 | 8.4e-9 | -8.08 |
+| ss, 1.08 V, 85 C | 2.9e-9 | 4.6e-8 | -7.33 |
 
-The estimate for the macro is therefore a block failure probability of 4.7e-3, set by ss at 85 C. Run B
-predates the split bench's own list of half-cell splits, so the splits above were taken from run B's waveform
-files at SAE 50%, the way the bench takes its worst split, and their lowest values match the bench's split_ss
-and split_ss_hot figures in every sample.
+The estimate for the macro is therefore a block failure probability of 4.6e-8, set by ss at 85 C. Each split
+sample writes its 64 half-cell splits at the calibrated code (`splits_mv.txt` in its run folder), and every
+sample of the CI run calibrated to TRIM 6.
 
 The fit assumes that the offset and the split are each one Gaussian, pooled over samples, columns, words and
 data, that every cell of a column draws its splits from it independently, and that the 16 columns fail
-independently. The estimate is pessimistic for two reasons:
-- Most of the split's spread lies between dice rather than between cells. Each sample alone has a sigma of 13 to
-  25 mV, but the sample means range from 160 to 340 mV (one sample calibrated a code higher than the others),
-  and the pooled fit gives that whole spread to every cell. Its lower tail is wider than the data, since the
-  lowest of 512 measured half-cells lies 1.55 sigma below the mean at 85 C, where the lowest of 512 Gaussian
-  draws lies about 3 sigma below.
+independently. Three things move it:
+- Most of the split's spread lies between dice rather than between cells. Each sample alone has a sigma of 12 to
+  20 mV, while the sample means range from 150 to 263 mV, and the pooled fit gives that whole spread to every
+  cell. This makes the estimate pessimistic.
+- The offsets come from the schematic driver alone, whose mean is 0.12 mV. The drawn driver in the macro has a
+  systematic offset of -6 to -11 mV as well (see "Real-number model"). Shifting the offset's mean by 8.75 mV,
+  the largest seen at ss, raises the estimate to 1.7e-7 at 85 C and 2.6e-8 at -20 C (the same script's
+  functions, run by hand, not in `make estimate`).
 - It ignores that the calibration reads word 0 in every column before it chooses the code, so a driver with a
   large offset moves the code up rather than failing.
 
-Note also that only words 0 and 15, the two ends of the column, were measured, and they stand for all 16 words.
-The offsets come from the driver alone at tt, while the splits come from the macro at ss.
+Only words 0 and 15, the two ends of the column, were measured, and they stand for all 16 words.
 
 ## Plots
 
 The plots are made by `make plots` (`runs/plots.py`) from the spec folder of a signoff run. Those below come
-from run B, and the split histogram uses the half-cell splits taken from its waveform files, as above.
+from the CI run.
 
 ![SAE delay against trim code at each corner, line bench, schematic](sae_delay.png)
 
@@ -276,9 +308,8 @@ The SAE delay from START against the trim code, for the delay line alone with it
 
 ![Half-cell split at the calibrated code, ss cold and hot](split_histogram.png)
 
-The half-cell splits at SAE at the calibrated code, for 8 mismatch samples at ss, cold and hot (extracted
-slice). Sample 6 calibrated to TRIM 7 and the others to TRIM 6, which gives the group above 300 mV. The other
-samples differ by their own delay lines and cells.
+The half-cell splits at SAE at the calibrated code (TRIM 6), for 8 mismatch samples at ss, cold and hot
+(extracted slice). The samples differ by their own delay lines and cells.
 
 ![Driver read offset, 40 samples at tt](offset_histogram.png)
 

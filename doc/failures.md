@@ -243,3 +243,22 @@ The first daecol_cal compared the macro's Q with the expected word in the cycle 
 -0.415 ns of setup slack at the slow Liberty corner with the 5% derate (cal_flow). Telling synthesis the short
 budget, and taking the port buffers out, left it at -0.415 and -0.307 ns. The logic now registers Q first and
 compares the registered copy a cycle later, one more cycle a code, and the flow gives +0.726 ns of setup slack.
+
+## Model's failing code against the transistors at sf
+
+The first full run of the benches on the model gave code 4 at sf, where the transistors still failed at code 5,
+so the check of f + 1 failed. The model took every driver's offset as 0 in a run without mismatch, but the drawn
+driver has a systematic offset in the macro: bisected with its bitlines held near the precharge level, every
+column flips at -6 to -11 mV (BL below BLB still reads 1) at the five corners, while the schematic driver alone
+averages 0.1 mV over 40 samples. At sf, code 5 fires only 9 ps into the bitline ramp (a split of 8 mV), so the
+offset decides the read. The offsets are now measured in the macro at every corner, and the model gives code 5
+at sf. The margin there stays under 1 mV: with the offsets bisected at code 0 instead of code 8 (tried to save
+time), every sf column came out at -6.25 mV instead of -8.75 or -6.25 mV, and the model fell back to code 4. The
+benches keep code 8.
+
+## Resolve deck in a mismatch sample
+
+The driver's resolve deck ran its smallest split at 25 mV. In mismatch sample 6 at ss that driver saw 17.6 mV at
+SAE and its Q node never fell, so the measure failed and the split bench with it (the other latch node was not
+saved, so whether the driver resolved the wrong way or not at all is not known). The deck's splits now
+run from 50 to 400 mV, well past any offset seen.
