@@ -7,6 +7,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 16
 CODES = 16
@@ -138,10 +140,7 @@ def run_model(params_file, folder, access=False):
     and model_access_ns with access}."""
     folder = Path(folder)
     binary = folder / "model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / s) for s in MODEL_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
     command = ["vvp", "-n", str(binary), f"+params={params_file}"] + (["+access"] if access else [])
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
     (folder / ("model_access.log" if access else "model.log")).write_text(done.stdout + done.stderr)

@@ -109,13 +109,11 @@ class Bench:
         return m.read_wrdata(self.folder / f"{stem}.txt"), timing
 
     def block_run(self, stem, deck):
-        """A block deck of benches/ (its title and own includes dropped) under this bench's header and cells;
-        returns its printed figures."""
+        """A block deck of benches/ (its title, own includes and end dropped) under this bench's header, cells and
+        the macro top; returns its printed figures."""
         lines = [line for line in (m.ROOT / "benches" / deck).read_text().split("\n")[1:]
-                 if not line.lower().startswith(".include")]
-        text = "\n".join([f"* daecol {stem}", f".include {self.context['header']}", f".include {self.context['netlist']}",
-                          f".include {m.ROOT / 'spice' / 'daecol.spice'}", *lines])
-        log = m.run_ngspice(text, self.folder, stem)
+                 if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+        log = m.run_ngspice(m.macro_deck(f"daecol {stem}", self.context, lines), self.folder, stem)
         return model.parse_figures(log)
 
     def record_r1(self, waves, timing, reads=(0, 1)):
