@@ -76,8 +76,9 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - R9
      - A 64-cycle macro run takes 40 to 50 minutes, so the first count of runs overran CI.
      - serious
-     - Input latches in place of flops, a short access bench, a bisection search from preset cells, and
-       ``minutes = 75`` on the long benches. The 30-minute aim of CI is listed as unmet.
+     - Input latches in place of flops, a short access bench, and ``minutes = 75`` on the long benches. The
+       benches take the trim from the calibration logic on the model and check only codes f and f + 1 on
+       transistors, from preset cells. The 30-minute aim of CI is listed as unmet (66.8 minutes).
      - The README records each bench's CPU time and the CI time; ``ci_time`` in the pending list.
    * - R10
      - The access budget gave the clock and flops less than half the kit flop's clock-to-output.
