@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists layout extracted rules plot plots estimate sim test clean crossings recal
+.PHONY: all netlists layout extracted rules plot plots estimate cputime sim test clean crossings recal
 
 all: netlists
 
@@ -68,6 +68,11 @@ SPEC := build/signoff/daecol/spec
 
 estimate:
 	python3 runs/estimate.py $(SPEC)
+
+# core-minutes of the last signoff run of each configuration, by bench and corner
+cputime:
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== $$config"; python3 runs/cpu_time.py build/signoff/$$(basename $$config .toml) || exit 1; done
 
 plots:
 	python3 runs/plots.py $(SPEC) "signoff run of commit $$(git describe --always --dirty)"

@@ -36,9 +36,11 @@ RAMP_STEP_S = 2e-12
 OFFSET_COMMON_DROP_V = 0.02
 OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
-# A mid-range code leaves the latch nodes time to follow the held bitlines; Q settles inside 4 ns at every corner.
+# A mid-range code leaves the latch nodes time to follow the held bitlines. The run stops once Q has settled
+# after SAE at that code: the driver resolves the last bisection step's 1.25 mV in about 0.15 ns and the output
+# latch follows within 0.5 ns at every corner.
 OFFSET_CODE = 8
-OFFSET_PERIOD_NS = 4.0
+OFFSET_SETTLE_NS = 1.0
 
 
 def worst_case_memory(word, data):
@@ -198,16 +200,18 @@ class Bench:
         delays = [figures[f"resolve_ps_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
         return model.resolve_fit(splits, delays, self.vdd / 2)
 
-    def offsets(self):
+    def offsets(self, sae_ns):
         """BL minus BLB at which each driver flips, bisected on bitlines held by sources inside the macro netlist
-        that the bench checks. The sources add no device that draws mismatch, so the drivers keep their draws."""
+        that the bench checks. The sources add no device that draws mismatch, so the drivers keep their draws.
+        sae_ns is SAE's time from the clock edge at OFFSET_CODE."""
         low, high = [-OFFSET_RANGE_V] * m.BITS, [OFFSET_RANGE_V] * m.BITS
         memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
         cycles = [m.Cycle("read", 0, trim=OFFSET_CODE)]
+        timing = m.Timing(period_ns=sae_ns + OFFSET_SETTLE_NS)
         for step in range(OFFSET_STEPS):
             middle = [(a + b) / 2 for a, b in zip(low, high)]
             netlist, top = forced_bitlines(self.netlist, middle)
-            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, [], timing=m.Timing(period_ns=OFFSET_PERIOD_NS),
+            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, [], timing=timing,
                                           top=(f"forced{step}.spice", netlist, top))
             word = m.q_words(waves, [timing.sample(0)], self.vdd)[0]
             for j in range(m.BITS):
@@ -226,7 +230,7 @@ class Bench:
         t_sae = [read["t_sae15"] + line[c] - line[HIGHEST_CODE] for c in range(m.CODES)]
         t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
         params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
-                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets())
+                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets(t_sae[OFFSET_CODE]))
         params.check()
         print(f"note: model t_wl {params.t_wl:.4f} ns, v_leak {params.v_leak * 1e3:.2f} mV, weakest r "
               f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
@@ -288,7 +292,7 @@ class Bench:
     # benches
 
     def calibrated(self):
-        _, trim, _ = self.calibrate(with_code0=True)
+        _, trim, result = self.calibrate(access=True, with_code0=True)
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
@@ -303,6 +307,7 @@ class Bench:
         print(f"bitline_low_mv = {post.lowest_level(waves, post.bitline_probes(), reads) * 1e3:.1f}")
         print(f"sae_edge_ps = {post.sense_edge(waves, self.vdd, reads) * 1e12:.1f}")
         print(f"wl_end_after_sae_ps = {post.wordline_end(waves, self.vdd, cycles, timing) * 1e12:.1f}")
+        report_access(access_time(cycles, timing, waves, self.vdd, memory, q_start), result)
 
     def access(self):
         _, trim, result = self.calibrate(access=True)
@@ -313,14 +318,7 @@ class Bench:
         waves, timing = self.simulate(cycles, trim, memory, q_start, [])
         correct, _ = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
         print(f"access_correct_bits = {correct}")
-        worst = access_time(cycles, timing, waves, self.vdd, memory, q_start)
-        if worst is None:
-            raise SystemExit("no read changed every bit of Q, so there is no access time")
-        print(f"access_ns = {worst:.4f}")
-        if result is not None and not result["cal_error"]:
-            modelled = result["model_access_ns"]
-            print(f"model_access_ns = {modelled:.4f}")
-            print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
+        report_access(access_time(cycles, timing, waves, self.vdd, memory, q_start), result)
 
     def split(self):
         code_fail, trim, _ = self.calibrate(check=False)
@@ -410,6 +408,17 @@ def access_time(cycles, timing, waves, vdd, memory, q_start):
                 worst = delay if worst is None else max(worst, delay)
         previous = want
     return worst
+
+
+def report_access(worst, result):
+    """Prints the transistors' access time and, after a calibration without error, the model's beside it."""
+    if worst is None:
+        raise SystemExit("no read changed every bit of Q, so there is no access time")
+    print(f"access_ns = {worst:.4f}")
+    if result is not None and not result["cal_error"]:
+        modelled = result["model_access_ns"]
+        print(f"model_access_ns = {modelled:.4f}")
+        print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
 
 
 def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):

@@ -187,3 +187,7 @@ def test_calibrated_pattern_on_the_stand_in(tmp_path, capsys):
     assert float(figures["pch_margin_ps"]) > 0
     # code 0 fires at 0.5 ns, and the wordline reaches 0.35 V 0.6 ns plus 15 ps after the edge
     assert float(figures["wl_on_minus_sae_ps"]) == pytest.approx(100 + 50 * 0.35 / VDD, abs=2)
+    # the pattern's reads at the calibrated code 3 give the access bench's figure
+    assert float(figures["access_ns"]) == pytest.approx(1.11, abs=0.003)
+    modelled = 0.8 + TAU * math.log(0.6 / (0.12 - offset(7))) + StandIn(tmp_path).parameters().t_out
+    assert float(figures["model_access_ns"]) == pytest.approx(modelled, abs=0.005)
