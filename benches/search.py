@@ -1,7 +1,7 @@
 """Command benches that calibrate the macro's trim code on the real-number model, check that code on
 transistors, then measure at it.
 
-    python3 benches/search.py calibrated|access|split
+    python3 benches/search.py calibrated|access|split|offsets
 
 The model's parameters come from transistor runs at the bench's own corner and seed: a read of words 0 and 1 at
 code 15 in both polarities with bitline probes (wordline, ramp, leakage, SAE and output latch), the delay line
@@ -360,6 +360,12 @@ class Bench:
                   for (word, data), row in zip(cases, rows) for j, s in enumerate(row[0])]
         (self.folder / "splits_mv.txt").write_text("\n".join(lines) + "\n")
 
+    def offset_bench(self):
+        offsets = self.offsets()
+        for j, offset in enumerate(offsets):
+            print(f"offset_mv_{j} = {offset * 1e3:.2f}")
+        print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")
+
 
 def frange(start, stop, step):
     count = int((stop - start) / step)
@@ -437,10 +443,11 @@ def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("calibrated", "access", "split"):
-        raise SystemExit("usage: search.py calibrated|access|split")
+    if len(argv) != 1 or argv[0] not in ("calibrated", "access", "split", "offsets"):
+        raise SystemExit("usage: search.py calibrated|access|split|offsets")
     bench = Bench(m.signoff_context())
-    getattr(bench, argv[0])()
+    # Bench.offsets is the measurement itself, so the bench of that name is offset_bench.
+    getattr(bench, "offset_bench" if argv[0] == "offsets" else argv[0])()
     print(f"cycles = {bench.cycles}")
 
 
