@@ -30,9 +30,9 @@ def step(t, before, after, end=40e-9):
 
 
 class StandIn(search.Bench):
-    def __init__(self, folder, passing=PASSING):
+    def __init__(self, folder, passing=PASSING, shift=0.0):
         self.vdd, self.cycles, self.runs = VDD, 0, 0
-        self.folder, self.mismatch, self.passing = Path(folder), False, passing
+        self.folder, self.mismatch, self.passing, self.shift = Path(folder), False, passing, shift
         self.netlist = (Path(__file__).resolve().parent / "cases" / "column_flat.spice").read_text()
         self.context = {"corner": "stand-in"}
 
@@ -52,7 +52,7 @@ class StandIn(search.Bench):
         if top is not None:
             # bitlines held at BL - BLB = split: driver j reads 1 above its flip point
             splits = [float(x) for x in re.findall(r"split=(\S+)", top[2])]
-            held = sum(1 << j for j, split in enumerate(splits) if split > offset(j))
+            held = sum(1 << j for j, split in enumerate(splits) if split > offset(j) + self.shift)
             expected = [(held, True)] * len(cycles)
         stored = dict(memory)
         sae_times, sae_values = [0.0], [0.0]
@@ -131,7 +131,26 @@ def test_model_parameters_on_the_stand_in(tmp_path, capsys):
     t_out = [0.31 - TAU * math.log(VDD / 2 / (1.35 * (0.8 if j == 7 else 1.0))) for j in range(m.BITS)]
     assert params.t_out == pytest.approx(sum(t_out) / len(t_out), abs=2e-3)
     assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.01 * search.OFFSET_RANGE_V * 2 ** -search.OFFSET_STEPS)
-    assert figures_of(capsys.readouterr().out)["code15_reads_right"] == "1"
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["code15_reads_right"] == "1"
+    assert float(figures["offset_mean_mv"]) == pytest.approx(-0.5, abs=1.3)
+
+
+@pytest.mark.parametrize("shift_mv", [12.0, -12.0])
+def test_offsets_bench_on_the_stand_in(tmp_path, capsys, shift_mv):
+    bench = StandIn(tmp_path, shift=shift_mv * 1e-3)
+    bench.offset_bench()
+    figures = figures_of(capsys.readouterr().out)
+    # five halvings of +-40 mV leave each offset within 1.25 mV
+    for j in range(m.BITS):
+        assert float(figures[f"offset_mv_{j}"]) == pytest.approx(j - 8 + shift_mv, abs=1.26)
+    assert float(figures["offset_mean_mv"]) == pytest.approx(shift_mv - 0.5, abs=1.26)
+    assert bench.cycles == search.OFFSET_STEPS
+
+
+def test_offset_outside_the_range_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="outside"):
+        StandIn(tmp_path, shift=35e-3).offset_bench()
 
 
 def test_calibration_and_split_on_the_stand_in(tmp_path, capsys):
