@@ -232,6 +232,7 @@ class Bench:
               f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
               f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets {min(params.o) * 1e3:.2f} to "
               f"{max(params.o) * 1e3:.2f} mV{' (mismatch sample)' if self.mismatch else ''}")
+        print(f"offset_mean_mv = {statistics.mean(params.o) * 1e3:.2f}")
         return params
 
     # calibration on the model, checked on transistors
