@@ -1,7 +1,7 @@
 """Command benches that calibrate the macro's trim code on the real-number model, check that code on
 transistors, then measure at it.
 
-    python3 benches/search.py calibrated|access|split
+    python3 benches/search.py calibrated|access|split|offsets
 
 The model's parameters come from transistor runs at the bench's own corner and seed: a read of words 0 and 1 at
 code 15 in both polarities with bitline probes (wordline, ramp, leakage, SAE and output latch), the delay line
@@ -236,6 +236,7 @@ class Bench:
               f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
               f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets {min(params.o) * 1e3:.2f} to "
               f"{max(params.o) * 1e3:.2f} mV{' (mismatch sample)' if self.mismatch else ''}")
+        print(f"offset_mean_mv = {statistics.mean(params.o) * 1e3:.2f}")
         return params
 
     # calibration on the model, checked on transistors
@@ -358,6 +359,12 @@ class Bench:
                   for (word, data), row in zip(cases, rows) for j, s in enumerate(row[0])]
         (self.folder / "splits_mv.txt").write_text("\n".join(lines) + "\n")
 
+    def offset_bench(self):
+        offsets = self.offsets()
+        for j, offset in enumerate(offsets):
+            print(f"offset_mv_{j} = {offset * 1e3:.2f}")
+        print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")
+
 
 def frange(start, stop, step):
     count = int((stop - start) / step)
@@ -446,10 +453,11 @@ def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("calibrated", "access", "split"):
-        raise SystemExit("usage: search.py calibrated|access|split")
+    if len(argv) != 1 or argv[0] not in ("calibrated", "access", "split", "offsets"):
+        raise SystemExit("usage: search.py calibrated|access|split|offsets")
     bench = Bench(m.signoff_context())
-    getattr(bench, argv[0])()
+    # Bench.offsets is the measurement itself, so the bench of that name is offset_bench.
+    getattr(bench, "offset_bench" if argv[0] == "offsets" else argv[0])()
     print(f"cycles = {bench.cycles}")
 
 
