@@ -34,13 +34,20 @@ RAMP_STEP_S = 2e-12
 
 # Bitline levels while a driver's offset is measured: the common level sits where a read's bitlines are at SAE.
 OFFSET_COMMON_DROP_V = 0.02
+
+# Offsets are bisected to 2.5 mV. A mismatch sample starts from +-40 mV; a run without mismatch, whose offsets sit
+# within a step of zero since the output latch was balanced, starts from +-20 mV and saves a run.
 OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
-# A mid-range code leaves the latch nodes time to follow the held bitlines. The run stops once Q has settled
-# after SAE at that code: the driver resolves the last bisection step's 1.25 mV in about 0.15 ns and the output
-# latch follows within 0.5 ns at every corner.
+NOMINAL_OFFSET_RANGE_V = 0.02
+NOMINAL_OFFSET_STEPS = 4
+# A mid-range code leaves the latch nodes time to follow the held bitlines. In a calibration the run stops once Q
+# has settled after SAE at that code: the driver resolves the last bisection step's 1.25 mV in about 0.15 ns and
+# the output latch follows within 0.5 ns at every corner. The offsets bench alone does not know SAE's time and
+# keeps a 4 ns cycle.
 OFFSET_CODE = 8
 OFFSET_SETTLE_NS = 1.0
+OFFSET_PERIOD_NS = 4.0
 
 
 def worst_case_memory(word, data):
@@ -200,15 +207,15 @@ class Bench:
         delays = [figures[f"resolve_ps_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
         return model.resolve_fit(splits, delays, self.vdd / 2)
 
-    def offsets(self, sae_ns):
-        """BL minus BLB at which each driver flips, bisected on bitlines held by sources inside the macro netlist
-        that the bench checks. The sources add no device that draws mismatch, so the drivers keep their draws.
-        sae_ns is SAE's time from the clock edge at OFFSET_CODE."""
-        low, high = [-OFFSET_RANGE_V] * m.BITS, [OFFSET_RANGE_V] * m.BITS
+    def offsets(self, period_ns, span_v, steps):
+        """BL minus BLB at which each driver flips, bisected from +-span_v in steps on bitlines held by sources
+        inside the macro netlist that the bench checks. The sources add no device that draws mismatch, so the
+        drivers keep their draws. Each step is one read at OFFSET_CODE in a cycle of period_ns."""
+        low, high = [-span_v] * m.BITS, [span_v] * m.BITS
         memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
         cycles = [m.Cycle("read", 0, trim=OFFSET_CODE)]
-        timing = m.Timing(period_ns=sae_ns + OFFSET_SETTLE_NS)
-        for step in range(OFFSET_STEPS):
+        timing = m.Timing(period_ns=period_ns)
+        for step in range(steps):
             middle = [(a + b) / 2 for a, b in zip(low, high)]
             netlist, top = forced_bitlines(self.netlist, middle)
             waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, [], timing=timing,
@@ -219,8 +226,8 @@ class Bench:
                     high[j] = middle[j]
                 else:
                     low[j] = middle[j]
-        if any(a == -OFFSET_RANGE_V or b == OFFSET_RANGE_V for a, b in zip(low, high)):
-            raise RuntimeError(f"a driver's offset lies outside +-{OFFSET_RANGE_V * 1e3:.0f} mV, so the bisection did not decide it")
+        if any(a == -span_v or b == span_v for a, b in zip(low, high)):
+            raise RuntimeError(f"a driver's offset lies outside +-{span_v * 1e3:.0f} mV, so the bisection did not decide it")
         return [(a + b) / 2 for a, b in zip(low, high)]
 
     def parameters(self, with_code0=False):
@@ -230,7 +237,7 @@ class Bench:
         t_sae = [read["t_sae15"] + line[c] - line[HIGHEST_CODE] for c in range(m.CODES)]
         t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
         params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
-                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets(t_sae[OFFSET_CODE]))
+                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets(t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS, *self.offset_span()))
         params.check()
         print(f"note: model t_wl {params.t_wl:.4f} ns, v_leak {params.v_leak * 1e3:.2f} mV, weakest r "
               f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
@@ -359,8 +366,14 @@ class Bench:
                   for (word, data), row in zip(cases, rows) for j, s in enumerate(row[0])]
         (self.folder / "splits_mv.txt").write_text("\n".join(lines) + "\n")
 
+    def offset_span(self):
+        """Where the calibration's bisection of the offsets starts, and its number of steps."""
+        if self.mismatch:
+            return OFFSET_RANGE_V, OFFSET_STEPS
+        return NOMINAL_OFFSET_RANGE_V, NOMINAL_OFFSET_STEPS
+
     def offset_bench(self):
-        offsets = self.offsets()
+        offsets = self.offsets(OFFSET_PERIOD_NS, OFFSET_RANGE_V, OFFSET_STEPS)
         for j, offset in enumerate(offsets):
             print(f"offset_mv_{j} = {offset * 1e3:.2f}")
         print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")

@@ -148,6 +148,20 @@ def test_offsets_bench_on_the_stand_in(tmp_path, capsys, shift_mv):
     assert bench.cycles == search.OFFSET_STEPS
 
 
+def test_calibration_bisects_offsets_from_its_own_span(tmp_path):
+    # a run without mismatch starts from +-20 mV in 4 steps, a mismatch sample from +-40 mV in 5, both to 2.5 mV
+    bench = StandIn(tmp_path)
+    bench.parameters()
+    nominal = bench.cycles
+    bench = StandIn(tmp_path)
+    bench.mismatch = True
+    params = bench.parameters()
+    assert bench.cycles - nominal == search.OFFSET_STEPS - search.NOMINAL_OFFSET_STEPS
+    assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.26e-3)
+    with pytest.raises(RuntimeError, match="outside"):
+        StandIn(tmp_path, shift=15e-3).parameters()
+
+
 def test_offset_outside_the_range_fails(tmp_path):
     with pytest.raises(RuntimeError, match="outside"):
         StandIn(tmp_path, shift=35e-3).offset_bench()
