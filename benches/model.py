@@ -111,6 +111,11 @@ class Parameters:
                           f"tau {self.tau:.6g}", f"t_out {self.t_out:.6g}", f"v_half {self.v_half:.6g}",
                           f"t_sae {numbers(self.t_sae)}", f"r {numbers(self.r)}", f"o {numbers(self.o)}", ""])
 
+    def read_margin(self, code):
+        """Least margin (V) of a read at code over the columns and both stored values, as the model decides it:
+        the split less the offset against it, negative where the model reads a bit wrong."""
+        return min(self.split(j, code) - abs(self.o[j]) for j in range(BITS))
+
     def check(self):
         if len(self.t_sae) != CODES or len(self.r) != BITS or len(self.o) != BITS:
             raise ValueError("t_sae needs 16 codes, r and o 16 columns")

@@ -268,6 +268,10 @@ class Bench:
             return None, trim, result
         code_fail = int(result["code_fail"])
         print(f"code_fail = {code_fail}")
+        # how far the model's code stands from the next one either way
+        print(f"model_fail_margin_mv = {-params.read_margin(code_fail) * 1e3:.2f}")
+        if code_fail < HIGHEST_CODE:
+            print(f"model_pass_margin_mv = {params.read_margin(code_fail + 1) * 1e3:.2f}")
         print(f"trim = {trim}")
         if check:
             self.check_code(code_fail)

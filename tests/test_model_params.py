@@ -123,3 +123,21 @@ def test_forced_bitlines_keep_the_devices_and_their_order():
     assert " split=0.015000" in [line for line in top.split("\n") if line.startswith("xcol15 ")][0]
     with pytest.raises(RuntimeError):
         search.forced_bitlines(netlist.replace(".ends", "* no end"), splits)
+
+
+def test_read_margin_takes_the_offset_against_the_stored_bit():
+    # split at code c: 0.1 V/ns for (0.5 + 0.1 c - 0.5) ns, so 10 mV a code; column 3 the weakest at 0.05 V/ns
+    rates = [0.1] * 16
+    rates[3] = 0.05
+    params = model.Parameters(vdd=1.2, t_wl=0.5, v_leak=0.0, tau=0.02, t_out=0.3,
+                              t_sae=[0.5 + 0.1 * c for c in range(16)], r=rates, o=[0.0] * 16)
+    assert params.read_margin(4) == pytest.approx(0.02, abs=1e-9)
+    # an offset either way counts against one of the two stored values
+    for sign in (1, -1):
+        params.o = [0.0] * 16
+        params.o[3] = sign * 0.025
+        assert params.read_margin(4) == pytest.approx(-0.005, abs=1e-9)
+        assert params.read_margin(6) == pytest.approx(0.005, abs=1e-9)
+    # a larger offset on a stronger column decides instead
+    params.o[7] = 0.065
+    assert params.read_margin(6) == pytest.approx(0.005 - 0.01, abs=1e-9)

@@ -176,6 +176,10 @@ def test_calibration_and_split_on_the_stand_in(tmp_path, capsys):
     assert figures["code_fail"] == "1"
     assert figures["trim"] == "3"
     assert figures["model_agrees"] == "1"
+    # code 1 fails worst on column 0 (-50 mV less its -8.75 mV offset as bisected), and code 2 passes closest on
+    # column 7 (+40 mV less its -1.25 mV)
+    assert float(figures["model_fail_margin_mv"]) == pytest.approx(58.75, abs=0.05)
+    assert float(figures["model_pass_margin_mv"]) == pytest.approx(38.75, abs=0.05)
     # SAE 50% at code 3 comes 0.15 ns after the ramp starts, column 7 slews at 0.8 mV/ps, and a code is 0.1 ns
     assert float(figures["split_mv"]) == pytest.approx(0.8 * 150, rel=0.01)
     assert float(figures["step_mv"]) == pytest.approx(0.8 * 100, rel=0.01)
