@@ -3,7 +3,8 @@ Design review
 
 The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
-review of the plan added the cases S1 to S4, and a review after the first build added T1 to T8. The last column names the bench and figure that now covers each
+review of the plan added the cases S1 to S4, a review after the first build added T1 to T8, and a review of the
+finished build added V1 to V6. The last column names the bench and figure that now covers each
 finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
@@ -101,7 +102,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - minor
      - offset_sigma is held at tt. The model's offsets are bisected inside the macro at each bench's own corner
        and sample (see S4). Runs without mismatch measure them too, because the drawn driver has a systematic
-       offset of -6 to -11 mV in the macro.
+       offset, which is now removed (V2); they still print at every corner.
      - offset_sigma; split (model_agrees in every sample); model_access.
    * - R14
      - The first read of the inverse pass returned the same word as the last read, so Q did not move.
@@ -198,3 +199,43 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - minor
      - The line bench's every-step-positive row.
      - The planted fault ``trim_bits_swapped``, caught by ``line_step_positive``.
+   * - V1
+     - CI ran 66.8 to 74 minutes on 8 cores (about 560 core-minutes), so on a machine of 2 cores it would pass the
+       120-minute limit and nothing could land.
+     - serious
+     - Simulator options chosen against a reltol 1e-5 reference (trapezoidal at 1e-4, 0.69 of the CPU), offset
+       runs that stop once Q has settled and start from a narrower span without mismatch, and the access figures
+       printed by calibrated too, so that the access bench's runs at the five corners can go once its rows move.
+       The 150 core-minute budget is still missed and stays listed.
+     - The README's table of core-minutes by bench from the clean-clone CI (``make cputime``,
+       ``runs/cpu_time.py``); ``ci_time`` in the pending list.
+   * - V2
+     - Every driver flipped at -6 to -11 mV in the macro while the driver alone averages 0.1 mV.
+     - serious
+     - The output latch hung one gate more on SA_Q than on SA_QB (reset assist M20). A dummy PMOS on SA_QB
+       balances it.
+     - ``offset_mean_mv`` printed by every calibration, own row offset_mean at tt, ss and ff; the offsets bench
+       for single runs.
+   * - V3
+     - The input setup was an estimate, and random reads and writes with 0.3 ns of setup at ss read wrong words.
+     - serious
+     - The setup and hold bench bisects CEN, WE, A and D on a code-15 read, a write and a read. The setup is
+       0.80 ns at ss against the 0.3 ns budget and stays listed; hold meets its budget at ff.
+     - setup_ss, setup_ss_hot, hold_ff; ``tests/test_setup_hold.py``.
+   * - V4
+     - Most of the model's file parsed its parameter file, so the model did not read like its equations.
+     - minor
+     - The reader is an include of its own, and the model's file starts with the terms and the read.
+     - ``tests/test_logic.py`` and ``tests/test_model_params.py`` unchanged; cal_bench, cal_reset.
+   * - V5
+     - trim_step_hot stood 1.6 mV over its limit, and the model's failing code at sf on less than 1 mV.
+     - minor
+     - Both are printed with their margin after the options change. The offset repair moved the sf decision away
+       from the driver's offset.
+     - ``model_fail_margin_mv`` and ``model_pass_margin_mv`` of every calibration; trim_step_hot; the README's
+       margins.
+   * - V6
+     - ``make sim`` ran for about half an hour without printing anything.
+     - minor
+     - The pattern deck stops at the end of every cycle and prints it, and the target follows the run's log.
+     - ``make sim``; the pattern deck's tests.

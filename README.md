@@ -234,9 +234,12 @@ the run fails. The benches then run at TRIM = f + 2.
 | t_out | SAE to Q in the code-15 read, less the resolve term at the split measured there |
 | o_i | Each driver's flip point, bisected to 2.5 mV with its bitlines held near the precharge level by two sources placed last in the column of the same netlist, so every device keeps its mismatch draw |
 
-The drawn driver has a systematic offset of its own in the macro, which the schematic driver alone does not
-show: every column flips at -6 to -11 mV (BL below BLB still reads 1) at the five corners. The offsets are
-therefore measured at every corner, not only in mismatch samples.
+The offsets are measured at every corner, not only in mismatch samples. Until the output latch was balanced,
+every driver flipped at -6 to -11 mV in the macro (BL below BLB still read 1), while the driver alone averages
+0.1 mV. The reset assist of the output latch hung a gate on SA_Q that SA_QB lacked, and a dummy PMOS on SA_QB
+now matches it. Every calibration prints the mean of its 16 offsets (`offset_mean_mv`), which the own row
+offset_mean holds within 2 mV of zero at tt, ss and ff. Runs without mismatch start the bisection from +-20 mV,
+mismatch samples from +-40 mV. `signoff sim signoff/daecol.toml offsets --corner tt` runs the bisection alone.
 
 ## Layout
 

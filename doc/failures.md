@@ -262,3 +262,31 @@ The driver's resolve deck ran its smallest split at 25 mV. In mismatch sample 6 
 SAE and its Q node never fell, so the measure failed and the split bench with it (the other latch node was not
 saved, so whether the driver resolved the wrong way or not at all is not known). The deck's splits now
 run from 50 to 400 mV, well past any offset seen.
+
+## Systematic offset of the driver in the macro
+
+Every driver flipped at -8.75 mV in the macro at tt (BL below BLB still read 1), with the schematic column and with
+the extracted one alike, while the driver alone averages 0.1 mV. The slice was not the cause. The output latch's
+reset assist M20 hangs a gate on SA_Q that SA_QB did not have, so the driver's SA_Q node was the heavier one. A
+dummy PMOS M21 (0.5u/0.13u, gate on SA_QB, source and drain on VDD) now balances it. A 0.6u dummy overshot to
++1.6 mV, since M20 turns on with its drain off VDD and holds less gate charge than its size suggests. The offsets
+bench now reads -1.25 to +1.25 mV at the five corners (one bisection step either side of zero), and Q's edges
+moved by under 1 ps.
+
+## Input setup several times its estimate
+
+The datasheet gave an input setup of about 0.3 ns at ss, an estimate that no bench had tried, since every bench
+moved its inputs 0.1 ns after the edge. The setup bench found 0.80 ns at ss, cold and hot. A read after a write
+fails first on CEN and WE: the pin to the latched enable takes about 0.5 ns (the hold delay 120 to 190 ps and
+the input latch 250 to 390 ps), and the NOR into the read-busy flop must settle before that flop's clock, about
+80 ps after the edge. Widening every input latch and hold delay brought the setup to 0.60 ns but raised
+leakage_ff from 1.480 to 1.5725 uA against 1.5, and was reverted. A setup fix must pay for its leakage elsewhere.
+
+## Simulator options and the delay line
+
+Each read's SAE comes out of a chain of current-starved stages, and its time depends on the integration step
+more than anything else in the macro. Against a run at gear and reltol 1e-5, gear at reltol 1e-3 put SAE at code
+15 174 ps late at ss and turned the failing read at f into a passing one at sf, and gear at 1e-4, which the
+benches used until now, was 23 to 31 ps late at code 15 with the weakest split at f + 1 6.8 mV high. The
+trapezoidal rule at 1e-4 was closer than either on every figure, so the benches use it now. The line deck's
+maximum step of 20 ps stays: at 50 and 100 ps the SAE times moved by up to 50 ps from code to code.
