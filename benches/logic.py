@@ -57,7 +57,8 @@ def tool(name):
 
 
 def compile_bench(executable, sources, parameters=()):
-    command = [tool("iverilog"), "-g2012", *(f"-P{item}" for item in parameters), "-o", str(executable),
+    # the model's include is named from the repository root, and signoff runs us in a run folder
+    command = [tool("iverilog"), "-g2012", f"-I{ROOT}", *(f"-P{item}" for item in parameters), "-o", str(executable),
                *(str(source) for source in sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -278,7 +278,7 @@ no node fails the run, because ngspice only warns about it.
 |---|---|
 | `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches |
 | `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out the column and the macro top; the others are hand-written |
-| `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` |
+| `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` with its parameter file reader |
 | `flow/` | The stock OpenROAD flow's configuration and constraints for `daecol_cal` |
 | `layout/` | The slice script, the rule script and `plot.py`, which draws `doc/column_slice.png` from the slice's GDS (`make plot`) |
 | `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, and the slice's own decks |

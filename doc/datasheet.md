@@ -151,6 +151,8 @@ column i when the split r_i (t_sae(c) - t_wl) - v_leak exceeds the driver's offs
 and Q moves t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out after CLK 50%. The terms come from a
 parameter file given as `+params=FILE`; the files that the benches write at each corner (`model.params` in the
 run folder, and the five corner files kept as `tests/cases/cal_*.params`) are the ones to use.
+The model includes its file reader, `rtl/daecol_model_params.svh`, by its path from the repository root, so
+compile it from the root or give the root as an include directory (`iverilog -g2012 -I path/to/daecol ...`).
 
 | Term | Unit | ss, 1.08 V, -20 C (CI run, calibrated bench) | Meaning |
 |---|---|---|---|
