@@ -32,8 +32,19 @@ clean:
 	rm -rf build spec
 
 # the pattern at typical: checkerboard and inverse, 64 cycles at 200 MHz, trim code 15
+# signoff prints only at the end, so the deck's cycle lines are followed in ngspice's log while it runs.
+# The follower stops with this recipe's shell, and signoff stays in the foreground for Ctrl-C.
+PATTERN_RUN := build/signoff/daecol.sim.pattern/spec/pattern/tt
+
 sim: netlists layout
-	signoff sim signoff/daecol.toml pattern --corner tt
+	@rm -f $(PATTERN_RUN)/run.log $(PATTERN_RUN)/pattern.txt
+	@shell=$$$$; \
+	{ until [ -e $(PATTERN_RUN)/run.log ] || ! kill -0 $$shell 2>/dev/null; do sleep 1; done; \
+	  tail -F -n +1 --pid=$$shell $(PATTERN_RUN)/run.log 2>/dev/null | grep --line-buffered '^pattern: '; } & \
+	signoff sim signoff/daecol.toml pattern --corner tt || exit; \
+	grep -q '^pattern: cycle 64 of 64' $(PATTERN_RUN)/run.log || { echo "no last cycle in $(PATTERN_RUN)/run.log"; exit 1; }; \
+	test -s $(PATTERN_RUN)/pattern.txt || { echo "no waveforms in $(PATTERN_RUN)"; exit 1; }; \
+	echo "waveforms: $(CURDIR)/$(PATTERN_RUN)/pattern.txt"
 
 # the slice as the macro's benches simulate it, for the decks' inner names and their tests
 extracted: netlists layout

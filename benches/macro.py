@@ -328,6 +328,26 @@ def tran_line(cycles, timing):
     return f".tran 0.1n {stop:.3f}n 0 0.1n uic"
 
 
+def run_by_cycle(cycles, timing, bench):
+    """Control lines that run the transient and echo a line at the end of each cycle. ngspice prints nothing
+    while a batch transient runs, so the run is paused at each cycle's end, reported and resumed."""
+    lines, count = [], len(cycles)
+    for k in range(1, count):
+        # ngspice puts a breakpoint at a stop's time, and one that the sources lack changes the time steps
+        # and the figures, so each stop sits on the clock's corner at the start of the next edge.
+        end = f"{timing.rise(k) - EDGE_NS / 2:.4f}n"
+        # A stop stays true once passed and would fire again at once on every resume, so each is deleted
+        # after it fires (the saved vectors stay). A resume after a failed run would start the run over,
+        # so a run that ended short of the stop quits.
+        lines += [f"stop when time gt {end}", "run" if k == 1 else "resume", "delete all",
+                  f"if vecmax(time) le {end}", f"echo {bench}: the transient ended in cycle {k}", "quit 1", "end",
+                  f"echo {bench}: cycle {k} of {count}"]
+    end = f"{timing.rise(count) - EDGE_NS / 2:.4f}n"
+    return lines + ["resume" if count > 1 else "run", f"if vecmax(time) lt {end}",
+                    f"echo {bench}: the transient ended in cycle {count}", "quit 1", "end",
+                    f"echo {bench}: cycle {count} of {count}"]
+
+
 # waveform files written by ngspice's wrdata with wr_singlescale and wr_vecnames
 
 WRDATA_OPTIONS = ["set wr_singlescale", "set wr_vecnames"]

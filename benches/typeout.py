@@ -46,8 +46,9 @@ def pattern_deck():
     lines = header("daecol pattern: checkerboard and its inverse at 200 MHz, trim code 15")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     lines += m.preset_lines(memory, q_start, cycles[0])
-    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes), "run",
-              "wrdata pattern.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
+    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes),
+              *m.run_by_cycle(cycles, timing, "pattern"), "wrdata pattern.txt " + " ".join(probes),
+              f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
 
