@@ -153,6 +153,34 @@ def test_decks_are_current():
     assert typeout.main(["--check"]) == 0
 
 
+def test_run_by_cycle_stops_on_the_clock_corners():
+    cycles, timing = m.pattern_cycles(), m.Timing()
+    lines = m.run_by_cycle(cycles, timing, "pattern")
+    clock = {f"{t:.4f}n" for t, _ in m.input_waves(cycles, timing, trim=15)["CLK"]}
+    stops = [line.split()[-1] for line in lines if line.startswith("stop when time gt ")]
+    # one stop a cycle but the last, each where the clock starts its next rise
+    assert len(stops) == len(cycles) - 1
+    assert stops[:2] == ["5.9750n", "10.9750n"]
+    assert set(stops) <= clock
+    # each stop is deleted once it fires, before the next is set
+    for index, line in enumerate(lines):
+        if line.startswith("stop when"):
+            assert lines[index + 1] in ("run", "resume") and lines[index + 2] == "delete all"
+    assert lines.count("resume") == len(cycles) - 1 and lines.count("run") == 1
+    echoes = [line for line in lines if line.startswith("echo pattern: cycle")]
+    assert echoes == [f"echo pattern: cycle {k} of 64" for k in range(1, 65)]
+    assert lines[-1] == "echo pattern: cycle 64 of 64"
+    # a short run quits, so a resume never starts it over
+    assert lines.count("quit 1") == len(cycles)
+
+
+def test_run_by_cycle_of_one_cycle_runs_once():
+    lines = m.run_by_cycle([m.Cycle("idle")], m.Timing(), "one")
+    assert [line for line in lines if line in ("run", "resume")] == ["run"]
+    assert not any(line.startswith("stop") for line in lines)
+    assert lines[-1] == "echo one: cycle 1 of 1"
+
+
 class Recorder(search.Bench):
     def __init__(self):
         self.vdd = VDD

@@ -104,6 +104,11 @@ Two commands do all the set-up on a machine with the tools below:
     make sim     # the pattern at typical: checkerboard and inverse, 64 cycles at 200 MHz, code 15
     make test    # netlists, slice, every configuration through signoff, the rule script, then the project's own tests
 
+`make sim` runs for about half an hour on one core. While ngspice runs, it prints a line as the transient
+passes the end of each cycle (`pattern: cycle 12 of 64`, taken from the run's log), and it ends with the bench's
+figures (bits read right, Q changes during writes, precharge interlock margin), the rows they meet and the path of
+the waveform file `pattern.txt`.
+
 `make test` prints `signoff/pending`, the list of open items, before it starts. CI runs `.ci/run`, which installs
 pytest and calls `make test`. Runs outside CI have their own targets:
 
