@@ -42,6 +42,10 @@ class Timing:
     duty: float = 0.5
     hold_ns: float = HOLD_NS
     first_edge_ns: float = FIRST_EDGE_NS
+    # Input groups (cen, we, a, d) that move at their own time: hold[g] ns after each edge in place of hold_ns,
+    # and, where setup[g] is given, into the next cycle's value only setup[g] ns before its edge.
+    setup: dict = field(default_factory=dict)
+    hold: dict = field(default_factory=dict)
 
     def rise(self, k):
         return self.first_edge_ns + k * self.period_ns
@@ -122,21 +126,57 @@ def _levels(values, times, edge=EDGE_NS):
     return points
 
 
+INPUT_GROUPS = {"cen": ["CEN"], "we": ["WE"], "a": [f"A{i}" for i in range(4)], "d": [f"D{i}" for i in range(BITS)]}
+
+
+def input_levels(cycles):
+    """{pin: level in each cycle} for CEN, WE, A and D."""
+    levels = {"CEN": [int(c.op == "idle") for c in cycles], "WE": [int(c.op == "write") for c in cycles]}
+    for i in range(4):
+        levels[f"A{i}"] = [bit(c.address, i) for c in cycles]
+    for i in range(BITS):
+        levels[f"D{i}"] = [bit(c.data, i) if c.op == "write" else 0 for c in cycles]
+    return levels
+
+
+def input_moves(values, timing, group):
+    """(values, times) of one input pin of the group, for _levels. Cycle k's value stands from the hold time after
+    edge k - 1. With a setup for the group, the pin instead carries the complement of cycle k - 1's value from that
+    hold time and the complement of cycle k's value from halfway, and takes cycle k's value only its setup before
+    edge k, so every bit moves at both ends of the window."""
+    hold = timing.hold.get(group, timing.hold_ns)
+    setup = timing.setup.get(group)
+    out_values, out_times = [values[0]], [0.0]
+    for k in range(1, len(values)):
+        released = timing.rise(k - 1) + hold
+        if setup is None:
+            out_values.append(values[k])
+            out_times.append(released)
+            continue
+        taken = timing.rise(k) - setup
+        halfway = (released + taken) / 2
+        if not released + EDGE_NS < halfway < taken - EDGE_NS:
+            raise ValueError(f"{group}: hold {hold} ns and setup {setup} ns leave no room between edges {k - 1} and {k}")
+        out_values += [1 - values[k - 1], 1 - values[k], values[k]]
+        out_times += [released, halfway, taken]
+    return out_values, out_times
+
+
 def input_waves(cycles, timing, trim):
     """{pin: pwl points} for CLK, CEN, WE, A, D and TRIM."""
     n = len(cycles)
-    starts = [0.0] + [timing.rise(k - 1) + timing.hold_ns for k in range(1, n)]
     clock = [(0.0, "0")]
     for k in range(n):
         r, f = timing.rise(k), timing.fall(k)
         clock += [(r - EDGE_NS / 2, "0"), (r + EDGE_NS / 2, "{vdd}"), (f - EDGE_NS / 2, "{vdd}"), (f + EDGE_NS / 2, "0")]
     waves = {"CLK": clock}
-    waves["CEN"] = _levels([c.op == "idle" for c in cycles], starts)
-    waves["WE"] = _levels([c.op == "write" for c in cycles], starts)
-    for i in range(4):
-        waves[f"A{i}"] = _levels([bit(c.address, i) for c in cycles], starts)
-    for i in range(BITS):
-        waves[f"D{i}"] = _levels([bit(c.data, i) if c.op == "write" else 0 for c in cycles], starts)
+    unknown = (set(timing.setup) | set(timing.hold)) - set(INPUT_GROUPS)
+    if unknown:
+        raise ValueError(f"no input group {sorted(unknown)[0]}")
+    levels = input_levels(cycles)
+    for group, pins in INPUT_GROUPS.items():
+        for pin in pins:
+            waves[pin] = _levels(*input_moves(levels[pin], timing, group))
     # The trim moves only while the line is reset, well after the last read ended and before the next edge.
     codes = [trim if c.trim is None else c.trim for c in cycles]
     moves = [0.0] + [timing.rise(k) - TRIM_LEAD_NS for k in range(1, n)]
