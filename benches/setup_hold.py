@@ -36,8 +36,8 @@ LATCHED = {"cen": "xdut.xctl.cen_l", "we": "xdut.xctl.we_l"}
 INNER = ["xdut.xctl.open", "xdut.xctl.clkb", "xdut.wlen", "xdut.a_l0", "xdut.din0", "xdut.xdec.pl0", "xdut.xdec.ph0",
          "xdut.xdec.pl3", "xdut.xdec.ph3"]
 
-# The clock gate of a cycle whose CEN came late fires late. Up to GO_SLIP_S later than in the first cycle, whose
-# inputs stand from the start, counts as on time. The latched enables are looked at from LATCH_WINDOW_NS after
+# The clock gate of a cycle whose CEN came late fires late. Up to GO_SLIP_S later than the trial's earliest
+# clock gate counts as on time. The latched enables are looked at from LATCH_WINDOW_NS after
 # the edge before (post.LATCH_WINDOW_NS).
 GO_SLIP_S = 50e-12
 ENABLE_TIE_S = 10e-12
@@ -126,18 +126,19 @@ def judge(waves, vdd, timing, cycles, memory, q_start):
         elif failed is None and verdict[group] is True:
             verdict[group] = None
 
-    whole, before, reference = True, q_start, None
+    # The earliest clock gate of the trial stands for one with CEN in time.
+    delays = [m.crossing(waves[GO], vdd / 2, timing.rise(k) * 1e-9, timing.rise(k + 1) * 1e-9, rising=True)
+              for k in range(len(cycles))]
+    delays = [None if t is None else t - timing.rise(k) * 1e-9 for k, t in enumerate(delays)]
+    reference = min((d for d, c in zip(delays, cycles) if d is not None and c.op != "idle"), default=None)
+    whole, before = True, q_start
     for k, cycle in enumerate(cycles):
         start, stop = timing.rise(k) * 1e-9, timing.rise(k + 1) * 1e-9
-        go = m.crossing(waves[GO], vdd / 2, start, stop, rising=True)
+        delay = delays[k]
+        go = None if delay is None else start + delay
         busy = rises(waves[RBUSY], vdd, start, stop)
         wrote = rises(waves[WR], vdd, start, stop)
         peaks = [peak(waves[name], start, stop) for name in WORDLINES]
-        delay = None if go is None else go - start
-        if k == 0:
-            if delay is None and cycle.op != "idle":
-                raise RuntimeError("the clock gate did not fire in the first cycle, whose inputs stand from the start")
-            reference = delay
 
         # idle cycle
         if cycle.op == "idle":
@@ -149,7 +150,7 @@ def judge(waves, vdd, timing, cycles, memory, q_start):
 
         # access
         started = busy or wrote
-        late = delay is None or delay > reference + GO_SLIP_S
+        late = delay is None or reference is None or delay > reference + GO_SLIP_S
         others = max(p for w, p in enumerate(peaks) if w != cycle.address)
         wordlines = peaks[cycle.address] > vdd / 2 and others < WRONG_WORDLINE_V
         if cycle.op == "write":
