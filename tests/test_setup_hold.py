@@ -74,22 +74,23 @@ def step(t, before, after, end=20e-9):
 
 
 def trial_waves(timing, wrong_wordline=None, cell_bit_wrong=None, write_as_read=False, no_go_in_write=False,
-                q_wrong=False, go_late=0.0):
+                q_wrong=False, go_late=0.0, no_first_read=False):
     """A right trial, with the fault named by the argument."""
     cycles, memory = sh.trial_cycles(), sh.trial_memory()
     ns = lambda k, after: (timing.rise(k) + after) * 1e-9
     zero = ([0.0, 20e-9], [0.0, 0.0])
     waves = {name: zero for name in sh.WORDLINES}
-    goes = [pulse(ns(k, 0.1 + (go_late if k == 1 else 0)), ns(k, 2.5)) for k in range(3) if not (k == 1 and no_go_in_write)]
+    skipped = [1] if no_go_in_write else [0] if no_first_read else []
+    goes = [pulse(ns(k, 0.1 + (go_late if k == 1 else 0)), ns(k, 2.5)) for k in range(3) if k not in skipped]
     # latched enables: WE high for the write, CEN low throughout unless the write's CEN came late
     waves[sh.LATCHED["we"]] = pulse(ns(1, 0.2) if write_as_read else ns(0, 3.0), ns(1, 3.0))
     waves[sh.LATCHED["cen"]] = pulse(ns(0, 3.0), ns(1, 0.3)) if no_go_in_write else zero
     waves[sh.GO] = merge(*goes)
-    reads = [0, 2] + ([1] if write_as_read else [])
+    reads = ([] if no_first_read else [0]) + [2] + ([1] if write_as_read else [])
     waves[sh.RBUSY] = merge(*(pulse(ns(k, 0.1), ns(k, 3.8)) for k in reads))
     waves[sh.WR] = zero if write_as_read or no_go_in_write else pulse(ns(1, 0.3), ns(1, 2.5))
     for k, cycle in enumerate(cycles):
-        if k == 1 and no_go_in_write:
+        if k in skipped:
             continue
         waves[f"xdut.wl{cycle.address}"] = merge(waves[f"xdut.wl{cycle.address}"], pulse(ns(k, 0.4), ns(k, 3.0)))
     if wrong_wordline is not None:
@@ -103,6 +104,7 @@ def trial_waves(timing, wrong_wordline=None, cell_bit_wrong=None, write_as_read=
     q_start = m.inverse(sh.READ_DATA)
     last = memory[sh.READ_WORD] ^ (1 if q_wrong else 0)
     firsts = memory[sh.FIRST_WORD]
+    firsts = q_start if no_first_read else firsts
     middle = memory[sh.WRITE_WORD] if write_as_read else firsts
     for j in range(m.BITS):
         times, values = [0.0], [m.bit(q_start, j) * VDD]
@@ -138,6 +140,12 @@ def test_late_clock_gate_fails_cen_only_in_a_wrong_trial():
     assert verdict(timing, go_late=0.04) == (True, dict.fromkeys(sh.GROUPS, True))
     assert verdict(timing, go_late=0.2, cell_bit_wrong=1) == (False, {"cen": False, "we": True, "a": True, "d": None})
     assert verdict(timing, go_late=0.04, cell_bit_wrong=1) == (False, {"cen": True, "we": True, "a": True, "d": False})
+
+
+def test_hold_trial_whose_first_read_never_started_fails_cen():
+    # a hold trial moves the first cycle's inputs too; with no cycle before it, both enables take the blame
+    whole, groups = verdict(m.Timing(), no_first_read=True)
+    assert not whole and groups["cen"] is False and groups["we"] is False
 
 
 def test_wrong_read_without_a_cause_fails_every_group():
