@@ -47,11 +47,13 @@ LATCH_WINDOW_NS = 1.0
 # addressed one it counts as a wrong access.
 WRONG_WORDLINE_V = search.ACCESS_ON_V
 
-# Bisection brackets in ns, with 3 steps a resolution of 40 ps. Setup is searched at ss and hold at ff, where the
-# inputs of the hold trials take their value 1.5 ns before each edge.
-SETUP_BRACKET = (0.0, 0.32)
-HOLD_BRACKET = (-0.32, 0.0)
-STEPS = 3
+# Bisection brackets in ns. Setup is searched at ss in 4 trials of 75 ps, over a bracket that holds the slowest
+# input seen so far (0.8 ns) and has the 0.3 ns limit on its grid. Hold is searched at ff in 3 trials of 50 ps, with
+# its 0.1 ns limit on the grid too, and the inputs of the hold trials take their value 1.5 ns before each edge.
+SETUP_BRACKET = (0.0, 1.2)
+SETUP_STEPS = 4
+HOLD_BRACKET = (-0.2, 0.2)
+HOLD_STEPS = 3
 HOLD_TRIAL_SETUP_NS = 1.5
 
 
@@ -230,7 +232,7 @@ class Bench(search.Bench):
     def search(self, mode):
         low, high = SETUP_BRACKET if mode == "setup" else HOLD_BRACKET
         low, high = parameter("low", low), parameter("high", high)
-        steps = parameter("steps", STEPS, int)
+        steps = parameter("steps", SETUP_STEPS if mode == "setup" else HOLD_STEPS, int)
         began = time.monotonic()
         figures, always = bisect(lambda points: self.trial(mode, points), low, high, steps)
         for group in always:

@@ -207,3 +207,25 @@ def test_bisection_that_never_passes_fails_the_run():
         sh.bisect(thresholds_trial(thresholds, []), 0.0, 0.32, 3)
     with pytest.raises(ValueError):
         sh.bisect(thresholds_trial(thresholds, []), 0.32, 0.0, 3)
+
+
+def test_default_setup_bracket_decides_a_slow_input_and_lands_on_the_limit():
+    low, high = sh.SETUP_BRACKET
+    assert (high - low) / 2 ** sh.SETUP_STEPS <= 0.08
+    calls = []
+    thresholds = {"cen": 0.8, "we": 0.77, "a": 0.3, "d": 0.31}
+    figures, always = sh.bisect(thresholds_trial(thresholds, calls), low, high, sh.SETUP_STEPS)
+    assert len(calls) == sh.SETUP_STEPS
+    assert figures == pytest.approx({"cen": 0.825, "we": 0.825, "a": 0.3, "d": 0.375})
+    assert always == []
+
+
+def test_default_hold_bracket_reaches_the_limit():
+    low, high = sh.HOLD_BRACKET
+    thresholds = {"cen": 0.06, "we": -0.26, "a": 0.0, "d": 0.16}
+    with pytest.raises(SystemExit, match="d passed at no point"):
+        sh.bisect(thresholds_trial(thresholds, []), low, high, sh.HOLD_STEPS)
+    thresholds["d"] = 0.11
+    figures, always = sh.bisect(thresholds_trial(thresholds, []), low, high, sh.HOLD_STEPS)
+    assert figures == pytest.approx({"cen": 0.1, "we": -0.15, "a": 0.0, "d": 0.15})
+    assert always == ["we"]
