@@ -144,21 +144,26 @@ class Bench:
 
     # model parameters from transistor runs
 
-    def read_parameters(self, with_code0=False):
-        """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration.
-        Returns the ramp figures and, for each column and read, the time from SAE to Q with the split at SAE;
-        also prints code15_reads_right and, with code-0 reads, the R1 figure."""
+    def read_parameters(self):
+        """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration,
+        and at code 0 in the first polarity. Returns the ramp figures, SAE's time at codes 15 and 0 and, for each
+        column and code-15 read, the time from SAE to Q with the split at SAE; also prints code15_reads_right and
+        the R1 figure."""
         probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes()]
-        halves, sense, outputs, right = [], [], [], True
+        halves, sense, sense0, outputs, right = [], [], [], [], True
         for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
             memory = worst_case_memory(0, data)
             cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
-            if with_code0 and n == 0:
+            if n == 0:
                 cycles += [m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
             waves, timing = self.simulate(cycles, HIGHEST_CODE, memory, m.inverse(data), probes)
             right = right and all(read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))[:2])
-            if len(cycles) > 2:
+            if n == 0:
                 self.record_r1(waves, timing, reads=(2, 3))
+                for k in (2, 3):
+                    edge = timing.rise(k) * 1e-9
+                    sae = m.crossing(waves["xdut.sae"], self.vdd / 2, edge, timing.sample(k) * 1e-9, rising=True)
+                    sense0.append((sae - edge) * 1e9)
             for k, word in enumerate((0, 1)):
                 edge = timing.rise(k) * 1e-9
                 stop = timing.sample(k) * 1e-9
@@ -178,8 +183,7 @@ class Bench:
                         raise RuntimeError(f"column {j} did not drive Q in the code-15 read of word {word}")
                     outputs.append(((out - sae) * 1e9, split(sae)))
         print(f"code15_reads_right = {int(right)}")
-        if hasattr(self, "r1"):
-            print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
+        print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
         v_leak = statistics.mean(h["leak"] for h in halves)
         starts = []
         for h in halves:
@@ -187,7 +191,8 @@ class Bench:
             starts.append(-intercept / slope - v_leak / slope)
         t_wl = statistics.median(starts)
         r = [min(model.ramp_rate(h["points"], t_wl, v_leak) for h in halves if h["column"] == j) for j in range(m.BITS)]
-        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "outputs": outputs}
+        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "t_sae0": statistics.mean(sense0),
+                "outputs": outputs}
 
     def line_table(self):
         """SAE delay of the delay line with its load at every code, ns from START (benches/line.sp)."""
@@ -230,11 +235,11 @@ class Bench:
             raise RuntimeError(f"a driver's offset lies outside +-{span_v * 1e3:.0f} mV, so the bisection did not decide it")
         return [(a + b) / 2 for a, b in zip(low, high)]
 
-    def parameters(self, with_code0=False):
-        read = self.read_parameters(with_code0)
+    def parameters(self):
+        read = self.read_parameters()
         line = self.line_table()
         tau, _ = self.resolve()
-        t_sae = [read["t_sae15"] + line[c] - line[HIGHEST_CODE] for c in range(m.CODES)]
+        t_sae = sense_table(read["t_sae0"], read["t_sae15"], line)
         t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
         params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
                                   t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets(t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS, *self.offset_span()))
@@ -248,7 +253,7 @@ class Bench:
 
     # calibration on the model, checked on transistors
 
-    def calibrate(self, access=False, with_code0=False, check=True):
+    def calibrate(self, access=False, check=True):
         """The trim from daecol_cal on the model with this corner's parameters, then the transistor check of
         its failing code. A code given as the parameter trim (a recalibration run) is used as it is."""
         trim = given_trim()
@@ -256,7 +261,7 @@ class Bench:
             print(f"note: trim {trim} is given, so no calibration runs")
             print(f"trim = {trim}")
             return None, trim, None
-        params = self.parameters(with_code0)
+        params = self.parameters()
         params_file = self.folder / "model.params"
         params_file.write_text(params.text(f"daecol_model parameters, {self.context['corner']}, from this run's transistor reads"))
         result = model.run_model(params_file, self.folder, access=access)
@@ -304,7 +309,7 @@ class Bench:
     # benches
 
     def calibrated(self):
-        _, trim, result = self.calibrate(access=True, with_code0=True)
+        _, trim, result = self.calibrate(access=True)
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
@@ -381,6 +386,17 @@ class Bench:
         for j, offset in enumerate(offsets):
             print(f"offset_mv_{j} = {offset * 1e3:.2f}")
         print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")
+
+
+def sense_table(code0_ns, code15_ns, line):
+    """SAE's time from the clock edge at every code: the line deck's steps (line, ns from START), scaled to run
+    from the macro's own SAE at code 0 to its SAE at code 15. The macro's transient takes longer steps than the
+    line deck's, and its delays come out longer by a share that grows with the code (about 20 ps at code 15 at the
+    slow corners), so the deck's steps alone would put the low codes late."""
+    if not code15_ns > code0_ns or not line[-1] > line[0]:
+        raise ValueError("SAE at code 15 does not come after SAE at code 0")
+    scale = (code15_ns - code0_ns) / (line[-1] - line[0])
+    return [code0_ns + (delay - line[0]) * scale for delay in line]
 
 
 def frange(start, stop, step):

@@ -141,3 +141,19 @@ def test_read_margin_takes_the_offset_against_the_stored_bit():
     # a larger offset on a stronger column decides instead
     params.o[7] = 0.065
     assert params.read_margin(6) == pytest.approx(0.005 - 0.01, abs=1e-9)
+
+
+def test_sense_table_scales_the_line_between_the_macro_codes():
+    # line steps of 0.1 ns from 0.3 ns, macro SAE at 0.5 ns (code 0) and 2.3 ns (code 15): 0.12 ns a code
+    line = [0.3 + 0.1 * c for c in range(16)]
+    table = search.sense_table(0.5, 2.3, line)
+    assert table[0] == pytest.approx(0.5)
+    assert table[15] == pytest.approx(2.3)
+    assert table[5] == pytest.approx(0.5 + 5 * 0.12)
+    # a line that bends keeps its shape
+    bent = line[:8] + [x + 0.05 for x in line[8:]]
+    assert search.sense_table(0.5, 2.3, bent)[8] - search.sense_table(0.5, 2.3, bent)[7] == pytest.approx(0.15 * 1.8 / 1.55)
+    with pytest.raises(ValueError):
+        search.sense_table(2.3, 0.5, line)
+    with pytest.raises(ValueError):
+        search.sense_table(0.5, 2.3, list(reversed(line)))
