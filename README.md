@@ -118,6 +118,7 @@ pytest and calls `make test`. Runs outside CI have their own targets:
     make crossings   # each block's shortest bench at the crossings of the ranges (runs/crossings.toml)
     make recal       # calibrate at each end of supply and temperature, check at the opposite end (runs/recal.py)
     make estimate    # the block failure estimate from the last signoff run of the macro (runs/estimate.py)
+    make cputime     # core-minutes of the last signoff run of each configuration, by bench and corner (runs/cpu_time.py)
     make plots       # the datasheet's plots from the same run (runs/plots.py, needs matplotlib)
 
 The project needs ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module under
@@ -166,16 +167,19 @@ Each offset run is one read of a 4 ns cycle, and the resolve deck (four drivers 
 | Q[15:0] | out | Read data, held until the next read |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-CEN, WE, A and D must be stable from the setup time before a rising edge until 0.1 ns after it. They pass
-through latches that are open only while CLK is low and the previous access has ended, so an input may change
-right after the hold time even when a read outlives the clock's high phase.
+CEN, WE, A and D must be stable from 0.3 ns before a rising edge until 0.1 ns after it (measured 0.225 ns and
+0.05 ns, see Results). They pass through latches that are open only while CLK is low and the previous access has
+ended, so an input may change right after the hold time even when a read outlives the clock's high phase. The
+read-busy flop takes CEN and WE from the pins and samples them at the edge.
 
 ## How an access runs
 
 At the rising edge the clock gate turns the precharge off (PCH_B high). A write then raises WLEN and WR, the
 selected wordline follows WLEN by two gates (each row is a NAND3 of WLEN and the two static predecode lines), and
 the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices and a write stack of two NMOS (WR and the
-data) straight to VSS, while its latch, footed by WR, regenerates toward the same side. A read sets RBUSY, which
+data) straight to VSS, while its latch, footed by WR, regenerates toward the same side. The read-busy flop samples
+the NOR of the CEN and WE pins at the edge, so the enables need only that flop's setup, while the latched copies
+serve the clock gate and the write path. A read sets RBUSY, which
 holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts with the clock
 buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows SAEN through a
 taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch, its footer turns
@@ -234,17 +238,20 @@ the run fails. The benches then run at TRIM = f + 2.
 |---|---|
 | t_wl, r_i | The bitline split of the calibration's reads of words 0 and 1 at code 15, both polarities, fitted between 20 and 150 mV. r_i is the weakest of a column's four half-cells |
 | v_leak | The split against the data that the 15 opposite cells leave before the wordline opens the cell |
-| t_sae(c) | SAE 50% at code 15 in the same read, and the steps of the line bench's circuit (`benches/line.sp`) at the 16 codes |
+| t_sae(c) | SAE 50% at codes 0 and 15 in the macro (code-0 reads of words 0 and 1 ride along in the first polarity's run), with the steps of the line bench's circuit (`benches/line.sp`) scaled to run between the two |
 | tau | The driver alone at four splits (`benches/resolve.sp`) |
 | t_out | SAE to Q in the code-15 read, less the resolve term at the split measured there |
 | o_i | Each driver's flip point, bisected to 2.5 mV with its bitlines held near the precharge level by two sources placed last in the column of the same netlist, so every device keeps its mismatch draw |
 
-The offsets are measured at every corner, not only in mismatch samples. Until the output latch was balanced,
-every driver flipped at -6 to -11 mV in the macro (BL below BLB still read 1), while the driver alone averages
-0.1 mV. The reset assist of the output latch hung a gate on SA_Q that SA_QB lacked, and a dummy PMOS on SA_QB
-now matches it. Every calibration prints the mean of its 16 offsets (`offset_mean_mv`), which the own row
-offset_mean holds within 2 mV of zero at tt, ss and ff. Runs without mismatch start the bisection from +-20 mV,
-mismatch samples from +-40 mV. `signoff sim signoff/daecol.toml offsets --corner tt` runs the bisection alone.
+The offsets are measured at every corner, not only in mismatch samples, because the drawn driver flips at -6 to
+-11 mV in the macro (BL below BLB still reads 1) while the driver alone averages 0.1 mV. The cause is the output
+latch: its reset assist hangs a gate on SA_Q that SA_QB lacks. A dummy PMOS on SA_QB centred the offsets within
+1.25 mV at the five corners, but then the calibration's failing code lands on the foot of the bitline ramp, where
+the model's straight ramp is 20 to 50 mV off, and the model's code failed its check on transistors at four
+corners. The dummy is therefore not in the design, and the own row offset_mean (mean within 2 mV of zero at tt,
+ss and ff) stays listed as unmet. Every calibration prints `offset_mean_mv`. Runs without mismatch start the
+bisection from +-20 mV, mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt`
+runs the bisection alone.
 
 ## Layout
 
@@ -289,8 +296,8 @@ no node fails the run, because ngspice only warns about it.
 | `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` with its parameter file reader |
 | `flow/` | The stock OpenROAD flow's configuration and constraints for `daecol_cal` |
 | `layout/` | The slice script, the rule script and `plot.py`, which draws `doc/column_slice.png` from the slice's GDS (`make plot`) |
-| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, and the slice's own decks |
-| `runs/` | Crossings and recalibration runs outside CI, the area estimate, the block failure estimate (`estimate.py`) and the datasheet's plots (`plots.py`) |
+| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the setup and hold benches in `setup_hold.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, and the slice's own decks |
+| `runs/` | Crossings and recalibration runs outside CI, the area estimate, the block failure estimate (`estimate.py`), the core-minutes of a signoff run (`cpu_time.py`) and the datasheet's plots (`plots.py`) |
 | `signoff/` | The configurations of the macro and of the slice, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code, the model's parameters, the logic, the flow's parser, the estimate, the names, the rule script and the typed-out files, and the planted faults |
 | `doc/` | The datasheet and its plots, the design review table, the design failures met so far, the crossings and recalibration records, and the picture of the slice |

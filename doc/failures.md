@@ -263,24 +263,39 @@ SAE and its Q node never fell, so the measure failed and the split bench with it
 saved, so whether the driver resolved the wrong way or not at all is not known). The deck's splits now
 run from 50 to 400 mV, well past any offset seen.
 
-## Systematic offset of the driver in the macro
+## Systematic offset of the driver in the macro, and the model at the foot of the ramp
 
 Every driver flipped at -8.75 mV in the macro at tt (BL below BLB still read 1), with the schematic column and with
 the extracted one alike, while the driver alone averages 0.1 mV. The slice was not the cause. The output latch's
-reset assist M20 hangs a gate on SA_Q that SA_QB did not have, so the driver's SA_Q node was the heavier one. A
-dummy PMOS M21 (0.5u/0.13u, gate on SA_QB, source and drain on VDD) now balances it. A 0.6u dummy overshot to
-+1.6 mV, since M20 turns on with its drain off VDD and holds less gate charge than its size suggests. The offsets
-bench now reads -1.25 to +1.25 mV at the five corners (one bisection step either side of zero), and Q's edges
-moved by under 1 ps.
+reset assist M20 hangs a gate on SA_Q that SA_QB does not have, so the driver's SA_Q node is the heavier one. A
+dummy PMOS (0.5u/0.13u, gate on SA_QB, source and drain on VDD) balanced it: the offsets bench read -1.25 to
++1.25 mV at the five corners (one bisection step either side of zero), and Q's edges moved by under 1 ps. A 0.6u
+dummy overshot to +1.6 mV, since M20 turns on with its drain off VDD and holds less gate charge than its size
+suggests.
+
+With the offset centred, the calibrated bench failed its check at tt, ss, ff and sf: the transistors read every
+bit right at the model's failing code. The old offset had made stored-0 reads need about 9 mV, so the failing
+code sat well below the ramp. Without it the failing code is the last one whose SAE comes before the foot of the
+bitline ramp, and code 4 lands within 40 ps of the foot at every corner (the split at SAE 50% is 0.2 to 1.8 mV
+there, and the driver decides during SAE's rise, later still). The model's straight ramp, fitted between 20 and
+150 mV, starts 40 to 80 ps after the real foot, so it put code 4 at -25 to -68 mV and called it failing. A lower
+fit window alone does not help, because the ramp keeps bending up to 150 mV. The model needs a foot and the
+driver's decision delay before the dummy can go back in, so the design keeps the old latch and offset_mean stays
+listed.
 
 ## Input setup several times its estimate
 
 The datasheet gave an input setup of about 0.3 ns at ss, an estimate that no bench had tried, since every bench
-moved its inputs 0.1 ns after the edge. The setup bench found 0.80 ns at ss, cold and hot. A read after a write
-fails first on CEN and WE: the pin to the latched enable takes about 0.5 ns (the hold delay 120 to 190 ps and
-the input latch 250 to 390 ps), and the NOR into the read-busy flop must settle before that flop's clock, about
-80 ps after the edge. Widening every input latch and hold delay brought the setup to 0.60 ns but raised
-leakage_ff from 1.480 to 1.5725 uA against 1.5, and was reverted. A setup fix must pay for its leakage elsewhere.
+moved its inputs 0.1 ns after the edge. The setup bench found 0.72 ns at ss cold and 0.825 ns hot. A read after
+a write failed first on CEN and WE: each passed a hold delay (0.16 ns), an input latch (0.34 ns) and the NOR into
+the read-busy flop (0.13 ns), and that flop wants its D 0.15 to 0.2 ns before its clock. A failed too, since its
+latch, behind a hold delay, had not flipped when it closed, so a read of word 6 opened wl15.
+
+Widening every input latch and hold delay gave 0.60 ns but raised leakage_ff from 1.480 to 1.5725 uA against 1.5,
+and was reverted. Taking the hold delays out of CEN and WE alone, with a wider latch for the two, stopped at
+0.45 ns, because the latch still takes 0.23 ns before the NOR and the flop's setup. The read-busy flop now takes
+the NOR of the CEN and WE pins, no input latch has a hold delay ahead of it, and A passes the wider latch too.
+That gave 0.225 ns at ss, cold and hot, a hold of 0.05 ns at ff and 1.469 uA at ff.
 
 ## Simulator options and the delay line
 
@@ -290,3 +305,16 @@ more than anything else in the macro. Against a run at gear and reltol 1e-5, gea
 benches used until now, was 23 to 31 ps late at code 15 with the weakest split at f + 1 6.8 mV high. The
 trapezoidal rule at 1e-4 was closer than either on every figure, so the benches use it now. The line deck's
 maximum step of 20 ps stays: at 50 and 100 ps the SAE times moved by up to 50 ps from code to code.
+
+## Model's code at sf after the options change
+
+With the trapezoidal options the calibrated bench failed its check at sf: the model gave code 4, and the
+transistors failed at code 5 as well. The model's SAE table took SAE at code 15 from the macro and the steps
+between codes from the line deck. The line deck runs with a 20 ps maximum step and now lands within 2 ps of a
+reltol 1e-5 run, while the macro's transient, with its 0.1 ns maximum step, still puts SAE at code 15 about 20 ps
+late at the slow corners and nearly on time at code 0. The deck's steps hung from the macro's late code 15 put the
+low codes 20 to 30 ps late, and at sf that lifted the model's split at code 5 from below the driver's -8.75 mV
+offset to 11 mV above it. Under gear at 1e-4 both runs were late alike, which had hidden it. Every calibration now
+also reads words 0 and 1 at code 0 and scales the deck's steps to run from the macro's SAE at code 0 to its SAE at
+code 15. Recomputed from the failing run's waveforms, the model then gives code 5 at sf and keeps its code at the
+other four corners.
