@@ -102,7 +102,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - minor
      - offset_sigma is held at tt. The model's offsets are bisected inside the macro at each bench's own corner
        and sample (see S4). Runs without mismatch measure them too, because the drawn driver has a systematic
-       offset, which is now removed (V2); they still print at every corner.
+       offset (V2).
      - offset_sigma; split (model_agrees in every sample); model_access.
    * - R14
      - The first read of the inverse pass returned the same word as the last read, so Q did not move.
@@ -212,15 +212,17 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - V2
      - Every driver flipped at -6 to -11 mV in the macro while the driver alone averages 0.1 mV.
      - serious
-     - The output latch hung one gate more on SA_Q than on SA_QB (reset assist M20). A dummy PMOS on SA_QB
-       balances it.
-     - ``offset_mean_mv`` printed by every calibration, own row offset_mean at tt, ss and ff; the offsets bench
-       for single runs.
+     - The output latch hangs one gate more on SA_Q than on SA_QB (reset assist M20). A dummy PMOS on SA_QB
+       centred the offsets, but the model's straight ramp then missed the failing code at four corners, so the
+       dummy waits for a model that follows the foot of the ramp and the row stays listed.
+     - ``offset_mean_mv`` printed by every calibration, own row offset_mean at tt, ss and ff (pending); the
+       offsets bench for single runs.
    * - V3
      - The input setup was an estimate, and random reads and writes with 0.3 ns of setup at ss read wrong words.
      - serious
-     - The setup and hold bench bisects CEN, WE, A and D on a code-15 read, a write and a read. The setup is
-       0.80 ns at ss against the 0.3 ns budget and stays listed; hold meets its budget at ff.
+     - The setup and hold bench bisects CEN, WE, A and D on a code-15 read, a write and a read. It found 0.72 to
+       0.80 ns at ss, limited by the enables' path into the read-busy flop. The flop now takes CEN and WE from the
+       pins, the input latches lost their hold delays, and CEN, WE and A pass a wider latch, which gave 0.225 ns.
      - setup_ss, setup_ss_hot, hold_ff; ``tests/test_setup_hold.py``.
    * - V4
      - Most of the model's file parsed its parameter file, so the model did not read like its equations.
@@ -230,8 +232,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
    * - V5
      - trim_step_hot stood 1.6 mV over its limit, and the model's failing code at sf on less than 1 mV.
      - minor
-     - Both are printed with their margin after the options change. The offset repair moved the sf decision away
-       from the driver's offset.
+     - Both are printed with their margin after the options change, from the clean-clone CI (README, Results).
      - ``model_fail_margin_mv`` and ``model_pass_margin_mv`` of every calibration; trim_step_hot; the README's
        margins.
    * - V6

@@ -168,10 +168,10 @@ compile it from the root or give the root as an include directory (`iverilog -g2
 | t_out | ns | 0.466 | SAE to Q, less the resolve term |
 | o_i | mV | -6.25 in every column | The driver's flip point in the macro |
 
-The benches measure o_i in the macro at every corner and not only in mismatch samples. Before the output latch
-was balanced the drawn driver flipped at -6 to -11 mV in the macro (BL below BLB still read 1), a systematic
-offset that the driver alone does not show. The 16 offsets now lie within one bisection step (1.25 mV) of zero
-at the five corners.
+The benches measure o_i in the macro at every corner and not only in mismatch samples, because the drawn driver
+flips at -6 to -11 mV in the macro (BL below BLB still reads 1), a systematic offset that the driver alone does not
+show. It comes from the output latch, whose reset assist loads SA_Q with one gate more than SA_QB. Balancing it is
+held back until the model follows the foot of the bitline ramp (see "Block failure probability").
 
 The model's access time is held within 10% of the transistors' at every corner (row model_access), and its
 failing code is the transistors' at every corner and in every mismatch sample of the split bench (the benches
