@@ -60,9 +60,8 @@ each Q loaded by one sg13g2 gate input and 5 fF of wire.
 ## Access cycle
 
 CEN, WE, A and D pass through latches that are open while CLK is low and the previous access has ended, so the
-address is decoded before the rising edge and nothing launched by the edge races the enables. The read-busy flop
-takes CEN and WE straight from the pins and samples them at the edge. At the rising edge the clock gate turns the
-precharge off (PCH_B high).
+address is decoded before the rising edge and nothing launched by the edge races the enables. At the rising edge
+the clock gate turns the precharge off (PCH_B high).
 
 In a write, WLEN and WR rise, the selected wordline follows, and the driver pulls BL (D = 0) or BLB (D = 1) low
 through its access devices and a write stack straight to VSS. Its latch regenerates toward the same side. The
@@ -81,17 +80,14 @@ and code 15 fits the 5 ns cycle at the slow corner.
 | Parameter | Value | Condition | Row | Source |
 |---|---|---|---|---|
 | Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, CI run |
-| Input setup to CLK rising | 0.225 ns (cold and hot), 0.3 ns max | ss, 1.08 V, after a code-15 read | setup_ss, setup_ss_hot | extracted, own runs of 6be8e99 |
-| Input hold after CLK rising | 0.05 ns, 0.1 ns max | ff, 1.32 V | hold_ff | extracted, own run of 6be8e99 |
+| Input setup to CLK rising | about 0.3 ns | ss | none, a design estimate | not verified |
+| Input hold after CLK rising | 0.1 ns | every corner | func_tt, func_corners (every macro bench applies its inputs 0.1 ns after the edge) | extracted, CI run |
 | Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
 | Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
 | Write time, wordline 50% to the cell's nodes crossing | 0.266 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
 
-The setup and hold benches run a code-15 read, a write and a read of a word that changes every bit of Q, with
-each input group (CEN, WE, A, D) moving at its own point, and bisect the groups together: setup from 0 to 1.2 ns
-in steps of 75 ps, hold from -0.2 to 0.2 ns in steps of 50 ps. The setup figure is that of CEN and WE, whose
-read-busy flop wants its D 0.15 to 0.2 ns before its clock at ss. A and D came in at 0.15 ns. The hold figure is
-again that of CEN and WE (A and D 0 ns).
+No bench applies an input later than 0.1 ns after the previous edge, so the setup time is the predecode time
+that the design was budgeted for and has not been measured.
 
 ## Trim and calibration
 
