@@ -203,10 +203,11 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - CI ran 66.8 to 74 minutes on 8 cores (about 560 core-minutes), so on a machine of 2 cores it would pass the
        120-minute limit and nothing could land.
      - serious
-     - Simulator options chosen against a reltol 1e-5 reference (trapezoidal at 1e-4, 0.69 of the CPU), offset
-       runs that stop once Q has settled and start from a narrower span without mismatch, and the access figures
-       printed by calibrated too, so that the access bench's runs at the five corners can go once its rows move.
-       The 150 core-minute budget is still missed and stays listed.
+     - Simulator options measured against a reltol 1e-5 reference. The trapezoidal rule at 1e-4 came nearer it on
+       0.69 of the CPU, but flipped a marginal read at f + 1 in a mismatch sample, so gear stays. Offset runs stop
+       once Q has settled and start from a narrower span without mismatch, and calibrated prints the access
+       figures too, so that the access bench's runs at the five corners can go once its rows move. The 150
+       core-minute budget is still missed and stays listed.
      - The README's table of core-minutes by bench from the clean-clone CI (``make cputime``,
        ``runs/cpu_time.py``); ``ci_time`` in the pending list.
    * - V2
@@ -221,8 +222,9 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - The input setup was an estimate, and random reads and writes with 0.3 ns of setup at ss read wrong words.
      - serious
      - The setup and hold bench bisects CEN, WE, A and D on a code-15 read, a write and a read. It found 0.72 to
-       0.80 ns at ss, limited by the enables' path into the read-busy flop. The flop now takes CEN and WE from the
-       pins, the input latches lost their hold delays, and CEN, WE and A pass a wider latch, which gave 0.225 ns.
+       0.80 ns at ss, limited by the enables' path into the read-busy flop. Taking CEN and WE from the pins into
+       that flop gave 0.225 ns, but a marginal read in a mismatch sample then failed the model's check, so it
+       is out and both setup rows stay listed after three attempts.
      - setup_ss, setup_ss_hot, hold_ff; ``tests/test_setup_hold.py``.
    * - V4
      - Most of the model's file parsed its parameter file, so the model did not read like its equations.

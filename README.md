@@ -30,13 +30,13 @@ level above them is SPICE.
 
 ## Results
 
-Every figure below comes from one run, `CI, clean clone of commit aae9599, 2026-12-25` (the `.ci/run` of this
+Every figure below comes from one run, `CI, clean clone of commit aae9599, 2026-12-25` (the `.ci/run` of that
 checkout with an empty HOME), with the column as the drawn slice extracted with capacitance only in all 16
-columns ("extracted") and the control block, decoder and delay line as schematic. The driver alone (offset) and
-the delay line with its load (line) are schematic. The model's figures come from `daecol_model` in Icarus with
-terms measured in the same run ("model"), and the logic's from `daecol_cal` in Icarus and through the stock
-OpenROAD flow. That run ended in `SIGNOFF PASS` for both configurations, and the project's tests (167) passed in
-the same clone. Where a row runs at several corners or samples, the figure is the worst, with the range.
+columns ("extracted") and the control block, decoder and delay line as schematic, unless a row names another run.
+The driver alone (offset) and the delay line with its load (line) are schematic. The model's figures come from
+`daecol_model` in Icarus with terms measured in the same run ("model"), and the logic's from `daecol_cal` in
+Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF PASS` for both configurations. The
+circuits of this checkout are those of that run; the benches have changed since (see "This session's runs"). Where a row runs at several corners or samples, the figure is the worst, with the range.
 signoff's `spec/values.csv` labels the macro rows "schematic" in its netlist column, although the column in those
 runs is the extracted slice (the benches preset and probe its flat net names, which the schematic does not have).
 
@@ -66,9 +66,21 @@ runs is the extracted slice (the benches preset and probe its flat net names, wh
 In every calibrated, access and split run the transistors failed the calibration's reads at the model's code and
 passed them one code higher. The access times beside the model's (ns, transistors then model, at the calibrated
 code): tt 1.5136 and 1.5160, ss 2.3777 and 2.3760, ss at 85 C 2.4148 and 2.4210, ff 1.1551 and 1.1680, sf
-1.9903 and 1.9930, fs 1.9511 and 1.9530. trim_step_hot keeps 1.6 mV of margin in its worst sample. At sf the
-model's failing code rests on a margin under 1 mV (see `doc/failures.md`, "Model's failing code against the
-transistors at sf").
+1.9903 and 1.9930, fs 1.9511 and 1.9530.
+
+### This session's runs
+
+The clean-clone CI of commit aebb482 (gear at reltol 1e-4, the model's SAE table scaled between the macro's codes
+0 and 15, and the setup repair in the control block) gave, before this session ended: func_corners 512 bits at
+every corner, access at ss 2.376 ns cold and 2.415 ns hot, model_error_pct 0.23 to 0.90% (calibrated bench at the
+five corners, from its pattern reads), split_ss 152.4 mV, split_ss_hot 134.1 mV, trim_step 114.4 mV and
+trim_step_hot 100.7 mV (8 samples each), so trim_step_hot now stands 20.7 mV over its limit. At sf the model's
+split at its failing code 5 stands 5.15 mV short of the driver's offset and 83.9 mV past it at code 6 (under 1 mV
+before). The model's code agreed with the transistors at the five corners and in 15 of the 16 split samples.
+In sample 6 at ss, 85 C the transistors read word 1 wrong at f + 1 (columns 13 and 15, 30 to 36 mV at SAE), a
+read that passed in the CI of aae9599 on the same options, so the setup repair (the read-busy flop on the CEN
+and WE pins) was taken out again and the setup rows stay listed. This checkout, with the control block of
+aae9599, was not run through CI in full before the session ended.
 
 The project's own rows, from the design review (`doc/design_review.rst`):
 
@@ -89,6 +101,10 @@ The project's own rows, from the design review (`doc/design_review.rst`):
 | read_wordline_end | 77.5 ps (25.5 to 77.5) | at most 150 | five corners, calibrated code | extracted | yes |
 | read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
 | sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
+| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff, CI of aebb482 | extracted | no, listed |
+| setup_ss | 0.80 ns (CEN and WE; A 0.64, D 0.32) | at most 0.3 | ss, -20 C, after a code-15 read, own run, 160 ps steps | extracted | no, listed |
+| setup_ss_hot | 0.80 ns (CEN and WE; A 0.64, D 0.48) | at most 0.3 | ss, 85 C, own run, 160 ps steps | extracted | no, listed |
+| hold_ff | 0.00 ns | at most 0.1 | ff, 1.32 V, 85 C, own run, 80 ps steps | extracted | yes |
 
 Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
 one code of back-off in the calibration logic, a bitline via left out of the slice) are all caught; the slice
@@ -131,28 +147,81 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 ## CPU time
 
-The whole `.ci/run` of the run above took 66.8 minutes (4006 s) on 8 cores with eight runs at a time, each run
-one ngspice thread, against the specification's aim of 30 minutes, which stays listed as `ci_time`. The signoff
-run of the macro spent 3777 s in its rows and 205 s in the planted faults, and the slice's configuration took
-under half a minute. A 5 ns cycle of the whole macro costs about 30 to 40 s on the extracted slice. Before the
-model, clean-clone runs of the same circuits took 52.7 and 58.2 minutes; the model's parameters (a code-15 read
-in both polarities, the line and resolve decks, five offset runs) and the check of f and f + 1 cost more than the
-transistor search that they replace.
+CI aims at 30 minutes on 8 cores, and the budget in core-minutes (the sum of every run's time in `signoff run`)
+is 150 for `signoff/daecol.toml`, so that a machine with 2 cores stays near 120 minutes. Neither is met, and
+`ci_time` stays listed. The clean-clone CI of commit aebb482 had not ended when this session did. Its finished
+runs of the macro's configuration summed to 508 core-minutes by the time its planted faults and the setup and
+hold benches ran (each run folder's first and last file, as `make cputime` and `runs/cpu_time.py` count them),
+against about 560 in the review's CI of 2780067; `.ci/run` of aae9599 took 66.8 minutes on 8 cores.
 
-| Bench | Cycles a run | Runs in CI | Minutes a run |
+| Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| pattern | 64 | 1 (tt) | about 28 |
-| calibrated | model parameters (6 cycles with the code-0 reads), five offset runs, check (8), pattern (64) | 5 corners | about 35 |
-| access | model parameters (4), five offset runs, check (8), then 7 cycles | 6 | about 12 |
-| split | model parameters (4), five offset runs, word 0 with the check (2 x 5), word 15 (2 x 2) | 16 (8 samples at ss, cold and hot) | about 11 |
-| line | one 90 ns transient, line, 16 drivers and one column | 6, and 5 more for the planted fault; also inside every command bench run | 1.5 |
-| write in mismatch (write_mismatch) | one write of each polarity in every column | 16 (8 samples at ss and at sf) | about 2 |
-| offset, write, late, power, leakage | as before | | under 4 |
-| cal_bench, cal_reset | Icarus, no transistors | 1 each | under 0.1 |
-| cal_flow | the stock OpenROAD flow on 2 threads | 1 | about 2 |
-| slice (signoff/column.toml) | two writes and reads of one cell | 3 corners | under 0.2 |
+| split | 16 | 202.7 | 13.3 |
+| calibrated | 5 | 177.3 | 38.0 |
+| access | 6 | 71.5 | 13.5 |
+| pattern | 1 | 28.3 | 28.3 |
+| write | 18 | 16.6 | 1.0 |
+| power, late, line, leakage, offset (40), cal_flow, cal_bench, cal_reset | 51 | 12.0 | 3.9 |
+| setup, hold, planted faults | 7 | not finished | |
 
-Each offset run is one read of a 4 ns cycle, and the resolve deck (four drivers alone) takes seconds.
+A 5 ns cycle of the whole macro costs about 30 to 40 s of one core. The pattern's 64 cycles at the five
+calibrated corners and at tt are 384 cycles, about 190 core-minutes, more than the whole budget, and every
+calibration (27 in CI: 5 calibrated, 6 access and 16 split runs) adds its parameter reads, line and resolve decks
+and offset runs before its own cycles. What each lever gave, in simulated time and, as an estimate at about 7 s
+of one core a simulated ns of the macro, in core-minutes:
+
+| Lever | Change | Core-minutes |
+|---|---|---|
+| Simulator options | measured below; the trapezoidal rule would take 0.69 of the CPU, but flipped a read in mismatch sample 6, so gear stays | none kept |
+| Offset runs | each stops 1 ns after SAE at code 8 instead of after a 4 ns cycle: 4.2 ns instead of 5 ns at ss, 3.0 ns at ff, five runs in each of 27 calibrations | about -15 |
+| Offset span without mismatch | four halvings from +-20 mV instead of five from +-40 mV, to the same 2.5 mV, in the 11 calibrations at nominal corners | about -5 |
+| Code-0 reads in every calibration | two more cycles in the access and split runs (calibrated had them), for the model's SAE table | about +25 |
+| Setup and hold benches | new rows, three runs of 9 to 12 cycles | about +13 |
+
+The access bench repeats at tt, ss, ff, sf and fs the calibration that the calibrated bench runs at the same
+corner and seed, for 7 cycles of reads that the calibrated pattern already makes. Benches share no results, and
+the rows model_access, access_ss and access_ss_hot are locked to the access bench's figures, so calibrated now
+prints the same figures from its 32 pattern reads (in the CI of aebb482 at ss, 2.3875 ns against the access
+bench's 2.3762, and model errors of 0.90% against 0.43%). Moving model_access to calibrated.model_error_pct would
+leave the access bench at ss, cold and hot, and save four runs of about 12 core-minutes.
+
+`make sim` (the 64-cycle pattern at tt) took 28.3 minutes of one core in the CI of aebb482, and 33 minutes
+wall (1997 s of CPU) on a shared machine by hand.
+
+### Simulator options
+
+The options were chosen by what they do to the figures that rows read, not by speed alone. One probe deck (not
+committed) ran the macro for 8 cycles at ss and at sf on the extracted slice: reads of words 0 and 1 at code 15,
+a write, reads at f + 1 and at f (the calibration's decisive pair, f = 4 at ss and 5 at sf) and a read at code 15.
+Each option set is compared with the same deck at `method=gear reltol=1e-5`. CPU seconds are the ngspice run's
+own (`getrusage` of the child). Runs marked "wall" were timed by the clock only while other jobs shared the
+machine (load 5 to 9 on 8 cores), so those times are rough.
+
+| Options | Seconds (8 cycles, ss) | Points | SAE, code 15 | SAE, f + 1 | Last Q, code 15 | Weakest split at f + 1 | SAE 10-90%, worst |
+|---|---|---|---|---|---|---|---|
+| gear, reltol 1e-5 (reference) | 577 wall | 5340 | 3002.9 ps | 1744.3 ps | 3479.2 ps | 58.47 mV | 116.1 ps |
+| gear, 1e-4 (kept) | 245.8 CPU | 2241 | +29.3 | +13.2 | +30.9 | +6.89 | +1.9 |
+| trap, 1e-4, abstol 1e-10, vntol 1e-5 | 170.4 CPU | 1549 | +23.2 | +3.9 | +25.4 | +1.98 | +2.2 |
+| trap, 1e-4 | 223.5 wall | 1551 | +23.2 | +4.4 | +25.4 | +2.52 | +2.5 |
+| trap, 2e-4 | 151.9 wall | 1147 | +66.3 | +18.3 | +69.5 | +12.19 | +4.0 |
+| trap, 5e-4 | 149.6 wall | 799 | +222.0 | +59.4 | +217.8 | +23.77 | +15.4 |
+| trap, 1e-3 | 130.2 wall | 671 | +271.7 | +111.3 | +302.0 | +62.83 | +46.7 |
+| gear, 1e-4, abstol 1e-10, vntol 1e-5 | 305.0 wall | 2245 | +29.3 | +13.2 | +30.8 | +7.37 | +1.9 |
+| gear, 5e-4 | 129.5 wall | 1126 | +118.3 | +52.6 | +123.1 | +25.63 | +10.2 |
+| gear, 1e-3, trtol 1 | 198.1 wall | 1911 | +43.6 | +17.7 | +45.1 | +8.27 | +2.9 |
+| gear, 1e-3, trtol 3 | 133.2 wall | 1189 | +107.0 | +43.2 | +113.2 | +12.73 | +8.0 |
+| gear, 1e-3 | 107.2 CPU | 846 | +174.3 | +70.3 | +189.2 | +0.51 | +24.0 |
+
+At sf the trapezoidal set stayed as near the reference as gear at 1e-4 or nearer (SAE at code 15 19 ps late
+against 23, the weakest split at f + 1 5.1 mV high against 5.4, at f within 0.3 mV against 1.8), on 1648 points
+against 2323, and the delay line's deck with its 20 ps maximum step landed within 2 ps of the reference at every
+code (gear 26 ps at code 15). The benches therefore ran on it, and in the clean-clone CI of commit 2ff96e3
+(stopped once its split runs had ended) mismatch sample 6 at ss, cold and hot, read column 13 wrong at f + 1, a
+read that gear passes (`doc/failures.md`, "Simulator
+options and the delay line"). A read that one integration rule passes and another fails has no margin, and the
+model showed about 20 mV there, so the benches stay on gear at 1e-4 until the model follows the bitline at SAE better.
+gear at 1e-3 halves the CPU again, but stretches every delay by 3 to 6%, and at sf it turns one of the two reads at
+f from failing to passing.
 
 ## Ports
 
@@ -167,19 +236,17 @@ Each offset run is one read of a 4 ns cycle, and the resolve deck (four drivers 
 | Q[15:0] | out | Read data, held until the next read |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-CEN, WE, A and D must be stable from 0.3 ns before a rising edge until 0.1 ns after it (measured 0.225 ns and
-0.05 ns, see Results). They pass through latches that are open only while CLK is low and the previous access has
-ended, so an input may change right after the hold time even when a read outlives the clock's high phase. The
-read-busy flop takes CEN and WE from the pins and samples them at the edge.
+CEN, WE, A and D must be stable from 0.8 ns before a rising edge until 0.1 ns after it at ss (measured 0.80 ns and
+0.00 ns at ff; the budget of 0.3 ns setup is missed and listed). They pass through latches that are open only while
+CLK is low and the previous access has ended, so an input may change right after the hold time even when a read
+outlives the clock's high phase.
 
 ## How an access runs
 
 At the rising edge the clock gate turns the precharge off (PCH_B high). A write then raises WLEN and WR, the
 selected wordline follows WLEN by two gates (each row is a NAND3 of WLEN and the two static predecode lines), and
 the driver pulls BL (D = 0) or BLB (D = 1) low through its access devices and a write stack of two NMOS (WR and the
-data) straight to VSS, while its latch, footed by WR, regenerates toward the same side. The read-busy flop samples
-the NOR of the CEN and WE pins at the edge, so the enables need only that flop's setup, while the latched copies
-serve the clock gate and the write path. A read sets RBUSY, which
+data) straight to VSS, while its latch, footed by WR, regenerates toward the same side. A read sets RBUSY, which
 holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts with the clock
 buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows SAEN through a
 taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch, its footer turns
