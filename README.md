@@ -102,7 +102,7 @@ The project's own rows, from the design review (`doc/design_review.rst`):
 | read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
 | sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
 | offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff, CI of aebb482 | extracted | no, listed |
-| setup_ss | 0.80 ns (CEN and WE; A 0.64, D 0.32) | at most 0.3 | ss, -20 C, after a code-15 read, own run, 160 ps steps | extracted | no, listed |
+| setup_ss | 0.75 ns (CEN; WE 0.75, A 0.60, D 0.30) | at most 0.3 | ss, -20 C, after a code-15 read, own run of 0cff67d, 75 ps steps | extracted | no, listed |
 | setup_ss_hot | 0.80 ns (CEN and WE; A 0.64, D 0.48) | at most 0.3 | ss, 85 C, own run, 160 ps steps | extracted | no, listed |
 | hold_ff | 0.00 ns | at most 0.1 | ff, 1.32 V, 85 C, own run, 80 ps steps | extracted | yes |
 
@@ -236,8 +236,8 @@ f from failing to passing.
 | Q[15:0] | out | Read data, held until the next read |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-CEN, WE, A and D must be stable from 0.8 ns before a rising edge until 0.1 ns after it at ss (measured 0.80 ns and
-0.00 ns at ff; the budget of 0.3 ns setup is missed and listed). They pass through latches that are open only while
+CEN, WE, A and D must be stable from 0.8 ns before a rising edge until 0.1 ns after it at ss (measured 0.75 ns cold
+and 0.80 ns hot, hold 0.00 ns at ff; the budget of 0.3 ns setup is missed and listed). They pass through latches that are open only while
 CLK is low and the previous access has ended, so an input may change right after the hold time even when a read
 outlives the clock's high phase.
 

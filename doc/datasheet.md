@@ -80,7 +80,7 @@ and code 15 fits the 5 ns cycle at the slow corner.
 | Parameter | Value | Condition | Row | Source |
 |---|---|---|---|---|
 | Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, CI run |
-| Input setup to CLK rising | 0.80 ns (CEN, WE; A 0.64, D 0.32 cold, 0.48 hot), 0.3 ns budget missed | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot (listed) | extracted, own runs of the setup bench, 160 ps steps |
+| Input setup to CLK rising | 0.75 ns cold (CEN, WE; A 0.60, D 0.30; 75 ps steps), 0.80 ns hot (160 ps steps), 0.3 ns budget missed | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot (listed) | extracted, own runs of the setup bench |
 | Input hold after CLK rising | 0.00 ns (A -0.08), 0.1 ns max | ff | hold_ff | extracted, own run of the hold bench, 80 ps steps |
 | Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
 | Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
