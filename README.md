@@ -149,20 +149,24 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 CI aims at 30 minutes on 8 cores, and the budget in core-minutes (the sum of every run's time in `signoff run`)
 is 150 for `signoff/daecol.toml`, so that a machine with 2 cores stays near 120 minutes. Neither is met, and
-`ci_time` stays listed. The clean-clone CI of commit aebb482 had not ended when this session did. Its finished
-runs of the macro's configuration summed to 508 core-minutes by the time its planted faults and the setup and
-hold benches ran (each run folder's first and last file, as `make cputime` and `runs/cpu_time.py` count them),
-against about 560 in the review's CI of 2780067; `.ci/run` of aae9599 took 66.8 minutes on 8 cores.
+`ci_time` stays listed. The clean-clone CI of commit aebb482 took 75.2 minutes (4509 s) on 8 cores and ended
+in `SIGNOFF OPEN` for the macro (only offset_mean, which is listed, failed) and `SIGNOFF PASS` for the slice, with
+196 tests passed. Its runs of the macro's configuration sum to 545 core-minutes (`make cputime`,
+`runs/cpu_time.py`, from each run folder's first and last file), against about 560 in the review's CI of 2780067.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
 | split | 16 | 202.7 | 13.3 |
 | calibrated | 5 | 177.3 | 38.0 |
-| access | 6 | 71.5 | 13.5 |
+| access | 6 | 77.9 | 14.0 |
 | pattern | 1 | 28.3 | 28.3 |
 | write | 18 | 16.6 | 1.0 |
-| power, late, line, leakage, offset (40), cal_flow, cal_bench, cal_reset | 51 | 12.0 | 3.9 |
-| setup, hold, planted faults | 7 | not finished | |
+| setup | 2 | 12.1 | 6.4 |
+| line | 6 | 9.2 | 1.7 |
+| planted faults (trim bits, DIN swap, back-off) | 3 | 7.6 | 6.7 |
+| hold | 1 | 4.7 | 4.7 |
+| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset | 46 | 8.8 | 3.9 |
+| all | 104 | 545.4 | |
 
 A 5 ns cycle of the whole macro costs about 30 to 40 s of one core. The pattern's 64 cycles at the five
 calibrated corners and at tt are 384 cycles, about 190 core-minutes, more than the whole budget, and every
@@ -176,7 +180,7 @@ of one core a simulated ns of the macro, in core-minutes:
 | Offset runs | each stops 1 ns after SAE at code 8 instead of after a 4 ns cycle: 4.2 ns instead of 5 ns at ss, 3.0 ns at ff, five runs in each of 27 calibrations | about -15 |
 | Offset span without mismatch | four halvings from +-20 mV instead of five from +-40 mV, to the same 2.5 mV, in the 11 calibrations at nominal corners | about -5 |
 | Code-0 reads in every calibration | two more cycles in the access and split runs (calibrated had them), for the model's SAE table | about +25 |
-| Setup and hold benches | new rows, three runs of 9 to 12 cycles | about +13 |
+| Setup and hold benches | new rows, three runs of 9 to 12 cycles | +16.8 |
 
 The access bench repeats at tt, ss, ff, sf and fs the calibration that the calibrated bench runs at the same
 corner and seed, for 7 cycles of reads that the calibrated pattern already makes. Benches share no results, and
@@ -299,7 +303,8 @@ and Q moves at t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out. It 
 The command benches (calibrated, access, split) measure the terms at their own corner and seed, write them to
 `model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code on
 transistors: the calibration's reads must fail at f and pass at f + 1 in both polarities (`model_agrees`), or
-the run fails. The benches then run at TRIM = f + 2.
+the bench prints `model_agrees = 0`. The command benches do not yet fail the run on it (their `main` never calls
+`Bench.finish`, found in this session and listed in `doc/failures.md`). The benches then run at TRIM = f + 2.
 
 | Term | Taken from |
 |---|---|

@@ -328,3 +328,11 @@ also reads words 0 and 1 at code 0 and scales the deck's steps to run from the m
 code 15. Recomputed from the failing run's waveforms, the model then gives code 5 at sf and keeps its code at the
 other four corners. Back on gear the scaled table stays, and the sf check passes with 5.2 mV between the model's
 split and the offset at code 5 (access bench at sf, own run), where it had under 1 mV before.
+
+## The model's check never failed a run
+
+The command benches print `model_agrees`, and `Bench.finish` raises when it is 0, but `main` in
+`benches/search.py` never calls `finish`, so a disagreement between the model's code and the transistors left the
+run passing. The clean-clone CI of aebb482 ended in `SIGNOFF OPEN` with split sample 6 at ss, 85 C printing
+`model_agrees = 0`. Found at the end of this session and not mended yet: calling `finish` from `main` must come
+with a clean-clone CI that shows every calibration agreeing, which this session had no time left for.
