@@ -254,7 +254,7 @@ The design review's own rows:
 | sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
 | offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff, CI of aebb482 | extracted | no, listed |
 | setup_ss | 0.75 ns (CEN; WE 0.75, A 0.60, D 0.30) | at most 0.3 | ss, -20 C, after a code-15 read, own run of 0cff67d, 75 ps steps | extracted | no, listed |
-| setup_ss_hot | 0.80 ns (CEN and WE; A 0.64, D 0.48) | at most 0.3 | ss, 85 C, own run, 160 ps steps | extracted | no, listed |
+| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, own run of 0cff67d, 75 ps steps | extracted | no, listed |
 | hold_ff | 0.00 ns | at most 0.1 | ff, 1.32 V, 85 C, own run, 80 ps steps | extracted | yes |
 
 Every row above met its limit except offset_mean, which stays listed (see "Real-number model"), and access_ss,
