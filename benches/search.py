@@ -36,7 +36,7 @@ RAMP_STEP_S = 2e-12
 OFFSET_COMMON_DROP_V = 0.02
 
 # Offsets are bisected to 2.5 mV. A mismatch sample starts from +-40 mV; a run without mismatch, whose offsets sit
-# within a step of zero since the output latch was balanced, starts from +-20 mV and saves a run.
+# at -6 to -11 mV (the output latch's systematic offset), starts from +-20 mV and saves a run.
 OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
 NOMINAL_OFFSET_RANGE_V = 0.02
@@ -128,7 +128,8 @@ class Bench:
     def record_r1(self, waves, timing, reads=(0, 1)):
         """Time from SAE to the wordline reaching ACCESS_ON_V at code 0, reads of words 0 and 1 in turn. A
         wordline that never gets there before SAE falls again counts from the fall, since the cell was never
-        opened during the read."""
+        opened during the read. Returns SAE's time from the clock edge in each read, ns."""
+        senses = []
         for word, k in enumerate(reads):
             start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
             sense = m.crossing(waves["xdut.sae"], self.vdd / 2, start, stop, rising=True)
@@ -141,6 +142,8 @@ class Bench:
                 raise RuntimeError(f"the code-0 read {k} neither opened its wordline nor ended")
             margin = (opened - sense) * 1e12
             self.r1 = min(margin, getattr(self, "r1", margin))
+            senses.append((sense - start) * 1e9)
+        return senses
 
     # model parameters from transistor runs
 
@@ -150,7 +153,7 @@ class Bench:
         column and code-15 read, the time from SAE to Q with the split at SAE; also prints code15_reads_right and
         the R1 figure."""
         probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes()]
-        halves, sense, sense0, outputs, right = [], [], [], [], True
+        halves, sense, outputs, right = [], [], [], True
         for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
             memory = worst_case_memory(0, data)
             cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
@@ -159,11 +162,7 @@ class Bench:
             waves, timing = self.simulate(cycles, HIGHEST_CODE, memory, m.inverse(data), probes)
             right = right and all(read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))[:2])
             if n == 0:
-                self.record_r1(waves, timing, reads=(2, 3))
-                for k in (2, 3):
-                    edge = timing.rise(k) * 1e-9
-                    sae = m.crossing(waves["xdut.sae"], self.vdd / 2, edge, timing.sample(k) * 1e-9, rising=True)
-                    sense0.append((sae - edge) * 1e9)
+                sense0 = self.record_r1(waves, timing, reads=(2, 3))
             for k, word in enumerate((0, 1)):
                 edge = timing.rise(k) * 1e-9
                 stop = timing.sample(k) * 1e-9
