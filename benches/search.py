@@ -29,6 +29,12 @@ HIGHEST_CODE = 15
 # the wordline takes from the threshold to this level.
 ACCESS_ON_V = 0.35
 
+# SAE's level at the drivers' decision instant (share of the supply): the earliest of the 16 drivers in the
+# decision bench (benches/decision.py), run by `make crossings` on commit XXXX (Crossings of the ranges, The
+# decision instant). The split and step rows read the bitlines there, and R1 is timed from it.
+DECISION_LEVEL = {("tt", 27): 0.5, ("ss", -20): 0.5, ("ss", 85): 0.5, ("ff", 85): 0.5, ("sf", -20): 0.5,
+                  ("fs", 85): 0.5}
+
 # Ramp samples are taken from the simulator's points by interpolation at this step.
 RAMP_STEP_S = 2e-12
 
@@ -126,21 +132,23 @@ class Bench:
         return model.parse_figures(log)
 
     def record_r1(self, waves, timing, reads=(0, 1)):
-        """Time from SAE to the wordline reaching ACCESS_ON_V at code 0, reads of words 0 and 1 in turn. A
-        wordline that never gets there before SAE falls again counts from the fall, since the cell was never
-        opened during the read. Returns SAE's time from the clock edge in each read, ns."""
-        senses = []
+        """Time from the drivers' decision instant (SAE at its decision level) to the wordline reaching
+        ACCESS_ON_V at code 0, reads of words 0 and 1 in turn. A wordline that never gets there before SAE falls
+        again counts from the fall, since the cell was never opened during the read. Returns SAE's 50% time from
+        the clock edge in each read, ns."""
+        share, senses = decision_level(self.context), []
         for word, k in enumerate(reads):
             start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
             sense = m.crossing(waves["xdut.sae"], self.vdd / 2, start, stop, rising=True)
-            if sense is None:
+            decision = m.crossing(waves["xdut.sae"], share * self.vdd, start, stop, rising=True)
+            if sense is None or decision is None:
                 raise RuntimeError(f"the code-0 read {k} shows no sense enable")
             end = m.crossing(waves["xdut.sae"], self.vdd / 2, sense, stop, rising=False)
             wordline = m.crossing(waves[f"xdut.wl{word}"], ACCESS_ON_V, start, stop, rising=True)
             opened = wordline if wordline is not None else end
             if opened is None:
                 raise RuntimeError(f"the code-0 read {k} neither opened its wordline nor ended")
-            margin = (opened - sense) * 1e12
+            margin = (opened - decision) * 1e12
             self.r1 = min(margin, getattr(self, "r1", margin))
             senses.append((sense - start) * 1e9)
         return senses
@@ -337,10 +345,11 @@ class Bench:
         report_access(access_time(cycles, timing, waves, self.vdd, memory, q_start), result)
 
     def split(self):
+        share = decision_level(self.context)
         code_fail, trim, _ = self.calibrate(check=False)
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
-        rows, passes, fails = [], True, False
+        rows, rows_half, passes, fails = [], [], True, False
         for word in (0, m.WORDS - 1):
             for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
                 memory = worst_case_memory(word, data)
@@ -356,17 +365,20 @@ class Bench:
                 probes = ["xdut.sae", f"xdut.wl{word}"]
                 probes += [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
                 waves, timing = self.simulate(cycles, cycles[0].trim, memory, m.inverse(data), probes)
-                rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
+                rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below), share))
+                rows_half.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
                 if len(cycles) == 5:
                     results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
                     passes = passes and all(results[:2])
                     fails = fails or not all(results[3:])
         if code_fail is not None:
             self.report_check(fails, passes)
-        at_trim = [(s, j, k) for k, row in enumerate(rows) for j, s in enumerate(row[0])]
-        weakest, column, case = min(at_trim)
-        print(f"split_mv = {weakest * 1e3:.2f}")
-        print(f"step_mv = {(weakest - rows[case][1][column]) * 1e3:.2f}")
+        split, step = weakest(rows)
+        print(f"split_mv = {split * 1e3:.2f}")
+        print(f"step_mv = {step * 1e3:.2f}")
+        split, step = weakest(rows_half)
+        print(f"split_sae50_mv = {split * 1e3:.2f}")
+        print(f"step_sae50_mv = {step * 1e3:.2f}")
         print(f"bitline_slew_mv_per_ps = {min(row[2] for row in rows):.3f}")
         cases = [(word, data) for word in (0, m.WORDS - 1) for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))]
         lines = ["word column data split_mv"]
@@ -385,6 +397,21 @@ class Bench:
         for j, offset in enumerate(offsets):
             print(f"offset_mv_{j} = {offset * 1e3:.2f}")
         print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")
+
+
+def decision_level(context):
+    """SAE's level at the drivers' decision instant, as a share of the supply, for the bench's corner and
+    temperature. A corner that the table lacks at this temperature (a recalibration or crossing run) takes the
+    lowest level recorded for its process, the earliest instant."""
+    process = os.environ.get("SIGNOFF_PROCESS") or context["corner"]
+    temp = round(float(context["temp"]))
+    if (process, temp) in DECISION_LEVEL:
+        return DECISION_LEVEL[process, temp]
+    known = [level for (corner, _), level in DECISION_LEVEL.items() if corner == process]
+    if not known:
+        raise SystemExit(f"no decision level is recorded for process {process}")
+    print(f"note: no decision level at {process}, {temp} C, so the lowest of {process} is taken")
+    return min(known)
 
 
 def sense_table(code0_ns, code15_ns, line):
@@ -460,14 +487,14 @@ def report_access(worst, result):
         print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
 
 
-def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):
-    """The split of each column at SAE 50% in the direction of the stored bit (volts) in the reads at the trim
-    and one code below, and the weakest column's bitline slew in mV/ps between the wordline's 50% and SAE in
-    the read at the trim."""
+def split_rows(waves, timing, vdd, word, data, reads=(0, 1), share=0.5):
+    """The split of each column in the direction of the stored bit (volts) when SAE rises through share of the
+    supply, in the reads at the trim and one code below, and the weakest column's bitline slew in mV/ps between the
+    wordline's 50% and that instant in the read at the trim."""
     splits, slew = [], None
     for k in reads:
         start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
-        sense = m.crossing(waves["xdut.sae"], vdd / 2, start, stop, rising=True)
+        sense = m.crossing(waves["xdut.sae"], share * vdd, start, stop, rising=True)
         wordline = m.crossing(waves[f"xdut.wl{word}"], vdd / 2, start, stop, rising=True)
         if sense is None or wordline is None:
             raise RuntimeError(f"read {k} of word {word} shows no sense enable or no wordline")
@@ -482,6 +509,13 @@ def split_rows(waves, timing, vdd, word, data, reads=(0, 1)):
             drop = m.value_at(waves[m.bitline(j, low)], wordline) - m.value_at(waves[m.bitline(j, low)], sense)
             slew = drop * 1e3 / ((sense - wordline) * 1e12)
     return splits[0], splits[1], slew if slew is not None else float("nan")
+
+
+def weakest(rows):
+    """The weakest split at the trim over every read and column, and the split that one code added there (V)."""
+    at_trim = [(s, j, k) for k, row in enumerate(rows) for j, s in enumerate(row[0])]
+    split, column, case = min(at_trim)
+    return split, split - rows[case][1][column]
 
 
 def main(argv):
