@@ -56,11 +56,16 @@ test: netlists layout extracted rules
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	python3 -m pytest -q tests
 
-# each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings.log
+# each block's shortest bench at the crossings of the ranges, and the drivers' decision instant at the five
+# corners and in two mismatch samples at ss hot, outside CI; results in build/crossings.log and build/decision.log
 CROSSINGS := ss_high_cold,ff_low_hot,ff_wcs,ss_bcs
 crossings: netlists layout
 	set -o pipefail; signoff sim runs/crossings.toml write line late leakage offset --corner $(CROSSINGS) -j 3 --out build/crossings \
 	  2>&1 | tee build/crossings.log
+	set -o pipefail; { signoff sim signoff/daecol.toml decision --corner tt,ss,ff,sf,fs -j 5 --out build/decision && \
+	  signoff sim signoff/daecol.toml decision --corner ss --at temp=85 --out build/decision_hot && \
+	  signoff sim signoff/daecol.toml decision --corner ss --at temp=85 --samples 2 -j 2 --out build/decision_samples; } \
+	  2>&1 | tee build/decision.log
 
 # calibrate at each end of supply and temperature, check at the opposite end; results in build/recal/results.csv
 recal: netlists layout

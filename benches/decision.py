@@ -6,8 +6,9 @@ bitlines still changes the outcome.
 The selected wordline is held low by a source, so no cell pulls the bitlines. Each column's bitlines are set by
 sources at the read's own common mode and let go through switches shortly before SAE rises, so SAE's kick and the
 latch's own charge act on floating bitlines as in a read. First each driver's flip point is bisected on the
-floating bitlines, then a differential charge step is added at a time that is bisected across SAE's edge, from
-each side of the flip point.
+floating bitlines. Then, from half a step beyond the flip point on either side, a differential charge step toward
+the other side is added at a time that is bisected across SAE's edge: the latest time at which the step still
+turns the outcome is where the bitlines' weight in the decision has fallen to a half.
 """
 
 import statistics
@@ -31,11 +32,15 @@ SETTLE_NS = 0.6
 SPAN_V = 0.04
 STEPS = 7
 
-# Charge added to BL and taken from BLB in a 10 ps triangle. On about 21 fF of bitline and latch node it moves the
-# split by about 5 mV, several times the flip point's bracket, so the outcome follows the step while the latch
-# still listens. The bench prints the step that the bitlines show.
-STEP_CHARGE_C = 5.3e-17
+# Charge added to BL and taken from BLB in a 10 ps triangle: about 5 mV of split on the bitline and latch node
+# before SAE rises. The bench prints the step that the bitlines show.
+STEP_CHARGE_C = 7.5e-17
 STEP_WIDTH_S = 10e-12
+
+# The step starts from this far beyond the flip point, half the step. Started at the flip point itself, a latch
+# stays near balance long enough that the off access device's own capacitance still steers it after SAE 90%
+# (seen at ff and in a mismatch sample at ss hot), so there is no latest time to find.
+BIAS_V = 0.0025
 
 # The step time is bisected between the release and SAE 90%, to under 5 ps.
 TIME_STEPS = 6
@@ -66,6 +71,11 @@ def bisect(low, high, outcomes, probe):
         else:
             low[j] = point
     return low, high
+
+
+def biased(low, high, sign):
+    """Splits BIAS_V beyond each bracketed flip point on the side that a step of this sign must turn."""
+    return [(a + b) / 2 - sign * BIAS_V for a, b in zip(low, high)]
 
 
 def outcomes(waves, time, columns=m.BITS):
@@ -176,14 +186,15 @@ class Decision(search.Bench):
     def decision_times(self, ref, low, high, sign):
         """Latest step time at which the step still sets each driver's outcome, from the side of the flip point
         opposite the step. Returns the times and the step that the bitlines showed (V), for the early run."""
-        bias, wanted = (low, 1) if sign > 0 else (high, 0)
+        bias, wanted = biased(low, high, sign), int(sign > 0)
         early, late = [ref["release"] + 20e-12] * m.BITS, [ref["late"]] * m.BITS
         name = "up" if sign > 0 else "down"
         probes = post.bitline_probes()
         waves, found = self.step_run(f"{name}_early", ref, bias, early, sign, probes)
-        if any(f != wanted for f in found):
-            raise RuntimeError(f"a step {name} right after the release did not set every driver's outcome")
         shown = step_shown(waves, early[0])
+        if any(f != wanted for f in found):
+            raise RuntimeError(f"a step {name} of {shown * 1e3:.2f} mV right after the release did not set every "
+                               f"driver's outcome from {BIAS_V * 1e3:.2f} mV beyond its flip point")
         _, found = self.step_run(f"{name}_late", ref, bias, late, sign)
         if any(f == wanted for f in found):
             raise RuntimeError(f"a step {name} at SAE 90% still set a driver's outcome")
@@ -199,7 +210,7 @@ class Decision(search.Bench):
         low, high = self.flip_points(ref)
         up, shown_up = self.decision_times(ref, low, high, +1)
         down, shown_down = self.decision_times(ref, low, high, -1)
-        waves = self.read("edge", self.columns(ref, low), ref["timing"])
+        waves = self.read("edge", self.columns(ref, biased(low, high, +1)), ref["timing"])
         sae = waves["xdut.sae"]
         edge = ref["edge"]
         half = sae_time(sae, self.vdd, 0.5, edge, ref["late"] + 1e-9)

@@ -114,7 +114,8 @@ def sae_delay_plot(delays, run, corners, path):
 
 
 def split_plot(splits, run, corners, path):
-    fig, axes = figure("Half-cell split at the calibrated code, split bench, extracted slice", run, "Split at SAE (mV)",
+    fig, axes = figure("Half-cell split at the calibrated code, split bench, extracted slice", run,
+                       "Split at the decision level of SAE (mV)",
                        "Half-cells")
     for name in ordered(splits):
         samples, values = splits[name]

@@ -169,3 +169,10 @@ def test_decision_level_by_corner_and_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "zz")
     with pytest.raises(SystemExit):
         search.decision_level({"corner": "zz", "temp": "27"})
+
+
+def test_biased_splits_stand_half_a_step_beyond_the_flip_point():
+    low, high = [-0.010, 0.004], [-0.009, 0.005]
+    up, down = decision.biased(low, high, +1), decision.biased(low, high, -1)
+    assert up == [pytest.approx(-0.0095 - decision.BIAS_V), pytest.approx(0.0045 - decision.BIAS_V)]
+    assert down == [pytest.approx(-0.0095 + decision.BIAS_V), pytest.approx(0.0045 + decision.BIAS_V)]

@@ -304,7 +304,7 @@ The command benches (calibrated, access, split) measure the terms at their own c
 `model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code on
 transistors: the calibration's reads must fail at f and pass at f + 1 in both polarities (`model_agrees`), or
 the bench prints `model_agrees = 0`. The command benches do not yet fail the run on it (their `main` never calls
-`Bench.finish`, found in this session and listed in `doc/failures.md`). The benches then run at TRIM = f + 2.
+`Bench.finish`, listed in `doc/failures.md`). The benches then run at TRIM = f + 2.
 
 | Term | Taken from |
 |---|---|

@@ -38,5 +38,5 @@ The same configuration ran on commit b0168f6 (2026-12-24), before the driver's w
 latch's foot to VSS. Every row held there too, with the write at 0.378 ns (ss_bcs), leakage at 1.492 uA (ff_wcs),
 a latch margin of 717.7 ps (ss_bcs, 85 C) and a step split of 127.1 mV (ff_low_hot). write_mismatch did not
 exist then. An earlier run, on the control block before the input latches stopped waiting for SAE (2026-12-24,
-from a session whose commits did not land), gave the same rows met, with a latch margin of 160.8 ps at ss_bcs,
+on commits that never reached main), gave the same rows met, with a latch margin of 160.8 ps at ss_bcs,
 85 C.

@@ -90,7 +90,7 @@ The setup and hold benches run a code-15 read, a write and a read of a word that
 each input group (CEN, WE, A, D) moving at its own point, and bisect the groups together. CEN and WE set the
 setup: each passes a hold delay and an input latch before the NOR into the read-busy flop, which wants its D 0.15
 to 0.2 ns before its clock at ss. Feeding that flop from the pins gave 0.225 ns but moved a marginal read in a
-mismatch sample, so it is not in this design (see the README's "This session's runs").
+mismatch sample in the CI of aebb482, so it is not in this design (see the README's setup rows).
 
 ## Trim and calibration
 

@@ -334,5 +334,5 @@ split and the offset at code 5 (access bench at sf, own run), where it had under
 The command benches print `model_agrees`, and `Bench.finish` raises when it is 0, but `main` in
 `benches/search.py` never calls `finish`, so a disagreement between the model's code and the transistors left the
 run passing. The clean-clone CI of aebb482 ended in `SIGNOFF OPEN` with split sample 6 at ss, 85 C printing
-`model_agrees = 0`. Found at the end of this session and not mended yet: calling `finish` from `main` must come
-with a clean-clone CI that shows every calibration agreeing, which this session had no time left for.
+`model_agrees = 0`. It was found after the CI of aebb482 had ended and is not mended yet: calling `finish` from `main` must come
+with a clean-clone CI that shows every calibration agreeing, and no such run has been made since.

@@ -55,7 +55,7 @@ although it read all 512 at its own point and its split at the check was 165.3 m
 writes in six columns stored the cell's old data. That failure and its repair are in `doc/failures.md` ("Writes
 lost in mismatch at the low supply, cold"), and the same die reads every bit in the table above.
 
-A first run at ss only, on commit cf5e15a (2026-12-24, from a session whose commits did not land, on the control
+A first run at ss only, on commit cf5e15a (2026-12-24, a commit that never reached main, on the control
 block before the wordline and sense-enable repair), also lost bits in mismatch sample 1 (468, 511 and 510 bits at
 three checks) and read every bit without mismatch. That netlist was not run again, so whether those losses were
 the same write failure is not known.
