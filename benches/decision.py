@@ -6,9 +6,10 @@ bitlines still changes the outcome.
 The selected wordline is held low by a source, so no cell pulls the bitlines. Each column's bitlines are set by
 sources at the read's own common mode and let go through switches shortly before SAE rises, so SAE's kick and the
 latch's own charge act on floating bitlines as in a read. First each driver's flip point is bisected on the
-floating bitlines. Then, from half a step beyond the flip point on either side, a differential charge step toward
-the other side is added at a time that is bisected across SAE's edge: the latest time at which the step still
-turns the outcome is where the bitlines' weight in the decision has fallen to a half.
+floating bitlines. Then a differential charge step is added well ahead of SAE, and the split that it leaves once
+it has spread onto the latch nodes is measured. From half that step beyond the flip point on either side, the
+same step toward the other side is added at a time that is bisected across SAE's edge: the latest time at which it
+still turns the outcome is where the bitlines' weight in the decision has fallen to a half.
 """
 
 import statistics
@@ -23,7 +24,7 @@ CODE = 8
 WORD = 0
 
 # The sources let go this long before SAE reaches 5% of the supply.
-RELEASE_LEAD_S = 50e-12
+RELEASE_LEAD_S = 100e-12
 
 # The runs stop this long after SAE 50%, when every latch has resolved at every corner.
 SETTLE_NS = 0.6
@@ -32,15 +33,16 @@ SETTLE_NS = 0.6
 SPAN_V = 0.04
 STEPS = 7
 
-# Charge added to BL and taken from BLB in a 10 ps triangle: about 5 mV of split on the bitline and latch node
-# before SAE rises. The bench prints the step that the bitlines show.
-STEP_CHARGE_C = 7.5e-17
+# Charge added to BL and taken from BLB in a 10 ps triangle. The bitline shows about twice its final step at
+# first, until the access device has shared it with the latch node; the step that counts is the split it leaves
+# STEP_SETTLE_S later, about 5 mV.
+STEP_CHARGE_C = 1.5e-16
 STEP_WIDTH_S = 10e-12
+STEP_SETTLE_S = 60e-12
 
-# The step starts from this far beyond the flip point, half the step. Started at the flip point itself, a latch
+# The time bisection starts from half a step beyond the flip point. Started at the flip point itself, a latch
 # stays near balance long enough that the off access device's own capacitance still steers it after SAE 90%
 # (seen at ff and in a mismatch sample at ss hot), so there is no latest time to find.
-BIAS_V = 0.0025
 
 # The step time is bisected between the release and SAE 90%, to under 5 ps.
 TIME_STEPS = 6
@@ -73,9 +75,9 @@ def bisect(low, high, outcomes, probe):
     return low, high
 
 
-def biased(low, high, sign):
-    """Splits BIAS_V beyond each bracketed flip point on the side that a step of this sign must turn."""
-    return [(a + b) / 2 - sign * BIAS_V for a, b in zip(low, high)]
+def biased(low, high, sizes, sign):
+    """Splits half a step beyond each bracketed flip point, on the side that a step of this sign must turn."""
+    return [(a + b) / 2 - sign * size / 2 for a, b, size in zip(low, high, sizes)]
 
 
 def outcomes(waves, time, columns=m.BITS):
@@ -183,18 +185,25 @@ class Decision(search.Bench):
         waves = self.read(stem, self.columns(ref, bias, times, charge), ref["timing"], probes)
         return waves, outcomes(waves, ref["timing"].rise(1) * 1e-9 - 0.01e-9)
 
-    def decision_times(self, ref, low, high, sign):
-        """Latest step time at which the step still sets each driver's outcome, from the side of the flip point
-        opposite the step. Returns the times and the step that the bitlines showed (V), for the early run."""
-        bias, wanted = biased(low, high, sign), int(sign > 0)
+    def step_sizes(self, ref, low, high):
+        """The split that the step leaves on each column's bitlines, added at the flip point well ahead of SAE."""
+        at = [ref["release"] + 20e-12] * m.BITS
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        waves, _ = self.step_run("size", ref, middle, at, +1, post.bitline_probes())
+        sizes = step_sizes(waves, at[0])
+        if min(sizes) <= 4 * max(b - a for a, b in zip(low, high)):
+            raise RuntimeError(f"the step leaves only {min(sizes) * 1e3:.2f} mV, too little against the flip points' brackets")
+        return sizes
+
+    def decision_times(self, ref, low, high, sizes, sign):
+        """Latest step time at which the step still sets each driver's outcome, from half a step beyond the flip
+        point on the side opposite the step."""
+        bias, wanted = biased(low, high, sizes, sign), int(sign > 0)
         early, late = [ref["release"] + 20e-12] * m.BITS, [ref["late"]] * m.BITS
         name = "up" if sign > 0 else "down"
-        probes = post.bitline_probes()
-        waves, found = self.step_run(f"{name}_early", ref, bias, early, sign, probes)
-        shown = step_shown(waves, early[0])
+        _, found = self.step_run(f"{name}_early", ref, bias, early, sign)
         if any(f != wanted for f in found):
-            raise RuntimeError(f"a step {name} of {shown * 1e3:.2f} mV right after the release did not set every "
-                               f"driver's outcome from {BIAS_V * 1e3:.2f} mV beyond its flip point")
+            raise RuntimeError(f"a step {name} right after the release did not set every driver's outcome")
         _, found = self.step_run(f"{name}_late", ref, bias, late, sign)
         if any(f == wanted for f in found):
             raise RuntimeError(f"a step {name} at SAE 90% still set a driver's outcome")
@@ -203,14 +212,15 @@ class Decision(search.Bench):
             _, found = self.step_run(f"{name}{step}", ref, bias, middle, sign)
             # where the step lost, the decision lies earlier
             early, late = bisect(early, late, [int(f != wanted) for f in found], middle)
-        return [(a + b) / 2 for a, b in zip(early, late)], shown
+        return [(a + b) / 2 for a, b in zip(early, late)]
 
     def measure(self):
         ref = self.reference()
         low, high = self.flip_points(ref)
-        up, shown_up = self.decision_times(ref, low, high, +1)
-        down, shown_down = self.decision_times(ref, low, high, -1)
-        waves = self.read("edge", self.columns(ref, biased(low, high, +1)), ref["timing"])
+        sizes = self.step_sizes(ref, low, high)
+        up = self.decision_times(ref, low, high, sizes, +1)
+        down = self.decision_times(ref, low, high, sizes, -1)
+        waves = self.read("edge", self.columns(ref, biased(low, high, sizes, +1)), ref["timing"])
         sae = waves["xdut.sae"]
         edge = ref["edge"]
         half = sae_time(sae, self.vdd, 0.5, edge, ref["late"] + 1e-9)
@@ -222,7 +232,7 @@ class Decision(search.Bench):
             print(f"note: column {j} decides {(up[j] - half) * 1e12:.1f} ps (step up) and {(down[j] - half) * 1e12:.1f} ps "
                   f"(step down) from SAE 50%, SAE at {level_at(sae, up[j], self.vdd) * 100:.1f}% and "
                   f"{level_at(sae, down[j], self.vdd) * 100:.1f}%")
-        print(f"step_mv = {min(shown_up, -shown_down) * 1e3:.2f}")
+        print(f"step_mv = {min(sizes) * 1e3:.2f}")
         print(f"decision_ps = {(statistics.median(times) - edge) * 1e12:.1f}")
         print(f"decision_before_sae50_ps = {(half - min(times)) * 1e12:.1f}")
         print(f"decision_level_pct_min = {min(levels):.1f}")
@@ -231,14 +241,14 @@ class Decision(search.Bench):
         print(f"flip_mean_mv = {statistics.mean((a + b) / 2 for a, b in zip(low, high)) * 1e3:.2f}")
 
 
-def step_shown(waves, at):
-    """The split change across a step at time at, BL minus BLB, mean over the columns (V)."""
-    before, after = at - 2e-12, at + STEP_WIDTH_S + 2e-12
-    changes = []
+def step_sizes(waves, at):
+    """The split change that a step at time at leaves on each column's bitlines, BL minus BLB (V)."""
+    before, after = at - 2e-12, at + STEP_SETTLE_S
+    sizes = []
     for j in range(m.BITS):
         split = lambda t: m.value_at(waves[m.bitline(j)], t) - m.value_at(waves[m.bitline(j, "blb")], t)
-        changes.append(split(after) - split(before))
-    return statistics.mean(changes)
+        sizes.append(split(after) - split(before))
+    return sizes
 
 
 def main(argv):

@@ -60,17 +60,19 @@ def test_outcomes_follow_the_latch_sides():
         decision.outcomes({}, 2e-9)
 
 
-def test_step_shown_measures_a_known_jump_with_its_sign():
-    at, width = 1e-9, decision.STEP_WIDTH_S
+def test_step_sizes_measure_a_known_settled_jump_with_its_sign():
+    at, settle = 1e-9, decision.STEP_SETTLE_S
     waves = {}
     for j in range(m.BITS):
-        waves[m.bitline(j)] = ([0, at, at + width, 5e-9], [1.2, 1.2, 1.2025, 1.2025])
-        waves[m.bitline(j, "blb")] = ([0, at, at + width, 5e-9], [1.2, 1.2, 1.1975, 1.1975])
-    assert decision.step_shown(waves, at) == pytest.approx(0.005)
-    swapped = {name: wave for name, wave in waves.items()}
+        # the bitline shows twice the step at first, then shares it with the latch node
+        rise = 0.001 * (j + 1)
+        waves[m.bitline(j)] = ([0, at, at + 10e-12, at + settle - 5e-12, 5e-9], [1.2, 1.2, 1.2 + 2 * rise, 1.2 + rise, 1.2 + rise])
+        waves[m.bitline(j, "blb")] = ([0, 5e-9], [1.2, 1.2])
+    sizes = decision.step_sizes(waves, at)
+    assert sizes == [pytest.approx(0.001 * (j + 1)) for j in range(m.BITS)]
     for j in range(m.BITS):
-        swapped[m.bitline(j)], swapped[m.bitline(j, "blb")] = waves[m.bitline(j, "blb")], waves[m.bitline(j)]
-    assert decision.step_shown(swapped, at) == pytest.approx(-0.005)
+        waves[m.bitline(j)], waves[m.bitline(j, "blb")] = waves[m.bitline(j, "blb")], waves[m.bitline(j)]
+    assert decision.step_sizes(waves, at) == [pytest.approx(-0.001 * (j + 1)) for j in range(m.BITS)]
 
 
 # netlists
@@ -172,7 +174,7 @@ def test_decision_level_by_corner_and_temperature(monkeypatch):
 
 
 def test_biased_splits_stand_half_a_step_beyond_the_flip_point():
-    low, high = [-0.010, 0.004], [-0.009, 0.005]
-    up, down = decision.biased(low, high, +1), decision.biased(low, high, -1)
-    assert up == [pytest.approx(-0.0095 - decision.BIAS_V), pytest.approx(0.0045 - decision.BIAS_V)]
-    assert down == [pytest.approx(-0.0095 + decision.BIAS_V), pytest.approx(0.0045 + decision.BIAS_V)]
+    low, high, sizes = [-0.010, 0.004], [-0.009, 0.005], [0.005, 0.006]
+    up, down = decision.biased(low, high, sizes, +1), decision.biased(low, high, sizes, -1)
+    assert up == [pytest.approx(-0.012), pytest.approx(0.0015)]
+    assert down == [pytest.approx(-0.007), pytest.approx(0.0075)]
