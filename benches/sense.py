@@ -34,9 +34,15 @@ def main(argv):
     windows = post.read_windows(cycles, timing)
     print(f"correct_bits = {correct}")
     print(f"sae_edge_ps = {post.sense_edge(waves, bench.vdd, windows) * 1e12:.1f}")
-    print(f"wl_end_after_sae_ps = {post.wordline_end(waves, bench.vdd, cycles, timing) * 1e12:.1f}")
+    # a read that fails at a low code can end its wordline below half the supply
+    try:
+        print(f"wl_end_after_sae_ps = {post.wordline_end(waves, bench.vdd, cycles, timing) * 1e12:.1f}")
+    except ValueError as error:
+        print(f"note: {error}")
     print(f"bitline_low_mv = {post.lowest_level(waves, post.bitline_probes(), windows) * 1e3:.1f}")
-    print(f"access_ns = {search.access_time(cycles, timing, waves, bench.vdd, memory, m.inverse(m.CHECKERBOARD)):.4f}")
+    access = search.access_time(cycles, timing, waves, bench.vdd, memory, m.inverse(m.CHECKERBOARD))
+    if access is not None:
+        print(f"access_ns = {access:.4f}")
     print(f"cycles = {bench.cycles}")
 
 

@@ -89,10 +89,14 @@ xgo go gon VDD VSS sg13g2_inv_1
 * read busy: set at the clock edge of a read, cleared once the output latches have captured
 xrd rd cen_l we_l VDD VSS sg13g2_nor2_1
 xbusy RBUSY rbusyn clkb rd capturedn VDD VSS sg13g2_dfrbp_1
-xcapture capturedn saen VDD VSS sg13g2_dlygate4sd1_1
+* The capture delay is two buffers, 35 ps shorter than the kit's delay gate at ss, so that a code-15 read
+* at ss, 85 C opens the input latches in time for the next edge. SAE still stays high about 0.8 ns there.
+xcapture0 captured0 saen VDD VSS sg13g2_buf_1
+xcapture1 capturedn captured0 VDD VSS sg13g2_buf_1
 
-* START leads the clock gate and is held by RBUSY until the read ends
-xstart START clkn rbusyn VDD VSS sg13g2_nand2_1
+* START leads the clock gate and is held by RBUSY until the read ends. It is two wide because it drives
+* the line's first unit and mux, the enables of group 2 and the line's enable buffer.
+xstart START clkn rbusyn VDD VSS sg13g2_nand2_2
 
 * Sense enable. Its RBUSY comes two gates late, so that at the end of a read the wordline enable's own
 * RBUSY term has fallen before SAEN rises again, which would otherwise pulse WLEN.

@@ -1,13 +1,15 @@
 .subckt delay_line START TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS
 
 * reset enable for groups 3 and 4
-* Groups 1 and 2 take START itself, because the set edge reaches them before the buffered
-* enable has opened their pull-downs, which would lengthen their steps.
+* Group 2 takes START itself, because the set edge reaches it before the buffered enable has
+* opened its pull-downs, which would lengthen its step. Group 1's input is START, which resets
+* that unit on its own, so its EN is tied high: an EN rising with the set edge made the odd
+* codes' steps about 25 ps longer than the others.
 Xenbuf START en VDD VSS line_enbuf
 Xcen en VSS cparasitic c=5f
 
 * group 1, 1 unit
-Xg1_0 START g1 START VDD VSS line_unit_rise
+Xg1_0 START g1 VDD VDD VSS line_unit_rise
 Xmux1 g1 START TRIM0 m1 VDD VSS line_mux
 Xcm1 m1 VSS cparasitic c=1f
 

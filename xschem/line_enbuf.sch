@@ -10,9 +10,9 @@ C {iopin.sym} -200 -140 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -200 140 0 1 {name=p4 lab=VSS}
 N -200 -140 580 -140 {lab=VDD}
 N -200 140 580 140 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {small, for the load on START} 110 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as M1} 110 40 0 0 0.2 0.2 {}
 N 20 -140 20 -90 {lab=VDD}
 N 20 -60 80 -60 {lab=VDD}
@@ -34,10 +34,13 @@ N 420 -60 420 0 {lab=ab}
 N 420 0 420 60 {lab=ab}
 N 420 -60 480 -60 {lab=ab}
 N 420 60 480 60 {lab=ab}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives EN of 14 units
-and its wire} 610 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M3 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives EN of the 12 units of groups 3 and 4
+and its wire. Wide enough that EN is up before
+the set edge reaches group 3 at any code, since
+a late EN stretched group 3 by how early the
+edge came and made the steps uneven} 610 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {EN falls to start the reset} 610 40 0 0 0.2 0.2 {}
 N 520 -140 520 -90 {lab=VDD}
 N 520 -60 580 -60 {lab=VDD}

@@ -38,9 +38,12 @@ N -300 -10 420 -10 {lab=G}
 N 420 -80 420 60 {lab=G}
 N 420 -80 480 -80 {lab=G}
 N 420 60 480 60 {lab=G}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {select devices sit at the rails and are twice
-as wide, so each path acts as one inverter} 650 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {select devices sit at the rails and are six times
+as wide as the path devices, which speeds both paths
+without loading G or I. The path devices stay small:
+wider ones sped code 0 but slowed each group's last
+unit, which left the steps at the carries short} 650 -240 0 0 0.2 0.2 {}
 N 440 -220 480 -220 {lab=TB}
 C {lab_pin.sym} 440 -220 0 0 {name=l4 sig_type=std_logic lab=TB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -48,8 +51,8 @@ T {group path, as wide as the bypass,
 so a group adds only its units} 650 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {group path} 650 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {select device, twice as wide} 650 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M6 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {select device, six times M5} 650 180 0 0 0.2 0.2 {}
 N 440 200 480 200 {lab=T}
 C {lab_pin.sym} 440 200 0 0 {name=l5 sig_type=std_logic lab=T}
 N 520 -300 520 -250 {lab=VDD}
@@ -78,16 +81,16 @@ N -300 650 420 650 {lab=I}
 N 420 580 420 720 {lab=I}
 N 420 580 480 580 {lab=I}
 N 420 720 480 720 {lab=I}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 440 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {select device, twice as wide} 650 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 440 0 0 {name=M7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {select device, six times M8} 650 420 0 0 0.2 0.2 {}
 N 440 440 480 440 {lab=T}
 C {lab_pin.sym} 440 440 0 0 {name=l10 sig_type=std_logic lab=T}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 580 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bypass path, taken at code 0} 650 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 720 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bypass path} 650 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 860 0 0 {name=M10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {select device, twice as wide} 650 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 860 0 0 {name=M10 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {select device, six times M9} 650 840 0 0 0.2 0.2 {}
 N 440 860 480 860 {lab=TB}
 C {lab_pin.sym} 440 860 0 0 {name=l11 sig_type=std_logic lab=TB}
 N 520 360 520 410 {lab=VDD}

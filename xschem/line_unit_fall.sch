@@ -15,8 +15,9 @@ N -300 -20 -80 -20 {lab=A}
 N -80 -100 -80 60 {lab=A}
 N -80 -100 -20 -100 {lab=A}
 N -80 60 -20 60 {lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {the set edge rises here, unstarved} 110 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the set edge rises here, unstarved. L 0.2u
+lengthens the step and cuts its idle leakage} 110 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reset edge} 110 40 0 0 0.2 0.2 {}
 N 20 -180 20 -130 {lab=VDD}
@@ -64,9 +65,12 @@ so M4 does not fight it} 650 180 0 0 0.2 0.2 {}
 N 520 230 520 270 {lab=m}
 N 520 270 520 310 {lab=m}
 C {lab_pin.sym} 520 270 0 1 {name=l5 sig_type=std_logic lab=m}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=M7 l=0.4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {starving device, gate at VDD,
-sets the step with the load on Y} 650 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=M7 l=0.13u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starving device, gate at VDD, sets the step
+with the load on Y. Narrow and short, so its
+current drops when cold about as much as the
+other devices gain, and the step is the same
+at -20 and 85 C} 650 320 0 0 0.2 0.2 {}
 N 440 340 480 340 {lab=VDD}
 C {lab_pin.sym} 440 340 0 0 {name=l6 sig_type=std_logic lab=VDD}
 N 520 370 520 420 {lab=VSS}

@@ -42,9 +42,13 @@ so M2 does not fight it} 150 180 0 0 0.2 0.2 {}
 N 20 230 20 270 {lab=m}
 N 20 270 20 310 {lab=m}
 C {lab_pin.sym} 20 270 0 1 {name=l4 sig_type=std_logic lab=m}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=M5 l=0.4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {starving device, gate at VDD,
-sets the step with the load on n} 150 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=M5 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starving device, gate at VDD, sets the step
+with the load on n. Narrow and short, so its
+current drops when cold about as much as the
+other devices gain, and the step is the same
+at -20 and 85 C. 0.02u narrower than in the
+fall unit to even the steps at the carries} 150 320 0 0 0.2 0.2 {}
 N -60 340 -20 340 {lab=VDD}
 C {lab_pin.sym} -60 340 0 0 {name=l5 sig_type=std_logic lab=VDD}
 N 20 370 20 420 {lab=VSS}
@@ -63,8 +67,9 @@ N 840 -100 840 -20 {lab=n}
 N 840 -20 840 60 {lab=n}
 N 840 -100 880 -100 {lab=n}
 N 840 60 880 60 {lab=n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the next unit or the mux} 1010 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M6 l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the next unit or the mux. L 0.2u
+lengthens the step and cuts its idle leakage} 1010 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=M7 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reset edge} 1010 40 0 0 0.2 0.2 {}
 N 920 -180 920 -130 {lab=VDD}
