@@ -4,7 +4,7 @@ Design review
 The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
 review of the plan added the cases S1 to S4, a review after the first build added T1 to T8, and a review of the
-finished build added V1 to V6. The last column names the bench and figure that now covers each
+finished build added V1 to V6, and a review of where the driver decides added W6. The last column names the bench and figure that now covers each
 finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
@@ -242,3 +242,12 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - minor
      - The pattern deck stops at the end of every cycle and prints it, and the target follows the run's log.
      - ``make sim``; the pattern deck's tests.
+   * - W6
+     - The split and step rows read the bitlines at SAE 50%, while the driver's footer conducts from about a third
+       of SAE's swing. Read earlier on the same edge, trim_step_hot fell under 80 mV.
+     - serious
+     - The decision bench measures the instant at five corners and in two mismatch samples at ss, 85 C (24% of
+       SAE's swing at ss cold, 28% hot). The split and step rows read there, R1 is timed from it, and the delay
+       line's step is 1.45 times longer at ss, with code 0 ahead of the wordline and code 15 inside the cycle.
+     - ``make crossings`` (``benches/decision.py``, ``doc/crossings.md``); split_ss, split_ss_hot, trim_step,
+       trim_step_hot, code0_before_wordline, line_step_split.

@@ -336,3 +336,39 @@ The command benches print `model_agrees`, and `Bench.finish` raises when it is 0
 run passing. The clean-clone CI of aebb482 ended in `SIGNOFF OPEN` with split sample 6 at ss, 85 C printing
 `model_agrees = 0`. It was found after the CI of aebb482 had ended and is not mended yet: calling `finish` from `main` must come
 with a clean-clone CI that shows every calibration agreeing, and no such run has been made since.
+
+## Step too short at the decision instant
+
+The split and step rows read the bitlines at SAE 50%, but the decision bench found that the driver decides
+earlier, at 24% of SAE's swing at ss cold and 28% at ss, 85 C (`doc/crossings.md`). Read there, with the delay
+line of d5e9d95 (smallest step 112.8 ps at ss cold, 114.7 ps hot), the split bench at ss, 85 C gave a step of
+77.1 to 106.7 mV in mismatch samples 1 to 4 (sample 3 under the 80 mV limit) and a split of 94.2 to 129.4 mV,
+against 103.0 to 139.1 mV and 131.2 to 172.0 mV at SAE 50% in the same runs (own run on commit b08dae8).
+
+The step was lengthened in the circuit, keeping code 0 ahead of the wordline, code 15 inside the cycle at ss,
+85 C, the late bench's latch margin and the standby current. Figures from the line, sense, late and leakage
+benches at ss unless named:
+
+1. The first taper inverter of the SAE stage doubled, the muxes' select devices three times as wide, the
+   starving devices 0.6 um long and the units' unstarved PMOS 0.2 um long. The smallest step grew only 1.26 times
+   cold and 1.30 hot, because the steps at the carries into group 3 stayed short, and the late margin fell to
+   114.5 ps against its 150 ps limit.
+2. Wider mux path devices cut code 0 by up to 270 ps, but each group's last unit then drove a heavier input, so
+   code 15 did not move and the carries' steps fell to 60 to 100 ps. Only the select devices stayed wide. Group
+   1's unit had its enable on START, which rises with the set edge and stretched group 1 by about 25 ps, and
+   group 3 saw the buffered enable late at some codes. Group 1's enable is now tied high and the enable buffer
+   is twice as wide, which evens the steps (mean over smallest 1.04, against 1.13). A long starving device slowed
+   the line more when hot than cold, so the cold step fell short first. A narrow starving device at minimum
+   length loses more current when cold, and the sum of the steps came out nearly the same at both temperatures.
+3. Starving devices 0.31 by 0.13 um (rise unit) and 0.33 by 0.13 um (fall unit): 167.1 ps cold and 168.1 ps hot,
+   but code 15's read at ss, 85 C now ended so late that the late margin fell to 75.2 ps. START as a two-wide
+   NAND2 gave 117.2 ps. The doubled taper inverter did not help, because the input latches open from SAEN
+   through the capture delay and RBUSY, and it moved the wordline's end 90 ps later against SAE (191 ps at code
+   15, against read_wordline_end's 150 ps), so it went back to one. The capture delay became two buffers (193 ps
+   at ss, 85 C, against 227 ps for the kit's delay gate) and the starving devices 0.32 and 0.34 um wide.
+
+The third is the design now: smallest step 165.6 ps cold and 166.2 ps hot (1.47 and 1.45 times), code 0 905 ps
+and code 15 3477 ps from START cold (913 and 3497 ps hot), code 0 still 363 to 805 ps ahead of the wordline
+(SAE 50%, sense bench at the five corners), code 15 reading all 32 bits at ss, 85 C, the late margin 189.2 ps,
+leakage_ff 1.443 uA and power_tt 0.708 mW (own runs on the line's branch, 07702c8). The recalibration rule of
+`doc/recalibration.md` was found with the old line and has not been run again on this one.
