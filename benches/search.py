@@ -30,10 +30,11 @@ HIGHEST_CODE = 15
 ACCESS_ON_V = 0.35
 
 # SAE's level at the drivers' decision instant, as a share of the supply: the earliest of the 16 drivers in the
-# decision bench (benches/decision.py) on commit 2319c01, run as `make crossings` does (Crossings of the ranges,
-# The decision instant). At ss hot it is the earliest of the run without mismatch and of mismatch samples 1 and 2.
-# The split and step rows read the bitlines there, and R1 is timed from it.
-DECISION_LEVEL = {("tt", 27): 0.306, ("ss", -20): 0.239, ("ss", 85): 0.277, ("ff", 85): 0.415, ("sf", -20): 0.330,
+# decision bench (benches/decision.py) on commit 2319c01, run as `make crossings` does, and again at ss on the
+# longer line of 46c92ba (Crossings of the ranges, The decision instant). At ss hot it is the earliest of the runs
+# without mismatch and of mismatch samples 1 and 2. The split and step rows read the bitlines there, and R1 is
+# timed from it.
+DECISION_LEVEL = {("tt", 27): 0.306, ("ss", -20): 0.230, ("ss", 85): 0.277, ("ff", 85): 0.415, ("sf", -20): 0.330,
                   ("fs", 85): 0.334}
 
 # Ramp samples are taken from the simulator's points by interpolation at this step.

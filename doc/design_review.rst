@@ -246,7 +246,7 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - The split and step rows read the bitlines at SAE 50%, while the driver's footer conducts from about a third
        of SAE's swing. Read earlier on the same edge, trim_step_hot fell under 80 mV.
      - serious
-     - The decision bench measures the instant at five corners and in two mismatch samples at ss, 85 C (24% of
+     - The decision bench measures the instant at five corners and in two mismatch samples at ss, 85 C (23% of
        SAE's swing at ss cold, 28% hot). The split and step rows read there, R1 is timed from it, and the delay
        line's step is 1.45 times longer at ss, with code 0 ahead of the wordline and code 15 inside the cycle.
      - ``make crossings`` (``benches/decision.py``, ``doc/crossings.md``); split_ss, split_ss_hot, trim_step,

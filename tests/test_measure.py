@@ -184,9 +184,13 @@ def test_run_by_cycle_of_one_cycle_runs_once():
 class Recorder(search.Bench):
     def __init__(self):
         self.vdd = VDD
+        self.context = {"corner": "tt", "temp": "27"}
 
 
-def test_r1_margin_from_wordline_or_end_of_read():
+def test_r1_margin_from_wordline_or_end_of_read(monkeypatch):
+    # SAE at its decision level, 50% here, so the margins below count from SAE 50%
+    monkeypatch.setattr(search, "DECISION_LEVEL", {("tt", 27): 0.5})
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     timing = m.Timing()
     t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
     sae = ([0, t0 + 0.5e-9, t0 + 0.55e-9, t0 + 1.5e-9, t0 + 1.55e-9, t1 + 0.5e-9, t1 + 0.55e-9, t1 + 1.5e-9, t1 + 1.55e-9, 20e-9],
@@ -204,6 +208,23 @@ def test_r1_margin_from_wordline_or_end_of_read():
     assert bench.r1 == pytest.approx((opened - (t0 + 0.525e-9)) * 1e12, abs=0.5)
     with pytest.raises(RuntimeError):
         Recorder().record_r1({"xdut.sae": ([0, 20e-9], [0, 0]), "xdut.wl0": wl0, "xdut.wl1": wl1}, timing)
+
+
+def test_r1_margin_counts_from_the_decision_level(monkeypatch):
+    monkeypatch.setattr(search, "DECISION_LEVEL", {("tt", 27): 0.25})
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    timing = m.Timing()
+    t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
+    sae = ([0, t0 + 0.5e-9, t0 + 0.55e-9, t0 + 1.5e-9, t0 + 1.55e-9, t1 + 0.5e-9, t1 + 0.55e-9, t1 + 1.5e-9, t1 + 1.55e-9, 20e-9],
+           [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
+    wl0 = ramp(t0 + 0.6e-9, t0 + 0.8e-9, 0.0, VDD, stop=20e-9)
+    wl1 = ramp(t1 + 0.7e-9, t1 + 0.9e-9, 0.0, VDD, stop=20e-9)
+    bench = Recorder()
+    senses = bench.record_r1({"xdut.sae": sae, "xdut.wl0": wl0, "xdut.wl1": wl1}, timing)
+    opened = t0 + 0.6e-9 + 0.2e-9 * search.ACCESS_ON_V / VDD
+    # SAE passes 25% of the supply at 0.5125 ns; the returned SAE times stay at 50%
+    assert bench.r1 == pytest.approx((opened - (t0 + 0.5125e-9)) * 1e12, abs=0.5)
+    assert senses == [pytest.approx(0.525, abs=1e-3), pytest.approx(0.525, abs=1e-3)]
 
 
 def test_write_time_worst_column_and_unwritten_cell():

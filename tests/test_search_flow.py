@@ -25,6 +25,13 @@ if not (shutil.which("iverilog") and shutil.which("vvp")):
     raise RuntimeError("iverilog and vvp are needed for the calibration on the model")
 
 
+@pytest.fixture(autouse=True)
+def decision_at_half(monkeypatch):
+    """The stand-in's SAE rises in 20 ps, so its decision level is taken at half the supply."""
+    monkeypatch.setattr(search, "DECISION_LEVEL", {("stand-in", 27): 0.5})
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+
+
 def step(t, before, after, end=40e-9):
     return ([0.0, t, t + 20e-12, end], [before, before, after, after])
 
@@ -34,7 +41,7 @@ class StandIn(search.Bench):
         self.vdd, self.cycles, self.runs = VDD, 0, 0
         self.folder, self.mismatch, self.passing, self.shift = Path(folder), False, passing, shift
         self.netlist = (Path(__file__).resolve().parent / "cases" / "column_flat.spice").read_text()
-        self.context = {"corner": "stand-in"}
+        self.context = {"corner": "stand-in", "temp": "27"}
 
     def block_run(self, stem, deck):
         if deck == "line.sp":

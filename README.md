@@ -254,7 +254,9 @@ data) straight to VSS, while its latch, footed by WR, regenerates toward the sam
 holds START high, and raises WLEN once RBUSY and one hold delay have passed. The delay line starts with the clock
 buffer, and its output NAND RBUSY (SAEN) ends the read's wordline through WLEN, while SAE follows SAEN through a
 taper of three inverters into two drivers. At SAE the driver's access devices isolate its latch, its footer turns
-on and the latch resolves, and the output latches capture. A delay gate later RBUSY clears, which drops SAE. The
+on and the latch resolves, and the output latches capture. The driver decides early on that edge, at 23 to 42%
+of SAE's swing depending on the corner, while its access devices still tie the latch to the bitlines (the
+decision bench, `doc/crossings.md`), so the split and step rows read the bitlines there. Two buffers later RBUSY clears, which drops SAE. The
 precharge comes back only when the clock gate, RBUSY, SAE and a delayed wordline enable are all low. The input
 latches open once CLK, the clock gate, RBUSY and WLEN are low, so no wordline can rise and WR is off whatever they
 pass. A read therefore ends at its own SAE, and code 15 fits the 5 ns cycle at the slow corner.
@@ -289,8 +291,10 @@ ranges need no recalibration. The code is not kept through a power-down. This ru
 (`doc/recalibration.md`): calibrated at each corner of supply and temperature and run at the opposite one, the
 search chose the same code at all four points of ss and of ff, and every pattern at the opposite point read all
 512 bits, with a split of at least 165.9 mV. Those runs were made with the transistor search that the benches
-used before the logic existed, on the same circuits. They cover the nominal die at ss and ff and two mismatch
-samples of one case. tt, sf, fs and the other mismatch pairings were not run.
+used before the logic existed, and with the delay line before its step was lengthened (its starving devices were
+then 0.4 um long, and the line slowed more when hot than the cell). They cover the nominal die at ss and ff and
+two mismatch samples of one case. tt, sf, fs and the other mismatch pairings were not run, and `make recal` has
+not been run on the present line, so the rule is not confirmed for it.
 
 ## Real-number model
 
@@ -305,6 +309,10 @@ The command benches (calibrated, access, split) measure the terms at their own c
 transistors: the calibration's reads must fail at f and pass at f + 1 in both polarities (`model_agrees`), or
 the bench prints `model_agrees = 0`. The command benches do not yet fail the run on it (their `main` never calls
 `Bench.finish`, listed in `doc/failures.md`). The benches then run at TRIM = f + 2.
+
+The model still takes a column's split at SAE 50%, while the driver decides earlier on SAE's edge (23% of its
+swing at ss cold, 28% hot, 42% at ff; `doc/crossings.md`). The split bench's rows and R1 are read at that
+decision level, and the model's own split at it is not built yet.
 
 | Term | Taken from |
 |---|---|

@@ -78,9 +78,11 @@ reads).
 
 Without mismatch the drivers differ only by the data of their columns, and the time bisection's 3 ps step is
 about 3% of SAE's swing, so most corners show one level. The instant comes earliest at the slow corner, cold,
-where SAE's edge is slowest against the latch. The benches take the earliest level of each corner
-(`DECISION_LEVEL` in `benches/search.py`): 30.6% at tt, 23.9% at ss, 27.7% at ss, 85 C (the earliest of the three
-runs there), 41.5% at ff, 33.0% at sf and 33.4% at fs. The split bench's rows read the bitlines when SAE rises
+where SAE's edge is slowest against the latch. After the delay line's step was lengthened (commit 46c92ba, which leaves SAE's own
+stage and the driver as they were), the bench ran again at ss without mismatch: 23.0% cold and 28.7% at 85 C,
+within one step of the time bisection of the first runs. The benches take the earliest level of each corner
+(`DECISION_LEVEL` in `benches/search.py`): 30.6% at tt, 23.0% at ss, 27.7% at ss, 85 C (the earliest of the runs
+there), 41.5% at ff, 33.0% at sf and 33.4% at fs. The split bench's rows read the bitlines when SAE rises
 through that level, and code0_before_wordline is timed from it. A corner or temperature that the table lacks takes
 the earliest level recorded for its process.
 

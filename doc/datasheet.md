@@ -144,7 +144,9 @@ This rule comes from runs outside CI (`make recal`) on the circuits of commit fd
 search was run at each corner of supply and temperature and the 64-cycle pattern was checked at the opposite
 corner with the code found. The code was the same at all four points of each process, every check read all 512
 bits, and the smallest split at a check was 165.9 mV. These runs cover the nominal die at ss and ff and two
-mismatch samples at ss. The tt, sf and fs corners and the other mismatch pairings were not run.
+mismatch samples at ss. The tt, sf and fs corners and the other mismatch pairings were not run. The delay line
+has since been given a longer step with short starving devices (see "Trim and calibration"), and `make recal`
+has not been run on it, so this rule is not yet confirmed for the present line.
 
 ## Real-number model
 

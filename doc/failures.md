@@ -340,7 +340,7 @@ with a clean-clone CI that shows every calibration agreeing, and no such run has
 ## Step too short at the decision instant
 
 The split and step rows read the bitlines at SAE 50%, but the decision bench found that the driver decides
-earlier, at 24% of SAE's swing at ss cold and 28% at ss, 85 C (`doc/crossings.md`). Read there, with the delay
+earlier, at 23 to 24% of SAE's swing at ss cold and 28% at ss, 85 C (`doc/crossings.md`). Read there, with the delay
 line of d5e9d95 (smallest step 112.8 ps at ss cold, 114.7 ps hot), the split bench at ss, 85 C gave a step of
 77.1 to 106.7 mV in mismatch samples 1 to 4 (sample 3 under the 80 mV limit) and a split of 94.2 to 129.4 mV,
 against 103.0 to 139.1 mV and 131.2 to 172.0 mV at SAE 50% in the same runs (own run on commit b08dae8).

@@ -11,7 +11,9 @@ more than the cell both hot and at low supply).
 The runs below were made with runs/recal.py of commit 1c07d11 on the circuits of commit fdb67c6, 2026-12-25,
 when the benches still found the code by a transistor search (bisection over codes, the same pass rule as the
 calibration logic). The benches now take the code from daecol_cal on the model, and `make recal` uses it that way,
-but it has not been run again since, and the circuits are unchanged. The runs used the extracted slice in all 16
+but it has not been run again since. The delay line has changed since then: its step is about 1.45 times
+longer at ss and its starving devices are 0.13 um long instead of 0.4 um, so its drift against the cell over
+supply and temperature is not the one these runs saw, and they do not cover it. The runs used the extracted slice in all 16
 columns, with the control block, decoder and delay line as schematic. The nominal die ran at ss and ff. Mismatch ran for one case, ss calibrated at 1.32 V, 85 C, with 2 samples, where the pattern
 also ran at the calibration point.
 
