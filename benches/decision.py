@@ -91,30 +91,18 @@ def outcomes(waves, time, columns=m.BITS):
 
 def floating_column(netlist):
     """The netlist with every column's bitlines set by sources through switches that open at the parameter
-    release, and a differential charge step at step_at. The elements are placed last in the column, after its
-    devices, so that every device keeps its mismatch draw."""
+    release, and a differential charge step at step_at, placed last in the column."""
     bl, blb = m._column.net("bl"), m._column.net("blb")
-    lines, out, inside = netlist.split("\n"), [], False
-    for line in lines:
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "column":
-            line += " split=0 common=1.2 release=1e-9 step_at=1e-9 step_charge=0"
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            peak = f"{{step_charge*{2 / STEP_WIDTH_S:g}}}"
-            step = f"pwl(0 0 {{step_at}} 0 {{step_at+{STEP_WIDTH_S / 2:g}}} {peak} {{step_at+{STEP_WIDTH_S:g}}} 0)"
-            out += [f"vfloat_bl float_bl 0 {{common+split/2}}",
-                    f"vfloat_blb float_blb 0 {{common-split/2}}",
-                    f"sfloat_bl float_bl {bl} let_go 0 bitline_switch",
-                    f"sfloat_blb float_blb {blb} let_go 0 bitline_switch",
-                    "vlet_go let_go 0 pwl(0 1 {release} 1 {release+1e-11} 0)",
-                    f"istep_bl 0 {bl} {step}",
-                    f"istep_blb {blb} 0 {step}"]
-            inside = False
-        out.append(line)
-    if inside or not any(line.startswith("sfloat_bl ") for line in out):
-        raise RuntimeError("the netlist holds no complete column subcircuit for the floating bitlines")
-    return "\n".join(out)
+    peak = f"{{step_charge*{2 / STEP_WIDTH_S:g}}}"
+    step = f"pwl(0 0 {{step_at}} 0 {{step_at+{STEP_WIDTH_S / 2:g}}} {peak} {{step_at+{STEP_WIDTH_S:g}}} 0)"
+    return search.column_with(netlist, "split=0 common=1.2 release=1e-9 step_at=1e-9 step_charge=0", [
+        "vfloat_bl float_bl 0 {common+split/2}",
+        "vfloat_blb float_blb 0 {common-split/2}",
+        f"sfloat_bl float_bl {bl} let_go 0 bitline_switch",
+        f"sfloat_blb float_blb {blb} let_go 0 bitline_switch",
+        "vlet_go let_go 0 pwl(0 1 {release} 1 {release+1e-11} 0)",
+        f"istep_bl 0 {bl} {step}",
+        f"istep_blb {blb} 0 {step}"])
 
 
 def held_top(columns=None):
@@ -124,11 +112,8 @@ def held_top(columns=None):
     top, count = m.re.subn(r"^(\.ends daecol)", f"vhold_wl wl{WORD} VSS 0\n\\1", top, flags=m.re.M | m.re.I)
     if count != 1:
         raise RuntimeError("the macro top has no single end of the daecol subcircuit")
-    for j in range(m.BITS) if columns else []:
-        values = " ".join(f"{name}={value[j]:.6g}" for name, value in columns.items())
-        top, count = m.re.subn(rf"^(xcol{j} .* column)\s*$", rf"\1 {values}", top, flags=m.re.M | m.re.I)
-        if count != 1:
-            raise RuntimeError(f"the macro top has no single instance xcol{j}")
+    if columns:
+        top = search.column_parameters(top, columns)
     return top + "\n.model bitline_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
 
 

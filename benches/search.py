@@ -432,28 +432,42 @@ def frange(start, stop, step):
     return [start + i * step for i in range(count + 1)]
 
 
-def forced_bitlines(netlist, splits):
-    """The netlist with every column's bitlines held by sources, BL - BLB = the column's parameter split, and the
-    macro top with each column's split. Sources are placed last in the column, after its devices."""
-    lines, out, inside = netlist.split("\n"), [], False
-    for line in lines:
+def column_with(netlist, parameters, elements):
+    """The netlist with parameters (text such as "split=0") on the column subcircuit and elements placed last in
+    it, after its devices, so that every device keeps its mismatch draw."""
+    out, inside, placed = [], False, False
+    for line in netlist.split("\n"):
         words = line.split()
         if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "column":
-            line += " split=0"
+            line += " " + parameters
             inside = True
         elif inside and words and words[0].lower() == ".ends":
-            out += [f"vforce_bl {m._column.net('bl')} 0 {{vdd-{OFFSET_COMMON_DROP_V}+split/2}}",
-                    f"vforce_blb {m._column.net('blb')} 0 {{vdd-{OFFSET_COMMON_DROP_V}-split/2}}"]
-            inside = False
+            out += elements
+            inside, placed = False, True
         out.append(line)
-    if inside or not any("vforce_bl " in line for line in out):
-        raise RuntimeError("the netlist holds no complete column subcircuit to hold the bitlines in")
-    top = (m.ROOT / "spice" / "daecol.spice").read_text()
-    for j, split in enumerate(splits):
-        top, count = re.subn(rf"^(xcol{j} .* column)\s*$", rf"\1 split={split:.6f}", top, flags=re.M | re.I)
+    if inside or not placed:
+        raise RuntimeError("the netlist holds no complete column subcircuit to place the bench's elements in")
+    return "\n".join(out)
+
+
+def column_parameters(top, columns, form=".6g"):
+    """The macro top with each column's parameters ({name: 16 values}, written in the format form) on its
+    instance."""
+    for j in range(m.BITS):
+        values = " ".join(f"{name}={value[j]:{form}}" for name, value in columns.items())
+        top, count = re.subn(rf"^(xcol{j} .* column)\s*$", rf"\1 {values}", top, flags=re.M | re.I)
         if count != 1:
             raise RuntimeError(f"the macro top has no single instance xcol{j}")
-    return "\n".join(out), top
+    return top
+
+
+def forced_bitlines(netlist, splits):
+    """The netlist with every column's bitlines held by sources, BL - BLB = the column's parameter split, and the
+    macro top with each column's split."""
+    cells = column_with(netlist, "split=0", [f"vforce_bl {m._column.net('bl')} 0 {{vdd-{OFFSET_COMMON_DROP_V}+split/2}}",
+                                             f"vforce_blb {m._column.net('blb')} 0 {{vdd-{OFFSET_COMMON_DROP_V}-split/2}}"])
+    top = column_parameters((m.ROOT / "spice" / "daecol.spice").read_text(), {"split": splits}, ".6f")
+    return cells, top
 
 
 def access_time(cycles, timing, waves, vdd, memory, q_start):

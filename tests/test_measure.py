@@ -181,6 +181,15 @@ def test_run_by_cycle_of_one_cycle_runs_once():
     assert lines[-1] == "echo one: cycle 1 of 1"
 
 
+def sense_pulses(*edges):
+    """SAE rising from 0.5 to 0.55 ns and falling from 1.5 to 1.55 ns after each edge (seconds)."""
+    times, values = [0.0], [0.0]
+    for t in edges:
+        times += [t + 0.5e-9, t + 0.55e-9, t + 1.5e-9, t + 1.55e-9]
+        values += [0, VDD, VDD, 0]
+    return times + [20e-9], values + [0]
+
+
 class Recorder(search.Bench):
     def __init__(self):
         self.vdd = VDD
@@ -193,8 +202,7 @@ def test_r1_margin_from_wordline_or_end_of_read(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     timing = m.Timing()
     t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
-    sae = ([0, t0 + 0.5e-9, t0 + 0.55e-9, t0 + 1.5e-9, t0 + 1.55e-9, t1 + 0.5e-9, t1 + 0.55e-9, t1 + 1.5e-9, t1 + 1.55e-9, 20e-9],
-           [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
+    sae = sense_pulses(t0, t1)
     # word 0's wordline reaches the access level 0.2 ns after SAE; word 1's never rises
     wl0 = ramp(t0 + 0.6e-9, t0 + 0.8e-9, 0.0, VDD, stop=20e-9)
     wl1 = ([0, 20e-9], [0, 0])
@@ -215,8 +223,7 @@ def test_r1_margin_counts_from_the_decision_level(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     timing = m.Timing()
     t0, t1 = timing.rise(0) * 1e-9, timing.rise(1) * 1e-9
-    sae = ([0, t0 + 0.5e-9, t0 + 0.55e-9, t0 + 1.5e-9, t0 + 1.55e-9, t1 + 0.5e-9, t1 + 0.55e-9, t1 + 1.5e-9, t1 + 1.55e-9, 20e-9],
-           [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
+    sae = sense_pulses(t0, t1)
     wl0 = ramp(t0 + 0.6e-9, t0 + 0.8e-9, 0.0, VDD, stop=20e-9)
     wl1 = ramp(t1 + 0.7e-9, t1 + 0.9e-9, 0.0, VDD, stop=20e-9)
     bench = Recorder()

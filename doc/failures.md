@@ -372,3 +372,15 @@ and code 15 3477 ps from START cold (913 and 3497 ps hot), code 0 still 363 to 8
 (SAE 50%, sense bench at the five corners), code 15 reading all 32 bits at ss, 85 C, the late margin 189.2 ps,
 leakage_ff 1.443 uA and power_tt 0.708 mW (own runs on the line's branch, 07702c8). The recalibration rule of
 `doc/recalibration.md` was found with the old line and has not been run again on this one.
+
+## Model's code one low at the foot of the ramp with the longer step
+
+With the longer step the model's failing code f moved down to 3 at ss in most samples, and code f + 1 now puts
+SAE only 20 to 60 ps after the model's t_wl, on the foot of the bitline ramp. The model's straight ramp gives a
+split there that the cell does not have yet: in the split bench at ss (own runs on commit 46c92ba, 8 samples
+cold and 8 hot) the transistors failed at f + 1 in samples 2 and 5 cold and 1, 2 and 4 hot, where the model gave
+5.95 to 25.72 mV of margin. At f every sample failed as the model said. The die would therefore calibrate one
+code higher than the model, and at the model's f + 2 every split and step row still held (worst split 98.8 mV
+and step 93.5 mV hot, read at the decision level). The check does not fail a run (`model_check_gate` in the
+pending list), so these runs passed. A model that follows the foot of the ramp and decides at the decision
+instant is the mend; it is not built yet, and the line's step is not shortened to hide it.
