@@ -30,88 +30,94 @@ level above them is SPICE.
 
 ## Results
 
-Every figure below comes from one run, `CI, clean clone of commit aae9599, 2026-12-25` (the `.ci/run` of that
-checkout with an empty HOME), with the column as the drawn slice extracted with capacitance only in all 16
+Every figure below comes from one run, the clean-clone CI of commit 3aec4f4 (2026-12-26, `.ci/run` with an empty
+HOME on 8 cores, 73.7 minutes), with the column as the drawn slice extracted with capacitance only in all 16
 columns ("extracted") and the control block, decoder and delay line as schematic, unless a row names another run.
 The driver alone (offset) and the delay line with its load (line) are schematic. The model's figures come from
 `daecol_model` in Icarus with terms measured in the same run ("model"), and the logic's from `daecol_cal` in
-Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF PASS` for both configurations. The
-circuits of this checkout are those of that run; the benches have changed since (see "This session's runs"). Where a row runs at several corners or samples, the figure is the worst, with the range.
-signoff's `spec/values.csv` labels the macro rows "schematic" in its netlist column, although the column in those
-runs is the extracted slice (the benches preset and probe its flat net names, which the schematic does not have).
+Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF OPEN` for the macro, open only on the three
+listed rows offset_mean, setup_ss and setup_ss_hot, and in `SIGNOFF PASS` for the slice, with 208 tests passed.
+The commits after it change the documents, and move the placement of the bench sources into shared helpers whose
+deck text was compared with the old one and found the same. Where a row runs at several corners or samples, the
+figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows "schematic" in its netlist
+column, although the column in those runs is the extracted slice.
+
+The split and step rows read the bitlines when SAE rises through the level at which the driver decides (23% of
+the supply at ss cold, 27.7% at ss, 85 C; `doc/crossings.md`). The same runs read at SAE 50% gave a split of
+165.9 mV cold and 136.9 mV hot and a step of 150.2 mV cold and 129.6 mV hot.
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
 | func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
 | func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
-| access_ss | 2.378 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
-| access_ss_hot | 2.415 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
+| access_ss | 2.405 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
+| access_ss_hot | 2.420 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
 | offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 141.3 mV (141.3 to 219.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| split_ss_hot | 120.3 mV (120.3 to 190.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| trim_range | failing code 4 (tt, ss, fs) and 5 (ff, sf) | 0 to 13 | five corners | model, confirmed on extracted | yes |
-| trim_step | 92.0 mV (92.0 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| trim_step_hot | 81.6 mV (81.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| write_ss | 0.266 ns | at most 1.0 | ss, -20 C | extracted | yes |
+| split_ss | 114.0 mV (114.0 to 268.3) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| split_ss_hot | 98.8 mV (98.8 to 265.5) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| trim_range | failing code 3 at every corner | 0 to 13 | five corners | model | yes |
+| trim_step | 105.6 mV (105.6 to 166.4) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| trim_step_hot | 93.5 mV (93.5 to 157.0) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| write_ss | 0.267 ns | at most 1.0 | ss, -20 C | extracted | yes |
 | write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
-| leakage_ff | 1.480 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
-| power_tt | 0.696 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
-| model_access | 1.12% (0.07 to 1.12, ff) | at most 10% | five corners | model against extracted | yes |
+| leakage_ff | 1.443 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.708 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | 0.64% (0.17 to 0.64, ff) | at most 10% | five corners, calibrated bench's 32 reads | model against extracted | yes |
 | cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
 | cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
 | cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
 
-In every calibrated, access and split run the transistors failed the calibration's reads at the model's code and
-passed them one code higher. The access times beside the model's (ns, transistors then model, at the calibrated
-code): tt 1.5136 and 1.5160, ss 2.3777 and 2.3760, ss at 85 C 2.4148 and 2.4210, ff 1.1551 and 1.1680, sf
-1.9903 and 1.9930, fs 1.9511 and 1.9530.
+The access times beside the model's (ns, transistors then model, at the calibrated code 5): tt 1.5484 and 1.5450,
+ss 2.4051 and 2.3960, ss at 85 C 2.4195 and 2.4260 (access bench), ff 1.1397 and 1.1470, sf 1.9552 and 1.9520, fs
+1.9824 and 1.9730. Every split sample calibrated to TRIM 5 or 6.
 
-### This session's runs
-
-The clean-clone CI of commit aebb482 (gear at reltol 1e-4, the model's SAE table scaled between the macro's codes
-0 and 15, and the setup repair in the control block) gave, before this session ended: func_corners 512 bits at
-every corner, access at ss 2.376 ns cold and 2.415 ns hot, model_error_pct 0.23 to 0.90% (calibrated bench at the
-five corners, from its pattern reads), split_ss 152.4 mV, split_ss_hot 134.1 mV, trim_step 114.4 mV and
-trim_step_hot 100.7 mV (8 samples each), so trim_step_hot now stands 20.7 mV over its limit. At sf the model's
-split at its failing code 5 stands 5.15 mV short of the driver's offset and 83.9 mV past it at code 6 (under 1 mV
-before). The model's code agreed with the transistors at the five corners and in 15 of the 16 split samples.
-In sample 6 at ss, 85 C the transistors read word 1 wrong at f + 1 (columns 13 and 15, 30 to 36 mV at SAE), a
-read that passed in the CI of aae9599 on the same options, so the setup repair (the read-busy flop on the CEN
-and WE pins) was taken out again and the setup rows stay listed. This checkout, with the control block of
-aae9599, was not run through CI in full before the session ended.
+The model's failing code disagreed with the transistors in 7 of the run's 22 calibrations: calibrated at tt and ff,
+and split samples 2 and 5 at ss cold and 1, 2 and 4 at ss, 85 C. In every one the transistors failed at f as the
+model said but also at f + 1, where the model gave 2.4 to 25.7 mV of margin, because f + 1 now puts SAE on the foot
+of the bitline ramp, which the model's straight ramp overstates (`doc/failures.md`, "Model's code one low at the
+foot of the ramp with the longer step"). Such a die would calibrate one code higher than the model. Every row
+above is judged at the model's code and held there. The check does not fail a run yet (`model_check_gate`).
 
 The project's own rows, from the design review (`doc/design_review.rst`):
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 378.4 ps (378.4 to 841.2) | at least 0 | five corners | extracted | yes |
+| code0_before_wordline | 369.8 ps (369.8 to 835.0) | at least 0 | five corners, from the decision level | extracted | yes |
 | precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
-| precharge_interlock | 226.8 ps (226.8 to 492.4) | at least 50 | five corners, calibrated code | extracted | yes |
+| precharge_interlock | 227.1 ps (227.1 to 492.2) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
 | q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
 | late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
 | late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
-| late_latch_margin | 699.7 ps | at least 150 | ss, 85 C | extracted | yes |
+| late_latch_margin | 189.2 ps | at least 150 | ss, 85 C | extracted | yes |
 | write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
-| line_step_positive | 50.3 ps (50.3 to 112.8) | at least 1 | five corners | schematic line, extracted column read | yes |
-| line_step_split | 131.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
-| line_step_split_hot | 130.1 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
-| read_wordline_end | 77.5 ps (25.5 to 77.5) | at most 150 | five corners, calibrated code | extracted | yes |
-| read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
-| sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
-| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff, CI of aebb482 | extracted | no, listed |
-| setup_ss | 0.75 ns (CEN; WE 0.75, A 0.60, D 0.30) | at most 0.3 | ss, -20 C, after a code-15 read, own run of 0cff67d, 75 ps steps | extracted | no, listed |
-| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, own run of 0cff67d, 75 ps steps | extracted | no, listed |
-| hold_ff | 0.00 ns | at most 0.1 | ff, 1.32 V, 85 C, own run, 80 ps steps | extracted | yes |
+| line_step_positive | 77.7 ps (77.7 to 165.6) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 192.8 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 188.4 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 79.1 ps (17.7 to 79.1) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 394.8 mV (394.8 to 571.5) | at least 250 | five corners | extracted | yes |
+| sense_edge | 121.5 ps | at most 150 | ss, -20 C | extracted | yes |
+| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff | extracted | no, listed |
+| setup_ss | 0.75 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | no, listed |
+| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | no, listed |
+| hold_ff | -0.10 ns | at most 0.1 | ff, 1.32 V, 85 C | extracted | yes |
 
 Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
 one code of back-off in the calibration logic, a bitline via left out of the slice) are all caught; the slice
 configuration (`signoff/column.toml`) ends in `SIGNOFF PASS` with DRC, LVS, extraction and its own row. The
-block failure estimate from the same run's offsets and splits is 4.6e-8 (`make estimate`, see the datasheet).
-The datasheet is `doc/datasheet.md`, the crossings of the ranges are in `doc/crossings.md` and the recalibration
-runs in `doc/recalibration.md`.
+datasheet is `doc/datasheet.md` with the block failure estimate, the crossings of the ranges and the decision
+instant are in `doc/crossings.md`, and the recalibration runs in `doc/recalibration.md`.
+
+### Runs outside CI
+
+On commit b08dae8 (the delay line of d5e9d95, rows read at the decision level) the split bench at ss, 85 C gave a
+step of 77.1 to 106.7 mV in samples 1 to 4, under its limit in sample 3, which is why the line's step was
+lengthened (`doc/failures.md`, "Step too short at the decision instant"). On commit 46c92ba (the longer line) the
+split bench at ss, cold and hot, 8 samples each, gave the same figures as the CI run above within 1.6 mV (it read
+ss cold at the first run's 23.9% level). The line's own benches of the change (line, sense, late, leakage, power)
+were run on its branch, 07702c8.
 
 ## Set-up and use
 
@@ -147,32 +153,38 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 ## CPU time
 
-CI aims at 30 minutes on 8 cores, and the budget in core-minutes (the sum of every run's time in `signoff run`)
-is 150 for `signoff/daecol.toml`, so that a machine with 2 cores stays near 120 minutes. Neither is met, and
-`ci_time` stays listed. The clean-clone CI of commit aebb482 took 75.2 minutes (4509 s) on 8 cores and ended
-in `SIGNOFF OPEN` for the macro (only offset_mean, which is listed, failed) and `SIGNOFF PASS` for the slice, with
-196 tests passed. Its runs of the macro's configuration sum to 545 core-minutes (`make cputime`,
-`runs/cpu_time.py`, from each run folder's first and last file), against about 560 in the review's CI of 2780067.
+The budget is 330 core-minutes for the runs of `signoff/daecol.toml` (the sum of every run's time in `signoff
+run`) and 55 minutes for the whole `.ci/run` on 8 cores. Neither is met, and `ci_time` stays listed. The
+clean-clone CI of commit 3aec4f4 took 73.7 minutes (4423 s) on 8 cores, and its runs of the macro's configuration
+sum to 538 core-minutes (`make cputime`, `runs/cpu_time.py`, from each run folder's first and last file). Four
+ngspice runs of the split bench outside CI shared the machine for its first ten minutes, so the calibrated and
+split runs that started then are somewhat long. On a machine with 2 cores this CI would take about 4.5 hours and
+would not finish within 120 minutes.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| split | 16 | 202.7 | 13.3 |
-| calibrated | 5 | 177.3 | 38.0 |
-| access | 6 | 77.9 | 14.0 |
-| pattern | 1 | 28.3 | 28.3 |
-| write | 18 | 16.6 | 1.0 |
-| setup | 2 | 12.1 | 6.4 |
-| line | 6 | 9.2 | 1.7 |
-| planted faults (trim bits, DIN swap, back-off) | 3 | 7.6 | 6.7 |
-| hold | 1 | 4.7 | 4.7 |
-| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset | 46 | 8.8 | 3.9 |
-| all | 104 | 545.4 | |
+| split | 16 | 217.5 | 17.6 |
+| calibrated | 5 | 211.2 | 44.4 |
+| pattern | 1 | 33.1 | 33.1 |
+| access | 1 | 17.1 | 17.1 |
+| write | 18 | 15.7 | 1.0 |
+| setup | 2 | 11.8 | 6.2 |
+| line | 6 | 8.6 | 1.6 |
+| planted fault trim bits swapped | 1 | 7.1 | 7.1 |
+| hold | 1 | 5.0 | 5.0 |
+| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 11.0 | 3.9 |
+| all | 99 | 538.1 | |
+
+The lock now takes access_ss, its stretch row and model_access from the calibrated bench, which times all 32
+reads of its pattern, so the access bench runs at ss, 85 C alone (one run instead of six, about 60 core-minutes
+less than the CI of aebb482). The calibrated runs grew by about 7 core-minutes each, because the longer step puts
+SAE at code 15, which every calibration reads, about 0.6 ns later at ss.
 
 A 5 ns cycle of the whole macro costs about 30 to 40 s of one core. The pattern's 64 cycles at the five
 calibrated corners and at tt are 384 cycles, about 190 core-minutes, more than the whole budget, and every
-calibration (27 in CI: 5 calibrated, 6 access and 16 split runs) adds its parameter reads, line and resolve decks
-and offset runs before its own cycles. What each lever gave, in simulated time and, as an estimate at about 7 s
-of one core a simulated ns of the macro, in core-minutes:
+calibration (22 in CI: 5 calibrated, 1 access and 16 split runs) adds its parameter reads, line and resolve decks
+and offset runs before its own cycles. What each lever gave up to the CI of aebb482, in simulated time and, as an
+estimate at about 7 s of one core a simulated ns of the macro, in core-minutes:
 
 | Lever | Change | Core-minutes |
 |---|---|---|
@@ -182,14 +194,7 @@ of one core a simulated ns of the macro, in core-minutes:
 | Code-0 reads in every calibration | two more cycles in the access and split runs (calibrated had them), for the model's SAE table | about +25 |
 | Setup and hold benches | new rows, three runs of 9 to 12 cycles | +16.8 |
 
-The access bench repeats at tt, ss, ff, sf and fs the calibration that the calibrated bench runs at the same
-corner and seed, for 7 cycles of reads that the calibrated pattern already makes. Benches share no results, and
-the rows model_access, access_ss and access_ss_hot are locked to the access bench's figures, so calibrated now
-prints the same figures from its 32 pattern reads (in the CI of aebb482 at ss, 2.3875 ns against the access
-bench's 2.3762, and model errors of 0.90% against 0.43%). Moving model_access to calibrated.model_error_pct would
-leave the access bench at ss, cold and hot, and save four runs of about 12 core-minutes.
-
-`make sim` (the 64-cycle pattern at tt) took 28.3 minutes of one core in the CI of aebb482, and 33 minutes
+`make sim` (the 64-cycle pattern at tt) took 33.1 minutes of one core in the CI of 3aec4f4 (28.3 in the CI of aebb482), and 33 minutes
 wall (1997 s of CPU) on a shared machine by hand.
 
 ### Simulator options

@@ -70,8 +70,10 @@ wordline and the driver release when CLK falls.
 In a read, RBUSY is set, the delay line starts with the clock buffer, and the selected wordline rises once RBUSY
 and a hold delay have passed. The cell develops a split on the bitlines until SAE. At SAE the driver's access
 devices isolate its latch from the bitlines, its footer turns on and the latch resolves into the output latch.
+The driver decides early on SAE's edge, at 23% of its swing at ss cold and 28% hot (41.5% at ff), while its access
+devices still tie the latch to the bitlines, so the split that counts is the split at that level.
 The delay line's output also ends the wordline, so a read moves the low bitline by a few hundred millivolts
-rather than the whole supply. RBUSY clears a gate delay after the capture, which drops SAE.
+rather than the whole supply. RBUSY clears two buffer delays after the capture, which drops SAE.
 
 The precharge returns only when the clock gate, RBUSY, SAE and a delayed wordline enable are all low, so it never
 overlaps a wordline or an active driver. A read therefore ends at its own SAE rather than at the falling clock,
@@ -80,11 +82,11 @@ and code 15 fits the 5 ns cycle at the slow corner.
 | Parameter | Value | Condition | Row | Source |
 |---|---|---|---|---|
 | Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, CI run |
-| Input setup to CLK rising | 0.75 ns cold (CEN, WE; A 0.60, D 0.30; 75 ps steps), 0.80 ns hot (160 ps steps), 0.3 ns budget missed | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot (listed) | extracted, own runs of the setup bench |
-| Input hold after CLK rising | 0.00 ns (A -0.08), 0.1 ns max | ff | hold_ff | extracted, own run of the hold bench, 80 ps steps |
-| Latched inputs settled before the next edge, after a code-15 read | 699.7 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
-| Read access, CLK to Q | 2.378 ns (cold), 2.415 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
-| Write time, wordline 50% to the cell's nodes crossing | 0.266 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
+| Input setup to CLK rising | 0.75 ns cold (CEN, WE), 0.825 ns hot, 75 ps steps, 0.3 ns budget missed | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot (listed) | extracted, CI run |
+| Input hold after CLK rising | -0.10 ns (CEN and A), 0.1 ns max | ff | hold_ff | extracted, CI run, 50 ps steps |
+| Latched inputs settled before the next edge, after a code-15 read | 189.2 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
+| Read access, CLK to Q | 2.405 ns (cold), 2.420 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
+| Write time, wordline 50% to the cell's nodes crossing | 0.267 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
 
 The setup and hold benches run a code-15 read, a write and a read of a word that changes every bit of Q, with
 each input group (CEN, WE, A, D) moving at its own point, and bisect the groups together. CEN and WE set the
@@ -95,12 +97,14 @@ mismatch sample in the CI of aebb482, so it is not in this design (see the READM
 ## Trim and calibration
 
 TRIM[3:0] selects the SAE delay. The delay line has a short base path and four groups of 1, 2, 4 and 8
-current-starved inverter pairs, each with a mux that passes or bypasses the group, so code c adds c steps. At ss
-and 1.08 V the line alone, with its SAE load, gives 0.98 ns from START at code 0 and 2.85 ns at code 15 at -20 C,
-and 2.92 ns at code 15 at 85 C (line bench, schematic, CI run). The smallest one-code step is 50.3 ps, at ff (row
-line_step_positive, schematic line, CI run). Each step adds at least 100 mV of split on the weakest column at ss,
-both cold and hot (rows line_step_split and line_step_split_hot), so the two-code back-off below leaves every
-column one full step of split above the code at which it last passed.
+current-starved inverter pairs, each with a mux that passes or bypasses the group, so code c adds c steps. The
+starving devices are narrow and at minimum length, so a step is nearly the same cold and hot. At ss and 1.08 V the
+line alone, with its SAE load, gives 0.90 ns from START at code 0 and 3.48 ns at code 15 at -20 C, and 0.91 and
+3.50 ns at 85 C, a smallest step of 165.6 ps cold and 166.2 ps hot (line bench, schematic, CI run). The smallest
+one-code step anywhere is 77.7 ps, at ff (row line_step_positive). Each step adds at least 188 mV of split on the
+weakest column at ss at the line bench's nominal slew (rows line_step_split and line_step_split_hot), and at least
+93.5 mV in the split bench's mismatch samples read where the driver decides (trim_step_hot), so the two-code
+back-off below leaves every column one full step of split above the code at which it last passed.
 
 The calibration logic daecol_cal is a synthesised SystemVerilog block placed between the chip's logic and the
 macro. While it is busy it takes over the macro's CEN, WE, A and D, and it passes the macro's Q through to the
@@ -128,9 +132,10 @@ found no failing code. TRIM is 15 after reset.
 | code_fail[4:0] | out | The highest failing code f, or 31 when the search found none |
 | busy, done, error | out | Calibration running, finished, and finished without a valid code |
 
-For example, daecol_cal on the model finds code 4 at tt, ss and fs, so the macro runs at TRIM 6 there, and code
-5 at ff and sf, so it runs at TRIM 7 (row trim_range, CI run). In every run the transistors fail the calibration's
-reads at that code and pass them one code higher. Each code takes five clock cycles, because the logic
+For example, daecol_cal on the model finds code 3 at every corner, so the macro runs at TRIM 5 (row trim_range,
+CI run). The transistors fail the calibration's reads at that code in every run, and at tt, at ff and in five of
+the 16 split samples they fail one code higher as well, so such a die calibrating on itself would run at TRIM 6
+(see "Real-number model"). Each code takes five clock cycles, because the logic
 registers Q before it compares it, so a whole calibration takes at most 195 cycles (a die that fails only at
 code 0, counted by cal_bench), about 1 us at 200 MHz.
 
@@ -161,10 +166,10 @@ compile it from the root or give the root as an include directory (`iverilog -g2
 
 | Term | Unit | ss, 1.08 V, -20 C (CI run, calibrated bench) | Meaning |
 |---|---|---|---|
-| t_wl | ns | 1.686 | Start of the bitline ramp after CLK 50% |
-| r_i | V/ns | 0.788 to 0.790 | Bitline ramp of the weakest half-cell in the column |
-| v_leak | mV | 0.0 | Split lost to the 15 cells of opposite data before the ramp |
-| t_sae(c) | ns | 1.161 (code 0) to 3.028 (code 15) | SAE 50% after CLK 50% at each code |
+| t_wl | ns | 1.691 | Start of the bitline ramp after CLK 50% |
+| r_i | V/ns | 0.787 to 0.789 | Bitline ramp of the weakest half-cell in the column |
+| v_leak | mV | 0.2 | Split lost to the 15 cells of opposite data before the ramp |
+| t_sae(c) | ns | 1.040 (code 0) to 3.625 (code 15) | SAE 50% after CLK 50% at each code |
 | tau, v_half | ps, V | 20.9, 0.54 | The driver's regeneration time constant, half the supply |
 | t_out | ns | 0.466 | SAE to Q, less the resolve term |
 | o_i | mV | -6.25 in every column | The driver's flip point in the macro |
@@ -174,16 +179,19 @@ flips at -6 to -11 mV in the macro (BL below BLB still reads 1), a systematic of
 show. It comes from the output latch, whose reset assist loads SA_Q with one gate more than SA_QB. Balancing it is
 held back until the model follows the foot of the bitline ramp (see "Block failure probability").
 
-The model's access time is held within 10% of the transistors' at every corner (row model_access), and its
-failing code is the transistors' at every corner and in every mismatch sample of the split bench (the benches
-fail the run otherwise).
+The model's access time is held within 10% of the transistors' at every corner (row model_access, 0.64% at
+worst in the CI run). Its failing code is the transistors' at ss, sf and fs and in 11 of the 16 split samples. At
+tt, at ff and in the other five samples the transistors also fail one code higher, where the model gave 2.4 to
+25.7 mV of margin: with the longer step that code puts SAE on the foot of the bitline ramp, which the model's
+straight ramp overstates, and the model still takes its split at SAE 50% rather than where the driver decides.
+The benches do not fail a run on such a disagreement yet.
 
 ## Standby current and power
 
 | Parameter | Value | Limit | Condition | Row | Source |
 |---|---|---|---|---|---|
-| Standby current | 1.480 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, CI run |
-| Active power | 0.696 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, CI run |
+| Standby current | 1.443 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, CI run |
+| Active power | 0.708 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, CI run |
 
 ## Area
 
@@ -200,71 +208,70 @@ Only the column slice is drawn. The periphery's area is an estimate until it is 
 ## Results
 
 Every figure in this datasheet, unless it names another run, comes from the CI run: `.ci/run` on a clean clone
-of commit aae9599 on 2026-12-25, which ended in `SIGNOFF PASS` for the macro and for the slice. The column is the
-drawn slice extracted with capacitance only; the control block, decoder and delay line are schematic. Where a
-row runs at several corners or samples, the worst figure is given, with the range.
+of commit 3aec4f4 on 2026-12-26, which ended in `SIGNOFF OPEN` for the macro (open only on the listed rows
+offset_mean, setup_ss and setup_ss_hot) and `SIGNOFF PASS` for the slice. The column is the drawn slice extracted
+with capacitance only; the control block, decoder and delay line are schematic. Where a row runs at several
+corners or samples, the worst figure is given, with the range. The split and step rows read the bitlines where
+the driver decides (SAE at 23% of the supply at ss cold, 27.7% hot); read at SAE 50% the same runs gave a split
+of 165.9 mV cold and 136.9 mV hot and a step of 150.2 mV cold and 129.6 mV hot.
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
 | func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
 | func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
-| access_ss | 2.378 ns | at most 3.5 (stretch 2.5) | ss, -20 C | extracted | yes, stretch too |
-| access_ss_hot | 2.415 ns | at most 3.5 (stretch 2.5) | ss, 85 C | extracted | yes, stretch too |
+| access_ss | 2.405 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
+| access_ss_hot | 2.420 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
 | offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 141.3 mV (141.3 to 219.1) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| split_ss_hot | 120.3 mV (120.3 to 190.2) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| trim_range | failing code 4 (tt, ss, fs) and 5 (ff, sf) | 0 to 13 | five corners | model, confirmed on extracted | yes |
-| trim_step | 92.0 mV (92.0 to 156.0) | at least 80 | ss, -20 C, 8 samples | extracted | yes |
-| trim_step_hot | 81.6 mV (81.6 to 139.1) | at least 80 | ss, 85 C, 8 samples | extracted | yes |
-| write_ss | 0.266 ns | at most 1.0 | ss, -20 C | extracted | yes |
+| split_ss | 114.0 mV (114.0 to 268.3) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| split_ss_hot | 98.8 mV (98.8 to 265.5) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| trim_range | failing code 3 at every corner | 0 to 13 | five corners | model | yes |
+| trim_step | 105.6 mV (105.6 to 166.4) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| trim_step_hot | 93.5 mV (93.5 to 157.0) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| write_ss | 0.267 ns | at most 1.0 | ss, -20 C | extracted | yes |
 | write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
-| leakage_ff | 1.480 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
-| power_tt | 0.696 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
-| model_access | 1.12% (0.07 to 1.12, ff) | at most 10% | five corners | model against extracted | yes |
+| leakage_ff | 1.443 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.708 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | 0.64% (0.17 to 0.64, ff) | at most 10% | five corners, calibrated bench's 32 reads | model against extracted | yes |
 | cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
 | cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
 | cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
 
-In every calibrated, access and split run the transistors failed the calibration's reads at the model's code and
-passed them one code higher. The access times beside the model's (ns, transistors then model, at the calibrated
-code): tt 1.5136 and 1.5160, ss 2.3777 and 2.3760, ss at 85 C 2.4148 and 2.4210, ff 1.1551 and 1.1680, sf
-1.9903 and 1.9930, fs 1.9511 and 1.9530. In the clean-clone CI of aebb482 (gear, the model's SAE table scaled
-between the macro's codes 0 and 15) trim_step_hot was 100.7 mV in its worst sample, and at sf the model's split at
-its failing code stood 5.15 mV short of the driver's offset (calibrated bench at sf), where it had been under
-1 mV.
+The access times beside the model's (ns, transistors then model, at the calibrated code 5): tt 1.5484 and 1.5450,
+ss 2.4051 and 2.3960, ss at 85 C 2.4195 and 2.4260, ff 1.1397 and 1.1470, sf 1.9552 and 1.9520, fs 1.9824 and
+1.9730.
 
 The design review's own rows:
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 378.4 ps (378.4 to 841.2) | at least 0 | five corners | extracted | yes |
+| code0_before_wordline | 369.8 ps (369.8 to 835.0) | at least 0 | five corners, from the decision level | extracted | yes |
 | precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
-| precharge_interlock | 226.8 ps (226.8 to 492.4) | at least 50 | five corners, calibrated code | extracted | yes |
+| precharge_interlock | 227.1 ps (227.1 to 492.2) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
 | q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
 | late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
 | late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
-| late_latch_margin | 699.7 ps | at least 150 | ss, 85 C | extracted | yes |
+| late_latch_margin | 189.2 ps | at least 150 | ss, 85 C | extracted | yes |
 | write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
-| line_step_positive | 50.3 ps (50.3 to 112.8) | at least 1 | five corners | schematic line, extracted column read | yes |
-| line_step_split | 131.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
-| line_step_split_hot | 130.1 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
-| read_wordline_end | 77.5 ps (25.5 to 77.5) | at most 150 | five corners, calibrated code | extracted | yes |
-| read_bitline_low | 389.7 mV (389.7 to 574.9) | at least 250 | five corners | extracted | yes |
-| sense_edge | 122.1 ps | at most 150 | ss, -20 C | extracted | yes |
-| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff, CI of aebb482 | extracted | no, listed |
-| setup_ss | 0.75 ns (CEN; WE 0.75, A 0.60, D 0.30) | at most 0.3 | ss, -20 C, after a code-15 read, own run of 0cff67d, 75 ps steps | extracted | no, listed |
-| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, own run of 0cff67d, 75 ps steps | extracted | no, listed |
-| hold_ff | 0.00 ns | at most 0.1 | ff, 1.32 V, 85 C, own run, 80 ps steps | extracted | yes |
+| line_step_positive | 77.7 ps (77.7 to 165.6) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 192.8 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 188.4 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 79.1 ps (17.7 to 79.1) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 394.8 mV (394.8 to 571.5) | at least 250 | five corners | extracted | yes |
+| sense_edge | 121.5 ps | at most 150 | ss, -20 C | extracted | yes |
+| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff | extracted | no, listed |
+| setup_ss | 0.75 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | no, listed |
+| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | no, listed |
+| hold_ff | -0.10 ns | at most 0.1 | ff, 1.32 V, 85 C | extracted | yes |
 
-Every row above met its limit except offset_mean, which stays listed (see "Real-number model"), and access_ss,
+Every row above met its limit except offset_mean, setup_ss and setup_ss_hot, which stay listed, and access_ss,
 access_ss_hot and offset_sigma met their stretch limits too.
 
 ## Block failure probability (estimate)
 
-A read fails when the split that a cell puts on the bitlines at SAE is smaller than the offset of its column's
+A read fails when the split that a cell puts on the bitlines where the driver decides is smaller than the offset of its column's
 driver. We estimate the probability that a macro has at least one such failing cell at its calibrated code by
 the method of "Yield Estimation of SRAM and Design of a Dual Functionality Read-Write Driver for SRAM" (Chapter
 3) and "A yield centric statistical design method for optimization of the SRAM active column" (Section II).
@@ -284,28 +291,31 @@ is the estimate. `make estimate` (`runs/estimate.py`) prints the inputs and the 
 | Input | Samples | Mean | Sigma | Lowest | Source |
 |---|---|---|---|---|---|
 | Driver read offset | 40 drivers at tt | 0.12 mV | 7.00 mV | | schematic, offset bench, CI run |
-| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 212.21 mV | 31.21 mV | 141.27 mV | extracted, split bench, CI run |
-| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 181.47 mV | 27.58 mV | 120.26 mV | extracted, split bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 209.51 mV | 70.41 mV | 113.97 mV | extracted, split bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 200.18 mV | 74.50 mV | 98.79 mV | extracted, split bench, CI run |
 
 | Corner | P_col | P_block | log10 P_block |
 |---|---|---|---|
-| ss, 1.08 V, -20 C | 5.3e-10 | 8.4e-9 | -8.08 |
-| ss, 1.08 V, 85 C | 2.9e-9 | 4.6e-8 | -7.33 |
+| ss, 1.08 V, -20 C | 4.8e-2 | 0.54 | -0.26 |
+| ss, 1.08 V, 85 C | 1.1e-1 | 0.85 | -0.07 |
 
-The estimate for the macro is therefore a block failure probability of 4.6e-8, set by ss at 85 C. Each split
-sample writes its 64 half-cell splits at the calibrated code (`splits_mv.txt` in its run folder), and every
-sample of the CI run calibrated to TRIM 6.
+`make estimate` on the CI run therefore prints a block failure probability of 0.85, set by ss at 85 C. That figure
+says more about the pooled fit than about the macro. Each split sample writes its 64 half-cell splits at its
+calibrated code (`splits_mv.txt` in its run folder). With the longer step, six samples cold and five hot
+calibrated to TRIM 5 and the others to TRIM 6, and one code now adds 90 to 170 mV, so the pooled splits form two
+humps (the split plot below) and a single Gaussian through them has a sigma of 70 to 75 mV, which puts a large
+tail below zero. Fitted die by die instead (each sample's own 64 half-cells, 8.8 to 25.1 mV of sigma, with the
+same offset fit and the same integral, using the script's functions by hand on the CI run's files), the worst die
+is sample 1 at ss, 85 C with a block failure probability of 1.5e-14 (log10 -13.83), and sample 1 at ss, -20 C
+with 1.1e-15 (log10 -14.97). The die-by-die figure is not what `make estimate` prints.
 
 The fit assumes that the offset and the split are each one Gaussian, pooled over samples, columns, words and
 data, that every cell of a column draws its splits from it independently, and that the 16 columns fail
 independently. Three things move it:
-- Most of the split's spread lies between dice rather than between cells. Each sample alone has a sigma of 12 to
-  20 mV, while the sample means range from 150 to 263 mV, and the pooled fit gives that whole spread to every
-  cell. This makes the estimate pessimistic.
+- Most of the split's spread lies between dice rather than between cells, and a die's code sets its whole split
+  distribution, as above. The pooled fit gives that whole spread to every cell, which makes it pessimistic.
 - The offsets come from the schematic driver alone, whose mean is 0.12 mV. The drawn driver in the macro has a
-  systematic offset of -6 to -11 mV as well (see "Real-number model"). Shifting the offset's mean by 8.75 mV,
-  the largest seen at ss, raises the estimate to 1.7e-7 at 85 C and 2.6e-8 at -20 C (the same script's
-  functions, run by hand, not in `make estimate`).
+  systematic offset of -6 to -10 mV as well (see "Real-number model"), which the estimate leaves out.
 - It ignores that the calibration reads word 0 in every column before it chooses the code, so a driver with a
   large offset moves the code up rather than failing.
 
@@ -322,8 +332,9 @@ The SAE delay from START against the trim code, for the delay line alone with it
 
 ![Half-cell split at the calibrated code, ss cold and hot](split_histogram.png)
 
-The half-cell splits at SAE at the calibrated code (TRIM 6), for 8 mismatch samples at ss, cold and hot
-(extracted slice). The samples differ by their own delay lines and cells.
+The half-cell splits at the calibrated code (TRIM 5 or 6), read when SAE passes the level where the driver
+decides, for 8 mismatch samples at ss, cold and hot (extracted slice). The two humps are the samples at TRIM 5 and
+at TRIM 6, one step apart.
 
 ![Driver read offset, 40 samples at tt](offset_histogram.png)
 
