@@ -161,6 +161,10 @@ ngspice runs of the split bench outside CI shared the machine for its first ten 
 split runs that started then are somewhat long. On a machine with 2 cores this CI would take about 4.5 hours and
 would not finish within 120 minutes.
 
+A second clean-clone CI, of commit 6873fcf (the documents of this README, with the locked files beside it and
+compared), had the machine to itself: green in 69.4 minutes (4166 s), 506.7 core-minutes, the same verdicts and
+every row's figure the same as in the CI of 3aec4f4.
+
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
 | split | 16 | 217.5 | 17.6 |
