@@ -12,6 +12,7 @@ same step toward the other side is added at a time that is bisected across SAE's
 still turns the outcome is where the bitlines' weight in the decision has fallen to a half.
 """
 
+import re
 import statistics
 import sys
 
@@ -109,7 +110,7 @@ def held_top(columns=None):
     """The macro top with the selected wordline held low and, given columns ({parameter: 16 values}), each
     column's parameters on its instance."""
     top = (m.ROOT / "spice" / "daecol.spice").read_text()
-    top, count = m.re.subn(r"^(\.ends daecol)", f"vhold_wl wl{WORD} VSS 0\n\\1", top, flags=m.re.M | m.re.I)
+    top, count = re.subn(r"^(\.ends daecol)", f"vhold_wl wl{WORD} VSS 0\n\\1", top, flags=re.M | re.I)
     if count != 1:
         raise RuntimeError("the macro top has no single end of the daecol subcircuit")
     if columns:
