@@ -157,3 +157,62 @@ def run_model(params_file, folder, access=False):
     if missing or (figures.get("cal_error") == 0 and "code_fail" not in figures):
         raise RuntimeError(f"the model run printed no {' or '.join(missing or ['code_fail'])}")
     return figures
+
+
+# a bench's own cycles on the model, read by read
+
+READ_LINE = re.compile(r"^read (\d+) access_ns (none|\d+\.\d+) q ([0-9a-f]{4})$")
+
+
+def cycles_text(cycles, memory, q_start):
+    """The cycles file of model_top's +cycles mode."""
+    lines = [f"memory {word} {data:04x}" for word, data in sorted(memory.items())] + [f"q {q_start:04x}"]
+    for cycle in cycles:
+        if cycle.op == "read":
+            line = f"read {cycle.address}"
+        elif cycle.op == "write":
+            line = f"write {cycle.address} {cycle.data:04x}"
+        elif cycle.op == "idle":
+            line = "idle"
+        else:
+            raise ValueError(f"no cycle kind '{cycle.op}'")
+        lines.append(line if cycle.trim is None else f"{line} trim {cycle.trim}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_reads(text, cycles):
+    """{K: (access_ns or None, q)} from a cycles run's output, one line for every read of the list."""
+    reads = {}
+    for line in text.split("\n"):
+        if not re.match(r"\s*read\b", line):
+            continue
+        found = READ_LINE.match(line.strip())
+        if not found:
+            raise RuntimeError(f"the model printed a garbled read line: '{line.strip()}'")
+        k = int(found.group(1))
+        if k >= len(cycles) or cycles[k].op != "read" or k in reads:
+            raise RuntimeError(f"the model printed a line for cycle {k}, which is no read or was given before")
+        access = None if found.group(2) == "none" else float(found.group(2))
+        reads[k] = (access, int(found.group(3), 16))
+    missing = [k for k, cycle in enumerate(cycles) if cycle.op == "read" and k not in reads]
+    if missing:
+        raise RuntimeError(f"the model printed no line for the read in cycle {missing[0]}")
+    return reads
+
+
+def run_cycles(params_file, folder, cycles, trim, memory, q_start):
+    """The cycles on the model at code trim, or at a cycle's own trim, from preset words ({word: data}) and a
+    preset Q. Returns {K: (access_ns or None, q)} for every read K of the list."""
+    folder = Path(folder)
+    binary = folder / "model.vvp"
+    logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
+    cycles_file = folder / "model_cycles.txt"
+    cycles_file.write_text(cycles_text(cycles, memory, q_start))
+    command = ["vvp", "-n", str(binary), f"+params={Path(params_file).resolve()}", f"+cycles={cycles_file.resolve()}",
+               f"+trim={trim}"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
+    output = done.stdout + done.stderr
+    (folder / "model_cycles.log").write_text(output)
+    if done.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output, re.I):
+        raise RuntimeError(f"the model's cycles run failed: {output.strip()[-400:]}")
+    return parse_reads(done.stdout, cycles)

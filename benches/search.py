@@ -470,37 +470,62 @@ def forced_bitlines(netlist, splits):
     return cells, top
 
 
-def access_time(cycles, timing, waves, vdd, memory, q_start):
-    """Worst time, in ns, from the clock edge to the last Q bit at vdd / 2, over reads that change every bit."""
-    worst, previous = None, q_start
-    for k, (cycle, (want, is_read)) in enumerate(zip(cycles, m.expected_reads(cycles, memory, q_start))):
+def read_access_times(cycles, timing, waves, vdd, memory, q_start):
+    """{K: time in ns from the clock edge to the last Q bit at vdd / 2} over the reads K that change every bit."""
+    times, previous = {}, q_start
+    for k, (want, is_read) in enumerate(m.expected_reads(cycles, memory, q_start)):
         if not is_read:
             continue
         if want ^ previous == m.ALL_ONES:
             start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
-            last = None
-            for j in range(m.BITS):
-                t = m.crossing(waves[f"q{j}"], vdd / 2, start, stop, rising=bool(m.bit(want, j)))
-                if t is None:
-                    last = None
-                    break
-                last = t if last is None else max(last, t)
-            if last is not None:
-                delay = (last - start) * 1e9
-                worst = delay if worst is None else max(worst, delay)
+            crossings = [m.crossing(waves[f"q{j}"], vdd / 2, start, stop, rising=bool(m.bit(want, j)))
+                         for j in range(m.BITS)]
+            if None not in crossings:
+                times[k] = (max(crossings) - start) * 1e9
         previous = want
-    return worst
+    return times
 
 
-def report_access(worst, result):
-    """Prints the transistors' access time and, after a calibration without error, the model's beside it."""
+def access_time(cycles, timing, waves, vdd, memory, q_start):
+    """Worst time, in ns, from the clock edge to the last Q bit at vdd / 2, over reads that change every bit."""
+    return max(read_access_times(cycles, timing, waves, vdd, memory, q_start).values(), default=None)
+
+
+def compare_access(transistor, modelled, expected):
+    """The transistors' worst access, the model's worst over the same reads and the worst per-read difference in
+    percent of the transistors' time, from {K: ns} of read_access_times, {K: (ns or None, q)} of
+    model.run_cycles and the cycles' expected_reads. The model must read the expected word on every read it
+    shares with the transistors."""
+    shared = sorted(set(transistor) & set(modelled))
+    if not shared:
+        raise ValueError("the model and the transistors share no timed read")
+    for k in shared:
+        access, q = modelled[k]
+        want = expected[k][0]
+        if q != want:
+            raise ValueError(f"the model read {q:04x} in cycle {k}, not {want:04x}")
+        if access is None:
+            raise ValueError(f"the model's Q did not move in the read of cycle {k}")
+    worst_model = max(modelled[k][0] for k in shared)
+    error = max(abs(modelled[k][0] - transistor[k]) / transistor[k] * 100 for k in shared)
+    return max(transistor.values()), worst_model, error
+
+
+def report_access(worst, result, compared=None):
+    """Prints the transistors' access time and the model's beside it: read by read where a comparison
+    (compare_access) is given, else from the model's own access sequence after a calibration without error."""
     if worst is None:
         raise SystemExit("no read changed every bit of Q, so there is no access time")
     print(f"access_ns = {worst:.4f}")
-    if result is not None and not result["cal_error"]:
+    if compared is not None:
+        _, modelled, error = compared
+    elif result is not None and not result["cal_error"]:
         modelled = result["model_access_ns"]
-        print(f"model_access_ns = {modelled:.4f}")
-        print(f"model_error_pct = {abs(modelled - worst) / worst * 100:.2f}")
+        error = abs(modelled - worst) / worst * 100
+    else:
+        return
+    print(f"model_access_ns = {modelled:.4f}")
+    print(f"model_error_pct = {error:.2f}")
 
 
 def split_rows(waves, timing, vdd, word, data, reads=(0, 1), share=0.5):
