@@ -1,6 +1,7 @@
 """Parameters of the real-number model (rtl/daecol_model.sv) from transistor waveforms, and runs of the
 calibration logic on the model in Icarus."""
 
+import bisect
 import math
 import re
 import subprocess
@@ -17,6 +18,19 @@ CODES = 16
 # and before the cell's current sags.
 RAMP_LOW_V = 0.02
 RAMP_HIGH_V = 0.15
+
+# The wordline's rise that the foot fit allows, ns
+FOOT_RISE_MAX_NS = 0.3
+
+# Points of the foot fit's grids over the window and over the rise
+FOOT_GRID = 48
+FOOT_GRID_RISE = 15
+
+# Parabolas of the foot fit with no more points than this are summed point by point
+FOOT_FEW_POINTS = 16
+
+# Words whose half-cells have their own ramp in the model, the ones the calibration reads
+CELL_WORDS = 2
 
 # Splits of the driver's resolve deck (benches/resolve.sp), volts
 RESOLVE_SPLITS = (0.05, 0.1, 0.2, 0.4)
@@ -69,6 +83,134 @@ def ramp_rate(points, t_wl, v_leak):
     return num / den
 
 
+def foot(t, r, t_wl, t_r):
+    """Split (V) at t (ns) of a cell whose current ramps from 0 to full over the wordline's rise t_r after t_wl,
+    with r its full rate (V/ns), leakage aside."""
+    if t <= t_wl:
+        return 0.0
+    if t < t_wl + t_r:
+        return r * (t - t_wl) ** 2 / (2 * t_r)
+    return r * (t - t_wl - t_r / 2)
+
+
+class FootSums:
+    """Running sums over time-ordered (t, y) points, so that the least-squares rate of a trial foot and what it
+    leaves unexplained come from a few differences instead of a pass over the points."""
+
+    def __init__(self, times, values):
+        self.times, self.values = times, values
+        self.sums = {key: [0.0] for key in ("1", "t", "tt", "ttt", "tttt", "y", "yt", "ytt")}
+        for t, y in zip(times, values):
+            for key, term in (("1", 1.0), ("t", t), ("tt", t * t), ("ttt", t ** 3), ("tttt", t ** 4), ("y", y),
+                              ("yt", y * t), ("ytt", y * t * t)):
+                self.sums[key].append(self.sums[key][-1] + term)
+        self.yy = sum(y * y for y in values)
+
+    def between(self, key, first, last):
+        return self.sums[key][last] - self.sums[key][first]
+
+    def fit(self, t_wl, t_r):
+        """r of y = foot(t; r, t_wl, t_r) and the squared error left, or None where no rising fit exists."""
+        opened = bisect.bisect_right(self.times, t_wl)
+        risen = max(bisect.bisect_left(self.times, t_wl + t_r), opened)
+        yg = gg = 0.0
+
+        # parabola, g = (t - a)^2 / (2 t_r)
+        # A short one is summed point by point, because the expanded sums of a rise much shorter than the
+        # sample step are lost to rounding.
+        if risen - opened > FOOT_FEW_POINTS:
+            a = t_wl
+            part = lambda key: self.between(key, opened, risen)
+            yg += (part("ytt") - 2 * a * part("yt") + a * a * part("y")) / (2 * t_r)
+            gg += (part("tttt") - 4 * a * part("ttt") + 6 * a * a * part("tt") - 4 * a ** 3 * part("t")
+                   + a ** 4 * part("1")) / (4 * t_r * t_r)
+        else:
+            for t, y in zip(self.times[opened:risen], self.values[opened:risen]):
+                g = (t - t_wl) ** 2 / (2 * t_r)
+                yg += y * g
+                gg += g * g
+
+        # line, g = t - b
+        b = t_wl + t_r / 2
+        part = lambda key: self.between(key, risen, len(self.times))
+        yg += part("yt") - b * part("y")
+        gg += part("tt") - 2 * b * part("t") + b * b * part("1")
+
+        if gg <= 0 or yg <= 0:
+            return None
+        return yg / gg, self.yy - yg * yg / gg
+
+
+def golden_minimum(function, low, high, tolerance=1e-6):
+    """Abscissa of the least value of a function that falls then rises between low and high. On a flat stretch
+    it keeps to the low side."""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    value_a, value_b = function(a), function(b)
+    while high - low > tolerance:
+        if value_a <= value_b:
+            high, b, value_b = b, a, value_a
+            a = high - ratio * (high - low)
+            value_a = function(a)
+        else:
+            low, a, value_a = a, b, value_b
+            b = low + ratio * (high - low)
+            value_b = function(b)
+    return (low + high) / 2
+
+
+def fit_foot(points, v_leak, high_v):
+    """(r, t_wl, t_r) of split + v_leak = foot(t; r, t_wl, t_r), least squares over the time-ordered points
+    (t in ns from the clock edge, split in V) up to the first that reaches high_v. The points should start
+    before the wordline opens."""
+    window = []
+    for t, s in points:
+        if window and t <= window[-1][0]:
+            raise ValueError("the foot's samples do not rise in time")
+        window.append((t, s))
+        if s >= high_v:
+            break
+    else:
+        raise ValueError(f"the split never reaches {high_v * 1e3:.0f} mV")
+    if len(window) < 5:
+        raise ValueError(f"the split reaches {high_v * 1e3:.0f} mV within {len(window)} samples, fewer than 5")
+
+    # Times count back from the window's end, where the foot lies, to keep the sums of t^4 clear of rounding.
+    end = window[-1][0]
+    sums = FootSums([t - end for t, _ in window], [s + v_leak for _, s in window])
+    span = end - window[0][0]
+
+    def error(t_wl, t_r):
+        found = sums.fit(t_wl, t_r)
+        return math.inf if found is None else found[1]
+
+    def fitted_start(t_r):
+        """Best t_wl for this rise and its error."""
+        step = span / FOOT_GRID
+        start = min((step * i - span for i in range(FOOT_GRID + 1)), key=lambda t_wl: error(t_wl, t_r))
+        start = golden_minimum(lambda t_wl: error(t_wl, t_r), max(start - step, -span), min(start + step, 0.0))
+        return start, error(start, t_r)
+
+    # Rise on a grid, each with its own best start, then refined. Rises that outlast the window fit equally
+    # well, so of the grid's best within rounding the shortest is taken.
+    step = FOOT_RISE_MAX_NS / FOOT_GRID_RISE
+    errors = [fitted_start(step * k)[1] for k in range(FOOT_GRID_RISE + 1)]
+    least = min(errors)
+    t_r = step * next(k for k, value in enumerate(errors) if value <= least + 1e-9 * abs(least))
+    t_r = golden_minimum(lambda rise: fitted_start(rise)[1], max(t_r - step, 0.0), min(t_r + step, FOOT_RISE_MAX_NS))
+    t_wl, least = fitted_start(t_r)
+    if least == math.inf:
+        raise ValueError("the split does not rise after the wordline")
+    r, _ = sums.fit(t_wl, t_r)
+
+    # A split that passes high_v before the wordline has risen fixes only r / t_r. We take the shortest rise
+    # that covers the samples, so the current stops growing at the last one instead of growing on unseen.
+    if t_wl + t_r > 0:
+        scale = -t_wl / t_r
+        r, t_r = r * scale, t_r * scale
+    return r, t_wl + end, t_r
+
+
 def resolve_fit(splits, delays, v_half):
     """tau and the fixed part t0 (ns) of delay = tau ln(v_half / split) + t0."""
     if len(splits) != len(delays) or len(splits) < 2 or min(splits) <= 0:
@@ -89,40 +231,73 @@ def output_delay(outputs, tau, v_half):
 
 @dataclass
 class Parameters:
+    """Terms of rtl/daecol_model.sv. Times are ns from CLK 50%, r in V/ns. r, t_wl and t_r by column serve words
+    2 to 15, and cell_r, cell_t_wl and cell_t_r serve words 0 and 1, indexed [word][stored bit][column]."""
     vdd: float
-    t_wl: float
     v_leak: float
     tau: float
     t_out: float
     t_sae: list
+    t_dec: list
     r: list
+    t_wl: list
+    t_r: list
+    cell_r: list
+    cell_t_wl: list
+    cell_t_r: list
     o: list = field(default_factory=lambda: [0.0] * BITS)
 
     @property
     def v_half(self):
         return self.vdd / 2
 
-    def split(self, column, code):
-        return self.r[column] * (self.t_sae[code] - self.t_wl) - self.v_leak
+    def ramp(self, column, word, stored):
+        if word < CELL_WORDS:
+            return (self.cell_r[word][stored][column], self.cell_t_wl[word][stored][column],
+                    self.cell_t_r[word][stored][column])
+        return self.r[column], self.t_wl[column], self.t_r[column]
+
+    def split(self, column, code, word, stored):
+        return foot(self.t_dec[code], *self.ramp(column, word, stored)) - self.v_leak
 
     def text(self, source):
         numbers = lambda values: " ".join(f"{v:.6g}" for v in values)
-        return "\n".join([f"# {source}", f"t_wl {self.t_wl:.6g}", f"v_leak {self.v_leak:.6g}",
-                          f"tau {self.tau:.6g}", f"t_out {self.t_out:.6g}", f"v_half {self.v_half:.6g}",
-                          f"t_sae {numbers(self.t_sae)}", f"r {numbers(self.r)}", f"o {numbers(self.o)}", ""])
+        lines = [f"# {source}", f"v_leak {self.v_leak:.6g}", f"tau {self.tau:.6g}", f"t_out {self.t_out:.6g}",
+                 f"v_half {self.v_half:.6g}"]
+        for name in ("t_sae", "t_dec", "o", "r", "t_wl", "t_r"):
+            lines.append(f"{name} {numbers(getattr(self, name))}")
+        for name in ("r", "t_wl", "t_r"):
+            cells = getattr(self, f"cell_{name}")
+            lines += [f"{name}_w{word}_s{stored} {numbers(cells[word][stored])}"
+                      for word in range(CELL_WORDS) for stored in (0, 1)]
+        return "\n".join(lines + [""])
 
     def read_margin(self, code):
-        """Least margin (V) of a read at code over the columns and both stored values, as the model decides it:
-        the split less the offset against it, negative where the model reads a bit wrong."""
-        return min(self.split(j, code) - abs(self.o[j]) for j in range(BITS))
+        """Least margin (V) of the calibration's reads at code over the half-cells of words 0 and 1 in both
+        stored values, as the model decides it: the split less the offset against it, negative where the model
+        reads a bit wrong."""
+        return min(self.split(j, code, word, stored) - (1 if stored else -1) * self.o[j]
+                   for word in range(CELL_WORDS) for stored in (0, 1) for j in range(BITS))
 
     def check(self):
-        if len(self.t_sae) != CODES or len(self.r) != BITS or len(self.o) != BITS:
-            raise ValueError("t_sae needs 16 codes, r and o 16 columns")
-        if self.t_sae[0] <= 0 or any(b <= a for a, b in zip(self.t_sae, self.t_sae[1:])):
-            raise ValueError("t_sae does not start after the clock edge and rise with the code")
-        if min(self.r) <= 0 or self.tau <= 0:
+        if len(self.t_sae) != CODES or len(self.t_dec) != CODES:
+            raise ValueError("t_sae and t_dec need 16 codes")
+        if any(len(values) != BITS for values in (self.o, self.r, self.t_wl, self.t_r)):
+            raise ValueError("o, r, t_wl and t_r need 16 columns")
+        for name in ("cell_r", "cell_t_wl", "cell_t_r"):
+            table = getattr(self, name)
+            if len(table) != CELL_WORDS or any(len(pair) != 2 or any(len(values) != BITS for values in pair)
+                                               for pair in table):
+                raise ValueError(f"{name} needs 16 columns for each stored value of words 0 and 1")
+        for name in ("t_sae", "t_dec"):
+            times = getattr(self, name)
+            if times[0] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
+                raise ValueError(f"{name} does not start after the clock edge and rise with the code")
+        every = lambda table: [x for pair in table for values in pair for x in values]
+        if min(self.r + every(self.cell_r)) <= 0 or self.tau <= 0:
             raise ValueError("r and tau must be positive")
+        if min(self.t_r + every(self.cell_t_r)) < 0:
+            raise ValueError("t_r must not be negative")
 
 
 # the calibration logic on the model, in Icarus

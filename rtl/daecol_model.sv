@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// Real-number model of the daecol macro for logic and chip simulations. A read at trim code c splits
-// column i by r_i (t_sae[c] - t_wl) - v_leak in the direction of its stored bit, and the driver gets the
-// bit right only when that split is past its own flip point o_i. Q then moves after the sense time, a
-// resolve time that grows as the margin shrinks, and the output delay. The terms come from the file
-// named by +params=FILE at time 0, one term a line, and all times count from CLK 50%.
+// Real-number model of the daecol macro for logic and chip simulations. A read at trim code c splits each
+// column by the foot of its bitline ramp at the drivers' decision instant t_dec[c], less v_leak, and the
+// driver gets the bit right only when that split is past its own flip point o_i in the stored bit's direction.
+// Q then moves after SAE, a resolve time that grows as the margin shrinks, and the output delay. The terms
+// come from the file named by +params=FILE at time 0, and all times count from CLK 50%.
 module daecol_model (
   input  wire        CLK,
   input  wire        CEN,
@@ -18,10 +18,20 @@ module daecol_model (
   localparam real MIN_MARGIN = 1.0e-4;
 
   // model terms (ns, V, V/ns)
-  real t_wl, v_leak, tau, t_out, v_half;
+  real v_leak, tau, t_out, v_half;
   real t_sae [0:15];
-  real r [0:15];
+  real t_dec [0:15];
   real o [0:15];
+
+  // ramp of words 2 to 15, the weakest half-cell of each column
+  real r [0:15];
+  real t_wl [0:15];
+  real t_r [0:15];
+
+  // ramp of each half-cell of words 0 and 1, [word][stored bit][column]
+  real cell_r [0:1][0:1][0:15];
+  real cell_t_wl [0:1][0:1][0:15];
+  real cell_t_r [0:1][0:1][0:15];
 
   reg [15:0] mem [0:15];
 
@@ -40,6 +50,14 @@ module daecol_model (
     return x > y ? x : y;
   endfunction
 
+  // The cell current grows from 0 to full while the wordline rises over t_r, so the split is a parabola
+  // until then and a straight ramp after. A t_r of 0 leaves the plain ramp.
+  function automatic real foot(real t, real rate, real start, real rise);
+    if (t <= start) return 0.0;
+    if (t < start + rise) return rate * (t - start) * (t - start) / (2.0 * rise);
+    return rate * (t - start - rise / 2.0);
+  endfunction
+
   task automatic read_word(input [3:0] address, input [3:0] code);
     reg [15:0] word;
     real split, margin, access;
@@ -50,7 +68,11 @@ module daecol_model (
         Q[i] <= #(t_sae[code] + t_out) 1'bx;
       end else begin
         dir = word[i] ? 1 : -1;
-        split = r[i] * (t_sae[code] - t_wl) - v_leak;
+        if (address < 2)
+          split = foot(t_dec[code], cell_r[address][word[i]][i], cell_t_wl[address][word[i]][i],
+                       cell_t_r[address][word[i]][i]) - v_leak;
+        else
+          split = foot(t_dec[code], r[i], t_wl[i], t_r[i]) - v_leak;
         margin = split - dir * o[i];
         access = t_sae[code] + tau * $ln(v_half / larger(magnitude(margin), MIN_MARGIN)) + t_out;
         Q[i] <= #(access) margin > 0.0 ? word[i] : ~word[i];

@@ -1,8 +1,14 @@
 // daecol_model's parameter file reader, included in the module body
 
-  localparam int TERMS = 8;
+  // scalars first, then the 16-value terms, the half-cell terms last in order of quantity, word and stored bit
+  localparam int TERMS = 22;
+  localparam int SCALARS = 4;
+  localparam int CELL_TERMS = 10;
 
-  string term_name [0:TERMS-1] = '{"t_wl", "v_leak", "tau", "t_out", "v_half", "t_sae", "r", "o"};
+  string term_name [0:TERMS-1] = '{"v_leak", "tau", "t_out", "v_half", "t_sae", "t_dec", "o", "r", "t_wl", "t_r",
+                                   "r_w0_s0", "r_w0_s1", "r_w1_s0", "r_w1_s1",
+                                   "t_wl_w0_s0", "t_wl_w0_s1", "t_wl_w1_s0", "t_wl_w1_s1",
+                                   "t_r_w0_s0", "t_r_w0_s1", "t_r_w1_s0", "t_r_w1_s1"};
   int term_seen [0:TERMS-1];
   string params_path;
   int line_number;
@@ -47,7 +53,7 @@
   endfunction
 
   task automatic store_term(string key);
-    int index;
+    int index, needed, place, word, stored;
     index = -1;
     for (int k = 0; k < TERMS; k++)
       if (key == term_name[k]) index = k;
@@ -55,20 +61,39 @@
       $fatal(1, "daecol_model: %s line %0d: unknown term '%s'", params_path, line_number, key);
     if (term_seen[index] != 0)
       $fatal(1, "daecol_model: %s line %0d: '%s' given twice", params_path, line_number, key);
-    if (count != (index < 5 ? 1 : 16))
+    needed = index < SCALARS ? 1 : 16;
+    if (count != needed)
       $fatal(1, "daecol_model: %s line %0d: '%s' has %0d values, needs %0d",
-             params_path, line_number, key, count, index < 5 ? 1 : 16);
+             params_path, line_number, key, count, needed);
     term_seen[index] = 1;
+
+    // scalars
+    if (index == 0) v_leak = values[0];
+    if (index == 1) tau = values[0];
+    if (index == 2) t_out = values[0];
+    if (index == 3) v_half = values[0];
+
+    // by code or column
     for (int i = 0; i < 16; i++) begin
-      if (index == 5) t_sae[i] = values[i];
-      if (index == 6) r[i] = values[i];
-      if (index == 7) o[i] = values[i];
+      if (index == 4) t_sae[i] = values[i];
+      if (index == 5) t_dec[i] = values[i];
+      if (index == 6) o[i] = values[i];
+      if (index == 7) r[i] = values[i];
+      if (index == 8) t_wl[i] = values[i];
+      if (index == 9) t_r[i] = values[i];
     end
-    if (index == 0) t_wl = values[0];
-    if (index == 1) v_leak = values[0];
-    if (index == 2) tau = values[0];
-    if (index == 3) t_out = values[0];
-    if (index == 4) v_half = values[0];
+
+    // by half-cell
+    if (index >= CELL_TERMS) begin
+      place = index - CELL_TERMS;
+      word = place / 2 % 2;
+      stored = place % 2;
+      for (int i = 0; i < 16; i++) begin
+        if (place / 4 == 0) cell_r[word][stored][i] = values[i];
+        if (place / 4 == 1) cell_t_wl[word][stored][i] = values[i];
+        if (place / 4 == 2) cell_t_r[word][stored][i] = values[i];
+      end
+    end
   endtask
 
   // One line: key and values split on white space, with '#' starting a comment. Values past the 16th are
@@ -119,4 +144,8 @@
         $fatal(1, "daecol_model: %s has no '%s'", params_path, term_name[k]);
     if (!(v_half > 0.0))
       $fatal(1, "daecol_model: %s: v_half must be positive", params_path);
+    for (int i = 0; i < 16; i++)
+      if (t_r[i] < 0.0 || cell_t_r[0][0][i] < 0.0 || cell_t_r[0][1][i] < 0.0 || cell_t_r[1][0][i] < 0.0 ||
+          cell_t_r[1][1][i] < 0.0)
+        $fatal(1, "daecol_model: %s: a t_r of column %0d is negative", params_path, i);
   endtask

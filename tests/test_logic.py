@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -5,6 +6,7 @@ import subprocess
 import pytest
 
 import logic
+import model
 
 ROOT = logic.ROOT
 MODEL = ROOT / "rtl" / "daecol_model.sv"
@@ -19,12 +21,19 @@ def tool(name):
     return found
 
 
-def params_text(t_wl=0.5, v_leak=0.0, tau=0.05, t_out=0.3, v_half=0.6, r=0.2, offsets=None,
-                t_sae=" ".join(f"{1.0 + 0.1 * code:.1f}" for code in range(16))):
-    offsets = offsets or {}
-    o = " ".join(str(offsets.get(column, 0)) for column in range(16))
-    return (f"# test terms\nt_wl {t_wl}\nv_leak {v_leak}\ntau {tau}\nt_out {t_out}\nv_half {v_half}\n"
-            f"t_sae {t_sae}\nr {' '.join([str(r)] * 16)}\no {o}\n")
+def params_text(t_wl=0.5, v_leak=0.0, tau=0.05, t_out=0.3, v_half=0.6, r=0.2, t_r=0.0, offsets=None,
+                t_sae=" ".join(f"{1.0 + 0.1 * code:.1f}" for code in range(16)), t_dec=None, columns=None, cells=None):
+    """Terms with one ramp for every column and half-cell and t_dec at t_sae unless given. columns
+    {(name, column): value} and cells {(name, word, stored, column): value} change single ramp terms."""
+    columns, cells, offsets = columns or {}, cells or {}, offsets or {}
+    ramp = {"r": r, "t_wl": t_wl, "t_r": t_r}
+    line = lambda value_of: " ".join(str(value_of(column)) for column in range(16))
+    lines = [f"v_leak {v_leak}", f"tau {tau}", f"t_out {t_out}", f"v_half {v_half}", f"t_sae {t_sae}",
+             f"t_dec {t_dec or t_sae}", f"o {line(lambda j: offsets.get(j, 0))}"]
+    lines += [f"{name} {line(lambda j: columns.get((name, j), ramp[name]))}" for name in ramp]
+    lines += [f"{name}_w{word}_s{stored} {line(lambda j: cells.get((name, word, stored, j), ramp[name]))}"
+              for name in ramp for word in (0, 1) for stored in (0, 1)]
+    return "# test terms\n" + "\n".join(lines) + "\n"
 
 
 # model probe
@@ -58,9 +67,9 @@ def read(address, trim):
     return f"CEN = 1'b0; WE = 1'b0; A = {address}; TRIM = {trim};"
 
 
-def run_probe(tmp_path, params, steps):
-    """Each step is one access then an idle cycle. Returns Q after each step, the first entry being
-    Q before any, and the delays from the clock edge of the Q changes in each step."""
+def probe_output(tmp_path, params, steps):
+    """Each step is one access then an idle cycle. Returns the probe's lines: Q after each step, the first
+    being Q before any, and each Q change with its delay from the clock edge."""
     lines = [f"    {step}\n    @(negedge CLK);\n    CEN = 1'b1;\n    @(negedge CLK);\n    $display(\"step q %h\", Q);"
              for step in steps]
     bench = tmp_path / "probe.sv"
@@ -70,8 +79,14 @@ def run_probe(tmp_path, params, steps):
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(executable), str(MODEL), str(bench)], check=True)
     result = subprocess.run([tool("vvp"), "-n", str(executable), f"+params={tmp_path / 'terms.params'}"],
                             capture_output=True, text=True, check=True)
+    return result.stdout.splitlines()
+
+
+def run_probe(tmp_path, params, steps):
+    """Q after each step, the first entry being Q before any, and the delays from the clock edge of the Q
+    changes in each step."""
     values, changes = [], []
-    for line in result.stdout.splitlines():
+    for line in probe_output(tmp_path, params, steps):
         fields = line.split()
         if fields[:2] == ["step", "q"]:
             values.append(fields[2])
@@ -127,6 +142,93 @@ def test_model_access_time_at_the_smallest_margin(tmp_path):
     assert changes[1] == [pytest.approx(2.2350, abs=0.0015)]
 
 
+# t_dec 0.2 ns ahead of t_sae, so code 5 decides at 1.3 ns and times from 1.5 ns. v_leak is 2 mV throughout.
+# Word 0 (stored 1), column 3: 0.4 V/ns from 1.0 ns over a 0.2 ns rise, on the line at 1.3 ns,
+#   0.4 (1.3 - 1.0 - 0.1) - 0.002 = 0.078 V
+# Word 0 (stored 1), column 6: 1.0 V/ns from 1.2 ns over a 0.25 ns rise, on the parabola,
+#   1.0 x 0.1^2 / 0.5 - 0.002 = 0.018 V
+# Word 5, columns 3, 10 and 11: 0.5 V/ns from 1.1 ns over a 0.3 ns rise, on the parabola,
+#   0.5 x 0.2^2 / 0.6 - 0.002 = 0.031333 V
+# Everything else: 0.2 V/ns from 0.5 ns, 0.2 x 0.8 - 0.002 = 0.158 V
+# Stored-0 cells of word 0 and every cell of word 1 get 2 V/ns on column 3, which would show if read.
+FOOT_CELLS = {("r", 0, 1, 3): 0.4, ("t_wl", 0, 1, 3): 1.0, ("t_r", 0, 1, 3): 0.2,
+              ("r", 0, 1, 6): 1.0, ("t_wl", 0, 1, 6): 1.2, ("t_r", 0, 1, 6): 0.25,
+              ("r", 0, 0, 3): 2.0, ("r", 1, 0, 3): 2.0, ("r", 1, 1, 3): 2.0}
+FOOT_COLUMNS = {(name, column): value for column in (3, 10, 11)
+                for name, value in (("r", 0.5), ("t_wl", 1.1), ("t_r", 0.3))}
+FOOT_DEC = " ".join(f"{0.8 + 0.1 * code:.1f}" for code in range(16))
+
+
+def foot_params(offsets=None):
+    return params_text(v_leak=0.002, t_dec=FOOT_DEC, columns=FOOT_COLUMNS, cells=FOOT_CELLS, offsets=offsets)
+
+
+def test_model_foot_access_of_words_0_and_5(tmp_path):
+    # 1.5 + 0.05 ln(0.6 / split) + 0.3 ns for splits of 0.158, 0.078, 0.031333 and 0.018 V
+    steps = [write(0, "16'hFFFF"), write(5, "16'h0000"), read(0, 5), read(5, 5)]
+    values, changes = run_probe(tmp_path, foot_params(), steps)
+    assert values[3:] == ["ffff", "0000"]
+    assert changes[2] == [pytest.approx(1.8667, abs=0.0015), pytest.approx(1.9020, abs=0.0015),
+                          pytest.approx(1.9753, abs=0.0015)]
+    assert changes[3] == [pytest.approx(1.8667, abs=0.0015), pytest.approx(1.9476, abs=0.0015)]
+
+
+def test_model_foot_split_against_the_offsets(tmp_path):
+    # 1 mV or more either side of each split: word 0 column 3 right, column 6 wrong (Q 0); word 5 column 10
+    # right, column 11 wrong (Q 1), where a stored 0 counts the offset with the other sign
+    offsets = {3: 0.077, 6: 0.019, 10: -0.030, 11: -0.0325}
+    steps = [write(0, "16'hFFFF"), write(5, "16'h0000"), read(0, 5), read(5, 5)]
+    values, _ = run_probe(tmp_path, foot_params(offsets), steps)
+    assert values[3:] == ["ffbf", "0800"]
+
+
+def test_model_and_parameters_agree_on_every_half_cell(tmp_path):
+    # a ramp of its own for each half-cell of words 0 and 1 and each column of word 5, several on the parabola
+    # at code 5; every timed read flips every bit of Q, so each bit's delay shows
+    columns = range(16)
+    params = model.Parameters(
+        vdd=1.2, v_leak=0.001, tau=0.03, t_out=0.25,
+        t_sae=[1.0 + 0.1 * c for c in range(16)], t_dec=[0.85 + 0.1 * c for c in range(16)],
+        r=[0.3 + 0.02 * j for j in columns], t_wl=[1.0 + 0.01 * j for j in columns],
+        t_r=[0.2 + 0.015 * j for j in columns],
+        cell_r=[[[0.25 + 0.03 * j + 0.2 * w + 0.1 * s for j in columns] for s in (0, 1)] for w in (0, 1)],
+        cell_t_wl=[[[0.95 + 0.01 * j + 0.04 * w + 0.02 * s for j in columns] for s in (0, 1)] for w in (0, 1)],
+        cell_t_r=[[[0.05 + 0.015 * j + 0.03 * w + 0.01 * s for j in columns] for s in (0, 1)] for w in (0, 1)],
+        o=[0.004 * (-1) ** j for j in columns])
+    params.check()
+    pattern = 0x5A3C
+    steps = [write(0, "16'h5A3C"), write(1, "16'hA5C3"), write(5, "16'hA5C3"), read(5, 5), read(0, 5), read(1, 5),
+             write(0, "16'hA5C3"), write(1, "16'h5A3C"), write(5, "16'h5A3C"), read(1, 5), read(0, 5), read(5, 5)]
+    inverse = pattern ^ 0xFFFF
+    timed = {4: (0, pattern), 5: (1, inverse), 9: (1, pattern), 10: (0, inverse), 11: (5, pattern)}
+
+    on_parabola = 0
+    for word, data in timed.values():
+        for j in columns:
+            _, t_wl, t_r = params.ramp(j, word, (data >> j) & 1)
+            on_parabola += t_wl < params.t_dec[5] < t_wl + t_r
+    assert on_parabola >= 10
+
+    step, before, delays = -1, None, {}
+    for line in probe_output(tmp_path, params.text("test terms"), steps):
+        fields = line.split()
+        if fields[:2] == ["step", "q"]:
+            step += 1
+            before = fields[2]
+        elif fields[:1] == ["change"] and step in timed:
+            moved = int(fields[1], 16) ^ int(before, 16)
+            for j in columns:
+                if (moved >> j) & 1:
+                    delays.setdefault((step, j), float(fields[2]))
+    for step, (word, data) in timed.items():
+        for j in columns:
+            stored = (data >> j) & 1
+            margin = params.split(j, 5, word, stored) - (1 if stored else -1) * params.o[j]
+            access = params.t_sae[5] + params.tau * math.log(params.v_half / max(abs(margin), 1e-4)) + params.t_out
+            assert margin > 0
+            assert delays[(step, j)] == pytest.approx(access, abs=0.0015), (word, stored, j)
+
+
 def test_model_unknown_inputs(tmp_path):
     steps = [write(3, "16'h1234"), read(3, 5), read("4'bx", 5), read(3, 5),
              "CEN = 1'b0; WE = 1'bx; A = 3; D = 16'h0F0F;", read(3, 5), read(3, "4'bx")]
@@ -151,8 +253,15 @@ GOOD = params_text()
     GOOD.replace("t_out 0.3", "t_out 3e"),
     GOOD.replace("t_out 0.3", "t_out 0.3ns"),
     GOOD.replace("v_half 0.6", "v_half 0"),
+    GOOD.replace("t_r_w1_s1 ", "# t_r_w1_s1 "),
+    GOOD.replace("t_dec 1.0 ", "t_dec "),
+    GOOD.replace("r_w1_s0 0.2 ", "r_w1_s0 0.2 0.2 "),
+    GOOD + "t_wl_w0_s1 " + " ".join(["0.5"] * 16) + "\n",
+    GOOD.replace("t_r_w0_s1 0.0 ", "t_r_w0_s1 -0.01 "),
+    GOOD.replace("t_r 0.0 ", "t_r -0.01 "),
 ], ids=["empty", "missing", "twice", "unknown", "short", "long", "two_values", "no_value", "two_points",
-        "word", "bare_exponent", "unit", "zero_v_half"])
+        "word", "bare_exponent", "unit", "zero_v_half", "missing_cell", "short_decision", "long_cell", "twice_cell",
+        "negative_cell_rise", "negative_rise"])
 def test_model_refuses_a_garbled_parameter_file(tmp_path, text):
     (tmp_path / "terms.params").write_text(text)
     result = run_model_top(tmp_path, f"+params={tmp_path / 'terms.params'}")
