@@ -25,7 +25,7 @@ CODE = 8
 WORD = 0
 
 # The sources let go this long before SAE reaches 5% of the supply.
-RELEASE_LEAD_S = 100e-12
+RELEASE_LEAD_S = search.RELEASE_LEAD_S
 
 # The runs stop this long after SAE 50%, when every latch has resolved at every corner.
 SETTLE_NS = 0.6
@@ -34,11 +34,10 @@ SETTLE_NS = 0.6
 SPAN_V = 0.04
 STEPS = 7
 
-# Charge added to BL and taken from BLB in a 10 ps triangle. The bitline shows about twice its final step at
-# first, until the access device has shared it with the latch node; the step that counts is the split it leaves
+# Charge added to BL and taken from BLB in a 10 ps triangle (search.STEP_WIDTH_S). The bitline shows about twice
+# its final step at first, until the access device has shared it with the latch node; the step that counts is the split it leaves
 # STEP_SETTLE_S later, about 5 mV.
 STEP_CHARGE_C = 1.5e-16
-STEP_WIDTH_S = 10e-12
 STEP_SETTLE_S = 60e-12
 
 # The time bisection starts from half a step beyond the flip point. Started at the flip point itself, a latch
@@ -90,38 +89,10 @@ def outcomes(waves, time, columns=m.BITS):
     return found
 
 
-def floating_column(netlist):
-    """The netlist with every column's bitlines set by sources through switches that open at the parameter
-    release, and a differential charge step at step_at, placed last in the column."""
-    bl, blb = m._column.net("bl"), m._column.net("blb")
-    peak = f"{{step_charge*{2 / STEP_WIDTH_S:g}}}"
-    step = f"pwl(0 0 {{step_at}} 0 {{step_at+{STEP_WIDTH_S / 2:g}}} {peak} {{step_at+{STEP_WIDTH_S:g}}} 0)"
-    return search.column_with(netlist, "split=0 common=1.2 release=1e-9 step_at=1e-9 step_charge=0", [
-        "vfloat_bl float_bl 0 {common+split/2}",
-        "vfloat_blb float_blb 0 {common-split/2}",
-        f"sfloat_bl float_bl {bl} let_go 0 bitline_switch",
-        f"sfloat_blb float_blb {blb} let_go 0 bitline_switch",
-        "vlet_go let_go 0 pwl(0 1 {release} 1 {release+1e-11} 0)",
-        f"istep_bl 0 {bl} {step}",
-        f"istep_blb {blb} 0 {step}"])
-
-
-def held_top(columns=None):
-    """The macro top with the selected wordline held low and, given columns ({parameter: 16 values}), each
-    column's parameters on its instance."""
-    top = (m.ROOT / "spice" / "daecol.spice").read_text()
-    top, count = re.subn(r"^(\.ends daecol)", f"vhold_wl wl{WORD} VSS 0\n\\1", top, flags=re.M | re.I)
-    if count != 1:
-        raise RuntimeError("the macro top has no single end of the daecol subcircuit")
-    if columns:
-        top = search.column_parameters(top, columns)
-    return top + "\n.model bitline_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
-
-
 class Decision(search.Bench):
     def __init__(self, context):
         super().__init__(context)
-        self.floating = floating_column(self.netlist)
+        self.floating = search.floating_column(self.netlist)
         self.memory = search.worst_case_memory(WORD, m.CHECKERBOARD)
         self.read_cycles = [m.Cycle("read", WORD, trim=CODE)]
 
@@ -130,7 +101,7 @@ class Decision(search.Bench):
         names = ["xdut.sae", *(f"xdut.sa_q{j}" for j in range(m.BITS)), *(f"xdut.sa_qb{j}" for j in range(m.BITS)), *probes]
         netlist = self.floating if columns else self.netlist
         waves, _ = self.simulate(self.read_cycles, CODE, self.memory, m.inverse(m.CHECKERBOARD), names, timing=timing,
-                                 top=(f"{stem}.spice", netlist, held_top(columns)))
+                                 top=(f"{stem}.spice", netlist, search.held_top(columns, WORD)))
         return waves
 
     def reference(self):

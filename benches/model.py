@@ -379,6 +379,7 @@ def run_cycles(params_file, folder, cycles, trim, memory, q_start):
     """The cycles on the model at code trim, or at a cycle's own trim, from preset words ({word: data}) and a
     preset Q. Returns {K: (access_ns or None, q)} for every read K of the list."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "model.vvp"
     logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
     cycles_file = folder / "model_cycles.txt"

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import macro as m
 import model
+import model_check
 import post
 
 BACK_OFF = 2
@@ -40,8 +41,12 @@ DECISION_LEVEL = {("tt", 27): 0.306, ("ss", -20): 0.230, ("ss", 85): 0.277, ("ff
 # Ramp samples are taken from the simulator's points by interpolation at this step.
 RAMP_STEP_S = 2e-12
 
-# Bitline levels while a driver's offset is measured: the common level sits where a read's bitlines are at SAE.
-OFFSET_COMMON_DROP_V = 0.02
+# The split fit of each half-cell runs from the clock edge until the split first reaches this level, the part
+# that decides a read at the low codes.
+FOOT_HIGH_V = 0.12
+
+# In the offset runs the bitlines' sources let go this long before SAE reaches 5% of the supply.
+RELEASE_LEAD_S = 100e-12
 
 # Offsets are bisected to 2.5 mV. A mismatch sample starts from +-40 mV; a run without mismatch, whose offsets sit
 # at -6 to -11 mV (the output latch's systematic offset), starts from +-20 mV and saves a run.
@@ -49,13 +54,13 @@ OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
 NOMINAL_OFFSET_RANGE_V = 0.02
 NOMINAL_OFFSET_STEPS = 4
-# A mid-range code leaves the latch nodes time to follow the held bitlines. In a calibration the run stops once Q
-# has settled after SAE at that code: the driver resolves the last bisection step's 1.25 mV in about 0.15 ns and
-# the output latch follows within 0.5 ns at every corner. The offsets bench alone does not know SAE's time and
-# keeps a 4 ns cycle.
+# A mid-range code, and a run that stops once Q has settled after SAE at that code: the driver resolves the last
+# bisection step's 1.25 mV in about 0.15 ns and the output latch follows within 0.5 ns at every corner.
 OFFSET_CODE = 8
 OFFSET_SETTLE_NS = 1.0
-OFFSET_PERIOD_NS = 4.0
+
+# A differential charge step on the floating bitlines, for the decision bench, as a 10 ps triangle
+STEP_WIDTH_S = 10e-12
 
 
 def worst_case_memory(word, data):
@@ -158,50 +163,56 @@ class Bench:
     # model parameters from transistor runs
 
     def read_parameters(self):
-        """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration,
-        and at code 0 in the first polarity. Returns the ramp figures, SAE's time at codes 15 and 0 and, for each
-        column and code-15 read, the time from SAE to Q with the split at SAE; also prints code15_reads_right and
-        the R1 figure."""
+        """Reads of words 0 and 1 at code 15 and then at code 0 in both polarities, with the worst-case pattern of
+        the calibration. Returns each half-cell's split from the clock edge to SAE, SAE's 5%, decision and 50%
+        times at codes 15 and 0, each column's common bitline level, and the code-15 reads' SAE-to-Q times with
+        their splits; also prints code15_reads_right and the R1 figure."""
         probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes()]
-        halves, sense, outputs, right = [], [], [], True
+        share = decision_level(self.context)
+        halves, outputs, right, code0_right, edges = [], [], True, False, {15: [], 0: []}
+        common = None
         for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
             memory = worst_case_memory(0, data)
-            cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
-            if n == 0:
-                cycles += [m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
+            cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE),
+                      m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
             waves, timing = self.simulate(cycles, HIGHEST_CODE, memory, m.inverse(data), probes)
-            right = right and all(read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))[:2])
-            if n == 0:
-                sense0 = self.record_r1(waves, timing, reads=(2, 3))
+            results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
+            right = right and all(results[:2])
+            code0_right = code0_right or all(results[2:])
+            self.record_r1(waves, timing, reads=(2, 3))
+            for k, word in enumerate((0, 1, 0, 1)):
+                edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
+                times = [m.crossing(waves["xdut.sae"], level * self.vdd, edge, stop, rising=True)
+                         for level in (0.05, share, 0.5)]
+                if None in times:
+                    raise RuntimeError(f"the read of word {word} at code {cycles[k].trim} shows no SAE edge")
+                edges[cycles[k].trim].append([(t - edge) * 1e9 for t in times])
             for k, word in enumerate((0, 1)):
-                edge = timing.rise(k) * 1e-9
-                stop = timing.sample(k) * 1e-9
+                edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
                 sae = m.crossing(waves["xdut.sae"], self.vdd / 2, edge, stop, rising=True)
                 opening = m.crossing(waves[f"xdut.wl{word}"], ACCESS_ON_V, edge, stop, rising=True)
-                if sae is None or opening is None:
-                    raise RuntimeError(f"the code-15 read of word {word} shows no SAE or no wordline")
-                sense.append((sae - edge) * 1e9)
+                if opening is None:
+                    raise RuntimeError(f"the code-15 read of word {word} shows no wordline")
                 for j in range(m.BITS):
                     stored = m.bit(memory[word], j)
                     split = data_split(waves, j, stored)
-                    samples = [(t - edge, split(t)) for t in frange(opening, sae, RAMP_STEP_S)]
-                    halves.append({"column": j, "points": model.ramp_window(*zip(*samples), 0.0, sae - edge),
+                    points = [((t - edge) * 1e9, split(t)) for t in frange(edge, sae, RAMP_STEP_S)]
+                    halves.append({"word": word, "stored": stored, "column": j, "points": points,
                                    "leak": -split(opening)})
                     out = m.crossing(waves[f"q{j}"], self.vdd / 2, sae, stop, rising=bool(stored))
                     if out is None:
                         raise RuntimeError(f"column {j} did not drive Q in the code-15 read of word {word}")
                     outputs.append(((out - sae) * 1e9, split(sae)))
+            if n == 0:
+                # the high bitline of word 0's code-15 read, a level for each column in time
+                edge = timing.rise(0) * 1e-9
+                common = [high_bitline(waves, j, m.bit(memory[0], j), edge) for j in range(m.BITS)]
         print(f"code15_reads_right = {int(right)}")
+        print(f"code0_reads_right = {int(code0_right)}")
         print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
-        v_leak = statistics.mean(h["leak"] for h in halves)
-        starts = []
-        for h in halves:
-            slope, intercept = model.fit_line([t * 1e9 for t, _ in h["points"]], [s for _, s in h["points"]])
-            starts.append(-intercept / slope - v_leak / slope)
-        t_wl = statistics.median(starts)
-        r = [min(model.ramp_rate(h["points"], t_wl, v_leak) for h in halves if h["column"] == j) for j in range(m.BITS)]
-        return {"t_wl": t_wl, "v_leak": v_leak, "r": r, "t_sae15": statistics.mean(sense), "t_sae0": statistics.mean(sense0),
-                "outputs": outputs}
+        mean_edges = {code: [statistics.mean(t[i] for t in found) for i in range(3)] for code, found in edges.items()}
+        return {"halves": halves, "v_leak": statistics.mean(h["leak"] for h in halves), "edges": mean_edges,
+                "common": common, "outputs": outputs, "code0_right": code0_right}
 
     def line_table(self):
         """SAE delay of the delay line with its load at every code, ns from START (benches/line.sp)."""
@@ -221,48 +232,77 @@ class Bench:
         delays = [figures[f"resolve_ps_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
         return model.resolve_fit(splits, delays, self.vdd / 2)
 
-    def offsets(self, period_ns, span_v, steps):
-        """BL minus BLB at which each driver flips, bisected from +-span_v in steps on bitlines held by sources
-        inside the macro netlist that the bench checks. The sources add no device that draws mismatch, so the
-        drivers keep their draws. Each step is one read at OFFSET_CODE in a cycle of period_ns."""
+    def offsets(self, timing, release, common, span_v, steps):
+        """BL minus BLB at which each driver flips, as the read sees it: the selected wordline is held low, each
+        column's bitlines are set by sources at its common level and let go at release (ns from the clock edge),
+        and each step's split is read back on the floating bitlines when SAE passes the decision level. The
+        split set by the sources is bisected from +-span_v in steps; each offset is the mean of the floating
+        splits of the two steps that bracket its flip. The sources add no device that draws mismatch, so the
+        drivers keep their draws. Each step is one read at OFFSET_CODE."""
+        share = decision_level(self.context)
         low, high = [-span_v] * m.BITS, [span_v] * m.BITS
+        seen_low, seen_high = [None] * m.BITS, [None] * m.BITS
         memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
         cycles = [m.Cycle("read", 0, trim=OFFSET_CODE)]
-        timing = m.Timing(period_ns=period_ns)
+        edge, stop = timing.rise(0) * 1e-9, timing.sample(0) * 1e-9
+        cells = floating_column(self.netlist)
         for step in range(steps):
             middle = [(a + b) / 2 for a, b in zip(low, high)]
-            netlist, top = forced_bitlines(self.netlist, middle)
-            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, [], timing=timing,
-                                          top=(f"forced{step}.spice", netlist, top))
+            columns = {"split": middle, "common": common, "release": [edge + release * 1e-9] * m.BITS,
+                       "step_at": [stop] * m.BITS, "step_charge": [0.0] * m.BITS}
+            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, ["xdut.sae", *post.bitline_probes()],
+                                          timing=timing, top=(f"floating{step}.spice", cells, held_top(columns)))
+            decision = m.crossing(waves["xdut.sae"], share * self.vdd, edge, stop, rising=True)
+            if decision is None:
+                raise RuntimeError(f"offset step {step} shows no SAE edge")
             word = m.q_words(waves, [timing.sample(0)], self.vdd)[0]
             for j in range(m.BITS):
+                floating = m.value_at(waves[m.bitline(j)], decision) - m.value_at(waves[m.bitline(j, "blb")], decision)
                 if m.bit(word, j):
-                    high[j] = middle[j]
+                    high[j], seen_high[j] = middle[j], floating
                 else:
-                    low[j] = middle[j]
-        if any(a == -span_v or b == span_v for a, b in zip(low, high)):
+                    low[j], seen_low[j] = middle[j], floating
+        if None in seen_low or None in seen_high:
             raise RuntimeError(f"a driver's offset lies outside +-{span_v * 1e3:.0f} mV, so the bisection did not decide it")
-        return [(a + b) / 2 for a, b in zip(low, high)]
+        return [(a + b) / 2 for a, b in zip(seen_low, seen_high)]
 
     def parameters(self):
         read = self.read_parameters()
         line = self.line_table()
         tau, _ = self.resolve()
-        t_sae = sense_table(read["t_sae0"], read["t_sae15"], line)
+        edges = read["edges"]
+        t_sae = sense_table(edges[0][2], edges[15][2], line)
+        t_dec = sense_table(edges[0][1], edges[15][1], line)
+        feet = fit_halves(read["halves"], read["v_leak"])
+        r, t_wl, t_r = weakest_halves(feet, read["v_leak"], t_dec[OFFSET_CODE - 1])
         t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
-        params = model.Parameters(vdd=self.vdd, t_wl=read["t_wl"], v_leak=read["v_leak"], tau=tau,
-                                  t_out=t_out, t_sae=t_sae, r=read["r"], o=self.offsets(t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS, *self.offset_span()))
+
+        # the offset runs' release: RELEASE_LEAD_S ahead of SAE 5% at their code
+        lead = [(edges[c][2] - edges[c][0]) for c in (0, 15)]
+        release = t_sae[OFFSET_CODE] - (lead[0] + (lead[1] - lead[0]) * OFFSET_CODE / HIGHEST_CODE) - RELEASE_LEAD_S * 1e9
+        common = [level(edge_time_ns=release) for level in read["common"]]
+        span, steps = self.offset_span()
+        timing = m.Timing(period_ns=t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS)
+        o = self.offsets(timing, release, common, span, steps)
+        self.resolution = 2 * span / 2 ** steps
+        self.code0_right = read["code0_right"]
+
+        params = model.Parameters(vdd=self.vdd, v_leak=read["v_leak"], tau=tau, t_out=t_out, t_sae=t_sae,
+                                  t_dec=t_dec, r=r, t_wl=t_wl, t_r=t_r, o=o,
+                                  cell_r=feet["r"], cell_t_wl=feet["t_wl"], cell_t_r=feet["t_r"])
         params.check()
-        print(f"note: model t_wl {params.t_wl:.4f} ns, v_leak {params.v_leak * 1e3:.2f} mV, weakest r "
-              f"{min(params.r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, t_out {params.t_out:.4f} ns, t_sae(0) "
-              f"{t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, offsets {min(params.o) * 1e3:.2f} to "
-              f"{max(params.o) * 1e3:.2f} mV{' (mismatch sample)' if self.mismatch else ''}")
-        print(f"offset_mean_mv = {statistics.mean(params.o) * 1e3:.2f}")
+        print(f"note: model v_leak {params.v_leak * 1e3:.2f} mV, t_wl {min(t_wl):.4f} to {max(t_wl):.4f} ns, t_r "
+              f"{min(t_r) * 1e3:.1f} to {max(t_r) * 1e3:.1f} ps, weakest r {min(r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, "
+              f"t_out {params.t_out:.4f} ns, t_sae(0) {t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, t_dec "
+              f"{t_sae[0] - t_dec[0]:.4f} ns ahead of it, bitlines let go at {release:.4f} ns near "
+              f"{min(common):.4f} to {max(common):.4f} V, offsets {min(o) * 1e3:.2f} to {max(o) * 1e3:.2f} mV"
+              f"{' (mismatch sample)' if self.mismatch else ''}")
+        print(f"offset_mean_mv = {statistics.mean(o) * 1e3:.2f}")
         return params
 
     # calibration on the model, checked on transistors
 
-    def calibrate(self, access=False, check=True):
+    def calibrate(self, check=True):
         """The trim from daecol_cal on the model with this corner's parameters, then the transistor check of
         its failing code. A code given as the parameter trim (a recalibration run) is used as it is."""
         trim = given_trim()
@@ -271,14 +311,16 @@ class Bench:
             print(f"trim = {trim}")
             return None, trim, None
         params = self.parameters()
+        self.params = params
         params_file = self.folder / "model.params"
         params_file.write_text(params.text(f"daecol_model parameters, {self.context['corner']}, from this run's transistor reads"))
-        result = model.run_model(params_file, self.folder, access=access)
+        self.params_file = params_file
+        result = model.run_model(params_file, self.folder)
         trim = int(result["trim"])
         if result["cal_error"]:
             print("note: the calibration on the model raised error, so code_fail is not given and the trim stays 15")
             print(f"trim = {trim}")
-            self.agrees = False
+            self.outcome = model_check.Outcome(None, None, self.code0_right, 0.0, self.resolution)
             return None, trim, result
         code_fail = int(result["code_fail"])
         print(f"code_fail = {code_fail}")
@@ -288,93 +330,202 @@ class Bench:
             print(f"model_pass_margin_mv = {params.read_margin(code_fail + 1) * 1e3:.2f}")
         print(f"trim = {trim}")
         if check:
-            self.check_code(code_fail)
+            for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+                memory = worst_case_memory(0, data)
+                cycles = check_cycles(code_fail)
+                waves, timing = self.simulate(cycles, code_fail + 1, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
+                self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
+            self.conclude(code_fail)
         return code_fail, trim, result
 
-    def check_code(self, code_fail):
-        """The calibration's reads at f + 1 (both polarities, every bit right) and at f (some bit wrong)."""
-        passes, fails = True, False
+    def judge_reads(self, cycles, timing, waves, memory, q_start):
+        """Each read of words 0 and 1 at a code: whether it read right and, per column, the transistors' split at
+        the decision instant in the direction of the stored bit, with the model's split beside it."""
+        share = decision_level(self.context)
+        right = read_results(cycles, timing, waves, self.vdd, memory, q_start)
+        reads = [k for k, cycle in enumerate(cycles) if cycle.op == "read"]
+        self.judged = getattr(self, "judged", [])
+        for k, ok in zip(reads, right):
+            cycle = cycles[k]
+            edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
+            decision = m.crossing(waves["xdut.sae"], share * self.vdd, edge, stop, rising=True)
+            if decision is None:
+                raise RuntimeError(f"the check's read {k} shows no SAE edge")
+            splits, modelled = [], []
+            for j in range(m.BITS):
+                stored = m.bit(memory[cycle.address], j)
+                splits.append(data_split(waves, j, stored)(decision))
+                modelled.append(self.params.split(j, cycle.trim, cycle.address, stored))
+            margins = [s - (1 if m.bit(memory[cycle.address], j) else -1) * self.params.o[j] for j, s in enumerate(splits)]
+            self.judged.append({"code": cycle.trim, "right": ok, "splits": splits, "modelled": modelled,
+                                "margin": min(margins)})
+
+    def conclude(self, code_fail, reread=None):
+        """From the judged reads at f and f + 1: model_split_error_mv, then, where the transistors disagree, reads
+        one code further (never outside 0 to 15) until they decide. reread(code) runs the reads at a code
+        (the calibration's reads by default)."""
+        reread = reread or self.read_code
+        at = lambda code: [read for read in self.judged if read["code"] == code]
+        error = max(abs(s - p) for read in at(code_fail) + at(code_fail + 1)
+                    for s, p in zip(read["splits"], read["modelled"]))
+        print(f"model_split_error_mv = {error * 1e3:.2f}")
+        fails = lambda code: any(not read["right"] for read in at(code))
+        found = {code_fail: fails(code_fail)}
+        if code_fail < HIGHEST_CODE:
+            found[code_fail + 1] = fails(code_fail + 1)
+        disagreements = []
+        if not found[code_fail]:
+            disagreements.append((code_fail, min(read["margin"] for read in at(code_fail))))
+            code = code_fail - 1
+            while code >= 0 and not any(found.values()):
+                reread(code)
+                found[code] = fails(code)
+                code -= 1
+        elif code_fail < HIGHEST_CODE and found[code_fail + 1]:
+            failing = [read for read in at(code_fail + 1) if not read["right"]]
+            disagreements.append((code_fail + 1, min(read["margin"] for read in failing)))
+            code = code_fail + 2
+            while code <= HIGHEST_CODE and found[code - 1]:
+                reread(code)
+                found[code] = fails(code)
+                code += 1
+        own = model_check.transistor_code(found)
+        print(f"transistors_fail_at_code_fail = {int(found[code_fail])}")
+        print(f"transistors_pass_above = {int(code_fail < HIGHEST_CODE and not found[code_fail + 1])}")
+        print(f"model_agrees = {int(not disagreements)}")
+        if own is not None:
+            print(f"transistor_code_fail = {own}")
+            print(f"model_code_error = {own - code_fail}")
+        for code, margin in disagreements:
+            print(f"note: the transistors disagree with the model at code {code}, their least margin there "
+                  f"{margin * 1e3:.2f} mV")
+        if disagreements:
+            print(f"disagreement_margin_mv = {max(abs(margin) for _, margin in disagreements) * 1e3:.2f}")
+        self.outcome = model_check.Outcome(code_fail, own, self.code0_right, error, self.resolution, disagreements)
+        for reason in model_check.failures(self.outcome):
+            print(f"note: check fails: {reason}")
+        return own
+
+    def read_code(self, code):
+        """The calibration's reads of words 0 and 1 at one code, in both polarities."""
         for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
             memory = worst_case_memory(0, data)
-            cycles = [m.Cycle("read", 0, trim=code_fail + 1), m.Cycle("read", 1, trim=code_fail + 1),
-                      m.Cycle("read", 0, trim=code_fail), m.Cycle("read", 1, trim=code_fail)]
-            waves, timing = self.simulate(cycles, code_fail + 1, memory, m.inverse(data), [])
-            results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
-            passes = passes and all(results[:2])
-            fails = fails or not all(results[2:])
-        return self.report_check(fails, passes)
+            cycles = [m.Cycle("read", 0, trim=code), m.Cycle("read", 1, trim=code)]
+            waves, timing = self.simulate(cycles, code, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
+            self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
 
-    def report_check(self, fails, passes):
-        print(f"transistors_fail_at_code_fail = {int(fails)}")
-        print(f"transistors_pass_above = {int(passes)}")
-        print(f"model_agrees = {int(fails and passes)}")
-        self.agrees = fails and passes
-        return self.agrees
+    def second_code(self, code_fail, trim):
+        """The code that the calibration would latch on this die, where it differs from the model's trim."""
+        own = getattr(self, "outcome", None) and self.outcome.transistor_code
+        if own is None or code_fail is None or own == code_fail:
+            return None
+        second = min(own + BACK_OFF, HIGHEST_CODE)
+        return second if second != trim else None
 
     def finish(self):
-        if getattr(self, "agrees", True) is False:
-            raise SystemExit("the transistors do not agree with the model's failing code, or the model raised error")
+        outcome = getattr(self, "outcome", None)
+        if outcome is None:
+            return
+        reasons = model_check.failures(outcome)
+        if reasons:
+            raise SystemExit("the model's check fails: " + "; ".join(reasons))
 
     # benches
 
+    def short_sequence(self, trim, params_file):
+        """At a second code: reads that change every bit of Q, a write and reads after it, on transistors and on
+        the model. Returns (wrong bits, transistor access, model access, model error in percent)."""
+        memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
+        cycles = [m.Cycle("read", 1), m.Cycle("read", 0), m.Cycle("write", 6, m.inverse(m.checkerboard(6))),
+                  m.Cycle("read", 7), m.Cycle("read", 6)]
+        q_start = m.inverse(m.checkerboard(1))
+        waves, timing = self.simulate(cycles, trim, memory, q_start, [])
+        correct, _ = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
+        transistor = read_access_times(cycles, timing, waves, self.vdd, memory, q_start)
+        modelled = model.run_cycles(params_file, self.folder / "second", cycles, trim, memory, q_start)
+        worst, worst_model, error = compare_access(transistor, modelled, m.expected_reads(cycles, memory, q_start))
+        reads = sum(1 for cycle in cycles if cycle.op == "read")
+        print(f"note: at the transistors' own code + 2 ({trim}) the short sequence read {correct} of "
+              f"{reads * m.BITS} bits right, access {worst:.4f} ns, model {worst_model:.4f} ns ({error:.2f}%)")
+        return reads * m.BITS - correct, worst, worst_model, error
+
     def calibrated(self):
-        _, trim, result = self.calibrate(access=True)
+        code_fail, trim, result = self.calibrate()
         cycles = m.pattern_cycles()
         memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
         q_start = m.inverse(m.checkerboard(0))
         waves, timing = self.simulate(cycles, trim, memory, q_start, m.TIMING_PROBES + post.bitline_probes())
         correct, moved = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
-        print(f"correct_bits = {correct}")
-        print(f"q_write_changes = {moved}")
         margin = post.interlock_margin(waves, self.vdd)
+        reads = post.read_windows(cycles, timing)
+        transistor = read_access_times(cycles, timing, waves, self.vdd, memory, q_start)
+        self.report_pattern(code_fail, trim, cycles, memory, q_start, correct, transistor, result)
+        print(f"q_write_changes = {moved}")
         if margin is not None:
             print(f"pch_margin_ps = {margin * 1e12:.1f}")
-        reads = post.read_windows(cycles, timing)
         print(f"bitline_low_mv = {post.lowest_level(waves, post.bitline_probes(), reads) * 1e3:.1f}")
         print(f"sae_edge_ps = {post.sense_edge(waves, self.vdd, reads) * 1e12:.1f}")
         print(f"wl_end_after_sae_ps = {post.wordline_end(waves, self.vdd, cycles, timing) * 1e12:.1f}")
-        report_access(access_time(cycles, timing, waves, self.vdd, memory, q_start), result)
 
     def access(self):
-        _, trim, result = self.calibrate(access=True)
+        code_fail, trim, result = self.calibrate()
         memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
         cycles = [m.Cycle("read", a) for a in range(4)]
         cycles += [m.Cycle("write", 6, m.inverse(m.checkerboard(6))), m.Cycle("read", 4), m.Cycle("read", 6)]
         q_start = m.inverse(m.checkerboard(0))
         waves, timing = self.simulate(cycles, trim, memory, q_start, [])
         correct, _ = m.check_q(cycles, timing, waves, self.vdd, memory, q_start)
-        print(f"access_correct_bits = {correct}")
-        report_access(access_time(cycles, timing, waves, self.vdd, memory, q_start), result)
+        transistor = read_access_times(cycles, timing, waves, self.vdd, memory, q_start)
+        self.report_pattern(code_fail, trim, cycles, memory, q_start, correct, transistor, result, "access_correct_bits")
+
+    def report_pattern(self, code_fail, trim, cycles, memory, q_start, correct, transistor, result,
+                       name="correct_bits"):
+        """Function and access at the trim, with the model on the same cycles read by read, and where the
+        transistors' own code differs, the worse of that and the short sequence at their own code + 2."""
+        compared, wrong = None, 0
+        if result is not None and not result["cal_error"]:
+            modelled = model.run_cycles(self.params_file, self.folder / "pattern", cycles, trim, memory, q_start)
+            compared = compare_access(transistor, modelled, m.expected_reads(cycles, memory, q_start))
+            second = self.second_code(code_fail, trim)
+            if second is not None:
+                wrong, *other = self.short_sequence(second, self.params_file)
+                compared = tuple(max(a, b) for a, b in zip(compared, other))
+        print(f"{name} = {correct - wrong}")
+        report_access(compared[0] if compared else max(transistor.values(), default=None), result, compared)
 
     def split(self):
         share = decision_level(self.context)
         code_fail, trim, _ = self.calibrate(check=False)
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
-        rows, rows_half, passes, fails = [], [], True, False
+        probes = ["xdut.sae", "xdut.wl0", f"xdut.wl{m.WORDS - 1}", *post.bitline_probes()]
+        rows, rows_half = [], []
         for word in (0, m.WORDS - 1):
             for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
                 memory = worst_case_memory(word, data)
                 cycles = [m.Cycle("read", word, trim=trim), m.Cycle("read", word, trim=trim - 1)]
                 at_trim, below = 0, 1
                 if word == 0 and code_fail is not None:
-                    # The calibration's reads at f + 1 and f ride along with word 0's split reads: f + 1 first
-                    # from Q's opposite word, so every right read changes Q.
-                    cycles = [m.Cycle("read", 0, trim=trim - 1), m.Cycle("read", 1, trim=trim - 1),
-                              m.Cycle("read", 0, trim=trim), m.Cycle("read", 0, trim=code_fail),
-                              m.Cycle("read", 1, trim=code_fail)]
+                    # The calibration's reads at f + 1 and f ride along with word 0's split reads.
+                    cycles = check_cycles(code_fail)[:2] + [m.Cycle("read", 0, trim=trim)] + check_cycles(code_fail)[2:]
                     at_trim, below = 2, 0
-                probes = ["xdut.sae", f"xdut.wl{word}"]
-                probes += [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
                 waves, timing = self.simulate(cycles, cycles[0].trim, memory, m.inverse(data), probes)
                 rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below), share))
                 rows_half.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
-                if len(cycles) == 5:
-                    results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
-                    passes = passes and all(results[:2])
-                    fails = fails or not all(results[3:])
+                if word == 0 and code_fail is not None:
+                    self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
         if code_fail is not None:
-            self.report_check(fails, passes)
+            self.conclude(code_fail)
+            second = self.second_code(code_fail, trim)
+            if second is not None:
+                # the split and step at the transistors' own code + 2, word 0 and word 15 in both polarities
+                for word in (0, m.WORDS - 1):
+                    for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+                        memory = worst_case_memory(word, data)
+                        cycles = [m.Cycle("read", word, trim=second), m.Cycle("read", word, trim=second - 1)]
+                        waves, timing = self.simulate(cycles, second, memory, m.inverse(data), probes)
+                        rows.append(split_rows(waves, timing, self.vdd, word, data, (0, 1), share))
+                        rows_half.append(split_rows(waves, timing, self.vdd, word, data, (0, 1)))
         split, step = weakest(rows)
         print(f"split_mv = {split * 1e3:.2f}")
         print(f"step_mv = {step * 1e3:.2f}")
@@ -395,10 +546,9 @@ class Bench:
         return NOMINAL_OFFSET_RANGE_V, NOMINAL_OFFSET_STEPS
 
     def offset_bench(self):
-        offsets = self.offsets(OFFSET_PERIOD_NS, OFFSET_RANGE_V, OFFSET_STEPS)
-        for j, offset in enumerate(offsets):
+        self.calibrate(check=False)
+        for j, offset in enumerate(self.params.o):
             print(f"offset_mv_{j} = {offset * 1e3:.2f}")
-        print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.2f}")
 
 
 def decision_level(context):
@@ -461,13 +611,70 @@ def column_parameters(top, columns, form=".6g"):
     return top
 
 
-def forced_bitlines(netlist, splits):
-    """The netlist with every column's bitlines held by sources, BL - BLB = the column's parameter split, and the
-    macro top with each column's split."""
-    cells = column_with(netlist, "split=0", [f"vforce_bl {m._column.net('bl')} 0 {{vdd-{OFFSET_COMMON_DROP_V}+split/2}}",
-                                             f"vforce_blb {m._column.net('blb')} 0 {{vdd-{OFFSET_COMMON_DROP_V}-split/2}}"])
-    top = column_parameters((m.ROOT / "spice" / "daecol.spice").read_text(), {"split": splits}, ".6f")
-    return cells, top
+def floating_column(netlist):
+    """The netlist with every column's bitlines set by sources through switches that open at the parameter
+    release, and a differential charge step at step_at, placed last in the column."""
+    bl, blb = m._column.net("bl"), m._column.net("blb")
+    peak = f"{{step_charge*{2 / STEP_WIDTH_S:g}}}"
+    step = f"pwl(0 0 {{step_at}} 0 {{step_at+{STEP_WIDTH_S / 2:g}}} {peak} {{step_at+{STEP_WIDTH_S:g}}} 0)"
+    return column_with(netlist, "split=0 common=1.2 release=1e-9 step_at=1e-9 step_charge=0", [
+        "vfloat_bl float_bl 0 {common+split/2}",
+        "vfloat_blb float_blb 0 {common-split/2}",
+        f"sfloat_bl float_bl {bl} let_go 0 bitline_switch",
+        f"sfloat_blb float_blb {blb} let_go 0 bitline_switch",
+        "vlet_go let_go 0 pwl(0 1 {release} 1 {release+1e-11} 0)",
+        f"istep_bl 0 {bl} {step}",
+        f"istep_blb {blb} 0 {step}"])
+
+
+def held_top(columns=None, word=0):
+    """The macro top with the wordline of word held low and, given columns ({parameter: 16 values}), each
+    column's parameters on its instance."""
+    top = (m.ROOT / "spice" / "daecol.spice").read_text()
+    top, count = re.subn(r"^(\.ends daecol)", f"vhold_wl wl{word} VSS 0\n\\1", top, flags=re.M | re.I)
+    if count != 1:
+        raise RuntimeError("the macro top has no single end of the daecol subcircuit")
+    if columns:
+        top = column_parameters(top, columns)
+    return top + "\n.model bitline_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
+
+
+def high_bitline(waves, column, stored, edge):
+    """The bitline that a read of stored leaves high, as a function of the time from the clock edge (ns)."""
+    wave = waves[m.bitline(column, "bl" if stored else "blb")]
+    return lambda edge_time_ns: m.value_at(wave, edge + edge_time_ns * 1e-9)
+
+
+def fit_halves(halves, v_leak):
+    """The foot fit of every half-cell: {term: [word][stored][column]} for r, t_wl and t_r."""
+    feet = {term: [[[None] * m.BITS for _ in range(2)] for _ in range(2)] for term in ("r", "t_wl", "t_r")}
+    for half in halves:
+        r, t_wl, t_r = model.fit_foot(half["points"], v_leak, FOOT_HIGH_V)
+        for term, value in (("r", r), ("t_wl", t_wl), ("t_r", t_r)):
+            feet[term][half["word"]][half["stored"]][half["column"]] = value
+    if any(value is None for term in feet.values() for word in term for stored in word for value in stored):
+        raise RuntimeError("a half-cell of words 0 and 1 has no foot fit")
+    return feet
+
+
+def weakest_halves(feet, v_leak, at):
+    """Per column, the (r, t_wl, t_r) of the half-cell with the least split at time at (ns), for the words that
+    the calibration does not read."""
+    r, t_wl, t_r = [], [], []
+    for j in range(m.BITS):
+        cells = [(feet["r"][w][s][j], feet["t_wl"][w][s][j], feet["t_r"][w][s][j]) for w in (0, 1) for s in (0, 1)]
+        weakest = min(cells, key=lambda cell: model.foot(at, *cell))
+        r.append(weakest[0])
+        t_wl.append(weakest[1])
+        t_r.append(weakest[2])
+    return r, t_wl, t_r
+
+
+def check_cycles(code_fail):
+    """The calibration's reads at f + 1, first from Q's opposite word so that every right read changes Q, then at
+    f."""
+    return [m.Cycle("read", 0, trim=code_fail + 1), m.Cycle("read", 1, trim=code_fail + 1),
+            m.Cycle("read", 0, trim=code_fail), m.Cycle("read", 1, trim=code_fail)]
 
 
 def read_access_times(cycles, timing, waves, vdd, memory, q_start):
@@ -566,6 +773,7 @@ def main(argv):
     # Bench.offsets is the measurement itself, so the bench of that name is offset_bench.
     getattr(bench, "offset_bench" if argv[0] == "offsets" else argv[0])()
     print(f"cycles = {bench.cycles}")
+    bench.finish()
 
 
 if __name__ == "__main__":

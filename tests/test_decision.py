@@ -80,24 +80,24 @@ def test_step_sizes_measure_a_known_settled_jump_with_its_sign():
 def test_floating_column_keeps_the_devices_and_their_order():
     netlist = (ROOT / "tests" / "cases" / "column_flat.spice").read_text()
     m.use_column_netlist(netlist)
-    cells = decision.floating_column(netlist)
+    cells = search.floating_column(netlist)
     devices = lambda text: [line.split()[0] for line in text.split("\n") if line[:1].lower() in ("x", "m", "r", "c")]
     assert devices(cells) == devices(netlist)
     assert "sfloat_bl float_bl bl let_go 0 bitline_switch" in cells
     assert "vfloat_blb float_blb 0 {common-split/2}" in cells
     assert "istep_blb blb 0 pwl(0 0 {step_at} 0 {step_at+5e-12} {step_charge*2e+11} {step_at+1e-11} 0)" in cells
     with pytest.raises(RuntimeError):
-        decision.floating_column(netlist.replace(".ends", "* no end"))
+        search.floating_column(netlist.replace(".ends", "* no end"))
 
 
 def test_held_top_holds_the_wordline_and_sets_each_column():
-    top = decision.held_top({"split": [0.001 * j for j in range(m.BITS)], "release": [2e-9] * m.BITS})
+    top = search.held_top({"split": [0.001 * j for j in range(m.BITS)], "release": [2e-9] * m.BITS})
     lines = top.split("\n")
     end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends daecol"))
     assert lines[end - 1] == f"vhold_wl wl{decision.WORD} VSS 0"
     assert [line for line in lines if line.startswith("xcol15 ")][0].endswith(" split=0.015 release=2e-09")
     assert ".model bitline_switch sw" in top
-    assert "split=" not in decision.held_top()
+    assert "split=" not in search.held_top()
 
 
 # the split read at the decision level

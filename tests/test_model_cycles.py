@@ -19,20 +19,28 @@ PARAMS = ROOT / "tests" / "cases" / "cal_tt.params"
 PS = 1e-3
 
 
-def model_read(params, code, word, before):
-    """(access ns or None, Q) of the model's read of word at code with Q at before, from the parameter file's
-    terms. Only this helper knows the file's format."""
+def model_read(params, code, address, word, before):
+    """(access ns or None, Q) of the model's read of word (stored at address) at code with Q at before, from the
+    parameter file's terms. Only this helper knows the file's format."""
     terms = {}
     for line in Path(params).read_text().split("\n"):
         fields = line.split("#")[0].split()
         if fields:
             terms[fields[0]] = [float(value) for value in fields[1:]]
-    t_sae = terms["t_sae"][code]
+    t_sae, t_dec = terms["t_sae"][code], terms["t_dec"][code]
     q, last = 0, None
     for i in range(m.BITS):
         stored = m.bit(word, i)
+        suffix = f"_w{address}_s{stored}" if address < 2 else ""
+        r, t_wl, t_r = (terms[name + suffix][i] for name in ("r", "t_wl", "t_r"))
+        if t_dec <= t_wl:
+            split = 0.0
+        elif t_dec < t_wl + t_r:
+            split = r * (t_dec - t_wl) ** 2 / (2 * t_r)
+        else:
+            split = r * (t_dec - t_wl - t_r / 2)
         direction = 1 if stored else -1
-        margin = terms["r"][i] * (t_sae - terms["t_wl"][0]) - terms["v_leak"][0] - direction * terms["o"][i]
+        margin = split - terms["v_leak"][0] - direction * terms["o"][i]
         read = stored if margin > 0 else 1 - stored
         q |= read << i
         if read != m.bit(before, i):
@@ -48,7 +56,7 @@ def expected_model(cycles, trim, memory, q_start):
         if cycle.op == "write":
             memory[cycle.address] = cycle.data
         elif cycle.op == "read":
-            reads[k] = model_read(PARAMS, trim if cycle.trim is None else cycle.trim, memory[cycle.address], q)
+            reads[k] = model_read(PARAMS, trim if cycle.trim is None else cycle.trim, cycle.address, memory[cycle.address], q)
             q = reads[k][1]
     return reads
 
@@ -67,13 +75,14 @@ def assert_reads(found, wanted):
 
 def test_reads_at_the_given_trim_and_their_own(tmp_path):
     memory, q_start = {0: 0x5555, 1: 0xAAAA, 2: 0xFFFF}, 0xAAAA
-    # code 4 fires before the wordline, so every bit of the last read comes out wrong
+    # code 4 decides before the wordline, so only the drivers' -8.75 mV offset decides the last read: every bit
+    # comes out 1, half of them wrong, and Q stays as the read of word 2 left it
     cycles = [m.Cycle("read", 0), m.Cycle("read", 1, trim=5), m.Cycle("idle"), m.Cycle("read", 2),
               m.Cycle("read", 2), m.Cycle("read", 0, trim=4)]
     found = model.run_cycles(PARAMS, tmp_path, cycles, 9, memory, q_start)
     wanted = expected_model(cycles, 9, memory, q_start)
     assert wanted[4] == (None, 0xFFFF)
-    assert wanted[5][1] == 0xAAAA
+    assert wanted[5] == (None, 0xFFFF)
     assert_reads(found, wanted)
     # one code earlier is a few picoseconds faster
     assert found[1][0] < found[0][0] - 10 * PS

@@ -236,20 +236,6 @@ def test_read_results_per_read():
     assert search.read_results(cycles, timing, waves, 1.2, memory, 0xAAAA) == [True, False, True]
 
 
-def test_forced_bitlines_keep_the_devices_and_their_order():
-    netlist = (ROOT / "tests" / "cases" / "column_flat.spice").read_text()
-    m.use_column_netlist(netlist)
-    splits = [0.001 * j for j in range(m.BITS)]
-    cells, top = search.forced_bitlines(netlist, splits)
-    devices = lambda text: [line.split()[0] for line in text.split("\n") if line[:1].lower() in ("x", "m", "r", "c")]
-    assert devices(cells) == devices(netlist)
-    assert "vforce_bl bl 0 {vdd-0.02+split/2}" in cells
-    assert "vforce_blb blb 0 {vdd-0.02-split/2}" in cells
-    assert " split=0.015000" in [line for line in top.split("\n") if line.startswith("xcol15 ")][0]
-    with pytest.raises(RuntimeError):
-        search.forced_bitlines(netlist.replace(".ends", "* no end"), splits)
-
-
 def test_read_margin_takes_the_offset_against_the_stored_bit():
     # split at code c: 0.1 V/ns for 0.1 c ns, so 10 mV a code; word 1's stored-1 cell of column 3 the weakest at
     # 0.05 V/ns, and word 5 weaker still, which the calibration's reads never see

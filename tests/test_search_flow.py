@@ -57,6 +57,7 @@ class StandIn(search.Bench):
         end = timing.rise(len(cycles)) * 1e-9
         expected = m.expected_reads(cycles, memory, q_start)
         if top is not None:
+            self.floating_runs = getattr(self, "floating_runs", 0) + 1
             # bitlines held at BL - BLB = split: driver j reads 1 above its flip point
             splits = [float(x) for x in re.findall(r"split=(\S+)", top[2])]
             held = sum(1 << j for j, split in enumerate(splits) if split > offset(j) + self.shift)
@@ -103,6 +104,12 @@ class StandIn(search.Bench):
                 waves[name] = (times + [end], values + [0.0])
             elif name in ("xdut.pch_b", "xdut.wr"):
                 waves[name] = ([0.0, end], [VDD, VDD] if name == "xdut.pch_b" else [0.0, 0.0])
+            elif ".xcol" in name and top is not None:
+                # floating bitlines at the split that the sources set
+                column, side = int(name.split(".")[1][4:]), name.split(".")[2]
+                split = float(re.search(rf"^xcol{column} .* split=(\S+)", top[2], re.M).group(1))
+                split -= getattr(self, "floating_loss", 0.0)
+                waves[name] = ([0.0, end], [VDD + split / 2 * (1 if side == "bl" else -1)] * 2)
             elif ".xcol" in name:
                 column, side = name.split(".")[1][4:], name.split(".")[2]
                 slope = (0.8 if column == "7" else 1.0) * 1e9  # volts a second
@@ -127,51 +134,77 @@ def figures_of(out):
 
 def test_model_parameters_on_the_stand_in(tmp_path, capsys):
     params = StandIn(tmp_path).parameters()
-    assert params.t_wl == pytest.approx(RAMP_NS, abs=2e-3)
+    # the stand-in's ramp has no foot: it starts at 0.65 ns on every half-cell
+    assert params.t_wl == pytest.approx([RAMP_NS] * m.BITS, abs=2e-3)
+    assert params.t_r == pytest.approx([0.0] * m.BITS, abs=4e-3)
     assert params.v_leak == pytest.approx(0.0, abs=1e-3)
     assert params.r[0] == pytest.approx(1.0, rel=0.01)
     assert params.r[7] == pytest.approx(0.8, rel=0.01)
+    for word in (0, 1):
+        for stored in (0, 1):
+            assert params.cell_r[word][stored][7] == pytest.approx(0.8, rel=0.01)
+            assert params.cell_r[word][stored][8] == pytest.approx(1.0, rel=0.01)
+            assert params.cell_t_wl[word][stored][3] == pytest.approx(RAMP_NS, abs=2e-3)
     assert params.t_sae[0] == pytest.approx(0.5, abs=2e-3)
     assert params.t_sae[15] == pytest.approx(2.0, abs=2e-3)
+    # the stand-in's SAE rises in 20 ps and decides at its half
+    assert params.t_dec == pytest.approx(params.t_sae, abs=1e-3)
     assert params.tau == pytest.approx(TAU, rel=1e-3)
     # Q's 50% lies 0.31 ns after SAE, and the code-15 split is 1.35 V (column 7: 1.08 V)
     t_out = [0.31 - TAU * math.log(VDD / 2 / (1.35 * (0.8 if j == 7 else 1.0))) for j in range(m.BITS)]
     assert params.t_out == pytest.approx(sum(t_out) / len(t_out), abs=2e-3)
-    assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.01 * search.OFFSET_RANGE_V * 2 ** -search.OFFSET_STEPS)
+    assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.01 * search.NOMINAL_OFFSET_RANGE_V * 2 ** -search.NOMINAL_OFFSET_STEPS)
     figures = figures_of(capsys.readouterr().out)
     assert figures["code15_reads_right"] == "1"
+    assert figures["code0_reads_right"] == "0"
     assert float(figures["offset_mean_mv"]) == pytest.approx(-0.5, abs=1.3)
 
 
 @pytest.mark.parametrize("shift_mv", [12.0, -12.0])
 def test_offsets_bench_on_the_stand_in(tmp_path, capsys, shift_mv):
     bench = StandIn(tmp_path, shift=shift_mv * 1e-3)
+    bench.mismatch = True
     bench.offset_bench()
     figures = figures_of(capsys.readouterr().out)
     # five halvings of +-40 mV leave each offset within 1.25 mV
     for j in range(m.BITS):
         assert float(figures[f"offset_mv_{j}"]) == pytest.approx(j - 8 + shift_mv, abs=1.26)
     assert float(figures["offset_mean_mv"]) == pytest.approx(shift_mv - 0.5, abs=1.26)
-    assert bench.cycles == search.OFFSET_STEPS
+    assert bench.floating_runs == search.OFFSET_STEPS
+
+
+def test_offsets_are_read_on_the_floating_bitlines(tmp_path):
+    # bitlines that keep the split they were let go at give the bisected flip points back; bitlines that lose
+    # 3 mV of it by the decision instant give the flip points less 3 mV
+    bench = StandIn(tmp_path)
+    timing = m.Timing(period_ns=2.5)
+    exact = bench.offsets(timing, 0.9, [VDD] * m.BITS, 0.04, 5)
+    assert exact == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.26e-3)
+    shrink = StandIn(tmp_path)
+    shrink.floating_loss = 3e-3
+    lower = shrink.offsets(timing, 0.9, [VDD] * m.BITS, 0.04, 5)
+    assert [a - b for a, b in zip(exact, lower)] == pytest.approx([3e-3] * m.BITS, abs=1e-6)
 
 
 def test_calibration_bisects_offsets_from_its_own_span(tmp_path):
     # a run without mismatch starts from +-20 mV in 4 steps, a mismatch sample from +-40 mV in 5, both to 2.5 mV
-    bench = StandIn(tmp_path)
-    bench.parameters()
-    nominal = bench.cycles
+    nominal = StandIn(tmp_path)
+    nominal.parameters()
     bench = StandIn(tmp_path)
     bench.mismatch = True
     params = bench.parameters()
-    assert bench.cycles - nominal == search.OFFSET_STEPS - search.NOMINAL_OFFSET_STEPS
+    assert nominal.floating_runs == search.NOMINAL_OFFSET_STEPS
+    assert bench.floating_runs == search.OFFSET_STEPS
     assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.26e-3)
     with pytest.raises(RuntimeError, match="outside"):
         StandIn(tmp_path, shift=15e-3).parameters()
 
 
 def test_offset_outside_the_range_fails(tmp_path):
+    bench = StandIn(tmp_path, shift=35e-3)
+    bench.mismatch = True
     with pytest.raises(RuntimeError, match="outside"):
-        StandIn(tmp_path, shift=35e-3).offset_bench()
+        bench.offset_bench()
 
 
 def test_calibration_and_split_on_the_stand_in(tmp_path, capsys):
@@ -179,13 +212,14 @@ def test_calibration_and_split_on_the_stand_in(tmp_path, capsys):
     bench.split()
     bench.finish()
     figures = figures_of(capsys.readouterr().out)
-    # the model's split at code 1 is -50 mV and at code 2 +40 mV on column 7, so f = 1 and the trim is 3
+    # SAE at code 1 (0.6 ns) comes before the ramp starts and at code 2 the split is +40 mV on column 7, so f = 1
+    # and the trim is 3
     assert figures["code_fail"] == "1"
     assert figures["trim"] == "3"
     assert figures["model_agrees"] == "1"
-    # code 1 fails worst on column 0 (-50 mV less its -8.75 mV offset as bisected), and code 2 passes closest on
-    # column 7 (+40 mV less its -1.25 mV)
-    assert float(figures["model_fail_margin_mv"]) == pytest.approx(58.75, abs=0.05)
+    # code 1 fails worst on column 0, whose -8.75 mV offset (as bisected) stands against a stored 0, and code 2
+    # passes closest on column 7 (+40 mV less its -1.25 mV)
+    assert float(figures["model_fail_margin_mv"]) == pytest.approx(8.75, abs=0.05)
     assert float(figures["model_pass_margin_mv"]) == pytest.approx(38.75, abs=0.05)
     # SAE 50% at code 3 comes 0.15 ns after the ramp starts, column 7 slews at 0.8 mV/ps, and a code is 0.1 ns
     assert float(figures["split_mv"]) == pytest.approx(0.8 * 150, rel=0.01)
@@ -203,7 +237,24 @@ def test_disagreement_fails_the_run(tmp_path, capsys):
     figures = figures_of(capsys.readouterr().out)
     assert figures["transistors_pass_above"] == "0"
     assert figures["model_agrees"] == "0"
-    with pytest.raises(SystemExit):
+    # one code further up they pass, so they fail at 2; column 7 had +40 mV less its -1.25 mV offset there, which
+    # the model's error (none on the stand-in) does not explain
+    assert figures["transistor_code_fail"] == "2"
+    assert figures["model_code_error"] == "1"
+    assert float(figures["disagreement_margin_mv"]) == pytest.approx(38.75, abs=0.3)
+    assert float(figures["model_split_error_mv"]) < 1.0
+    with pytest.raises(SystemExit, match="not explained"):
+        bench.finish()
+
+
+def test_transistors_passing_at_code_0_fail_the_run(tmp_path, capsys):
+    # transistors that read every code right: the check walks down from f to code 0 and fails the run
+    bench = StandIn(tmp_path, passing=0)
+    bench.split()
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["transistors_fail_at_code_fail"] == "0"
+    assert "transistor_code_fail" not in figures
+    with pytest.raises(SystemExit, match="code 0"):
         bench.finish()
 
 
