@@ -212,7 +212,7 @@ class Bench:
         print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
         mean_edges = {code: [statistics.mean(t[i] for t in found) for i in range(3)] for code, found in edges.items()}
         return {"halves": halves, "v_leak": statistics.mean(h["leak"] for h in halves), "edges": mean_edges,
-                "common": common, "outputs": outputs, "code0_right": code0_right}
+                "common": common, "outputs": outputs}
 
     def line_table(self):
         """SAE delay of the delay line with its load at every code, ns from START (benches/line.sp)."""
@@ -285,7 +285,6 @@ class Bench:
         timing = m.Timing(period_ns=t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS)
         o = self.offsets(timing, release, common, span, steps)
         self.resolution = 2 * span / 2 ** steps
-        self.code0_right = read["code0_right"]
 
         params = model.Parameters(vdd=self.vdd, v_leak=read["v_leak"], tau=tau, t_out=t_out, t_sae=t_sae,
                                   t_dec=t_dec, r=r, t_wl=t_wl, t_r=t_r, o=o,
@@ -320,7 +319,7 @@ class Bench:
         if result["cal_error"]:
             print("note: the calibration on the model raised error, so code_fail is not given and the trim stays 15")
             print(f"trim = {trim}")
-            self.outcome = model_check.Outcome(None, None, self.code0_right, 0.0, self.resolution)
+            self.outcome = model_check.Outcome(None, None, False, 0.0, self.resolution)
             return None, trim, result
         code_fail = int(result["code_fail"])
         print(f"code_fail = {code_fail}")
@@ -330,15 +329,15 @@ class Bench:
             print(f"model_pass_margin_mv = {params.read_margin(code_fail + 1) * 1e3:.2f}")
         print(f"trim = {trim}")
         if check:
-            for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+            for polarity, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
                 memory = worst_case_memory(0, data)
                 cycles = check_cycles(code_fail)
                 waves, timing = self.simulate(cycles, code_fail + 1, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
-                self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
+                self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
             self.conclude(code_fail)
         return code_fail, trim, result
 
-    def judge_reads(self, cycles, timing, waves, memory, q_start):
+    def judge_reads(self, cycles, timing, waves, memory, q_start, polarity):
         """Each read of words 0 and 1 at a code: whether it read right and, per column, the transistors' split at
         the decision instant in the direction of the stored bit, with the model's split beside it."""
         share = decision_level(self.context)
@@ -357,19 +356,23 @@ class Bench:
                 splits.append(data_split(waves, j, stored)(decision))
                 modelled.append(self.params.split(j, cycle.trim, cycle.address, stored))
             margins = [s - (1 if m.bit(memory[cycle.address], j) else -1) * self.params.o[j] for j, s in enumerate(splits)]
-            self.judged.append({"code": cycle.trim, "right": ok, "splits": splits, "modelled": modelled,
+            self.judged.append({"code": cycle.trim, "word": cycle.address, "polarity": polarity, "right": ok, "splits": splits, "modelled": modelled,
                                 "margin": min(margins)})
 
-    def conclude(self, code_fail, reread=None):
+    def conclude(self, code_fail):
         """From the judged reads at f and f + 1: model_split_error_mv, then, where the transistors disagree, reads
-        one code further (never outside 0 to 15) until they decide. reread(code) runs the reads at a code
-        (the calibration's reads by default)."""
-        reread = reread or self.read_code
+        one code further (never outside 0 to 15) until they decide. A polarity that has not failed by then is read
+        further down on its own, as daecol_cal's search would, since a polarity that reads code 0 right makes it
+        raise error."""
         at = lambda code: [read for read in self.judged if read["code"] == code]
-        error = max(abs(s - p) for read in at(code_fail) + at(code_fail + 1)
-                    for s, p in zip(read["splits"], read["modelled"]))
+        errors = [(abs(s - p), s, p, j, read) for read in at(code_fail) + at(code_fail + 1)
+                  for j, (s, p) in enumerate(zip(read["splits"], read["modelled"]))]
+        error, measured, modelled, column, worst = max(errors, key=lambda found: found[0])
         print(f"model_split_error_mv = {error * 1e3:.2f}")
-        fails = lambda code: any(not read["right"] for read in at(code))
+        print(f"note: the worst split error is column {column}, word {worst['word']} at code {worst['code']} in "
+              f"polarity {worst['polarity']}: {measured * 1e3:.2f} mV on transistors, {modelled * 1e3:.2f} mV in the model")
+        fails = lambda code, polarity=None: any(not read["right"] for read in at(code)
+                                                if polarity in (None, read["polarity"]))
         found = {code_fail: fails(code_fail)}
         if code_fail < HIGHEST_CODE:
             found[code_fail + 1] = fails(code_fail + 1)
@@ -378,7 +381,7 @@ class Bench:
             disagreements.append((code_fail, min(read["margin"] for read in at(code_fail))))
             code = code_fail - 1
             while code >= 0 and not any(found.values()):
-                reread(code)
+                self.read_code(code)
                 found[code] = fails(code)
                 code -= 1
         elif code_fail < HIGHEST_CODE and found[code_fail + 1]:
@@ -386,10 +389,20 @@ class Bench:
             disagreements.append((code_fail + 1, min(read["margin"] for read in failing)))
             code = code_fail + 2
             while code <= HIGHEST_CODE and found[code - 1]:
-                reread(code)
+                self.read_code(code)
                 found[code] = fails(code)
                 code += 1
         own = model_check.transistor_code(found)
+        code0_right = own is None
+        for polarity in (0, 1):
+            if own is None or any(fails(code, polarity) for code in found):
+                continue
+            code = min(found) - 1
+            while code >= 0 and not fails(code + 1, polarity):
+                self.read_code(code, (polarity,))
+                code -= 1
+            code0_right = code0_right or (code < 0 and not fails(0, polarity))
+
         print(f"transistors_fail_at_code_fail = {int(found[code_fail])}")
         print(f"transistors_pass_above = {int(code_fail < HIGHEST_CODE and not found[code_fail + 1])}")
         print(f"model_agrees = {int(not disagreements)}")
@@ -401,18 +414,19 @@ class Bench:
                   f"{margin * 1e3:.2f} mV")
         if disagreements:
             print(f"disagreement_margin_mv = {max(abs(margin) for _, margin in disagreements) * 1e3:.2f}")
-        self.outcome = model_check.Outcome(code_fail, own, self.code0_right, error, self.resolution, disagreements)
+        self.outcome = model_check.Outcome(code_fail, own, code0_right, error, self.resolution, disagreements)
         for reason in model_check.failures(self.outcome):
             print(f"note: check fails: {reason}")
         return own
 
-    def read_code(self, code):
-        """The calibration's reads of words 0 and 1 at one code, in both polarities."""
-        for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+    def read_code(self, code, polarities=(0, 1)):
+        """The calibration's reads of words 0 and 1 at one code, in these polarities."""
+        for polarity in polarities:
+            data = (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))[polarity]
             memory = worst_case_memory(0, data)
             cycles = [m.Cycle("read", 0, trim=code), m.Cycle("read", 1, trim=code)]
             waves, timing = self.simulate(cycles, code, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
-            self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
+            self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
 
     def second_code(self, code_fail, trim):
         """The code that the calibration would latch on this die, where it differs from the model's trim."""
@@ -501,7 +515,7 @@ class Bench:
         probes = ["xdut.sae", "xdut.wl0", f"xdut.wl{m.WORDS - 1}", *post.bitline_probes()]
         rows, rows_half = [], []
         for word in (0, m.WORDS - 1):
-            for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD)):
+            for polarity, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
                 memory = worst_case_memory(word, data)
                 cycles = [m.Cycle("read", word, trim=trim), m.Cycle("read", word, trim=trim - 1)]
                 at_trim, below = 0, 1
@@ -513,7 +527,7 @@ class Bench:
                 rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below), share))
                 rows_half.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
                 if word == 0 and code_fail is not None:
-                    self.judge_reads(cycles, timing, waves, memory, m.inverse(data))
+                    self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
         if code_fail is not None:
             self.conclude(code_fail)
             second = self.second_code(code_fail, trim)

@@ -75,7 +75,8 @@ class StandIn(search.Bench):
                 sae_times += [fire - 10e-12, fire + 10e-12, fire + 0.5e-9, fire + 0.52e-9]
                 sae_values += [0.0, VDD, VDD, 0.0]
                 reads[k] = (cycle.address, rise, fire, stored[cycle.address])
-                if code >= self.passing or top is not None:
+                passing = self.passing if memory.get(0) == m.CHECKERBOARD else getattr(self, "passing_inverse", self.passing)
+                if code >= passing or top is not None:
                     changes.append((fire + 0.3e-9, want))
         sae_times.append(end)
         sae_values.append(0.0)
@@ -286,3 +287,26 @@ def test_calibrated_pattern_on_the_stand_in(tmp_path, capsys):
     assert float(figures["access_ns"]) == pytest.approx(1.11, abs=0.003)
     modelled = 0.8 + TAU * math.log(0.6 / (0.12 - offset(7))) + StandIn(tmp_path).parameters().t_out
     assert float(figures["model_access_ns"]) == pytest.approx(modelled, abs=0.005)
+
+
+def test_a_polarity_that_reads_code_0_right_fails_the_run(tmp_path, capsys):
+    # the inverse pattern reads right at every code: the check agrees at f and f + 1, then walks that polarity
+    # down on its own to code 0, where daecol_cal would raise error
+    bench = StandIn(tmp_path)
+    bench.passing_inverse = 0
+    bench.split()
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["model_agrees"] == "1"
+    assert figures["transistor_code_fail"] == "1"
+    with pytest.raises(SystemExit, match="code 0"):
+        bench.finish()
+
+
+def test_a_polarity_that_fails_lower_down_passes(tmp_path, capsys):
+    # the inverse pattern passes down to code 1 and fails at 0, so its own search ends there
+    bench = StandIn(tmp_path)
+    bench.passing_inverse = 1
+    bench.split()
+    bench.finish()
+    reads = len([line for line in capsys.readouterr().out.split("\n") if line.startswith("note: check fails")])
+    assert reads == 0

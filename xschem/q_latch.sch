@@ -116,14 +116,15 @@ T {raises qn as soon as SA_Q falls} 2140 292 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 210 0 0 {name=l53 sig_type=std_logic lab=VDD}
 N 2120 330 2120 360 {lab=qn}
 C {lab_pin.sym} 2120 360 0 0 {name=l54 sig_type=std_logic lab=qn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=M21 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 480 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 480 0 1 {name=l68 sig_type=std_logic lab=SA_QB}
 C {lab_pin.sym} 2120 450 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 510 0 0 {name=l70 sig_type=std_logic lab=VDD}
-T {dummy, M20's gate load on SA_QB: the driver's latch flipped at -9 mV
-without it. S and D on VDD, no leakage path. W 0.5u, not 0.6u, since
-M20 turns on with its drain off VDD and holds less gate charge} 2140 472 0 0 0.2 0.2 {}
+T {dummy, most of M20's gate load on SA_QB: the driver's latch flipped
+at -9 mV without it and balances at 0.5u. S and D on VDD, no leakage
+path. 0.42u leaves about -1.5 mV, so that with no split every column
+resolves to 1 and code 0 fails in both polarities} 2140 472 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=M17 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -60 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -60 0 1 {name=l56 sig_type=std_logic lab=qn}

@@ -308,39 +308,56 @@ not been run on the present line, so the rule is not confirmed for it.
 ## Real-number model
 
 `daecol_model` (`rtl/daecol_model.sv`) has the macro's ports and serves the chip's simulations. All its times
-count from CLK 50%. A read at code c gives column i the split s_i = r_i (t_sae(c) - t_wl) - v_leak in the
-direction of the stored bit. The bit comes out right when s_i exceeds the driver's offset o_i in that direction,
-and Q moves at t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out. It reads its terms from a file
-(`+params=FILE`), and a missing or garbled file stops it.
+count from CLK 50%. A read at code c splits column i, in the direction of the stored bit, by
 
-The command benches (calibrated, access, split) measure the terms at their own corner and seed, write them to
-`model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code on
-transistors: the calibration's reads must fail at f and pass at f + 1 in both polarities (`model_agrees`), or
-the bench prints `model_agrees = 0`. The command benches do not yet fail the run on it (their `main` never calls
-`Bench.finish`, listed in `doc/failures.md`). The benches then run at TRIM = f + 2.
+    s_i = foot(t_dec(c); r, t_wl, t_r) - v_leak
+    foot(t) = 0 before t_wl, r (t - t_wl)^2 / (2 t_r) while the wordline rises, r (t - t_wl - t_r / 2) after
 
-The model still takes a column's split at SAE 50%, while the driver decides earlier on SAE's edge (23% of its
-swing at ss cold, 28% hot, 42% at ff; `doc/crossings.md`). The split bench's rows and R1 are read at that
-decision level, and the model's own split at it is not built yet.
+which is the integral of a cell current that grows over the wordline's rise t_r and then stays. The split is taken
+at t_dec(c), the instant at which the drivers decide (`doc/crossings.md`, The decision instant), not at SAE 50%.
+The bit comes out right when s_i exceeds the driver's offset o_i in that direction, and Q moves at
+t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out. Words 0 and 1, which the calibration reads, have
+r, t_wl and t_r for each half-cell (column, word, stored value), because a column's four half-cells differ by about
+15% in a mismatch sample. The other 14 words take the column's weakest half-cell. The model reads its terms from
+a file (`+params=FILE`), and a missing or garbled file stops it.
 
 | Term | Taken from |
 |---|---|
-| t_wl, r_i | The bitline split of the calibration's reads of words 0 and 1 at code 15, both polarities, fitted between 20 and 150 mV. r_i is the weakest of a column's four half-cells |
+| r, t_wl, t_r | The bitline split of the calibration's reads of words 0 and 1 at code 15, both polarities, fitted per half-cell from the clock edge up to the first 120 mV, the part that decides a read at the low codes |
 | v_leak | The split against the data that the 15 opposite cells leave before the wordline opens the cell |
-| t_sae(c) | SAE 50% at codes 0 and 15 in the macro (code-0 reads of words 0 and 1 ride along in the first polarity's run), with the steps of the line bench's circuit (`benches/line.sp`) scaled to run between the two |
+| t_sae(c), t_dec(c) | SAE at 50% and at the corner's decision level at codes 0 and 15 in the macro (code-0 reads of words 0 and 1 ride along in both polarities' runs), with the steps of the line bench's circuit (`benches/line.sp`) scaled to run between the two |
 | tau | The driver alone at four splits (`benches/resolve.sp`) |
 | t_out | SAE to Q in the code-15 read, less the resolve term at the split measured there |
-| o_i | Each driver's flip point, bisected to 2.5 mV with its bitlines held near the precharge level by two sources placed last in the column of the same netlist, so every device keeps its mismatch draw |
+| o_i | Each driver's flip point as a read sees it: the selected wordline held low by a source, each column's bitlines set at the read's own high-bitline level by two sources placed last in the column and let go through switches 100 ps before SAE 5% at code 8, and the split bisected to 2.5 mV. The offset is the floating bitlines' split at the decision instant in the two runs that bracket the flip |
 
-The offsets are measured at every corner, not only in mismatch samples, because the drawn driver flips at -6 to
--11 mV in the macro (BL below BLB still reads 1) while the driver alone averages 0.1 mV. The cause is the output
-latch: its reset assist hangs a gate on SA_Q that SA_QB lacks. A dummy PMOS on SA_QB centred the offsets within
-1.25 mV at the five corners, but then the calibration's failing code lands on the foot of the bitline ramp, where
-the model's straight ramp is 20 to 50 mV off, and the model's code failed its check on transistors at four
-corners. The dummy is therefore not in the design, and the own row offset_mean (mean within 2 mV of zero at tt,
-ss and ff) stays listed as unmet. Every calibration prints `offset_mean_mv`. Runs without mismatch start the
-bisection from +-20 mV, mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt`
-runs the bisection alone.
+The command benches (calibrated, access, split) measure the terms at their own corner and seed, write them to
+`model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code f on
+transistors with the calibration's own reads at f and f + 1 (words 0 and 1, both polarities). Each of those reads
+saves the bitlines and SAE, and the bench prints `model_split_error_mv`, the worst magnitude over the 128
+half-cell reads of the transistors' split at the decision instant less the model's. An own row holds it at 5 mV.
+Where the transistors pass at f or fail at f + 1, the bench reads one code further, never outside 0 to 15, until
+they decide, and prints `model_code_error` and their least margin at the disagreeing read (split at the decision
+instant less the offset). Its rows are then judged both at the model's f + 2 and at the transistors' own failing
+code + 2, and the worse is printed. At the second code the calibrated and access benches run a short sequence
+(reads that change every bit, a write, reads), and the split bench its two reads. The rules of the check are in
+`benches/model_check.py`. A run fails when:
+
+- the calibration on the model raises error;
+- the transistors' reads would make daecol_cal raise error (code 0 read right in either polarity, or a failing
+  code of 14 or more);
+- the two failing codes differ by more than one;
+- a disagreement is larger than the model's measured error allows, that is, the magnitude of the transistors'
+  margin at the disagreeing read exceeds `model_split_error_mv` plus the offsets' 2.5 mV resolution.
+
+model_access compares model and transistors read by read on the same cycles: `model_top` runs the bench's own
+cycle list (`+cycles=FILE +trim=N`, from preset words and Q) on the model, and the bench prints the worst
+per-read difference.
+
+Every calibration prints `offset_mean_mv`. The drawn driver flipped at -6 to -11 mV in the macro (BL below BLB
+still read 1) while the driver alone averages 0.1 mV, because the output latch's reset assist hangs a gate on
+SA_Q that SA_QB lacked. A dummy PMOS on SA_QB balances it. Runs without mismatch start the bisection from +-20 mV,
+mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt` runs a calibration's
+parameters alone and prints each offset.
 
 ## Layout
 
