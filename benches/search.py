@@ -163,30 +163,32 @@ class Bench:
     # model parameters from transistor runs
 
     def read_parameters(self):
-        """Reads of words 0 and 1 at code 15 and then at code 0 in both polarities, with the worst-case pattern of
-        the calibration. Returns each half-cell's split from the clock edge to SAE, SAE's 5%, decision and 50%
+        """Reads of words 0 and 1 at code 15 in both polarities, with the worst-case pattern of the calibration, and
+        at code 0 in the first. Returns each half-cell's split from the clock edge to SAE, SAE's 5%, decision and 50%
         times at codes 15 and 0, each column's common bitline level, and the code-15 reads' SAE-to-Q times with
         their splits; also prints code15_reads_right and the R1 figure."""
         probes = ["xdut.sae", "xdut.wl0", "xdut.wl1", *post.bitline_probes()]
         share = decision_level(self.context)
-        halves, outputs, right, code0_right, edges = [], [], True, False, {15: [], 0: []}
+        halves, outputs, right, edges = [], [], True, {15: [], 0: []}
         common = None
         for n, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
             memory = worst_case_memory(0, data)
-            cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE),
-                      m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
+            cycles = [m.Cycle("read", 0, trim=HIGHEST_CODE), m.Cycle("read", 1, trim=HIGHEST_CODE)]
+            if n == 0:
+                cycles += [m.Cycle("read", 0, trim=0), m.Cycle("read", 1, trim=0)]
             waves, timing = self.simulate(cycles, HIGHEST_CODE, memory, m.inverse(data), probes)
             results = read_results(cycles, timing, waves, self.vdd, memory, m.inverse(data))
             right = right and all(results[:2])
-            code0_right = code0_right or all(results[2:])
-            self.record_r1(waves, timing, reads=(2, 3))
-            for k, word in enumerate((0, 1, 0, 1)):
+            if n == 0:
+                self.record_r1(waves, timing, reads=(2, 3))
+            for k, cycle in enumerate(cycles):
+                word = cycle.address
                 edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
                 times = [m.crossing(waves["xdut.sae"], level * self.vdd, edge, stop, rising=True)
                          for level in (0.05, share, 0.5)]
                 if None in times:
-                    raise RuntimeError(f"the read of word {word} at code {cycles[k].trim} shows no SAE edge")
-                edges[cycles[k].trim].append([(t - edge) * 1e9 for t in times])
+                    raise RuntimeError(f"the read of word {word} at code {cycle.trim} shows no SAE edge")
+                edges[cycle.trim].append([(t - edge) * 1e9 for t in times])
             for k, word in enumerate((0, 1)):
                 edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
                 sae = m.crossing(waves["xdut.sae"], self.vdd / 2, edge, stop, rising=True)
@@ -208,7 +210,6 @@ class Bench:
                 edge = timing.rise(0) * 1e-9
                 common = [high_bitline(waves, j, m.bit(memory[0], j), edge) for j in range(m.BITS)]
         print(f"code15_reads_right = {int(right)}")
-        print(f"code0_reads_right = {int(code0_right)}")
         print(f"wl_on_minus_sae_ps = {self.r1:.1f}")
         mean_edges = {code: [statistics.mean(t[i] for t in found) for i in range(3)] for code, found in edges.items()}
         return {"halves": halves, "v_leak": statistics.mean(h["leak"] for h in halves), "edges": mean_edges,

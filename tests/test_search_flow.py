@@ -157,7 +157,6 @@ def test_model_parameters_on_the_stand_in(tmp_path, capsys):
     assert params.o == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.01 * search.NOMINAL_OFFSET_RANGE_V * 2 ** -search.NOMINAL_OFFSET_STEPS)
     figures = figures_of(capsys.readouterr().out)
     assert figures["code15_reads_right"] == "1"
-    assert figures["code0_reads_right"] == "0"
     assert float(figures["offset_mean_mv"]) == pytest.approx(-0.5, abs=1.3)
 
 

@@ -384,3 +384,21 @@ code higher than the model, and at the model's f + 2 every split and step row st
 and step 93.5 mV hot, read at the decision level). The check does not fail a run (`model_check_gate` in the
 pending list), so these runs passed. A model that follows the foot of the ramp and decides at the decision
 instant is the mend; it is not built yet, and the line's step is not shortened to hide it.
+
+## Balanced latch waits for the cell in a run without mismatch
+
+With the dummy PMOS on SA_QB at 0.5 um (the width that balances the reset assist's gate), the nominal runs at
+tt and ss, -20 C read every low code right: Q showed the stored words at codes 3, 2, 1 and 0 in both polarities
+(calibrated bench, own runs on commit 6963939), although SAE at code 1 comes about 400 ps before the wordline at
+ss. In a run without mismatch and without noise the latch is then exactly balanced at zero split, so it stays
+near its metastable point after SAE and the cell's split, arriving later through the closed access devices,
+decides the read. The transistors' own search would have found no failing code, and daecol_cal raises error on
+such a die, which the check reports. At ss, 85 C the 15 opposite cells' leakage (0.58 mV) was enough to tip the
+latch, and the low codes failed as they should. On silicon the latch's noise and mismatch decide a read without
+split, so a perfectly balanced latch gives a random word there, which fails the calibration's reads only with high
+probability.
+
+The dummy is now 0.42 um, which leaves a preference of about -1.5 mV (BL below BLB still reads 1). A read without
+split then resolves to ones in every column, so code 0 fails in both polarities by design, and the offsets'
+mean stays within the 2 mV of offset_mean (-1.17 to -1.22 mV at tt, ss and ff, offsets bench on commit
+412bed7, bisected to 2.5 mV).
