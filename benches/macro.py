@@ -311,12 +311,17 @@ LATCHES = [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"x
            *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
 
 
+# inputs with a hold delay ahead of their latch
+HOLD_DELAYED = [pin for pin, _ in LATCHES if pin not in ("cen", "we")]
+
+
 def _hold_and_latch(pin, latched, high):
-    """.ic of one input's hold delay (own leaf, two inverters) and its open latch (own leaf), input at high."""
+    """.ic of one input's hold delay (own leaf, two inverters), where it has one, and its open latch (own leaf),
+    input at high."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
     gate, latch = f"xdut.xctl.xhold_{pin}", f"xdut.xctl.xlatch_{pin}"
-    return [f".ic v({gate}.n)={zero} v(xdut.xctl.{pin}_h)={one}",
-            f".ic v({latch}.x)={zero} v({latched})={one}"]
+    held = [f".ic v({gate}.n)={zero} v(xdut.xctl.{pin}_h)={one}"] if pin in HOLD_DELAYED else []
+    return held + [f".ic v({latch}.x)={zero} v({latched})={one}"]
 
 
 def idle_lines(first):

@@ -379,9 +379,7 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xcol14.bl)={vdd} v(xdut.xcol14.blb)={vdd} v(xdut.sa_q14)={vdd} v(xdut.sa_qb14)={vdd}
 .ic v(xdut.xctl.xq15.qi)={0} v(xdut.xctl.xq15.qn)={vdd} v(xdut.xctl.xq15.s)=0 v(xdut.xctl.xq15.r)=0
 .ic v(xdut.xcol15.bl)={vdd} v(xdut.xcol15.blb)={vdd} v(xdut.sa_q15)={vdd} v(xdut.sa_qb15)={vdd}
-.ic v(xdut.xctl.xhold_cen.n)={vdd} v(xdut.xctl.cen_h)=0
 .ic v(xdut.xctl.xlatch_cen.x)={vdd} v(xdut.xctl.cen_l)=0
-.ic v(xdut.xctl.xhold_we.n)=0 v(xdut.xctl.we_h)={vdd}
 .ic v(xdut.xctl.xlatch_we.x)=0 v(xdut.xctl.we_l)={vdd}
 .ic v(xdut.xctl.xhold_a0.n)={vdd} v(xdut.xctl.a0_h)=0
 .ic v(xdut.xctl.xlatch_a0.x)={vdd} v(xdut.a_l0)=0

@@ -31,15 +31,15 @@ xclkb clkb clkn VDD VSS sg13g2_inv_1
 * with WLEN and WR low no wordline can rise and no driver writes whatever the latches pass, and at ss hot, code
 * 15, either wait left the latched address only about 0.1 ns ahead of the next edge.
 * The hold delays ahead of the latches give the hold time its margin, because the latches close two gates
-* after CLK.
+* after CLK. CEN and WE go without one and through wider latches, because they set the setup time: their
+* path runs on through the clock gate or into the read-busy flop, whose D must settle about 0.2 ns before
+* its clock at ss cold.
 xidle_fast idle_fast WLEN VDD VSS sg13g2_inv_1
 xbusy_fast busy_fast idle_access idle_fast VDD VSS sg13g2_nand2_1
 xopen open CLK busy_fast VDD VSS sg13g2_nor2_2
 xopenb openb open VDD VSS sg13g2_inv_1
-xhold_cen CEN VDD VSS cen_h hold_delay
-xlatch_cen cen_h open openb VDD VSS cen_l in_latch
-xhold_we WE VDD VSS we_h hold_delay
-xlatch_we we_h open openb VDD VSS we_l in_latch
+xlatch_cen CEN open openb VDD VSS cen_l en_latch
+xlatch_we WE open openb VDD VSS we_l en_latch
 xhold_a0 A0 VDD VSS a0_h hold_delay
 xlatch_a0 a0_h open openb VDD VSS A_L0 in_latch
 xhold_a1 A1 VDD VSS a1_h hold_delay
