@@ -381,45 +381,25 @@ rtrim3 trim3_src TRIM3 50
 .ic v(xdut.xcol15.bl)={vdd} v(xdut.xcol15.blb)={vdd} v(xdut.sa_q15)={vdd} v(xdut.sa_qb15)={vdd}
 .ic v(xdut.xctl.xlatch_cen.x)=0 v(xdut.xctl.cen_l)={vdd}
 .ic v(xdut.xctl.xlatch_we.x)={vdd} v(xdut.xctl.we_l)=0
-.ic v(xdut.xctl.xhold_a0.n)={vdd} v(xdut.xctl.a0_h)=0
 .ic v(xdut.xctl.xlatch_a0.x)={vdd} v(xdut.a_l0)=0
-.ic v(xdut.xctl.xhold_a1.n)={vdd} v(xdut.xctl.a1_h)=0
 .ic v(xdut.xctl.xlatch_a1.x)={vdd} v(xdut.a_l1)=0
-.ic v(xdut.xctl.xhold_a2.n)={vdd} v(xdut.xctl.a2_h)=0
 .ic v(xdut.xctl.xlatch_a2.x)={vdd} v(xdut.a_l2)=0
-.ic v(xdut.xctl.xhold_a3.n)={vdd} v(xdut.xctl.a3_h)=0
 .ic v(xdut.xctl.xlatch_a3.x)={vdd} v(xdut.a_l3)=0
-.ic v(xdut.xctl.xhold_d0.n)={vdd} v(xdut.xctl.d0_h)=0
 .ic v(xdut.xctl.xlatch_d0.x)={vdd} v(xdut.din0)=0
-.ic v(xdut.xctl.xhold_d1.n)={vdd} v(xdut.xctl.d1_h)=0
 .ic v(xdut.xctl.xlatch_d1.x)={vdd} v(xdut.din1)=0
-.ic v(xdut.xctl.xhold_d2.n)={vdd} v(xdut.xctl.d2_h)=0
 .ic v(xdut.xctl.xlatch_d2.x)={vdd} v(xdut.din2)=0
-.ic v(xdut.xctl.xhold_d3.n)={vdd} v(xdut.xctl.d3_h)=0
 .ic v(xdut.xctl.xlatch_d3.x)={vdd} v(xdut.din3)=0
-.ic v(xdut.xctl.xhold_d4.n)={vdd} v(xdut.xctl.d4_h)=0
 .ic v(xdut.xctl.xlatch_d4.x)={vdd} v(xdut.din4)=0
-.ic v(xdut.xctl.xhold_d5.n)={vdd} v(xdut.xctl.d5_h)=0
 .ic v(xdut.xctl.xlatch_d5.x)={vdd} v(xdut.din5)=0
-.ic v(xdut.xctl.xhold_d6.n)={vdd} v(xdut.xctl.d6_h)=0
 .ic v(xdut.xctl.xlatch_d6.x)={vdd} v(xdut.din6)=0
-.ic v(xdut.xctl.xhold_d7.n)={vdd} v(xdut.xctl.d7_h)=0
 .ic v(xdut.xctl.xlatch_d7.x)={vdd} v(xdut.din7)=0
-.ic v(xdut.xctl.xhold_d8.n)={vdd} v(xdut.xctl.d8_h)=0
 .ic v(xdut.xctl.xlatch_d8.x)={vdd} v(xdut.din8)=0
-.ic v(xdut.xctl.xhold_d9.n)={vdd} v(xdut.xctl.d9_h)=0
 .ic v(xdut.xctl.xlatch_d9.x)={vdd} v(xdut.din9)=0
-.ic v(xdut.xctl.xhold_d10.n)={vdd} v(xdut.xctl.d10_h)=0
 .ic v(xdut.xctl.xlatch_d10.x)={vdd} v(xdut.din10)=0
-.ic v(xdut.xctl.xhold_d11.n)={vdd} v(xdut.xctl.d11_h)=0
 .ic v(xdut.xctl.xlatch_d11.x)={vdd} v(xdut.din11)=0
-.ic v(xdut.xctl.xhold_d12.n)={vdd} v(xdut.xctl.d12_h)=0
 .ic v(xdut.xctl.xlatch_d12.x)={vdd} v(xdut.din12)=0
-.ic v(xdut.xctl.xhold_d13.n)={vdd} v(xdut.xctl.d13_h)=0
 .ic v(xdut.xctl.xlatch_d13.x)={vdd} v(xdut.din13)=0
-.ic v(xdut.xctl.xhold_d14.n)={vdd} v(xdut.xctl.d14_h)=0
 .ic v(xdut.xctl.xlatch_d14.x)={vdd} v(xdut.din14)=0
-.ic v(xdut.xctl.xhold_d15.n)={vdd} v(xdut.xctl.d15_h)=0
 .ic v(xdut.xctl.xlatch_d15.x)={vdd} v(xdut.din15)=0
 .ic v(xdut.xctl.clkn)={vdd} v(xdut.xctl.clkb)=0 v(xdut.xctl.req)=0 v(xdut.xctl.gon)={vdd} v(xdut.xctl.go)=0 v(xdut.xctl.rd)=0 v(xdut.xctl.open)={vdd} v(xdut.xctl.saen)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.capturedn)={vdd} v(xdut.xctl.rbusyn)={vdd} v(xdut.xctl.rbusy_late)=0 v(xdut.xctl.xrbusy_late.net1)={vdd} v(xdut.xctl.xrbusy_d.n)={vdd} v(xdut.xctl.xsae.taper1)=0 v(xdut.xctl.xsae.taper2)={vdd} v(xdut.xctl.wa)={vdd} v(xdut.xctl.rbusy_d)=0 v(xdut.xctl.wr_read)={vdd} v(xdut.xctl.wany)=0 v(xdut.xctl.wlenb)={vdd} v(xdut.xctl.wlen_d)=0 v(xdut.xctl.idle_access)={vdd} v(xdut.xctl.idle_read)={vdd} v(xdut.xctl.busy_any)=0 v(xdut.xctl.pchn)={vdd} v(xdut.xctl.wr0)=0 v(xdut.xctl.openb)=0 v(xdut.xctl.idle_fast)={vdd} v(xdut.xctl.busy_fast)=0 v(xdut.xctl.pch_pre)={vdd} v(xdut.xctl.wr_pre)={vdd}
 .ic v(xdut.start)=0 v(xdut.rbusy)=0 v(xdut.sae)=0 v(xdut.wlen)=0 v(xdut.pch_b)=0 v(xdut.wr)=0

@@ -311,17 +311,10 @@ LATCHES = [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"x
            *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
 
 
-# inputs with a hold delay ahead of their latch
-HOLD_DELAYED = [pin for pin, _ in LATCHES if pin not in ("cen", "we")]
-
-
-def _hold_and_latch(pin, latched, high):
-    """.ic of one input's hold delay (own leaf, two inverters), where it has one, and its open latch (own leaf),
-    input at high."""
+def _latch(latched, pin, high):
+    """.ic of one input's open latch (own leaf), input at high."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
-    gate, latch = f"xdut.xctl.xhold_{pin}", f"xdut.xctl.xlatch_{pin}"
-    held = [f".ic v({gate}.n)={zero} v(xdut.xctl.{pin}_h)={one}"] if pin in HOLD_DELAYED else []
-    return held + [f".ic v({latch}.x)={zero} v({latched})={one}"]
+    return [f".ic v(xdut.xctl.xlatch_{pin}.x)={zero} v({latched})={one}"]
 
 
 def idle_lines(first):
@@ -335,7 +328,7 @@ def idle_lines(first):
              **{f"d{i}": write and bit(first.data, i) for i in range(BITS)}}
     lines = []
     for pin, node in LATCHES:
-        lines += _hold_and_latch(pin, node, level[pin])
+        lines += _latch(node, pin, level[pin])
     v = lambda high: "{vdd}" if high else "0"
     ctl = {"clkn": 1, "clkb": 0, "req": enabled, "gon": 1, "go": 0, "rd": enabled and not write, "open": 1,
            "saen": 1, "saeb": 1, "capturedn": 1, "rbusyn": 1, "rbusy_late": 0, "xrbusy_late.net1": 1, "xrbusy_d.n": 1,

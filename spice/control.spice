@@ -30,64 +30,46 @@ xclkb clkb clkn VDD VSS sg13g2_inv_1
 * for the precharge's delayed wordline enable nor for SAE to fall, which comes about 0.5 ns after RBUSY at ss:
 * with WLEN and WR low no wordline can rise and no driver writes whatever the latches pass, and at ss hot, code
 * 15, either wait left the latched address only about 0.1 ns ahead of the next edge.
-* The hold delays ahead of the latches give the hold time its margin, because the latches close two gates
-* after CLK. CEN and WE go without one and through wider latches, because they set the setup time: their
-* path runs on through the clock gate or into the read-busy flop, whose D must settle about 0.2 ns before
-* its clock at ss cold.
+* The latches close two gates after CLK, which is the hold time's margin. There are no hold delays ahead of
+* them, because the setup time paid about 2.5 times their ff delay at ss. CEN, WE and A pass through wider
+* latches (en_latch), since their latches must have flipped before they close: CEN and WE run on into the
+* clock gate and A into the predecode.
 xidle_fast idle_fast WLEN VDD VSS sg13g2_inv_1
 xbusy_fast busy_fast idle_access idle_fast VDD VSS sg13g2_nand2_1
 xopen open CLK busy_fast VDD VSS sg13g2_nor2_2
 xopenb openb open VDD VSS sg13g2_inv_1
 xlatch_cen CEN open openb VDD VSS cen_l en_latch
 xlatch_we WE open openb VDD VSS we_l en_latch
-xhold_a0 A0 VDD VSS a0_h hold_delay
-xlatch_a0 a0_h open openb VDD VSS A_L0 in_latch
-xhold_a1 A1 VDD VSS a1_h hold_delay
-xlatch_a1 a1_h open openb VDD VSS A_L1 in_latch
-xhold_a2 A2 VDD VSS a2_h hold_delay
-xlatch_a2 a2_h open openb VDD VSS A_L2 in_latch
-xhold_a3 A3 VDD VSS a3_h hold_delay
-xlatch_a3 a3_h open openb VDD VSS A_L3 in_latch
-xhold_d0 D0 VDD VSS d0_h hold_delay
-xlatch_d0 d0_h open openb VDD VSS DIN0 in_latch
-xhold_d1 D1 VDD VSS d1_h hold_delay
-xlatch_d1 d1_h open openb VDD VSS DIN1 in_latch
-xhold_d2 D2 VDD VSS d2_h hold_delay
-xlatch_d2 d2_h open openb VDD VSS DIN2 in_latch
-xhold_d3 D3 VDD VSS d3_h hold_delay
-xlatch_d3 d3_h open openb VDD VSS DIN3 in_latch
-xhold_d4 D4 VDD VSS d4_h hold_delay
-xlatch_d4 d4_h open openb VDD VSS DIN4 in_latch
-xhold_d5 D5 VDD VSS d5_h hold_delay
-xlatch_d5 d5_h open openb VDD VSS DIN5 in_latch
-xhold_d6 D6 VDD VSS d6_h hold_delay
-xlatch_d6 d6_h open openb VDD VSS DIN6 in_latch
-xhold_d7 D7 VDD VSS d7_h hold_delay
-xlatch_d7 d7_h open openb VDD VSS DIN7 in_latch
-xhold_d8 D8 VDD VSS d8_h hold_delay
-xlatch_d8 d8_h open openb VDD VSS DIN8 in_latch
-xhold_d9 D9 VDD VSS d9_h hold_delay
-xlatch_d9 d9_h open openb VDD VSS DIN9 in_latch
-xhold_d10 D10 VDD VSS d10_h hold_delay
-xlatch_d10 d10_h open openb VDD VSS DIN10 in_latch
-xhold_d11 D11 VDD VSS d11_h hold_delay
-xlatch_d11 d11_h open openb VDD VSS DIN11 in_latch
-xhold_d12 D12 VDD VSS d12_h hold_delay
-xlatch_d12 d12_h open openb VDD VSS DIN12 in_latch
-xhold_d13 D13 VDD VSS d13_h hold_delay
-xlatch_d13 d13_h open openb VDD VSS DIN13 in_latch
-xhold_d14 D14 VDD VSS d14_h hold_delay
-xlatch_d14 d14_h open openb VDD VSS DIN14 in_latch
-xhold_d15 D15 VDD VSS d15_h hold_delay
-xlatch_d15 d15_h open openb VDD VSS DIN15 in_latch
+xlatch_a0 A0 open openb VDD VSS A_L0 en_latch
+xlatch_a1 A1 open openb VDD VSS A_L1 en_latch
+xlatch_a2 A2 open openb VDD VSS A_L2 en_latch
+xlatch_a3 A3 open openb VDD VSS A_L3 en_latch
+xlatch_d0 D0 open openb VDD VSS DIN0 in_latch
+xlatch_d1 D1 open openb VDD VSS DIN1 in_latch
+xlatch_d2 D2 open openb VDD VSS DIN2 in_latch
+xlatch_d3 D3 open openb VDD VSS DIN3 in_latch
+xlatch_d4 D4 open openb VDD VSS DIN4 in_latch
+xlatch_d5 D5 open openb VDD VSS DIN5 in_latch
+xlatch_d6 D6 open openb VDD VSS DIN6 in_latch
+xlatch_d7 D7 open openb VDD VSS DIN7 in_latch
+xlatch_d8 D8 open openb VDD VSS DIN8 in_latch
+xlatch_d9 D9 open openb VDD VSS DIN9 in_latch
+xlatch_d10 D10 open openb VDD VSS DIN10 in_latch
+xlatch_d11 D11 open openb VDD VSS DIN11 in_latch
+xlatch_d12 D12 open openb VDD VSS DIN12 in_latch
+xlatch_d13 D13 open openb VDD VSS DIN13 in_latch
+xlatch_d14 D14 open openb VDD VSS DIN14 in_latch
+xlatch_d15 D15 open openb VDD VSS DIN15 in_latch
 
 * clock gate
 xreq req cen_l VDD VSS sg13g2_inv_1
 xgon gon clkb req VDD VSS sg13g2_nand2_1
 xgo go gon VDD VSS sg13g2_inv_1
 
-* read busy: set at the clock edge of a read, cleared once the output latches have captured
-xrd rd cen_l we_l VDD VSS sg13g2_nor2_1
+* Read busy: set at the clock edge of a read, cleared once the output latches have captured. The flop takes
+* CEN and WE from the pins, not from the latches, because a latch and its load cost about 0.2 ns at ss cold
+* and the flop wants its D about 0.2 ns ahead of clkb. The flop samples only at clkb, so it needs no latch.
+xrd rd CEN WE VDD VSS sg13g2_nor2_1
 xbusy RBUSY rbusyn clkb rd capturedn VDD VSS sg13g2_dfrbp_1
 * The capture delay is two buffers, 35 ps shorter than the kit's delay gate at ss, so that a code-15 read
 * at ss, 85 C opens the input latches in time for the next edge. SAE still stays high about 0.8 ns there.

@@ -271,7 +271,8 @@ def test_idle_presets_follow_the_first_cycle():
     idle = ic(m.idle_lines(m.Cycle("idle")))
     assert idle["xdut.xctl.cen_l"] == "{vdd}" and idle["xdut.xctl.req"] == "0" and idle["xdut.xctl.rd"] == "0"
     # a latch's inner nodes agree with its output
-    assert write["xdut.xctl.xlatch_d1.x"] == "0" and write["xdut.xctl.xhold_d1.n"] == "0"
+    assert write["xdut.xctl.xlatch_d1.x"] == "0" and write["xdut.xctl.xlatch_a1.x"] == "{vdd}"
+    assert not any("xhold" in node for node in write)
 
 
 def test_latch_margin_takes_the_last_input_and_late_arrivals():

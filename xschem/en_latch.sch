@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Input latch for the enables, open while EN is high} -240 -320 0 0 0.4 0.4 {}
+T {Input latch for the enables and the address, open while EN is high} -240 -320 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 0 {name=l1 sig_type=std_logic lab=VDD}
-T {twice the address latch's width at L 0.13u, since the enables set the setup time} 40 -128 0 0 0.2 0.2 {}
+T {twice the data latch's width at L 0.13u, since these inputs set the setup time} 40 -128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -60 0 1 {name=l3 sig_type=std_logic lab=ENB}
@@ -15,7 +15,7 @@ T {same as M1} 40 -68 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 60 0 1 {name=l5 sig_type=std_logic lab=EN}
-T {twice the address latch's width, to follow M1 and M2} 40 52 0 0 0.2 0.2 {}
+T {twice the data latch's width, to follow M1 and M2} 40 52 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {same as M3} 40 112 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ N 20 0 200 0 {lab=x}
 N 200 0 380 0 {lab=x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M5 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -60 0 0 {name=l9 sig_type=std_logic lab=VDD}
-T {drives the clock gate and write gate in 0.2 ns at ss cold} 440 -68 0 0 0.2 0.2 {}
+T {drives the clock gate, the write gate or the predecode in about 0.2 ns at ss cold} 440 -68 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 60 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {same load as M5} 440 52 0 0 0.2 0.2 {}
