@@ -31,9 +31,9 @@ xclkb clkb clkn VDD VSS sg13g2_inv_1
 * with WLEN and WR low no wordline can rise and no driver writes whatever the latches pass, and at ss hot, code
 * 15, either wait left the latched address only about 0.1 ns ahead of the next edge.
 * The latches close two gates after CLK, which is the hold time's margin. There are no hold delays ahead of
-* them, because the setup time paid about 2.5 times their ff delay at ss. CEN, WE and A pass through wider
-* latches (en_latch), since their latches must have flipped before they close: CEN and WE run on into the
-* clock gate and A into the predecode.
+* them: each cost about 0.16 ns of setup at ss cold, and the hold time at ff stays in its budget without
+* them. CEN, WE and A pass through wider latches (en_latch), since these must have flipped before they
+* close: CEN and WE run on into the clock gate and A into the predecode.
 xidle_fast idle_fast WLEN VDD VSS sg13g2_inv_1
 xbusy_fast busy_fast idle_access idle_fast VDD VSS sg13g2_nand2_1
 xopen open CLK busy_fast VDD VSS sg13g2_nor2_2
@@ -68,7 +68,7 @@ xgo go gon VDD VSS sg13g2_inv_1
 
 * Read busy: set at the clock edge of a read, cleared once the output latches have captured. The flop takes
 * CEN and WE from the pins, not from the latches, because a latch and its load cost about 0.2 ns at ss cold
-* and the flop wants its D about 0.2 ns ahead of clkb. The flop samples only at clkb, so it needs no latch.
+* and the flop wants its D 0.15 to 0.2 ns ahead of clkb. The flop samples only at clkb, so it needs no latch.
 xrd rd CEN WE VDD VSS sg13g2_nor2_1
 xbusy RBUSY rbusyn clkb rd capturedn VDD VSS sg13g2_dfrbp_1
 * The capture delay is two buffers, 35 ps shorter than the kit's delay gate at ss, so that a code-15 read

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Hold delay ahead of an input latch} -240 -260 0 0 0.4 0.4 {}
+T {Hold delay, ahead of the read's wordline enable} -240 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=VDD}
 T {slow rise sets the delay, long L for low leakage} 40 -68 0 0 0.2 0.2 {}
