@@ -54,9 +54,11 @@ OFFSET_RANGE_V = 0.04
 OFFSET_STEPS = 5
 NOMINAL_OFFSET_RANGE_V = 0.02
 NOMINAL_OFFSET_STEPS = 4
-# A mid-range code, and a run that stops once Q has settled after SAE at that code: the driver resolves the last
-# bisection step's 1.25 mV in about 0.15 ns and the output latch follows within 0.5 ns at every corner.
-OFFSET_CODE = 8
+# The bisection's steps run at these codes in turn, around the failing codes of every corner, so that SAE's time
+# is measured in the macro there too: in a mismatch sample the line's own steps differ from the line deck's by up
+# to 20 ps at the low codes. Each run stops once Q has settled after SAE: the driver resolves the last step's
+# 1.25 mV in about 0.15 ns and the output latch follows within 0.5 ns at every corner.
+OFFSET_CODES = (4, 3, 5, 8, 6)
 OFFSET_SETTLE_NS = 1.0
 
 # A differential charge step on the floating bitlines, for the decision bench, as a 10 ps triangle
@@ -233,29 +235,36 @@ class Bench:
         delays = [figures[f"resolve_ps_{k}"] * 1e-3 for k in range(len(model.RESOLVE_SPLITS))]
         return model.resolve_fit(splits, delays, self.vdd / 2)
 
-    def offsets(self, timing, release, common, span_v, steps):
+    def offsets(self, plan, span_v, steps):
         """BL minus BLB at which each driver flips, as the read sees it: the selected wordline is held low, each
-        column's bitlines are set by sources at its common level and let go at release (ns from the clock edge),
-        and each step's split is read back on the floating bitlines when SAE passes the decision level. The
-        split set by the sources is bisected from +-span_v in steps; each offset is the mean of the floating
-        splits of the two steps that bracket its flip. The sources add no device that draws mismatch, so the
-        drivers keep their draws. Each step is one read at OFFSET_CODE."""
+        column's bitlines are set by sources at its common level and let go shortly before SAE, and each step's
+        split is read back on the floating bitlines when SAE passes the decision level. The split set by the
+        sources is bisected from +-span_v in steps; each offset is the mean of the floating splits of the two steps
+        that bracket its flip. The sources add no device that draws mismatch, so the drivers keep their draws.
+        Step k is one read at code OFFSET_CODES[k], and plan(code) gives its (period ns, release ns from the
+        edge, 16 common levels). Returns the offsets and {code: (SAE 50%, SAE at the decision level)} in ns from
+        the edge, measured in the same runs."""
         share = decision_level(self.context)
         low, high = [-span_v] * m.BITS, [span_v] * m.BITS
         seen_low, seen_high = [None] * m.BITS, [None] * m.BITS
         memory, q_start = worst_case_memory(0, m.CHECKERBOARD), m.inverse(m.CHECKERBOARD)
-        cycles = [m.Cycle("read", 0, trim=OFFSET_CODE)]
-        edge, stop = timing.rise(0) * 1e-9, timing.sample(0) * 1e-9
-        cells = floating_column(self.netlist)
+        cells, sense = floating_column(self.netlist), {}
         for step in range(steps):
+            code = OFFSET_CODES[step]
+            period, release, common = plan(code)
+            timing = m.Timing(period_ns=period)
+            edge, stop = timing.rise(0) * 1e-9, timing.sample(0) * 1e-9
             middle = [(a + b) / 2 for a, b in zip(low, high)]
             columns = {"split": middle, "common": common, "release": [edge + release * 1e-9] * m.BITS,
                        "step_at": [stop] * m.BITS, "step_charge": [0.0] * m.BITS}
-            waves, timing = self.simulate(cycles, OFFSET_CODE, memory, q_start, ["xdut.sae", *post.bitline_probes()],
-                                          timing=timing, top=(f"floating{step}.spice", cells, held_top(columns)))
-            decision = m.crossing(waves["xdut.sae"], share * self.vdd, edge, stop, rising=True)
-            if decision is None:
+            waves, timing = self.simulate([m.Cycle("read", 0, trim=code)], code, memory, q_start,
+                                          ["xdut.sae", *post.bitline_probes()], timing=timing,
+                                          top=(f"floating{step}.spice", cells, held_top(columns)))
+            times = [m.crossing(waves["xdut.sae"], level * self.vdd, edge, stop, rising=True) for level in (0.5, share)]
+            if None in times:
                 raise RuntimeError(f"offset step {step} shows no SAE edge")
+            sense[code] = tuple((t - edge) * 1e9 for t in times)
+            decision = times[1]
             word = m.q_words(waves, [timing.sample(0)], self.vdd)[0]
             for j in range(m.BITS):
                 floating = m.value_at(waves[m.bitline(j)], decision) - m.value_at(waves[m.bitline(j, "blb")], decision)
@@ -265,27 +274,33 @@ class Bench:
                     low[j], seen_low[j] = middle[j], floating
         if None in seen_low or None in seen_high:
             raise RuntimeError(f"a driver's offset lies outside +-{span_v * 1e3:.0f} mV, so the bisection did not decide it")
-        return [(a + b) / 2 for a, b in zip(seen_low, seen_high)]
+        return [(a + b) / 2 for a, b in zip(seen_low, seen_high)], sense
 
     def parameters(self):
         read = self.read_parameters()
         line = self.line_table()
         tau, _ = self.resolve()
         edges = read["edges"]
-        t_sae = sense_table(edges[0][2], edges[15][2], line)
-        t_dec = sense_table(edges[0][1], edges[15][1], line)
-        feet = fit_halves(read["halves"], read["v_leak"])
-        r, t_wl, t_r = weakest_halves(feet, read["v_leak"], t_dec[OFFSET_CODE - 1])
         t_out = model.output_delay(read["outputs"], tau, self.vdd / 2)
 
-        # the offset runs' release: RELEASE_LEAD_S ahead of SAE 5% at their code
+        # offset runs, each released RELEASE_LEAD_S ahead of SAE 5% at its code
+        first_sae = sense_table(edges[0][2], edges[15][2], line)
         lead = [(edges[c][2] - edges[c][0]) for c in (0, 15)]
-        release = t_sae[OFFSET_CODE] - (lead[0] + (lead[1] - lead[0]) * OFFSET_CODE / HIGHEST_CODE) - RELEASE_LEAD_S * 1e9
-        common = [level(edge_time_ns=release) for level in read["common"]]
+
+        def plan(code):
+            release = first_sae[code] - (lead[0] + (lead[1] - lead[0]) * code / HIGHEST_CODE) - RELEASE_LEAD_S * 1e9
+            return first_sae[code] + OFFSET_SETTLE_NS, release, [level(release) for level in read["common"]]
+
         span, steps = self.offset_span()
-        timing = m.Timing(period_ns=t_sae[OFFSET_CODE] + OFFSET_SETTLE_NS)
-        o = self.offsets(timing, release, common, span, steps)
+        o, sense = self.offsets(plan, span, steps)
         self.resolution = 2 * span / 2 ** steps
+
+        # SAE's times at every code, from the macro's own codes and the line's steps between them
+        sense |= {0: (edges[0][2], edges[0][1]), HIGHEST_CODE: (edges[15][2], edges[15][1])}
+        t_sae = anchored_table({code: times[0] for code, times in sense.items()}, line)
+        t_dec = anchored_table({code: times[1] for code, times in sense.items()}, line)
+        feet = fit_halves(read["halves"], read["v_leak"])
+        r, t_wl, t_r = weakest_halves(feet, read["v_leak"], t_dec[OFFSET_CODES[0]])
 
         params = model.Parameters(vdd=self.vdd, v_leak=read["v_leak"], tau=tau, t_out=t_out, t_sae=t_sae,
                                   t_dec=t_dec, r=r, t_wl=t_wl, t_r=t_r, o=o,
@@ -294,9 +309,8 @@ class Bench:
         print(f"note: model v_leak {params.v_leak * 1e3:.2f} mV, t_wl {min(t_wl):.4f} to {max(t_wl):.4f} ns, t_r "
               f"{min(t_r) * 1e3:.1f} to {max(t_r) * 1e3:.1f} ps, weakest r {min(r):.3f} V/ns, tau {params.tau * 1e3:.1f} ps, "
               f"t_out {params.t_out:.4f} ns, t_sae(0) {t_sae[0]:.4f} and t_sae(15) {t_sae[-1]:.4f} ns, t_dec "
-              f"{t_sae[0] - t_dec[0]:.4f} ns ahead of it, bitlines let go at {release:.4f} ns near "
-              f"{min(common):.4f} to {max(common):.4f} V, offsets {min(o) * 1e3:.2f} to {max(o) * 1e3:.2f} mV"
-              f"{' (mismatch sample)' if self.mismatch else ''}")
+              f"{t_sae[0] - t_dec[0]:.4f} ns ahead of it, SAE measured at codes {sorted(sense)}, offsets "
+              f"{min(o) * 1e3:.2f} to {max(o) * 1e3:.2f} mV{' (mismatch sample)' if self.mismatch else ''}")
         print(f"offset_mean_mv = {statistics.mean(o) * 1e3:.2f}")
         return params
 
@@ -590,6 +604,18 @@ def sense_table(code0_ns, code15_ns, line):
         raise ValueError("SAE at code 15 does not come after SAE at code 0")
     scale = (code15_ns - code0_ns) / (line[-1] - line[0])
     return [code0_ns + (delay - line[0]) * scale for delay in line]
+
+
+def anchored_table(anchors, line):
+    """SAE's time at every code (ns from the clock edge): the macro's own times at the codes of anchors
+    ({code: ns}, codes 0 and 15 among them), with the line deck's steps scaled between each pair of neighbours."""
+    codes = sorted(anchors)
+    if codes[0] != 0 or codes[-1] != HIGHEST_CODE:
+        raise ValueError("the anchors need codes 0 and 15")
+    table = [None] * m.CODES
+    for low, high in zip(codes, codes[1:]):
+        table[low:high + 1] = sense_table(anchors[low], anchors[high], line[low:high + 1])
+    return table
 
 
 def frange(start, stop, step):

@@ -4,8 +4,8 @@ Design review
 The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
 review of the plan added the cases S1 to S4, a review after the first build added T1 to T8, and a review of the
-finished build added V1 to V6, and a review of where the driver decides added W6. The last column names the bench and figure that now covers each
-finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
+finished build added V1 to V6, and a review of the model's check and of where the driver decides added W1 to
+W6. The last column names the bench and figure that now covers each finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,46 @@ finding. Figures are printed by those benches in every sign-off run, and the REA
      - minor
      - The pattern deck stops at the end of every cycle and prints it, and the target follows the run's log.
      - ``make sim``; the pattern deck's tests.
+   * - W1
+     - The offsets were bisected with the bitlines held by sources near the precharge level, so SAE's kick and the
+       read's own common level were missing, and a bisection on floating bitlines in a real read would have let the
+       cell pull them before the decision.
+     - serious
+     - The selected wordline is held low by a source in the offset runs, the bitlines are set at the read's own
+       high-bitline level and float from 100 ps before SAE 5%, and each offset is the floating bitlines' split at
+       the decision instant in the two runs that bracket the flip.
+     - Every calibration (``Bench.offsets``); offset_mean at tt, ss and ff; ``tests/test_search_flow.py``.
+   * - W2
+     - The model's r was a column's weakest half-cell with one t_wl, so it was pessimistic on the other three
+       half-cells by 9 to 25 mV at f + 1 in a mismatch sample, and that error would have explained every
+       disagreement.
+     - serious
+     - r, t_wl and the wordline's rise t_r are fitted per half-cell for words 0 and 1, from the clock edge to the
+       first 120 mV of the code-15 read. The other 14 words take the column's weakest half-cell.
+     - model_split_error in the calibrated bench at five corners and in the split bench's 16 samples.
+   * - W3
+     - At the ends of the code range the check passed a die whose own calibration would end in error, and R1
+       timed SAE 50% while the driver decides earlier.
+     - serious
+     - The run fails when the transistors' reads would make daecol_cal raise error: a polarity that has not failed
+       is read further down on its own, and a failing code of 14 or more fails. No read leaves codes 0 to 15. R1
+       is timed from the decision level.
+     - ``benches/model_check.py`` with ``tests/test_model_check.py``; the stand-in flows in
+       ``tests/test_search_flow.py``; code0_before_wordline at five corners.
+   * - W4
+     - The budgets sat below the plan's own count of macro cycles.
+     - serious
+     - 330 core-minutes for ``signoff/daecol.toml`` and 55 minutes for CI, from the count; the trapezoidal rule is
+       back and the code-0 reads ride in the first polarity only. ci_time stays listed while missed.
+     - The README's core-minute table from the clean-clone CI.
+   * - W5
+     - Judging rows at both codes would have added a second pattern to the calibrated bench, and the model timed
+       its own 7-read sequence, not the bench's cycles.
+     - serious
+     - At the transistors' own code + 2 the calibrated and access benches run a short sequence, and the split bench
+       its two reads. ``model_top`` runs the bench's own cycle list at a given TRIM (``+cycles=FILE``), and
+       model_access compares model and transistors read by read.
+     - model_access from the calibrated bench; ``tests/test_model_cycles.py``.
    * - W6
      - The split and step rows read the bitlines at SAE 50%, while the driver's footer conducts from about a third
        of SAE's swing. Read earlier on the same edge, trim_step_hot fell under 80 mV.

@@ -274,3 +274,19 @@ def test_sense_table_scales_the_line_between_the_macro_codes():
         search.sense_table(2.3, 0.5, line)
     with pytest.raises(ValueError):
         search.sense_table(0.5, 2.3, list(reversed(line)))
+
+
+def test_anchored_table_follows_the_macro_between_its_codes():
+    # a line with even 0.1 ns steps, and a macro that is 20 ps early at code 4 and on time at 0, 8 and 15
+    line = [0.3 + 0.1 * c for c in range(16)]
+    macro = {0: 0.5, 4: 0.88, 8: 1.3, 15: 2.0}
+    table = search.anchored_table(macro, line)
+    assert table[4] == pytest.approx(0.88)
+    assert table[2] == pytest.approx(0.69)
+    assert table[6] == pytest.approx(1.09)
+    assert table[12] == pytest.approx(1.7)
+    assert table[0] == pytest.approx(0.5) and table[15] == pytest.approx(2.0)
+    with pytest.raises(ValueError, match="codes 0 and 15"):
+        search.anchored_table({0: 0.5, 8: 1.3}, line)
+    with pytest.raises(ValueError):
+        search.anchored_table({0: 0.5, 4: 0.4, 15: 2.0}, line)

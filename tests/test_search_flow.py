@@ -176,13 +176,17 @@ def test_offsets_bench_on_the_stand_in(tmp_path, capsys, shift_mv):
 def test_offsets_are_read_on_the_floating_bitlines(tmp_path):
     # bitlines that keep the split they were let go at give the bisected flip points back; bitlines that lose
     # 3 mV of it by the decision instant give the flip points less 3 mV
-    bench = StandIn(tmp_path)
-    timing = m.Timing(period_ns=2.5)
-    exact = bench.offsets(timing, 0.9, [VDD] * m.BITS, 0.04, 5)
+    plan = lambda code: (2.5 + 0.1 * code, 0.4 + 0.1 * code, [VDD] * m.BITS)
+    exact, sense = StandIn(tmp_path).offsets(plan, 0.04, 5)
     assert exact == pytest.approx([offset(j) for j in range(m.BITS)], abs=1.26e-3)
+    # each step runs at its own code, and SAE's time there comes back: 0.5 ns plus 0.1 ns a code
+    assert sorted(sense) == sorted(search.OFFSET_CODES[:5])
+    for code, (half, decision) in sense.items():
+        assert half == pytest.approx(0.5 + 0.1 * code, abs=1e-3)
+        assert decision == pytest.approx(half, abs=1e-3)
     shrink = StandIn(tmp_path)
     shrink.floating_loss = 3e-3
-    lower = shrink.offsets(timing, 0.9, [VDD] * m.BITS, 0.04, 5)
+    lower, _ = shrink.offsets(plan, 0.04, 5)
     assert [a - b for a, b in zip(exact, lower)] == pytest.approx([3e-3] * m.BITS, abs=1e-6)
 
 
