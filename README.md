@@ -249,9 +249,10 @@ f from failing to passing.
 | Q[15:0] | out | Read data, held until the next read |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-CEN, WE, A and D must be stable from 0.8 ns before a rising edge until 0.1 ns after it at ss (measured 0.75 ns cold
-and 0.80 ns hot, hold 0.00 ns at ff; the budget of 0.3 ns setup is missed and listed). They pass through latches that are open only while
-CLK is low and the previous access has ended, so an input may change right after the hold time even when a read
+CEN, WE, A and D must be stable from 0.3 ns before a rising edge until 0.1 ns after it (setup and hold benches:
+0.225 ns at ss, cold and hot, for CEN and WE, 0.15 ns for A and D, and a hold of 0.05 ns at ff). The read-busy
+flop takes CEN and WE from the pins, and the inputs also pass through latches that are open only while CLK is low
+and the previous access has ended, so an input may change right after the hold time even when a read
 outlives the clock's high phase.
 
 ## How an access runs

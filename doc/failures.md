@@ -409,3 +409,29 @@ The dummy is now 0.42 um, which leaves a preference of about -1.5 mV (BL below B
 split then resolves to ones in every column, so code 0 fails in both polarities by design, and the offsets'
 mean stays within the 2 mV of offset_mean (-1.17 to -1.22 mV at tt, ss and ff, offsets bench on commit
 412bed7, bisected to 2.5 mV).
+
+## The model's split error at the decision instant
+
+The check compares, in every calibration, the transistors' split at the decision instant with the model's, over
+the half-cell reads at f and f + 1, against an own row of 5 mV. The model's foot, fitted per half-cell on the
+code-15 read, follows that read's split to within a millivolt up to 120 mV, yet the check's reads differed by
+more. Three attempts:
+
+1. The model as first built, with SAE's time at every code taken from the macro at codes 0 and 15 and the line
+   deck's steps scaled between them (own runs on commit 87bebc3, calibrated at five corners and split samples 1
+   to 3 at ss, -20 C): 1.6 mV at sf, 3.9 at tt, 4.5 at fs, 8.0 at ss, 11.9 at ff, and 10.9, 12.5 and 8.5 mV in the
+   samples. The model's code agreed with the transistors in all eight. In the samples the line deck's own
+   mismatch draws differ from the macro's line, so SAE in the macro came up to 22 ps off the table at codes 3 to
+   5, about 10 mV of split.
+2. The offset runs now run at codes 4, 3, 5, 8 and 6 in turn, and SAE's table is anchored at each code that the
+   macro itself ran (commit b5d2515; own runs at ss, -20 C): samples 1 and 2 went to 5.1 and 10.2 mV, the
+   nominal run to 6.8 mV, again with the model's code agreeing.
+3. Replayed on the recorded waveforms of the first attempt, fits up to 60 mV or 180 mV instead of 120 mV moved
+   the worst error by less than 0.4 mV, and the exact SAE time of each read in place of the table left 2.9 mV at
+   tt, 4.2 at fs, 4.9 at ss, 10.2 at ff and 4.2 to 9.1 mV in the samples.
+
+What is left is SAE's own edge acting on the read before the decision: in a read at code c the high bitline rises
+with SAE's edge more than the low one, and the wordline, which ends on SAE, stops the cell early at the fast
+corner. Against the code-15 read at the same time after the clock, the split at the decision instant is 2 to 10
+mV higher at ss and about 10 mV lower at ff. A term for it would need a read near f + 1 before the calibration has
+found f. The row stays listed with its figure.
