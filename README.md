@@ -30,79 +30,87 @@ level above them is SPICE.
 
 ## Results
 
-Every figure below comes from one run, the clean-clone CI of commit 3aec4f4 (2026-12-26, `.ci/run` with an empty
-HOME on 8 cores, 73.7 minutes), with the column as the drawn slice extracted with capacitance only in all 16
+Every figure below comes from one run, the clean-clone CI of commit 87114db (2026-12-26, `.ci/run` with an empty
+HOME on 8 cores, 49.5 minutes), with the column as the drawn slice extracted with capacitance only in all 16
 columns ("extracted") and the control block, decoder and delay line as schematic, unless a row names another run.
 The driver alone (offset) and the delay line with its load (line) are schematic. The model's figures come from
 `daecol_model` in Icarus with terms measured in the same run ("model"), and the logic's from `daecol_cal` in
 Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF OPEN` for the macro, open only on the three
-listed rows offset_mean, setup_ss and setup_ss_hot, and in `SIGNOFF PASS` for the slice, with 208 tests passed.
-The commits after it change the documents, and move the placement of the bench sources into shared helpers whose
-deck text was compared with the old one and found the same. Where a row runs at several corners or samples, the
-figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows "schematic" in its netlist
-column, although the column in those runs is the extracted slice.
+listed rows of the model's split error, and in `SIGNOFF PASS` for the slice, with 273 tests passed. The commits
+after it change only the documents, the plots and the pending list's wording. Where a row runs at several corners
+or samples, the figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows
+"schematic" in its netlist column, although the column in those runs is the extracted slice.
 
 The split and step rows read the bitlines when SAE rises through the level at which the driver decides (23% of
 the supply at ss cold, 27.7% at ss, 85 C; `doc/crossings.md`). The same runs read at SAE 50% gave a split of
-165.9 mV cold and 136.9 mV hot and a step of 150.2 mV cold and 129.6 mV hot.
+174.7 mV cold and 148.4 mV hot and a step of 143.8 mV cold and 126.4 mV hot.
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
 | func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
 | func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
-| access_ss | 2.405 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
-| access_ss_hot | 2.420 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
-| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 114.0 mV (114.0 to 268.3) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
-| split_ss_hot | 98.8 mV (98.8 to 265.5) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| access_ss | 2.395 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
+| access_ss_hot | 2.413 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
+| offset_sigma | 7.01 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
+| split_ss | 123.3 mV (123.3 to 279.5) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| split_ss_hot | 111.3 mV (111.3 to 267.3) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
 | trim_range | failing code 3 at every corner | 0 to 13 | five corners | model | yes |
-| trim_step | 105.6 mV (105.6 to 166.4) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
-| trim_step_hot | 93.5 mV (93.5 to 157.0) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| trim_step | 111.7 mV (111.7 to 165.7) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| trim_step_hot | 97.5 mV (97.5 to 154.9) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
 | write_ss | 0.267 ns | at most 1.0 | ss, -20 C | extracted | yes |
-| write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
-| leakage_ff | 1.443 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
-| power_tt | 0.708 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
-| model_access | 0.64% (0.17 to 0.64, ff) | at most 10% | five corners, calibrated bench's 32 reads | model against extracted | yes |
+| write_ss_hot | 0.273 ns | at most 1.0 | ss, 85 C | extracted | yes |
+| leakage_ff | 1.432 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.706 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | 1.28% (0.45 to 1.28, ff) | at most 10% | five corners, read by read on the calibrated bench's 32 reads | model against extracted | yes |
 | cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
 | cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
 | cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
 
-The access times beside the model's (ns, transistors then model, at the calibrated code 5): tt 1.5484 and 1.5450,
-ss 2.4051 and 2.3960, ss at 85 C 2.4195 and 2.4260 (access bench), ff 1.1397 and 1.1470, sf 1.9552 and 1.9520, fs
-1.9824 and 1.9730. Every split sample calibrated to TRIM 5 or 6.
+The access times beside the model's on the same reads (ns, transistors then model, at the calibrated code 5): tt
+1.5439 and 1.5380, ss 2.3953 and 2.3850, ss at 85 C 2.4134 and 2.4160 (access bench), ff 1.1361 and 1.1420, sf
+1.9529 and 1.9460, fs 1.9762 and 1.9630. Ten split samples calibrated to TRIM 5 and six to TRIM 6.
 
-The model's failing code disagreed with the transistors in 7 of the run's 22 calibrations: calibrated at tt and ff,
-and split samples 2 and 5 at ss cold and 1, 2 and 4 at ss, 85 C. In every one the transistors failed at f as the
-model said but also at f + 1, where the model gave 2.4 to 25.7 mV of margin, because f + 1 now puts SAE on the foot
-of the bitline ramp, which the model's straight ramp overstates (`doc/failures.md`, "Model's code one low at the
-foot of the ramp with the longer step"). Such a die would calibrate one code higher than the model. Every row
-above is judged at the model's code and held there. The check does not fail a run yet (`model_check_gate`).
+The model's failing code agreed with the transistors in all 22 calibrations of the run (five calibrated, one
+access, 16 split samples): no disagreement, so no read one code further and no second code. The check's margins
+at the model's code were 0.66 to 1.40 mV at f and 9.1 to 19.4 mV at f + 1 at the five corners.
 
 The project's own rows, from the design review (`doc/design_review.rst`):
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 369.8 ps (369.8 to 835.0) | at least 0 | five corners, from the decision level | extracted | yes |
-| precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
-| precharge_interlock | 227.1 ps (227.1 to 492.2) | at least 50 | five corners, calibrated code | extracted | yes |
+| code0_before_wordline | 368.3 ps (368.3 to 831.3) | at least 0 | five corners, from the decision level | extracted | yes |
+| precharge_interlock_tt | 314.9 ps | at least 50 | tt, code 15 | extracted | yes |
+| precharge_interlock | 226.9 ps (226.9 to 490.9) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
 | q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
 | late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
 | late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
-| late_latch_margin | 189.2 ps | at least 150 | ss, 85 C | extracted | yes |
+| late_latch_margin | 316.2 ps | at least 150 | ss, 85 C | extracted | yes |
 | write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
-| line_step_positive | 77.7 ps (77.7 to 165.6) | at least 1 | five corners | schematic line, extracted column read | yes |
-| line_step_split | 192.8 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
-| line_step_split_hot | 188.4 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
-| read_wordline_end | 79.1 ps (17.7 to 79.1) | at most 150 | five corners, calibrated code | extracted | yes |
-| read_bitline_low | 394.8 mV (394.8 to 571.5) | at least 250 | five corners | extracted | yes |
-| sense_edge | 121.5 ps | at most 150 | ss, -20 C | extracted | yes |
-| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff | extracted | no, listed |
-| setup_ss | 0.75 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | no, listed |
-| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | no, listed |
-| hold_ff | -0.10 ns | at most 0.1 | ff, 1.32 V, 85 C | extracted | yes |
+| line_step_positive | 76.5 ps (76.5 to 164.4) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 191.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 188.6 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 78.0 ps (17.4 to 78.0) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 395.8 mV (395.8 to 572.1) | at least 250 | five corners | extracted | yes |
+| sense_edge | 123.1 ps | at most 150 | ss, -20 C | extracted | yes |
+| offset_mean | -1.22 mV (-1.22 to -1.18) | -2 to 2 | tt, ss, ff | extracted | yes |
+| setup_ss | 0.225 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | yes |
+| setup_ss_hot | 0.225 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | yes |
+| hold_ff | 0.05 ns | at most 0.1 | ff, 1.32 V, 85 C, 50 ps steps | extracted | yes |
+| model_split_error | 9.42 mV (1.70 to 9.42, ff) | at most 5 | five corners, calibrated bench | model against extracted | no, listed |
+| model_split_error_ss | 19.63 mV (5.06 to 19.63) | at most 5 | ss, -20 C, 8 samples | model against extracted | no, listed |
+| model_split_error_ss_hot | 27.27 mV (3.86 to 27.27) | at most 5 | ss, 85 C, 8 samples | model against extracted | no, listed |
+
+The transistors' split was the larger in 19 of the 22 worst cases. The error is largest in the six samples that
+calibrate to TRIM 6, where f + 1 leaves 100 to 200 mV on the bitlines (11.1 to 27.3 mV): the model's ramp, fitted
+up to 120 mV, stays straight while the cell's current still grows with the wordline, and SAE's own edge adds
+split in the data's direction before the decision. Where f + 1 leaves 10 to 65 mV it is 1.7 to 15.9 mV, mostly
+on word 1, the second read at a code, whose SAE comes 3 to 9 ps later than the first read's on which the model's
+SAE table is anchored. At ff, fs and tt the model is the larger (by 9.4, 3.6 and 3.3 mV), because the wordline,
+which ends on SAE, stops the cell early there. The rows stay listed after three attempts (`doc/failures.md`, "The model's
+split error at the decision instant").
 
 Other figures of the same run: the planted faults (trim bits swapped, DIN swap in the driver schematic and slice,
 one code of back-off in the calibration logic, a bitline via left out of the slice) are all caught; the slice
@@ -112,12 +120,17 @@ instant are in `doc/crossings.md`, and the recalibration runs in `doc/recalibrat
 
 ### Runs outside CI
 
-On commit b08dae8 (the delay line of d5e9d95, rows read at the decision level) the split bench at ss, 85 C gave a
-step of 77.1 to 106.7 mV in samples 1 to 4, under its limit in sample 3, which is why the line's step was
-lengthened (`doc/failures.md`, "Step too short at the decision instant"). On commit 46c92ba (the longer line) the
-split bench at ss, cold and hot, 8 samples each, gave the same figures as the CI run above within 1.6 mV (it read
-ss cold at the first run's 23.9% level). The line's own benches of the change (line, sense, late, leakage, power)
-were run on its branch, 07702c8.
+Own `signoff sim` runs made while the check and the three held-back changes went in, one bench at a time:
+
+| Commit | Runs | What they showed |
+|---|---|---|
+| 6963939 (latch dummy at 0.5 um) | calibrated at tt and ss, access at ss 85 C, split samples 1 and 2 at ss 85 C | at tt and ss, -20 C the balanced latch read codes 3 to 0 right, so the check failed the run (`doc/failures.md`, "Balanced latch waits for the cell in a run without mismatch") |
+| 412bed7 (dummy at 0.42 um) | offsets at tt, ss, ff; access at ss, cold and hot | offset_mean -1.17 to -1.22 mV; code 0 fails again; the model agrees |
+| 87bebc3 (with the setup repair) | calibrated at the five corners, split samples 1 to 3 at ss, -20 C | the model agrees everywhere; split error 1.6 to 12.5 mV (first attempt of the split error) |
+| b5d2515 (SAE anchored at the macro's codes) | access at ss, -20 C; split samples 1 and 2 at ss, -20 C | split error 6.8, 5.1 and 10.2 mV (second attempt) |
+
+The setup repair's own benches (setup at ss cold and hot, hold at ff, leakage, late, write, pattern at tt) ran on
+its branch at f8fcd0e with the figures of the CI run within 20 ps and 0.002 uA.
 
 ## Set-up and use
 
@@ -154,52 +167,47 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 ## CPU time
 
 The budget is 330 core-minutes for the runs of `signoff/daecol.toml` (the sum of every run's time in `signoff
-run`) and 55 minutes for the whole `.ci/run` on 8 cores. Neither is met, and `ci_time` stays listed. The
-clean-clone CI of commit 3aec4f4 took 73.7 minutes (4423 s) on 8 cores, and its runs of the macro's configuration
-sum to 538 core-minutes (`make cputime`, `runs/cpu_time.py`, from each run folder's first and last file). Four
-ngspice runs of the split bench outside CI shared the machine for its first ten minutes, so the calibrated and
-split runs that started then are somewhat long. On a machine with 2 cores this CI would take about 4.5 hours and
-would not finish within 120 minutes.
-
-A second clean-clone CI, of commit 6873fcf (the documents of this README, with the locked files beside it and
-compared), had the machine to itself: green in 69.4 minutes (4166 s), 506.7 core-minutes, the same verdicts and
-every row's figure the same as in the CI of 3aec4f4.
+run`) and 55 minutes for the whole `.ci/run` on 8 cores. The clean-clone CI of commit 87114db took 49.5 minutes
+on 8 cores, within its budget, and its runs of the macro's configuration sum to 354.5 core-minutes (`make
+cputime`, `runs/cpu_time.py`, from each run folder's first and last file), 24.5 over theirs, so `ci_time` stays
+listed. On a machine with 2 cores the same CI would take about three hours and would not finish within 120
+minutes.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| split | 16 | 217.5 | 17.6 |
-| calibrated | 5 | 211.2 | 44.4 |
-| pattern | 1 | 33.1 | 33.1 |
-| access | 1 | 17.1 | 17.1 |
-| write | 18 | 15.7 | 1.0 |
-| setup | 2 | 11.8 | 6.2 |
-| line | 6 | 8.6 | 1.6 |
-| planted fault trim bits swapped | 1 | 7.1 | 7.1 |
-| hold | 1 | 5.0 | 5.0 |
-| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 11.0 | 3.9 |
-| all | 99 | 538.1 | |
+| split | 16 | 151.5 | 10.1 |
+| calibrated | 5 | 130.8 | 27.2 |
+| pattern | 1 | 20.4 | 20.4 |
+| write | 18 | 10.8 | 0.6 |
+| access | 1 | 8.9 | 8.9 |
+| setup | 2 | 8.6 | 4.4 |
+| line | 6 | 6.6 | 1.2 |
+| planted fault trim bits swapped | 1 | 5.5 | 5.5 |
+| hold | 1 | 3.7 | 3.7 |
+| power, late, offset (40), cal_flow, leakage, cal_bench, cal_reset, the other two faults | 48 | 7.5 | 2.6 |
+| all | 99 | 354.5 | |
 
-The lock now takes access_ss, its stretch row and model_access from the calibrated bench, which times all 32
-reads of its pattern, so the access bench runs at ss, 85 C alone (one run instead of six, about 60 core-minutes
-less than the CI of aebb482). The calibrated runs grew by about 7 core-minutes each, because the longer step puts
-SAE at code 15, which every calibration reads, about 0.6 ns later at ss.
+The floor is set by the macro's cycles that the locked rows need. Each bench prints the cycles it ran, counting
+every offset run as one:
 
-A 5 ns cycle of the whole macro costs about 30 to 40 s of one core. The pattern's 64 cycles at the five
-calibrated corners and at tt are 384 cycles, about 190 core-minutes, more than the whole budget, and every
-calibration (22 in CI: 5 calibrated, 1 access and 16 split runs) adds its parameter reads, line and resolve decks
-and offset runs before its own cycles. What each lever gave up to the CI of aebb482, in simulated time and, as an
-estimate at about 7 s of one core a simulated ns of the macro, in core-minutes:
+| Bench | Runs | Macro cycles a run | Of which |
+|---|---|---|---|
+| pattern | 1 | 64 | the 64-cycle pattern at code 15, tt |
+| calibrated | 5 | 82 | 6 parameter reads, 4 offset runs, the check's 8 reads, 64 of the pattern |
+| access | 1 | 25 | 6 parameter reads, 4 offset runs, 8 check reads, 7 of its own |
+| split | 16 | 25 | 6 parameter reads, 5 offset runs, 14 reads that carry the check's 8 |
 
-| Lever | Change | Core-minutes |
-|---|---|---|
-| Simulator options | measured below; the trapezoidal rule would take 0.69 of the CPU, but flipped a read in mismatch sample 6, so gear stays | none kept |
-| Offset runs | each stops 1 ns after SAE at code 8 instead of after a 4 ns cycle: 4.2 ns instead of 5 ns at ss, 3.0 ns at ff, five runs in each of 27 calibrations | about -15 |
-| Offset span without mismatch | four halvings from +-20 mV instead of five from +-40 mV, to the same 2.5 mV, in the 11 calibrations at nominal corners | about -5 |
-| Code-0 reads in every calibration | two more cycles in the access and split runs (calibrated had them), for the model's SAE table | about +25 |
-| Setup and hold benches | new rows, three runs of 9 to 12 cycles | +16.8 |
+That is 899 macro cycles. These four benches spent 311.6 core-minutes on them, about 21 s of one core a cycle
+with the trapezoidal rule, and the other benches 42.9. A calibration needs its parameter reads and offset runs
+before the model can find f, and its check reads after, so with the pattern at six corners and the split bench's
+reads the floor of this configuration is near 310 core-minutes at today's cost of a cycle. The check found no
+disagreement in the run, so no calibration read a code further, and in every calibration both polarities failed
+by f, so none was read lower on its own (two cycles when it happens).
 
-`make sim` (the 64-cycle pattern at tt) took 33.1 minutes of one core in the CI of 3aec4f4 (28.3 in the CI of aebb482), and 33 minutes
-wall (1997 s of CPU) on a shared machine by hand.
+Against the CI of 6873fcf (506.7 core-minutes, 69.4 minutes) most of the saving is the trapezoidal rule
+(below), which took 0.69 of gear's CPU on the probe deck, and the offset runs at codes 3 to 8 end earlier than at code 8
+alone. `make sim` (the 64-cycle pattern at tt) took 20.4 minutes of
+one core in the CI run.
 
 ### Simulator options
 
@@ -213,8 +221,8 @@ machine (load 5 to 9 on 8 cores), so those times are rough.
 | Options | Seconds (8 cycles, ss) | Points | SAE, code 15 | SAE, f + 1 | Last Q, code 15 | Weakest split at f + 1 | SAE 10-90%, worst |
 |---|---|---|---|---|---|---|---|
 | gear, reltol 1e-5 (reference) | 577 wall | 5340 | 3002.9 ps | 1744.3 ps | 3479.2 ps | 58.47 mV | 116.1 ps |
-| gear, 1e-4 (kept) | 245.8 CPU | 2241 | +29.3 | +13.2 | +30.9 | +6.89 | +1.9 |
-| trap, 1e-4, abstol 1e-10, vntol 1e-5 | 170.4 CPU | 1549 | +23.2 | +3.9 | +25.4 | +1.98 | +2.2 |
+| gear, 1e-4 (used before) | 245.8 CPU | 2241 | +29.3 | +13.2 | +30.9 | +6.89 | +1.9 |
+| trap, 1e-4, abstol 1e-10, vntol 1e-5 (used) | 170.4 CPU | 1549 | +23.2 | +3.9 | +25.4 | +1.98 | +2.2 |
 | trap, 1e-4 | 223.5 wall | 1551 | +23.2 | +4.4 | +25.4 | +2.52 | +2.5 |
 | trap, 2e-4 | 151.9 wall | 1147 | +66.3 | +18.3 | +69.5 | +12.19 | +4.0 |
 | trap, 5e-4 | 149.6 wall | 799 | +222.0 | +59.4 | +217.8 | +23.77 | +15.4 |
@@ -228,11 +236,12 @@ machine (load 5 to 9 on 8 cores), so those times are rough.
 At sf the trapezoidal set stayed as near the reference as gear at 1e-4 or nearer (SAE at code 15 19 ps late
 against 23, the weakest split at f + 1 5.1 mV high against 5.4, at f within 0.3 mV against 1.8), on 1648 points
 against 2323, and the delay line's deck with its 20 ps maximum step landed within 2 ps of the reference at every
-code (gear 26 ps at code 15). The benches therefore ran on it, and in the clean-clone CI of commit 2ff96e3
-(stopped once its split runs had ended) mismatch sample 6 at ss, cold and hot, read column 13 wrong at f + 1, a
-read that gear passes (`doc/failures.md`, "Simulator
-options and the delay line"). A read that one integration rule passes and another fails has no margin, and the
-model showed about 20 mV there, so the benches stay on gear at 1e-4 until the model follows the bitline at SAE better.
+code (gear 26 ps at code 15). The benches first ran on it in the clean-clone CI of commit 2ff96e3, where mismatch sample 6 at ss, cold and hot,
+read column 13 wrong at f + 1, a read that gear passes (`doc/failures.md`, "Simulator options and the delay
+line"), and it was taken out while the model's check judged only whether the codes agreed. With the check in
+millivolts it is back: `method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5` in `signoff/daecol.toml`, with every row
+of the CI of 87114db met except the model's split error. That row was only ever run with the trapezoidal rule, so
+how much of its error the rule takes or gives is not known.
 gear at 1e-3 halves the CPU again, but stretches every delay by 3 to 6%, and at sf it turns one of the two reads at
 f from failing to passing.
 
@@ -326,10 +335,10 @@ a file (`+params=FILE`), and a missing or garbled file stops it.
 |---|---|
 | r, t_wl, t_r | The bitline split of the calibration's reads of words 0 and 1 at code 15, both polarities, fitted per half-cell from the clock edge up to the first 120 mV, the part that decides a read at the low codes |
 | v_leak | The split against the data that the 15 opposite cells leave before the wordline opens the cell |
-| t_sae(c), t_dec(c) | SAE at 50% and at the corner's decision level at codes 0 and 15 in the macro (code-0 reads of words 0 and 1 ride along in both polarities' runs), with the steps of the line bench's circuit (`benches/line.sp`) scaled to run between the two |
+| t_sae(c), t_dec(c) | SAE at 50% and at the corner's decision level in the macro at code 0 and 15 (the parameter reads; code 0 rides along in the first polarity's run) and at each offset run's code, with the steps of the line bench's circuit (`benches/line.sp`) scaled between each pair of those codes. In a mismatch sample the line deck's own draws give steps up to 20 ps off the macro's at the low codes |
 | tau | The driver alone at four splits (`benches/resolve.sp`) |
 | t_out | SAE to Q in the code-15 read, less the resolve term at the split measured there |
-| o_i | Each driver's flip point as a read sees it: the selected wordline held low by a source, each column's bitlines set at the read's own high-bitline level by two sources placed last in the column and let go through switches 100 ps before SAE 5% at code 8, and the split bisected to 2.5 mV. The offset is the floating bitlines' split at the decision instant in the two runs that bracket the flip |
+| o_i | Each driver's flip point as a read sees it: the selected wordline held low by a source, each column's bitlines set at the read's own high-bitline level by two sources placed last in the column and let go through switches 100 ps before SAE 5%, and the split bisected to 2.5 mV, each step at the next of codes 4, 3, 5, 8 and 6. The offset is the floating bitlines' split at the decision instant in the two runs that bracket the flip |
 
 The command benches (calibrated, access, split) measure the terms at their own corner and seed, write them to
 `model.params` in the run folder, run daecol_cal on the model in Icarus, and then check its failing code f on
@@ -356,9 +365,12 @@ per-read difference.
 
 Every calibration prints `offset_mean_mv`. The drawn driver flipped at -6 to -11 mV in the macro (BL below BLB
 still read 1) while the driver alone averages 0.1 mV, because the output latch's reset assist hangs a gate on
-SA_Q that SA_QB lacked. A dummy PMOS on SA_QB balances it. Runs without mismatch start the bisection from +-20 mV,
-mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt` runs a calibration's
-parameters alone and prints each offset.
+SA_Q that SA_QB lacked. A dummy PMOS on SA_QB takes most of it and leaves -1.18 to -1.22 mV at tt, ss and ff (CI
+run), on purpose: a latch balanced exactly waits for the cell in a run without noise and read every low code
+right (`doc/failures.md`, "Balanced latch waits for the cell in a run without mismatch"), while this one resolves
+a read without split to ones, so code 0 fails in both polarities. Runs without mismatch start the bisection from
++-20 mV, mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt` runs a
+calibration's parameters alone and prints each offset.
 
 ## Layout
 

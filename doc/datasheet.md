@@ -60,7 +60,8 @@ each Q loaded by one sg13g2 gate input and 5 fF of wire.
 ## Access cycle
 
 CEN, WE, A and D pass through latches that are open while CLK is low and the previous access has ended, so the
-address is decoded before the rising edge and nothing launched by the edge races the enables. At the rising edge
+address is decoded before the rising edge and nothing launched by the edge races the enables. The read-busy flop
+takes CEN and WE from the pins as well. At the rising edge
 the clock gate turns the precharge off (PCH_B high).
 
 In a write, WLEN and WR rise, the selected wordline follows, and the driver pulls BL (D = 0) or BLB (D = 1) low
@@ -82,28 +83,27 @@ and code 15 fits the 5 ns cycle at the slow corner.
 | Parameter | Value | Condition | Row | Source |
 |---|---|---|---|---|
 | Cycle time | 5 ns min | 200 MHz, every corner | func_tt, func_corners | extracted, CI run |
-| Input setup to CLK rising | 0.75 ns cold (CEN, WE), 0.825 ns hot, 75 ps steps, 0.3 ns budget missed | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot (listed) | extracted, CI run |
-| Input hold after CLK rising | -0.10 ns (CEN and A), 0.1 ns max | ff | hold_ff | extracted, CI run, 50 ps steps |
-| Latched inputs settled before the next edge, after a code-15 read | 189.2 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
-| Read access, CLK to Q | 2.405 ns (cold), 2.420 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
-| Write time, wordline 50% to the cell's nodes crossing | 0.267 ns (cold), 0.272 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
+| Input setup to CLK rising | 0.225 ns cold and hot (CEN, WE; A and D 0.15 ns), 0.3 ns max, 75 ps steps | ss, -20 and 85 C, after a code-15 read | setup_ss, setup_ss_hot | extracted, CI run |
+| Input hold after CLK rising | 0.05 ns (CEN and WE; A and D 0.00 ns), 0.1 ns max | ff | hold_ff | extracted, CI run, 50 ps steps |
+| Latched inputs settled before the next edge, after a code-15 read | 316.2 ps | ss, 85 C, 40% duty | late_latch_margin | extracted, CI run |
+| Read access, CLK to Q | 2.395 ns (cold), 2.413 ns (hot), 3.5 ns max | ss, 1.08 V, calibrated code | access_ss, access_ss_hot | extracted, CI run |
+| Write time, wordline 50% to the cell's nodes crossing | 0.267 ns (cold), 0.273 ns (hot), 1.0 ns max | ss, 1.08 V | write_ss, write_ss_hot | extracted, CI run |
 
 The setup and hold benches run a code-15 read, a write and a read of a word that changes every bit of Q, with
 each input group (CEN, WE, A, D) moving at its own point, and bisect the groups together. CEN and WE set the
-setup: each passes a hold delay and an input latch before the NOR into the read-busy flop, which wants its D 0.15
-to 0.2 ns before its clock at ss. Feeding that flop from the pins gave 0.225 ns but moved a marginal read in a
-mismatch sample in the CI of aebb482, so it is not in this design (see the README's setup rows).
+setup, because the read-busy flop wants its D 0.15 to 0.2 ns before its clock at ss. The flop therefore takes CEN
+and WE from the pins, and no input passes a hold delay ahead of its latch.
 
 ## Trim and calibration
 
 TRIM[3:0] selects the SAE delay. The delay line has a short base path and four groups of 1, 2, 4 and 8
 current-starved inverter pairs, each with a mux that passes or bypasses the group, so code c adds c steps. The
 starving devices are narrow and at minimum length, so a step is nearly the same cold and hot. At ss and 1.08 V the
-line alone, with its SAE load, gives 0.90 ns from START at code 0 and 3.48 ns at code 15 at -20 C, and 0.91 and
-3.50 ns at 85 C, a smallest step of 165.6 ps cold and 166.2 ps hot (line bench, schematic, CI run). The smallest
-one-code step anywhere is 77.7 ps, at ff (row line_step_positive). Each step adds at least 188 mV of split on the
+line alone, with its SAE load, gives 0.90 ns from START at code 0 and 3.46 ns at code 15 at -20 C, and 0.91 and
+3.48 ns at 85 C, a smallest step of 164.4 ps cold and 166.4 ps hot (line bench, schematic, CI run). The smallest
+one-code step anywhere is 76.5 ps, at ff (row line_step_positive). Each step adds at least 188 mV of split on the
 weakest column at ss at the line bench's nominal slew (rows line_step_split and line_step_split_hot), and at least
-93.5 mV in the split bench's mismatch samples read where the driver decides (trim_step_hot), so the two-code
+97.5 mV in the split bench's mismatch samples read where the driver decides (trim_step_hot), so the two-code
 back-off below leaves every column one full step of split above the code at which it last passed.
 
 The calibration logic daecol_cal is a synthesised SystemVerilog block placed between the chip's logic and the
@@ -133,11 +133,10 @@ found no failing code. TRIM is 15 after reset.
 | busy, done, error | out | Calibration running, finished, and finished without a valid code |
 
 For example, daecol_cal on the model finds code 3 at every corner, so the macro runs at TRIM 5 (row trim_range,
-CI run). The transistors fail the calibration's reads at that code in every run, and at tt, at ff and in five of
-the 16 split samples they fail one code higher as well, so such a die calibrating on itself would run at TRIM 6
-(see "Real-number model"). Each code takes five clock cycles, because the logic
-registers Q before it compares it, so a whole calibration takes at most 195 cycles (a die that fails only at
-code 0, counted by cal_bench), about 1 us at 200 MHz.
+CI run). The transistors fail the calibration's reads at that code and pass one code higher in every calibration
+of the run, at the five corners and in the 16 split samples, of which ten calibrate to TRIM 5 and six to TRIM 6.
+Each code takes five clock cycles, because the logic registers Q before it compares it, so a whole calibration
+takes at most 195 cycles (a die that fails only at code 0, counted by cal_bench), about 1 us at 200 MHz.
 
 ### Recalibration
 
@@ -156,42 +155,52 @@ has not been run on it, so this rule is not yet confirmed for the present line.
 ## Real-number model
 
 `daecol_model` (`rtl/daecol_model.sv`) is the macro's view for logic and chip simulation. It has the macro's
-ports and writes and reads like the macro, with Q held until the next read. A read at code c is right in
-column i when the split r_i (t_sae(c) - t_wl) - v_leak exceeds the driver's offset o_i in the data's direction,
-and Q moves t_sae(c) + tau ln(v_half / max(|s_i - o_i|, 0.1 mV)) + t_out after CLK 50%. The terms come from a
-parameter file given as `+params=FILE`; the files that the benches write at each corner (`model.params` in the
-run folder, and the five corner files kept as `tests/cases/cal_*.params`) are the ones to use.
-The model includes its file reader, `rtl/daecol_model_params.svh`, by its path from the repository root, so
-compile it from the root or give the root as an include directory (`iverilog -g2012 -I path/to/daecol ...`).
+ports and writes and reads like the macro, with Q held until the next read. A read at code c gives column i the
+split s_i = foot(t_dec(c)) - v_leak in the direction of the stored bit, where foot(t) is 0 before t_wl,
+r (t - t_wl)^2 / (2 t_r) while the wordline rises and r (t - t_wl - t_r / 2) after it. The bit is right when s_i
+exceeds the driver's offset o_i in the data's direction, and Q moves t_sae(c) + tau ln(v_half / max(|s_i - o_i|,
+0.1 mV)) + t_out after CLK 50%. Words 0 and 1, which the calibration reads, carry r, t_wl and t_r for each
+half-cell (column, word, stored value), and the other words take the column's weakest half-cell. The terms come
+from a parameter file given as `+params=FILE`; the files that the benches write at each corner (`model.params` in
+the run folder) are the ones to use. The model includes its file reader, `rtl/daecol_model_params.svh`, by its
+path from the repository root, so compile it from the root or give the root as an include directory
+(`iverilog -g2012 -I path/to/daecol ...`).
 
 | Term | Unit | ss, 1.08 V, -20 C (CI run, calibrated bench) | Meaning |
 |---|---|---|---|
-| t_wl | ns | 1.691 | Start of the bitline ramp after CLK 50% |
-| r_i | V/ns | 0.787 to 0.789 | Bitline ramp of the weakest half-cell in the column |
+| t_wl | ns | 1.610 to 1.614 | Where the cell's current starts, after CLK 50% |
+| t_r | ps | 175 to 186 | The wordline's rise, over which the current grows |
+| r | V/ns | 0.876 to 0.881 | The ramp once the wordline is up |
 | v_leak | mV | 0.2 | Split lost to the 15 cells of opposite data before the ramp |
-| t_sae(c) | ns | 1.040 (code 0) to 3.625 (code 15) | SAE 50% after CLK 50% at each code |
+| t_sae(c) | ns | 1.038 (code 0) to 3.607 (code 15) | SAE 50% after CLK 50% at each code |
+| t_dec(c) | ns | 1.009 (code 0) to 3.578 (code 15) | SAE at the decision level (23% at ss, -20 C) |
 | tau, v_half | ps, V | 20.9, 0.54 | The driver's regeneration time constant, half the supply |
 | t_out | ns | 0.466 | SAE to Q, less the resolve term |
-| o_i | mV | -6.25 in every column | The driver's flip point in the macro |
+| o_i | mV | -1.2 in every column | The driver's flip point in the macro, bisected to 2.5 mV |
 
-The benches measure o_i in the macro at every corner and not only in mismatch samples, because the drawn driver
-flips at -6 to -11 mV in the macro (BL below BLB still reads 1), a systematic offset that the driver alone does not
-show. It comes from the output latch, whose reset assist loads SA_Q with one gate more than SA_QB. Balancing it is
-held back until the model follows the foot of the bitline ramp (see "Block failure probability").
+The offsets are measured in the macro at every corner, with the selected wordline held low and the bitlines let
+go shortly before SAE at the read's own level, and each is the floating bitlines' split at the decision instant
+where the driver flips. The output latch's reset assist once loaded SA_Q with one gate more than SA_QB and every
+driver flipped at -6 to -11 mV. A dummy PMOS on SA_QB now takes most of that load and leaves about -1.5 mV on
+purpose, so that a read with no split resolves to ones in every column and code 0 fails in both polarities.
 
-The model's access time is held within 10% of the transistors' at every corner (row model_access, 0.64% at
-worst in the CI run). Its failing code is the transistors' at ss, sf and fs and in 11 of the 16 split samples. At
-tt, at ff and in the other five samples the transistors also fail one code higher, where the model gave 2.4 to
-25.7 mV of margin: with the longer step that code puts SAE on the foot of the bitline ramp, which the model's
-straight ramp overstates, and the model still takes its split at SAE 50% rather than where the driver decides.
-The benches do not fail a run on such a disagreement yet.
+The model's access time is held within 10% of the transistors' at every corner, read by read on the calibrated
+bench's pattern (row model_access, 1.28% at worst, at ff, in the CI run). Its failing code was the transistors' in
+all 22 calibrations of the run. Each calibration also compares the transistors' split at the decision instant
+with the model's over the 128 half-cell reads at f and f + 1 (`model_split_error_mv`). That error is 1.7 to 9.4 mV
+at the five corners and 3.9 to 27.3 mV in the split bench's mismatch samples, against an own row of 5 mV, which
+stays listed. The transistors' split is the larger in 19 of the 22 worst cases, most where f + 1 leaves 100 to
+200 mV on the bitlines, because SAE's own edge adds split in the data's direction before the decision and the
+cell's current still grows past the part that the ramp is fitted on. At ff, fs and tt the model is the larger,
+because the wordline, which ends on SAE, stops the cell early there. A chip simulation can rely on the model's codes and access
+times, and should take its read margins near the calibrated code's failing edge as good to 10 to 30 mV.
 
 ## Standby current and power
 
 | Parameter | Value | Limit | Condition | Row | Source |
 |---|---|---|---|---|---|
-| Standby current | 1.443 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, CI run |
-| Active power | 0.708 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, CI run |
+| Standby current | 1.432 uA | 1.5 uA max | ff, 1.32 V, 85 C, idle | leakage_ff | extracted, CI run |
+| Active power | 0.706 mW | 1.2 mW max | tt, 1.2 V, 200 MHz, alternating reads and writes | power_tt | extracted, CI run |
 
 ## Area
 
@@ -208,66 +217,69 @@ Only the column slice is drawn. The periphery's area is an estimate until it is 
 ## Results
 
 Every figure in this datasheet, unless it names another run, comes from the CI run: `.ci/run` on a clean clone
-of commit 3aec4f4 on 2026-12-26, which ended in `SIGNOFF OPEN` for the macro (open only on the listed rows
-offset_mean, setup_ss and setup_ss_hot) and `SIGNOFF PASS` for the slice. The column is the drawn slice extracted
-with capacitance only; the control block, decoder and delay line are schematic. Where a row runs at several
-corners or samples, the worst figure is given, with the range. The split and step rows read the bitlines where
-the driver decides (SAE at 23% of the supply at ss cold, 27.7% hot); read at SAE 50% the same runs gave a split
-of 165.9 mV cold and 136.9 mV hot and a step of 150.2 mV cold and 129.6 mV hot.
+of commit 87114db on 2026-12-26, which ended in `SIGNOFF OPEN` for the macro (open only on the three listed rows
+of the model's split error) and `SIGNOFF PASS` for the slice. The column is the drawn slice extracted with
+capacitance only; the control block, decoder and delay line are schematic. Where a row runs at several corners
+or samples, the worst figure is given, with the range. The split and step rows read the bitlines where the
+driver decides (SAE at 23% of the supply at ss cold, 27.7% hot); read at SAE 50% the same runs gave a split of
+174.7 mV cold and 148.4 mV hot and a step of 143.8 mV cold and 126.4 mV hot.
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
 | func_tt | 512 bits | at least 512 | tt, code 15 | extracted | yes |
 | func_corners | 512 bits at every corner | at least 512 | tt, ss, ff, sf, fs, calibrated code | extracted | yes |
-| access_ss | 2.405 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
-| access_ss_hot | 2.420 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
-| offset_sigma | 7.00 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
-| split_ss | 114.0 mV (114.0 to 268.3) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
-| split_ss_hot | 98.8 mV (98.8 to 265.5) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| access_ss | 2.395 ns | at most 3.5 (stretch 2.5) | ss, -20 C, calibrated bench's 32 reads | extracted | yes, stretch too |
+| access_ss_hot | 2.413 ns | at most 3.5 (stretch 2.5) | ss, 85 C, access bench | extracted | yes, stretch too |
+| offset_sigma | 7.01 mV | at most 12 (stretch 8) | tt, 40 samples | schematic | yes, stretch too |
+| split_ss | 123.3 mV (123.3 to 279.5) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| split_ss_hot | 111.3 mV (111.3 to 267.3) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
 | trim_range | failing code 3 at every corner | 0 to 13 | five corners | model | yes |
-| trim_step | 105.6 mV (105.6 to 166.4) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
-| trim_step_hot | 93.5 mV (93.5 to 157.0) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
+| trim_step | 111.7 mV (111.7 to 165.7) | at least 80 | ss, -20 C, 8 samples, at the decision level | extracted | yes |
+| trim_step_hot | 97.5 mV (97.5 to 154.9) | at least 80 | ss, 85 C, 8 samples, at the decision level | extracted | yes |
 | write_ss | 0.267 ns | at most 1.0 | ss, -20 C | extracted | yes |
-| write_ss_hot | 0.272 ns | at most 1.0 | ss, 85 C | extracted | yes |
-| leakage_ff | 1.443 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
-| power_tt | 0.708 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
-| model_access | 0.64% (0.17 to 0.64, ff) | at most 10% | five corners, calibrated bench's 32 reads | model against extracted | yes |
+| write_ss_hot | 0.273 ns | at most 1.0 | ss, 85 C | extracted | yes |
+| leakage_ff | 1.432 uA | at most 1.5 | ff, 1.32 V, 85 C | extracted | yes |
+| power_tt | 0.706 mW | at most 1.2 | tt, 200 MHz | extracted | yes |
+| model_access | 1.28% (0.45 to 1.28, ff) | at most 10% | five corners, read by read on the calibrated bench's 32 reads | model against extracted | yes |
 | cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
 | cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
 | cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
 | cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
 
-The access times beside the model's (ns, transistors then model, at the calibrated code 5): tt 1.5484 and 1.5450,
-ss 2.4051 and 2.3960, ss at 85 C 2.4195 and 2.4260, ff 1.1397 and 1.1470, sf 1.9552 and 1.9520, fs 1.9824 and
-1.9730.
+The access times beside the model's on the same reads (ns, transistors then model, at the calibrated code 5): tt
+1.5439 and 1.5380, ss 2.3953 and 2.3850, ss at 85 C 2.4134 and 2.4160, ff 1.1361 and 1.1420, sf 1.9529 and
+1.9460, fs 1.9762 and 1.9630.
 
 The design review's own rows:
 
 | Row | Figure (worst) | Limit | Where | Source | Met |
 |---|---|---|---|---|---|
-| code0_before_wordline | 369.8 ps (369.8 to 835.0) | at least 0 | five corners, from the decision level | extracted | yes |
-| precharge_interlock_tt | 315.1 ps | at least 50 | tt, code 15 | extracted | yes |
-| precharge_interlock | 227.1 ps (227.1 to 492.2) | at least 50 | five corners, calibrated code | extracted | yes |
+| code0_before_wordline | 368.3 ps (368.3 to 831.3) | at least 0 | five corners, from the decision level | extracted | yes |
+| precharge_interlock_tt | 314.9 ps | at least 50 | tt, code 15 | extracted | yes |
+| precharge_interlock | 226.9 ps (226.9 to 490.9) | at least 50 | five corners, calibrated code | extracted | yes |
 | code15_read | 1 at every corner | at least 1 | five corners | extracted | yes |
 | q_hold_tt, q_hold | 0 bits | 0 | tt code 15; five corners | extracted | yes |
 | late_reads | 64 bits | at least 64 | ss, 85 C, code 15, 40% duty | extracted | yes |
 | late_q_hold | 0 bits | 0 | ss, 85 C | extracted | yes |
-| late_latch_margin | 189.2 ps | at least 150 | ss, 85 C | extracted | yes |
+| late_latch_margin | 316.2 ps | at least 150 | ss, 85 C | extracted | yes |
 | write_mismatch | 0 bits in every sample | 0 | ss and sf, 8 samples each | extracted | yes |
-| line_step_positive | 77.7 ps (77.7 to 165.6) | at least 1 | five corners | schematic line, extracted column read | yes |
-| line_step_split | 192.8 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
-| line_step_split_hot | 188.4 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
-| read_wordline_end | 79.1 ps (17.7 to 79.1) | at most 150 | five corners, calibrated code | extracted | yes |
-| read_bitline_low | 394.8 mV (394.8 to 571.5) | at least 250 | five corners | extracted | yes |
-| sense_edge | 121.5 ps | at most 150 | ss, -20 C | extracted | yes |
-| offset_mean | -10.00 mV (-10.00 to -6.25) | -2 to 2 | tt, ss, ff | extracted | no, listed |
-| setup_ss | 0.75 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | no, listed |
-| setup_ss_hot | 0.825 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | no, listed |
-| hold_ff | -0.10 ns | at most 0.1 | ff, 1.32 V, 85 C | extracted | yes |
+| line_step_positive | 76.5 ps (76.5 to 164.4) | at least 1 | five corners | schematic line, extracted column read | yes |
+| line_step_split | 191.3 mV | at least 100 | ss, -20 C | schematic line, extracted column read | yes |
+| line_step_split_hot | 188.6 mV | at least 100 | ss, 85 C | schematic line, extracted column read | yes |
+| read_wordline_end | 78.0 ps (17.4 to 78.0) | at most 150 | five corners, calibrated code | extracted | yes |
+| read_bitline_low | 395.8 mV (395.8 to 572.1) | at least 250 | five corners | extracted | yes |
+| sense_edge | 123.1 ps | at most 150 | ss, -20 C | extracted | yes |
+| offset_mean | -1.22 mV (-1.22 to -1.18) | -2 to 2 | tt, ss, ff | extracted | yes |
+| setup_ss | 0.225 ns | at most 0.3 | ss, -20 C, after a code-15 read, 75 ps steps | extracted | yes |
+| setup_ss_hot | 0.225 ns | at most 0.3 | ss, 85 C, 75 ps steps | extracted | yes |
+| hold_ff | 0.05 ns | at most 0.1 | ff, 1.32 V, 85 C, 50 ps steps | extracted | yes |
+| model_split_error | 9.42 mV (1.70 to 9.42, ff) | at most 5 | five corners, calibrated bench | model against extracted | no, listed |
+| model_split_error_ss | 19.63 mV (5.06 to 19.63) | at most 5 | ss, -20 C, 8 samples | model against extracted | no, listed |
+| model_split_error_ss_hot | 27.27 mV (3.86 to 27.27) | at most 5 | ss, 85 C, 8 samples | model against extracted | no, listed |
 
-Every row above met its limit except offset_mean, setup_ss and setup_ss_hot, which stay listed, and access_ss,
-access_ss_hot and offset_sigma met their stretch limits too.
+Every row above met its limit except the three rows of the model's split error, which stay listed, and
+access_ss, access_ss_hot and offset_sigma met their stretch limits too.
 
 ## Block failure probability (estimate)
 
@@ -290,32 +302,36 @@ is the estimate. `make estimate` (`runs/estimate.py`) prints the inputs and the 
 
 | Input | Samples | Mean | Sigma | Lowest | Source |
 |---|---|---|---|---|---|
-| Driver read offset | 40 drivers at tt | 0.12 mV | 7.00 mV | | schematic, offset bench, CI run |
-| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 209.51 mV | 70.41 mV | 113.97 mV | extracted, split bench, CI run |
-| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 200.18 mV | 74.50 mV | 98.79 mV | extracted, split bench, CI run |
+| Driver read offset | 40 drivers at tt | 0.12 mV | 7.01 mV | | schematic, offset bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, -20 C | 512 (8 samples, 64 each) | 215.22 mV | 70.99 mV | 123.35 mV | extracted, split bench, CI run |
+| Half-cell split at the calibrated code, ss, 1.08 V, 85 C | 512 (8 samples, 64 each) | 225.04 mV | 75.23 mV | 111.28 mV | extracted, split bench, CI run |
 
 | Corner | P_col | P_block | log10 P_block |
 |---|---|---|---|
-| ss, 1.08 V, -20 C | 4.8e-2 | 0.54 | -0.26 |
-| ss, 1.08 V, 85 C | 1.1e-1 | 0.85 | -0.07 |
+| ss, 1.08 V, -20 C | 4.0e-2 | 0.48 | -0.32 |
+| ss, 1.08 V, 85 C | 4.5e-2 | 0.52 | -0.28 |
 
-`make estimate` on the CI run therefore prints a block failure probability of 0.85, set by ss at 85 C. That figure
+`make estimate` on the CI run therefore prints a block failure probability of 0.52, set by ss at 85 C. That figure
 says more about the pooled fit than about the macro. Each split sample writes its 64 half-cell splits at its
-calibrated code (`splits_mv.txt` in its run folder). With the longer step, six samples cold and five hot
-calibrated to TRIM 5 and the others to TRIM 6, and one code now adds 90 to 170 mV, so the pooled splits form two
-humps (the split plot below) and a single Gaussian through them has a sigma of 70 to 75 mV, which puts a large
-tail below zero. Fitted die by die instead (each sample's own 64 half-cells, 8.8 to 25.1 mV of sigma, with the
-same offset fit and the same integral, using the script's functions by hand on the CI run's files), the worst die
-is sample 1 at ss, 85 C with a block failure probability of 1.5e-14 (log10 -13.83), and sample 1 at ss, -20 C
-with 1.1e-15 (log10 -14.97). The die-by-die figure is not what `make estimate` prints.
+calibrated code (`splits_mv.txt` in its run folder). Ten samples calibrate to TRIM 5 and six to TRIM 6, and one
+code adds 97 to 166 mV, so the pooled splits form two humps (the split plot below) and a single Gaussian through
+them has a sigma of 71 to 75 mV, which puts a large tail below zero. Fitted die by die instead (each sample's own
+64 half-cells, 10.3 to 31.5 mV of sigma, with the same offset fit and the same integral, using the script's
+functions by hand on the CI run's files), the worst die is sample 2 at ss, 85 C with a block failure probability
+of 4.9e-21 (log10 -20.31), and sample 7 at ss, -20 C with 3.6e-22 (log10 -21.45). The die-by-die figure is not
+what `make estimate` prints.
+
+The output latch's balance moves the drivers' mean offset in the macro from -8.75 mV to -1.21 mV at tt. Added to
+the schematic offsets' mean, on the same splits and die by die, that takes the worst die from 7.9e-19 (log10
+-18.10) before to 6.6e-21 (log10 -20.18) after, at ss, 85 C (the pooled figure moves from 0.55 to 0.52).
 
 The fit assumes that the offset and the split are each one Gaussian, pooled over samples, columns, words and
 data, that every cell of a column draws its splits from it independently, and that the 16 columns fail
 independently. Three things move it:
 - Most of the split's spread lies between dice rather than between cells, and a die's code sets its whole split
   distribution, as above. The pooled fit gives that whole spread to every cell, which makes it pessimistic.
-- The offsets come from the schematic driver alone, whose mean is 0.12 mV. The drawn driver in the macro has a
-  systematic offset of -6 to -10 mV as well (see "Real-number model"), which the estimate leaves out.
+- The offsets come from the schematic driver alone, whose mean is 0.12 mV. The drivers in the macro sit at
+  -1.2 mV on purpose (see "Real-number model"), which `make estimate` leaves out and the paragraph above adds.
 - It ignores that the calibration reads word 0 in every column before it chooses the code, so a driver with a
   large offset moves the code up rather than failing.
 

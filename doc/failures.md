@@ -283,6 +283,11 @@ fit window alone does not help, because the ramp keeps bending up to 150 mV. The
 driver's decision delay before the dummy can go back in, so the design keeps the old latch and offset_mean stays
 listed.
 
+The model now has the foot and decides at the decision instant, and the check judges in millivolts, so the dummy
+is back (0.42 um, see "Balanced latch waits for the cell in a run without mismatch"). offset_mean is -1.18 to
+-1.22 mV at tt, ss and ff in the clean-clone CI of 87114db, and the model's code agreed with the transistors at
+every corner.
+
 ## Input setup several times its estimate
 
 The datasheet gave an input setup of about 0.3 ns at ss, an estimate that no bench had tried, since every bench
@@ -307,6 +312,8 @@ leakage bench 1.430 uA at ff. The late bench kept 298 ps of latch margin at ss, 
 write bench left no bit unwritten at ss in the nominal run or the 8 mismatch samples, and the pattern read 512
 bits at tt with 315 ps of precharge margin. The read at f + 1 of mismatch sample 6 at ss, 85 C has not been run
 again with it.
+In the clean-clone CI of 87114db, with the check in millivolts, every split sample at ss cold and hot agreed with
+the model's code, sample 6 at 85 C among them, and setup_ss and setup_ss_hot read 0.225 ns.
 
 ## Simulator options and the delay line
 
@@ -321,6 +328,10 @@ through the driver's access devices, which comes after they isolate the latch, s
 an offset of 16 mV. Under gear the same sample passed that read, so the choice of integration rule decided it. The
 benches are back on gear at 1e-4, and the model's picture of the bitline at SAE (a straight ramp against a static
 offset) is what leaves such reads with less margin than it shows.
+
+With the model's foot, the decision instant and the check in millivolts the trapezoidal rule is back. In the
+clean-clone CI of 87114db the model's code agreed with the transistors in every calibration, sample 6 at ss cold
+and hot among them.
 
 ## Model's code at sf after the options change
 
@@ -341,8 +352,10 @@ split and the offset at code 5 (access bench at sf, own run), where it had under
 The command benches print `model_agrees`, and `Bench.finish` raises when it is 0, but `main` in
 `benches/search.py` never calls `finish`, so a disagreement between the model's code and the transistors left the
 run passing. The clean-clone CI of aebb482 ended in `SIGNOFF OPEN` with split sample 6 at ss, 85 C printing
-`model_agrees = 0`. It was found after the CI of aebb482 had ended and is not mended yet: calling `finish` from `main` must come
-with a clean-clone CI that shows every calibration agreeing, and no such run has been made since.
+`model_agrees = 0`. It was found after the CI of aebb482 had ended. `main` now calls `finish`, whose rules
+(`benches/model_check.py`) fail a run on an error of the model's calibration, on transistors whose own search
+would end in error, on codes more than one apart, or on a disagreement larger than the model's measured split
+error allows. In the clean-clone CI of 87114db all 22 calibrations agreed.
 
 ## Step too short at the decision instant
 
@@ -430,8 +443,17 @@ more. Three attempts:
    the worst error by less than 0.4 mV, and the exact SAE time of each read in place of the table left 2.9 mV at
    tt, 4.2 at fs, 4.9 at ss, 10.2 at ff and 4.2 to 9.1 mV in the samples.
 
-What is left is SAE's own edge acting on the read before the decision: in a read at code c the high bitline rises
-with SAE's edge more than the low one, and the wordline, which ends on SAE, stops the cell early at the fast
-corner. Against the code-15 read at the same time after the clock, the split at the decision instant is 2 to 10
-mV higher at ss and about 10 mV lower at ff. A term for it would need a read near f + 1 before the calibration has
-found f. The row stays listed with its figure.
+The clean-clone CI of 87114db (the second attempt's code) gave 1.7 to 9.4 mV at the five corners and 3.9 to 27.3
+mV in the split samples, with the model's code agreeing with the transistors in all 22 calibrations. What is left:
+
+- SAE's own edge acts on the read before the decision. In a read at code c the high bitline rises with SAE's edge
+  more than the low one, which adds split in the data's direction at ss (2 to 10 mV against the code-15 read at the
+  same time after the clock), and the wordline, which ends on SAE, stops the cell early at ff, where the model is
+  9.4 mV the larger.
+- Where f + 1 leaves 100 to 200 mV (the six samples that calibrate to TRIM 6), the cell's current is still growing
+  past the 120 mV that the ramp is fitted on, and the transistors' split is 11 to 27 mV the larger.
+- SAE in the second read at a code (word 1) comes 3 to 9 ps later than in the single-cycle offset runs that anchor
+  the table, worth up to 10 mV at a ramp of 1.2 V/ns.
+
+A term for the first would need a read near f + 1 before the calibration has found f, and the last is a change
+from one cycle to the next that a table by code cannot hold, so the 5 mV row stays listed with its figure.
