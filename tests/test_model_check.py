@@ -7,19 +7,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from model_check import Outcome, failures, transistor_code  # noqa: E402
 
-# split error and resolution as a calibration at ss printed them
+# Made-up split error and the bisection's resolution, for the cases that no run has printed
 ERROR, RESOLUTION = 3.1e-3, 2.5e-3
 
 
 def test_agreement_passes():
-    assert failures(Outcome(4, 4, False, ERROR, RESOLUTION)) == []
+    # calibrated bench at ss, -20 C in the clean-clone CI of 87114db: f = 3 on both, 6.83 mV of split error
+    assert failures(Outcome(3, 3, False, 6.83e-3, RESOLUTION)) == []
 
 
 def test_explained_disagreement_passes_in_either_direction():
+    # access bench at ss, 85 C on 6963939: the transistors passed at the model's f = 3 with -1.03 mV of computed
+    # margin and failed at 2, against 2.19 mV of split error
+    assert failures(Outcome(3, 2, False, 2.19e-3, RESOLUTION, [(3, -1.03e-3)])) == []
     # the transistors fail at f + 1 with 4.9 mV against them, inside 3.1 + 2.5 mV
     assert failures(Outcome(4, 5, False, ERROR, RESOLUTION, [(5, -4.9e-3)])) == []
-    # they pass at f with 5.5 mV in hand
-    assert failures(Outcome(4, 3, False, ERROR, RESOLUTION, [(4, 5.5e-3)])) == []
 
 
 def test_unexplained_disagreement_fails():
@@ -30,6 +32,8 @@ def test_unexplained_disagreement_fails():
 
 
 def test_code_0_right_fails():
+    # calibrated bench at tt on 6963939 (the latch balanced exactly): the transistors read codes 3 down to 0 right
+    assert "code 0" in failures(Outcome(3, None, True, 3.33e-3, RESOLUTION, [(3, -1.54e-3)]))[0]
     assert "code 0" in failures(Outcome(1, 0, True, ERROR, RESOLUTION))[0]
     assert "code 0" in failures(Outcome(0, None, False, ERROR, RESOLUTION, [(0, 1e-3)]))[0]
 
