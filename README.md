@@ -126,7 +126,7 @@ Own `signoff sim` runs made while the check and the three held-back changes went
 |---|---|---|
 | 6963939 (latch dummy at 0.5 um) | calibrated at tt and ss, access at ss 85 C, split samples 1 and 2 at ss 85 C | at tt and ss, -20 C the balanced latch read codes 3 to 0 right, so the check failed the run (`doc/failures.md`, "Balanced latch waits for the cell in a run without mismatch") |
 | 412bed7 (dummy at 0.42 um) | offsets at tt, ss, ff; access at ss, cold and hot | offset_mean -1.17 to -1.22 mV; code 0 fails again; the model agrees |
-| 87bebc3 (with the setup repair) | calibrated at the five corners, split samples 1 to 3 at ss, -20 C | the model agrees everywhere; split error 1.6 to 12.5 mV (first attempt of the split error) |
+| 87bebc3 (with the setup repair) | calibrated at the five corners (fs to its end, the others stopped in their pattern once the check had printed), split samples 1 to 3 at ss, -20 C | the model agrees everywhere; split error 1.6 to 12.5 mV (first attempt of the split error) |
 | b5d2515 (SAE anchored at the macro's codes) | access at ss, -20 C; split samples 1 and 2 at ss, -20 C | split error 6.8, 5.1 and 10.2 mV (second attempt) |
 
 The setup repair's own benches (setup at ss cold and hot, hold at ff, leakage, late, write, pattern at tt) ran on
