@@ -14,11 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = 16
 CODES = 16
 
-# The part of the bitline ramp that decides a read: the split between these levels, past the wordline's own rise
-# and before the cell's current sags.
-RAMP_LOW_V = 0.02
-RAMP_HIGH_V = 0.15
-
 # The wordline's rise that the foot fit allows, ns
 FOOT_RISE_MAX_NS = 0.3
 
@@ -47,40 +42,6 @@ def fit_line(xs, ys):
         raise ValueError("the points share one abscissa")
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
     return slope, mean_y - slope * mean_x
-
-
-def ramp_window(times, splits, start, stop):
-    """Samples of one split waveform (seconds, volts) inside the deciding part of the ramp, between start and
-    stop (seconds). Only the first rise through the window counts."""
-    points = []
-    for t, s in zip(times, splits):
-        if t < start or t > stop:
-            continue
-        if s > RAMP_HIGH_V:
-            break
-        if s >= RAMP_LOW_V:
-            points.append((t, s))
-    if len(points) < 3:
-        raise ValueError(f"the split never ramps through {RAMP_LOW_V * 1e3:.0f} to {RAMP_HIGH_V * 1e3:.0f} mV "
-                         f"with three samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return points
-
-
-def ramp_start(points):
-    """Time (ns) at which the straight line through the ramp's points crosses zero split."""
-    slope, intercept = fit_line([t * 1e9 for t, _ in points], [s for _, s in points])
-    if slope <= 0:
-        raise ValueError("the split falls through the window")
-    return -intercept / slope
-
-
-def ramp_rate(points, t_wl, v_leak):
-    """r (V/ns) of s = r (t - t_wl) - v_leak through the ramp's points, with t_wl (ns) and v_leak (V) fixed."""
-    num = sum((s + v_leak) * (t * 1e9 - t_wl) for t, s in points)
-    den = sum((t * 1e9 - t_wl) ** 2 for t, _ in points)
-    if den == 0 or num <= 0:
-        raise ValueError("the ramp's points do not rise after the wordline")
-    return num / den
 
 
 def foot(t, r, t_wl, t_r):
@@ -315,20 +276,24 @@ def parse_figures(text):
     return figures
 
 
-def run_model(params_file, folder, access=False):
-    """Calibration on the model with these parameters: {code_fail (absent after an error), trim, cal_error,
-    and model_access_ns with access}."""
+def run_model_top(folder, plusargs, log):
+    """model_top compiled and run in folder with these plusargs; its output is written to the log file there, and
+    a failed run raises. Returns the standard output."""
     folder = Path(folder)
     binary = folder / "model.vvp"
     logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
-    command = ["vvp", "-n", str(binary), f"+params={params_file}"] + (["+access"] if access else [])
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
-    (folder / ("model_access.log" if access else "model.log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", done.stdout + done.stderr, re.I):
-        raise RuntimeError(f"the model run failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    figures = parse_figures(done.stdout)
-    needed = ["trim", "cal_error"] + (["model_access_ns"] if access else [])
-    missing = [name for name in needed if name not in figures]
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=folder, timeout=600)
+    output = done.stdout + done.stderr
+    (folder / log).write_text(output)
+    if done.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output, re.I):
+        raise RuntimeError(f"the model run failed: {output.strip()[-400:]}")
+    return done.stdout
+
+
+def run_model(params_file, folder):
+    """Calibration on the model with these parameters: {code_fail (absent after an error), trim, cal_error}."""
+    figures = parse_figures(run_model_top(folder, [f"+params={params_file}"], "model.log"))
+    missing = [name for name in ("trim", "cal_error") if name not in figures]
     if missing or (figures.get("cal_error") == 0 and "code_fail" not in figures):
         raise RuntimeError(f"the model run printed no {' or '.join(missing or ['code_fail'])}")
     return figures
@@ -378,17 +343,8 @@ def parse_reads(text, cycles):
 def run_cycles(params_file, folder, cycles, trim, memory, q_start):
     """The cycles on the model at code trim, or at a cycle's own trim, from preset words ({word: data}) and a
     preset Q. Returns {K: (access_ns or None, q)} for every read K of the list."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "model.vvp"
-    logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
-    cycles_file = folder / "model_cycles.txt"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    cycles_file = Path(folder) / "model_cycles.txt"
     cycles_file.write_text(cycles_text(cycles, memory, q_start))
-    command = ["vvp", "-n", str(binary), f"+params={Path(params_file).resolve()}", f"+cycles={cycles_file.resolve()}",
-               f"+trim={trim}"]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
-    output = done.stdout + done.stderr
-    (folder / "model_cycles.log").write_text(output)
-    if done.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output, re.I):
-        raise RuntimeError(f"the model's cycles run failed: {output.strip()[-400:]}")
-    return parse_reads(done.stdout, cycles)
+    plusargs = [f"+params={Path(params_file).resolve()}", f"+cycles={cycles_file.resolve()}", f"+trim={trim}"]
+    return parse_reads(run_model_top(folder, plusargs, "model_cycles.log"), cycles)

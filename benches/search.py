@@ -344,11 +344,7 @@ class Bench:
             print(f"model_pass_margin_mv = {params.read_margin(code_fail + 1) * 1e3:.2f}")
         print(f"trim = {trim}")
         if check:
-            for polarity, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
-                memory = worst_case_memory(0, data)
-                cycles = check_cycles(code_fail)
-                waves, timing = self.simulate(cycles, code_fail + 1, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
-                self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
+            self.check_reads(check_cycles(code_fail))
             self.conclude(code_fail)
         return code_fail, trim, result
 
@@ -365,12 +361,12 @@ class Bench:
             decision = m.crossing(waves["xdut.sae"], share * self.vdd, edge, stop, rising=True)
             if decision is None:
                 raise RuntimeError(f"the check's read {k} shows no SAE edge")
-            splits, modelled = [], []
+            splits, modelled, margins = [], [], []
             for j in range(m.BITS):
                 stored = m.bit(memory[cycle.address], j)
                 splits.append(data_split(waves, j, stored)(decision))
                 modelled.append(self.params.split(j, cycle.trim, cycle.address, stored))
-            margins = [s - (1 if m.bit(memory[cycle.address], j) else -1) * self.params.o[j] for j, s in enumerate(splits)]
+                margins.append(splits[-1] - (1 if stored else -1) * self.params.o[j])
             self.judged.append({"code": cycle.trim, "word": cycle.address, "polarity": polarity, "right": ok, "splits": splits, "modelled": modelled,
                                 "margin": min(margins)})
 
@@ -436,11 +432,15 @@ class Bench:
 
     def read_code(self, code, polarities=(0, 1)):
         """The calibration's reads of words 0 and 1 at one code, in these polarities."""
+        self.check_reads([m.Cycle("read", 0, trim=code), m.Cycle("read", 1, trim=code)], polarities)
+
+    def check_reads(self, cycles, polarities=(0, 1)):
+        """The cycles, reads of words 0 and 1 with the calibration's pattern of each polarity, judged read by
+        read."""
         for polarity in polarities:
             data = (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))[polarity]
             memory = worst_case_memory(0, data)
-            cycles = [m.Cycle("read", 0, trim=code), m.Cycle("read", 1, trim=code)]
-            waves, timing = self.simulate(cycles, code, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
+            waves, timing = self.simulate(cycles, cycles[0].trim, memory, m.inverse(data), ["xdut.sae", *post.bitline_probes()])
             self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
 
     def second_code(self, code_fail, trim):

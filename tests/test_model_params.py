@@ -15,44 +15,6 @@ import model  # noqa: E402
 import search  # noqa: E402
 
 
-def ramp_samples(start_ns, rate, v_leak=0.0, stop_ns=3.0, step_ns=0.002):
-    """A split that sits at -v_leak until start_ns, then rises at rate V/ns (times in seconds)."""
-    times = [i * step_ns for i in range(int(stop_ns / step_ns) + 1)]
-    return [t * 1e-9 for t in times], [rate * max(t - start_ns, 0.0) - v_leak for t in times]
-
-
-def test_ramp_start_and_rate():
-    times, splits = ramp_samples(1.2, 0.8, v_leak=0.004)
-    points = model.ramp_window(times, splits, 0.0, 3e-9)
-    assert min(s for _, s in points) >= model.RAMP_LOW_V
-    assert max(s for _, s in points) <= model.RAMP_HIGH_V
-    # the line's zero lies v_leak / rate after the ramp's start
-    assert model.ramp_start(points) == pytest.approx(1.2 + 0.004 / 0.8, abs=1e-4)
-    assert model.ramp_rate(points, 1.2, 0.004) == pytest.approx(0.8, rel=1e-3)
-    # a rate twice as high, or a start 50 ps later, shows
-    fast = model.ramp_window(*ramp_samples(1.25, 1.6), 0.0, 3e-9)
-    assert model.ramp_rate(fast, 1.25, 0.0) == pytest.approx(1.6, rel=1e-3)
-    assert model.ramp_start(fast) == pytest.approx(1.25, abs=1e-4)
-
-
-def test_ramp_window_takes_the_first_rise_only():
-    times, splits = ramp_samples(1.0, 1.0)
-    # the split falls back and rises again later: only the first pass counts
-    splits = [s if t < 1.5e-9 else 0.03 for t, s in zip(times, splits)]
-    points = model.ramp_window(times, splits, 0.0, 3e-9)
-    assert max(t for t, _ in points) < 1.2e-9
-
-
-def test_ramp_without_enough_points_fails():
-    times, splits = ramp_samples(1.0, 1.0)
-    with pytest.raises(ValueError):
-        model.ramp_window(times, splits, 0.0, 1.02e-9)
-    with pytest.raises(ValueError):
-        model.ramp_window(times, [0.0] * len(times), 0.0, 3e-9)
-    with pytest.raises(ValueError):
-        model.ramp_rate([(1e-9, -0.05), (1.1e-9, -0.06), (1.2e-9, -0.07)], 0.5, 0.0)
-
-
 def test_resolve_fit_known_answer():
     tau, fixed, v_half = 0.020, 0.080, 0.6
     splits = [0.025, 0.05, 0.1, 0.2]
