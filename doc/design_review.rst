@@ -204,27 +204,29 @@ W6. The last column names the bench and figure that now covers each finding. Fig
        120-minute limit and nothing could land.
      - serious
      - Simulator options measured against a reltol 1e-5 reference. The trapezoidal rule at 1e-4 came nearer it on
-       0.69 of the CPU, but flipped a marginal read at f + 1 in a mismatch sample, so gear stays. Offset runs stop
-       once Q has settled and start from a narrower span without mismatch, and calibrated prints the access
-       figures too, so that the access bench's runs at the five corners can go once its rows move. The 150
-       core-minute budget is still missed and stays listed.
+       0.69 of the CPU. It flipped a marginal read at f + 1 in a mismatch sample while the check judged only
+       codes, and is back now that the check judges in millivolts. Offset runs stop once Q has settled and start
+       from a narrower span without mismatch, and the access bench runs at ss, 85 C only. The budget, now 330
+       core-minutes (W4), is still missed by about 25 and stays listed.
      - The README's table of core-minutes by bench from the clean-clone CI (``make cputime``,
        ``runs/cpu_time.py``); ``ci_time`` in the pending list.
    * - V2
      - Every driver flipped at -6 to -11 mV in the macro while the driver alone averages 0.1 mV.
      - serious
-     - The output latch hangs one gate more on SA_Q than on SA_QB (reset assist M20). A dummy PMOS on SA_QB
-       centred the offsets, but the model's straight ramp then missed the failing code at four corners, so the
-       dummy waits for a model that follows the foot of the ramp and the row stays listed.
-     - ``offset_mean_mv`` printed by every calibration, own row offset_mean at tt, ss and ff (pending); the
-       offsets bench for single runs.
+     - The output latch hangs one gate more on SA_Q than on SA_QB (reset assist M20). A dummy PMOS on SA_QB at
+       0.42 um takes most of it and leaves about -1.5 mV, so that a read without split resolves to ones (a latch
+       balanced exactly read every low code right in runs without mismatch). It came back once the model had
+       its foot and the check judged in millivolts.
+     - ``offset_mean_mv`` printed by every calibration, own row offset_mean at tt, ss and ff; the offsets bench
+       for single runs.
    * - V3
      - The input setup was an estimate, and random reads and writes with 0.3 ns of setup at ss read wrong words.
      - serious
      - The setup and hold bench bisects CEN, WE, A and D on a code-15 read, a write and a read. It found 0.72 to
        0.80 ns at ss, limited by the enables' path into the read-busy flop. Taking CEN and WE from the pins into
-       that flop gave 0.225 ns, but a marginal read in a mismatch sample then failed the model's check, so it
-       is out and both setup rows stay listed after three attempts.
+       that flop, with no hold delays, gives 0.225 ns cold and hot and a hold of 0.05 ns at ff. It was out for a
+       while because a marginal read in a mismatch sample failed the model's code check, and is back with the
+       check in millivolts.
      - setup_ss, setup_ss_hot, hold_ff; ``tests/test_setup_hold.py``.
    * - V4
      - Most of the model's file parsed its parameter file, so the model did not read like its equations.
