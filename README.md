@@ -37,7 +37,8 @@ The driver alone (offset) and the delay line with its load (line) are schematic.
 `daecol_model` in Icarus with terms measured in the same run ("model"), and the logic's from `daecol_cal` in
 Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF OPEN` for the macro, open only on the three
 listed rows of the model's split error, and in `SIGNOFF PASS` for the slice, with 273 tests passed. The commits
-after it change only the documents, the plots and the pending list's wording. Where a row runs at several corners
+after it change the documents, the plots and the pending list's wording, and (fc0a7e2) the benches' code without
+changing what they run; the clean-clone CIs of d6e47a3 and fc0a7e2 gave every figure below the same. Where a row runs at several corners
 or samples, the figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows
 "schematic" in its netlist column, although the column in those runs is the extracted slice.
 
@@ -167,26 +168,28 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 ## CPU time
 
 The budget is 330 core-minutes for the runs of `signoff/daecol.toml` (the sum of every run's time in `signoff
-run`) and 55 minutes for the whole `.ci/run` on 8 cores. The clean-clone CI of commit 87114db took 49.5 minutes
-on 8 cores, within its budget, and its runs of the macro's configuration sum to 354.5 core-minutes (`make
-cputime`, `runs/cpu_time.py`, from each run folder's first and last file), 24.5 over theirs, so `ci_time` stays
-listed. On a machine with 2 cores the same CI would take about three hours and would not finish within 120
-minutes. The 64-row configuration, once built, has 150 core-minutes with its model's terms, and the whole CI with
-both modes 75 minutes on 8 cores.
+run`) and 55 minutes for the whole `.ci/run` on 8 cores. The clean-clone CI of commit fc0a7e2, the last change of
+code, took 53.0 minutes on 8 cores, within its budget, and its runs of the macro's configuration sum to 380.8
+core-minutes (`make cputime`, `runs/cpu_time.py`, from each run folder's first and last file), 50.8 over theirs,
+so `ci_time` stays listed. The same runs took 354.5 core-minutes and 49.5 minutes in the CI of 87114db and 355.2
+and 49.6 in the CI of d6e47a3, with every figure the same, so the machine's own speed moves the sum by about 7%.
+On a machine with 2 cores this CI would take more than three hours and would not finish within 120 minutes. The
+64-row configuration, once built, has 150 core-minutes with its model's terms, and the whole CI with both modes
+75 minutes on 8 cores.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| split | 16 | 151.5 | 10.1 |
-| calibrated | 5 | 130.8 | 27.2 |
-| pattern | 1 | 20.4 | 20.4 |
-| write | 18 | 10.8 | 0.6 |
-| access | 1 | 8.9 | 8.9 |
-| setup | 2 | 8.6 | 4.4 |
-| line | 6 | 6.6 | 1.2 |
+| split | 16 | 162.7 | 11.2 |
+| calibrated | 5 | 141.8 | 29.4 |
+| pattern | 1 | 22.5 | 22.5 |
+| write | 18 | 11.3 | 0.7 |
+| access | 1 | 9.6 | 9.6 |
+| setup | 2 | 8.9 | 4.6 |
+| line | 6 | 7.6 | 1.4 |
 | planted fault trim bits swapped | 1 | 5.5 | 5.5 |
-| hold | 1 | 3.7 | 3.7 |
-| power, late, offset (40), cal_flow, leakage, cal_bench, cal_reset, the other two faults | 48 | 7.5 | 2.6 |
-| all | 99 | 354.5 | |
+| hold | 1 | 3.8 | 3.8 |
+| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 6.9 | 2.5 |
+| all | 99 | 380.8 | |
 
 The floor is set by the macro's cycles that the locked rows need. Each bench prints the cycles it ran, counting
 every offset run as one:
@@ -198,10 +201,11 @@ every offset run as one:
 | access | 1 | 25 | 6 parameter reads, 4 offset runs, 8 check reads, 7 of its own |
 | split | 16 | 25 | 6 parameter reads, 5 offset runs, 14 reads that carry the check's 8 |
 
-That is 899 macro cycles. These four benches spent 311.6 core-minutes on them, about 21 s of one core a cycle
-with the trapezoidal rule, and the other benches 42.9. A calibration needs its parameter reads and offset runs
-before the model can find f, and its check reads after, so with the pattern at six corners and the split bench's
-reads the floor of this configuration is near 310 core-minutes at today's cost of a cycle. The check found no
+That is 899 macro cycles. These four benches spent 336.6 core-minutes on them in the CI of fc0a7e2, about 22 s of
+one core a cycle with the trapezoidal rule (21 s in the CI of 87114db), and the other benches 44.2. A calibration
+needs its parameter reads and offset runs before the model can find f, and its check reads after, so with the
+pattern at six corners and the split bench's reads the floor of this configuration is 310 to 340 core-minutes at
+today's cost of a cycle. The check found no
 disagreement in the run, so no calibration read a code further, and in every calibration both polarities failed
 by f, so none was read lower on its own (two cycles when it happens).
 
