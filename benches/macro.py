@@ -12,9 +12,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 WORDS = 16
+ADDRESS_BITS = 4
 BITS = 16
 CODES = 16
 ROOT = Path(__file__).resolve().parent.parent
+
+# The macro that the decks instantiate: its subcircuit (also its file under spice/), its column and the control
+# block's instance path. daecol64 wraps the 16-row control block in one with two more address latches.
+TOP = "daecol"
+COLUMN = "column"
+CONTROL = "xdut.xctl"
 
 PERIOD_NS = 5.0
 FIRST_EDGE_NS = 1.0
@@ -80,6 +87,35 @@ def pattern_cycles():
     return cycles
 
 
+# daecol64 reads at one code, the lowest at which its rows hold with a step to spare. The pattern's eight words
+# select each of the 16 predecode lines once.
+FIXED_CODE = 2
+PATTERN64_WORDS = [0, 9, 18, 27, 36, 45, 54, 63]
+REPLICA_PROBES = ["xdut.rwl", "xdut.rtrip", "xdut.line"]
+
+
+def pattern64_cycles():
+    """Reads of the eight words from their checkerboard presets, the inverse written, and the words read again from
+    the top down, so that every read changes every bit of Q."""
+    words = PATTERN64_WORDS
+    cycles = [Cycle("read", a) for a in words]
+    cycles += [Cycle("write", a, inverse(checkerboard(a))) for a in words]
+    cycles += [Cycle("read", a) for a in reversed(words)]
+    return cycles
+
+
+def replica_cycles():
+    """Words 0 and 63 read in both polarities at the fixed code, word 0 once more at code 15 and word 63 after it,
+    whose bits show that the code-15 read and its precharge ended within the cycle. The other 62 words hold the
+    inverse of word 0's first data. Returns the cycles, the presets and Q's starting word."""
+    top = WORDS - 1
+    cycles = [Cycle("read", 0), Cycle("read", top), Cycle("write", 0, inverse(CHECKERBOARD)), Cycle("write", top, CHECKERBOARD),
+              Cycle("read", 0), Cycle("read", top), Cycle("read", 0, trim=15), Cycle("read", top)]
+    memory = {a: inverse(CHECKERBOARD) for a in range(WORDS)}
+    memory[0] = CHECKERBOARD
+    return cycles, memory, inverse(CHECKERBOARD)
+
+
 # Decks name inner nets as in the schematic, so they are the probes that the post scripts read.
 WRITE_WORD = 3
 TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(WORDS))]
@@ -126,13 +162,17 @@ def _levels(values, times, edge=EDGE_NS):
     return points
 
 
-INPUT_GROUPS = {"cen": ["CEN"], "we": ["WE"], "a": [f"A{i}" for i in range(4)], "d": [f"D{i}" for i in range(BITS)]}
+def input_groups():
+    return {"cen": ["CEN"], "we": ["WE"], "a": [f"A{i}" for i in range(ADDRESS_BITS)], "d": [f"D{i}" for i in range(BITS)]}
+
+
+INPUT_GROUPS = input_groups()
 
 
 def input_levels(cycles):
     """{pin: level in each cycle} for CEN, WE, A and D."""
     levels = {"CEN": [int(c.op == "idle") for c in cycles], "WE": [int(c.op == "write") for c in cycles]}
-    for i in range(4):
+    for i in range(ADDRESS_BITS):
         levels[f"A{i}"] = [bit(c.address, i) for c in cycles]
     for i in range(BITS):
         levels[f"D{i}"] = [bit(c.data, i) if c.op == "write" else 0 for c in cycles]
@@ -186,9 +226,10 @@ def input_waves(cycles, timing, trim):
 
 
 def instance_lines():
-    pins = ["CLK", "CEN", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(BITS)),
+    pins = ["CLK", "CEN", "WE", *(f"A{i}" for i in range(ADDRESS_BITS)), *(f"D{i}" for i in range(BITS)),
             *(f"TRIM{i}" for i in range(4)), *(f"Q{i}" for i in range(BITS)), "vdd", "0"]
-    lines = ["xdut " + " ".join(pins[:23]), "+ " + " ".join(pins[23:]) + " daecol", "vsupply vdd 0 {vdd}"]
+    split = 3 + ADDRESS_BITS + BITS
+    lines = ["xdut " + " ".join(pins[:split]), "+ " + " ".join(pins[split:]) + f" {TOP}", "vsupply vdd 0 {vdd}"]
     for i in range(BITS):
         lines.append(f"xload{i} qload{i} Q{i} vdd 0 sg13g2_inv_1")
         lines.append(f"xcq{i} Q{i} 0 cparasitic c={Q_LOAD_FF}f")
@@ -244,9 +285,9 @@ class ColumnNames:
 
     def __init__(self, text):
         self.cells = subcircuits(text)
-        if "column" not in self.cells:
-            raise ValueError("the netlist holds no column subcircuit")
-        ports, lines = self.cells["column"]
+        if COLUMN not in self.cells:
+            raise ValueError(f"the netlist holds no {COLUMN} subcircuit")
+        ports, lines = self.cells[COLUMN]
         self.nets, self.instances = set(ports), {}
         for words in lines:
             nodes, model = _nodes(words, self.cells)
@@ -305,16 +346,25 @@ def bitline(column, side="bl"):
     return column_net(column, side)
 
 
+def bitline_probes():
+    return [bitline(j, side) for j in range(BITS) for side in ("bl", "blb")]
+
+
 # The control block's input latches: the input pin (lower case, as in the latch's instance name) and the latched
 # node as the macro names it.
-LATCHES = [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"xdut.a_l{i}") for i in range(4)),
-           *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
+def latches():
+    return [("cen", f"{CONTROL}.cen_l"), ("we", f"{CONTROL}.we_l"), *((f"a{i}", f"xdut.a_l{i}") for i in range(ADDRESS_BITS)),
+            *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
+
+
+LATCHES = latches()
 
 
 def _latch(latched, pin, high):
-    """.ic of one input's open latch (own leaf), input at high."""
+    """.ic of one input's open latch (own leaf), input at high. daecol64's A4 and A5 latches sit in its wrapper."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
-    return [f".ic v(xdut.xctl.xlatch_{pin}.x)={zero} v({latched})={one}"]
+    block = "xdut.xctl" if pin in ("a4", "a5") else CONTROL
+    return [f".ic v({block}.xlatch_{pin}.x)={zero} v({latched})={one}"]
 
 
 def idle_lines(first):
@@ -324,7 +374,7 @@ def idle_lines(first):
     as the supply comes up, which can close the input latches just before the first edge."""
     first = first or Cycle("read", 0)
     enabled, write = first.op != "idle", first.op == "write"
-    level = {"cen": not enabled, "we": write, **{f"a{i}": bit(first.address, i) for i in range(4)},
+    level = {"cen": not enabled, "we": write, **{f"a{i}": bit(first.address, i) for i in range(ADDRESS_BITS)},
              **{f"d{i}": write and bit(first.data, i) for i in range(BITS)}}
     lines = []
     for pin, node in LATCHES:
@@ -336,10 +386,16 @@ def idle_lines(first):
            "idle_access": 1, "idle_read": 1, "busy_any": 0, "pchn": 1, "wr0": 0, "openb": 0, "idle_fast": 1, "busy_fast": 0,
            "pch_pre": 1, "wr_pre": 1}
     top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
-    lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
+    if TOP != "daecol":
+        del top["start"]
+        top |= {"rtrip": 0, "rwl": 0, "line": 0}
+    lines.append(".ic " + " ".join(f"v({CONTROL}.{node})={v(high)}" for node, high in ctl.items()))
+    if TOP != "daecol":
+        wrapper = {"idle": 1, "busy": 0, "open": 1, "openb": 0, "start_unused": 0}
+        lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in wrapper.items()))
     lines.append(".ic " + " ".join(f"v(xdut.{node})={v(high)}" for node, high in top.items()))
     lines.append(".ic " + " ".join(f"v(xdut.wl{w})=0" for w in range(WORDS)))
-    lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
+    lines.append(f".ic v({CONTROL}.xbusy.net5)=0 v({CONTROL}.xbusy.net2)={{vdd}} v({CONTROL}.xbusy.net6)={{vdd}} v({CONTROL}.xbusy.net4)=0")
     return lines
 
 
@@ -353,8 +409,8 @@ def preset_lines(memory, q_start, first=None, level="vdd"):
             lines.append(f".ic v({cell_node(j, word)})={{{level if high else 0}}} v({cell_node(j, word, 'qb')})={{{0 if high else level}}}")
     for j in range(BITS):
         high = bit(q_start, j)
-        lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}"
-                     f" v(xdut.xctl.xq{j}.s)=0 v(xdut.xctl.xq{j}.r)=0")
+        lines.append(f".ic v({CONTROL}.xq{j}.qi)={{{'vdd' if high else 0}}} v({CONTROL}.xq{j}.qn)={{{0 if high else 'vdd'}}}"
+                     f" v({CONTROL}.xq{j}.s)=0 v({CONTROL}.xq{j}.r)=0")
         lines.append(f".ic v({bitline(j)})={{vdd}} v({bitline(j, 'blb')})={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
     return lines + idle_lines(first)
 
@@ -511,4 +567,20 @@ def macro_deck(title, context, body, top=None):
     """A whole deck for a command bench: signoff's header and cells, the macro top (or a copy of it at top),
     then the bench."""
     return "\n".join([f"* {title}", f".include {context['header']}", f".include {context['netlist']}",
-                      f".include {top or ROOT / 'spice' / 'daecol.spice'}", *body, ".end", ""])
+                      f".include {top or ROOT / 'spice' / (TOP + '.spice')}", *body, ".end", ""])
+
+
+def configure(words):
+    """Switch every deck and name built afterwards to the 16-word macro or to daecol64."""
+    global WORDS, ADDRESS_BITS, TOP, COLUMN, CONTROL, TIMING_PROBES, INPUT_GROUPS, LATCHES, WRITE_WORD, _column
+    if words not in (16, 64):
+        raise ValueError(f"no macro of {words} words")
+    WORDS = words
+    ADDRESS_BITS = 4 if words == 16 else 6
+    TOP, COLUMN, CONTROL = ("daecol", "column", "xdut.xctl") if words == 16 else ("daecol64", "column64", "xdut.xctl.xctl")
+    TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(WORDS))]
+    # daecol64 writes the word farthest from the drivers
+    WRITE_WORD = 3 if words == 16 else WORDS - 1
+    INPUT_GROUPS = input_groups()
+    LATCHES = latches()
+    _column = None

@@ -70,7 +70,16 @@ def interlock_margin(waves, vdd):
 def pattern_figures(waves, vdd):
     cycles, timing = m.pattern_cycles(), m.Timing()
     memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
-    correct, moved = m.check_q(cycles, timing, waves, vdd, memory, m.inverse(m.checkerboard(0)))
+    return read_figures(waves, vdd, cycles, timing, memory, m.inverse(m.checkerboard(0)))
+
+
+def pattern64_figures(waves, vdd):
+    memory = {a: m.checkerboard(a) if a in m.PATTERN64_WORDS else m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
+    return read_figures(waves, vdd, m.pattern64_cycles(), m.Timing(), memory, m.inverse(m.checkerboard(0)))
+
+
+def read_figures(waves, vdd, cycles, timing, memory, q_start):
+    correct, moved = m.check_q(cycles, timing, waves, vdd, memory, q_start)
     margin = interlock_margin(waves, vdd)
     figures = {"correct_bits": correct, "q_write_changes": moved}
     if margin is not None:
@@ -162,7 +171,7 @@ def line_figures(text, weakest_share):
 
 
 def bitline_probes():
-    return [m.bitline(j, side) for j in range(m.BITS) for side in ("bl", "blb")]
+    return m.bitline_probes()
 
 
 def read_windows(cycles, timing):
@@ -238,16 +247,70 @@ def wordline_end(waves, vdd, cycles, timing):
     return worst
 
 
+def split_at(waves, column, stored, time):
+    """The read's split on one column at time: the high bitline less the low one, which is BLB for a stored 0."""
+    bl = m.value_at(waves[m.bitline(column)], time)
+    blb = m.value_at(waves[m.bitline(column, "blb")], time)
+    return bl - blb if stored else blb - bl
+
+
+def replica_figures(waves, vdd, share):
+    """Reads at the fixed code give access_ns (clock edge to the last Q bit at half the supply), split_mv (weakest
+    split at the decision instant, SAE at share of the supply), trip_ps (RTRIP after the selected wordline, both
+    at half the supply, mean of the reads) and sae_after_wl_ps (decision instant after the wordline, mean). The
+    code-15 read and the read after it give code15_reads_right."""
+    cycles, memory, q_start = m.replica_cycles()
+    timing = m.Timing()
+    figures = read_figures(waves, vdd, cycles, timing, memory, q_start)
+    expected = m.expected_reads(cycles, memory, q_start)
+    seen = m.q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
+    access, split, trips, senses, late_right = None, None, [], [], True
+    for k, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        if cycle.trim is not None or (k > 0 and cycles[k - 1].trim is not None):
+            late_right = late_right and seen[k] == expected[k][0]
+            continue
+        edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
+        half = vdd / 2
+        wordline = m.crossing(waves[f"xdut.wl{cycle.address}"], half, edge, stop, rising=True)
+        trip = m.crossing(waves["xdut.rtrip"], half, edge, stop, rising=True)
+        decision = m.crossing(waves["xdut.sae"], share * vdd, edge, stop, rising=True)
+        if None in (wordline, trip, decision):
+            raise ValueError(f"read {k} shows no wordline, replica trip or sense enable")
+        trips.append(trip - wordline)
+        senses.append(decision - wordline)
+        stored = expected[k][0]
+        for j in range(m.BITS):
+            before = m.bit(expected[k - 1][0] if k else q_start, j)
+            moved = m.crossing(waves[f"q{j}"], half, edge, stop, rising=not before)
+            if moved is None:
+                raise ValueError(f"Q{j} did not move in read {k}")
+            access = max(access or 0.0, moved - edge)
+            value = split_at(waves, j, m.bit(stored, j), decision)
+            split = value if split is None else min(split, value)
+    if access is None:
+        raise ValueError("no read at the fixed code")
+    figures |= {"access_ns": access * 1e9, "split_mv": split * 1e3, "trip_ps": sum(trips) / len(trips) * 1e12,
+                "sae_after_wl_ps": sum(senses) / len(senses) * 1e12, "code15_reads_right": int(late_right)}
+    return figures
+
+
+BENCHES = ("pattern", "write", "late", "leakage", "power", "line", "pattern64", "replica", "write64", "leakage64", "power64")
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("pattern", "write", "late", "leakage", "power", "line"):
-        raise SystemExit("usage: post.py pattern|write|late|leakage|power|line")
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit("usage: post.py " + "|".join(BENCHES))
+    if argv[0].endswith("64") or argv[0] == "replica":
+        m.configure(64)
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
     folder = Path(folder)
     log = (folder / "run.log").read_text()
     m.check_log(log, folder / "run.log")
-    if argv[0] in ("leakage", "power"):
+    if argv[0] in ("leakage", "power", "leakage64", "power64"):
         return
     if argv[0] == "line":
         figures = line_figures(log, m.WEAKEST_SLEW_SHARE)
@@ -258,6 +321,12 @@ def main(argv):
     waves = m.read_wrdata(folder / f"{argv[0]}.txt")
     if argv[0] == "pattern":
         figures = pattern_figures(waves, float(vdd))
+    elif argv[0] == "pattern64":
+        figures = pattern64_figures(waves, float(vdd))
+    elif argv[0] == "replica":
+        import search
+        context = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", "")}
+        figures = replica_figures(waves, float(vdd), search.decision_level(context))
     elif argv[0] == "late":
         figures = late_figures(waves, float(vdd))
     else:

@@ -10,21 +10,21 @@ from pathlib import Path
 import macro as m
 
 HERE = Path(__file__).resolve().parent
-CONFIG = m.ROOT / "signoff" / "daecol.toml"
-EXTRACTED = m.ROOT / "build" / "extracted" / "column.spice"
 
 
 def column_netlist():
     """The column as the sign-off configuration simulates it: the extracted slice once the cell has a layout,
     else its schematic files."""
-    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
-    column = next((cell for cell in cells if cell.get("name") == "column"), None)
+    config = m.ROOT / "signoff" / f"{m.TOP}.toml"
+    cells = tomllib.loads(config.read_text()).get("cell", [])
+    column = next((cell for cell in cells if cell.get("name") == m.COLUMN), None)
     if column is None:
-        raise SystemExit(f"{CONFIG} names no column cell")
+        raise SystemExit(f"{config} names no {m.COLUMN} cell")
     if column.get("layout"):
-        if not EXTRACTED.exists():
-            raise SystemExit(f"{EXTRACTED} is missing: run signoff extract signoff/daecol.toml column")
-        return EXTRACTED.read_text()
+        extracted = m.ROOT / "build" / "extracted" / f"{m.COLUMN}.spice"
+        if not extracted.exists():
+            raise SystemExit(f"{extracted} is missing: run signoff extract signoff/{m.TOP}.toml {m.COLUMN}")
+        return extracted.read_text()
     files = [m.ROOT / name for name in column["schematic"]]
     missing = [str(path) for path in files if not path.exists()]
     if missing:
@@ -35,21 +35,41 @@ def header(title, generated=True):
     lines = [f"* {title}"]
     if generated:
         lines.append("* Typed out by benches/typeout.py from benches/macro.py; edit those, not this file.")
-    return lines + [".include ../spice/daecol.spice", ""]
+    return lines + [f".include ../spice/{m.TOP}.spice", ""]
+
+
+def cycle_deck(bench, title, cycles, memory, q_start, trim, probes):
+    """Cycles at 200 MHz, reported one by one in the log, and the probes written to BENCH.txt."""
+    timing = m.Timing()
+    lines = header(title)
+    lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=trim))
+    lines += m.preset_lines(memory, q_start, cycles[0])
+    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes),
+              *m.run_by_cycle(cycles, timing, bench), f"wrdata {bench}.txt " + " ".join(probes),
+              f"echo cycles = {len(cycles)}", ".endc", ".end"]
+    return lines
 
 
 def pattern_deck():
-    cycles, timing = m.pattern_cycles(), m.Timing()
     memory = {a: m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
-    q_start = m.inverse(m.checkerboard(0))
     probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in m.TIMING_PROBES]
-    lines = header("daecol pattern: checkerboard and its inverse at 200 MHz, trim code 15")
-    lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
-    lines += m.preset_lines(memory, q_start, cycles[0])
-    lines += [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS, "save " + " ".join(probes),
-              *m.run_by_cycle(cycles, timing, "pattern"), "wrdata pattern.txt " + " ".join(probes),
-              f"echo cycles = {len(cycles)}", ".endc", ".end"]
-    return lines
+    return cycle_deck("pattern", "daecol pattern: checkerboard and its inverse at 200 MHz, trim code 15", m.pattern_cycles(),
+                      memory, m.inverse(m.checkerboard(0)), 15, probes)
+
+
+def pattern64_deck():
+    memory = {a: m.checkerboard(a) if a in m.PATTERN64_WORDS else m.inverse(m.checkerboard(a)) for a in range(m.WORDS)}
+    probes = [f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in m.TIMING_PROBES]
+    return cycle_deck("pattern64", f"daecol64 pattern: eight words, one on each predecode line, at the fixed code {m.FIXED_CODE}",
+                      m.pattern64_cycles(), memory, m.inverse(m.checkerboard(0)), m.FIXED_CODE, probes)
+
+
+def replica_deck():
+    cycles, memory, q_start = m.replica_cycles()
+    probes = ([f"v(q{j})" for j in range(m.BITS)] + [f"v({name})" for name in m.TIMING_PROBES]
+              + [f"v({name})" for name in m.REPLICA_PROBES] + [f"v({net})" for net in m.bitline_probes()])
+    return cycle_deck("replica", f"daecol64 replica timing: words 0 and 63 at the fixed code {m.FIXED_CODE} and at code 15",
+                      cycles, memory, q_start, m.FIXED_CODE, probes)
 
 
 def write_deck():
@@ -57,7 +77,7 @@ def write_deck():
     word, old = m.WRITE_WORD, m.checkerboard(m.WRITE_WORD)
     cycles, timing = [m.Cycle("write", word, m.inverse(old)), m.Cycle("idle")], m.Timing()
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
-    lines = header("daecol write time: one write of each polarity in every column")
+    lines = header(f"{m.TOP} write time: one write of each polarity in every column")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     probes = [f"v(xdut.wl{m.WRITE_WORD})"] + [f"v({m.cell_node(j, m.WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
     lines += m.preset_lines(memory, 0, cycles[0]) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS,
@@ -69,7 +89,7 @@ def leakage_deck():
     """Clock stopped low, CEN high. The nodes settle for 20 ns before the current is averaged."""
     cycles, timing = [m.Cycle("idle")] * 2, m.Timing(first_edge_ns=40.0)
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
-    lines = header("daecol standby current: clock stopped, chip disabled")
+    lines = header(f"{m.TOP} standby current: clock stopped, chip disabled")
     waves = m.input_waves(cycles, timing, trim=15)
     waves["CLK"] = [(0.0, "0")]
     lines += m.instance_lines() + m.source_lines(waves) + m.preset_lines(memory, m.CHECKERBOARD, cycles[0])
@@ -86,7 +106,7 @@ def power_deck():
         cycles += [m.Cycle("write", a, m.inverse(m.checkerboard(a))), m.Cycle("read", a + 1)]
     timing = m.Timing()
     memory = {a: m.checkerboard(a) for a in range(m.WORDS)}
-    lines = header("daecol power: alternating writes and reads at 200 MHz, checkerboard data")
+    lines = header(f"{m.TOP} power: alternating writes and reads at 200 MHz, checkerboard data")
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     lines += m.preset_lines(memory, m.CHECKERBOARD, cycles[0])
     start, stop = timing.rise(2), timing.rise(len(cycles))
@@ -174,20 +194,23 @@ def line_deck():
 
 
 DECKS = {"pattern": pattern_deck, "write": write_deck, "leakage": leakage_deck, "power": power_deck, "late": late_deck, "line": line_deck}
+DECKS64 = {"pattern64": pattern64_deck, "replica": replica_deck, "write64": write_deck, "leakage64": leakage_deck, "power64": power_deck}
 
 
 def main(argv):
-    m.use_column_netlist(column_netlist())
     check = "--check" in argv
     stale = []
-    for name, build in DECKS.items():
-        text = "\n".join(build()) + "\n"
-        path = HERE / f"{name}.sp"
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path.name)
-        else:
-            path.write_text(text)
+    for words, decks in ((16, DECKS), (64, DECKS64)):
+        m.configure(words)
+        m.use_column_netlist(column_netlist())
+        for name, build in decks.items():
+            text = "\n".join(build()) + "\n"
+            path = HERE / f"{name}.sp"
+            if check:
+                if not path.exists() or path.read_text() != text:
+                    stale.append(path.name)
+            else:
+                path.write_text(text)
     if stale:
         print("stale decks, run python3 benches/typeout.py: " + " ".join(stale))
         return 1

@@ -42,7 +42,32 @@ def daecol():
     return lines
 
 
-FILES = {"column.spice": column, "daecol.spice": daecol}
+# Replica row load: the wire and access gates of one row across the 16 slices, as the extracted column64 slice
+# gives them per row.
+ROW_LOAD_FF = 35
+
+
+def daecol64():
+    wordlines = names("wl", 64)
+    lines = [STAMP, "", ".subckt daecol64 CLK CEN WE A0 A1 A2 A3 A4 A5 " + names("D"),
+             f"+ TRIM0 TRIM1 TRIM2 TRIM3 {names('Q')} VDD VSS", ""]
+    lines += ["xctl CLK CEN WE A0 A1 A2 A3 A4 A5 " + names("D"), "+ line " + names("sa_q"), "+ " + names("sa_qb"),
+              "+ rbusy a_l0 a_l1 a_l2 a_l3 a_l4 a_l5 wlen pch_b wr sae", "+ " + names("din"), f"+ {names('Q')} VDD VSS control64", ""]
+    lines += ["xline rtrip TRIM0 TRIM1 TRIM2 TRIM3 line VDD VSS fine_delay", ""]
+    lines += [f"xdec a_l0 a_l1 a_l2 a_l3 a_l4 a_l5 wlen {wordlines} rwl VDD VSS decoder64", ""]
+    lines += [f"xcol{j} {wordlines} pch_b sae wr din{j} sa_q{j} sa_qb{j} VDD VSS column64" for j in range(BITS)]
+    lines += ["", "* replica slice beside column 15", "xrep rwl pch_b rtrip VDD VSS replica", ""]
+    lines += ["* Wire loads outside the array, as in the 16-row macro. RWL crosses the 16 slices to reach the replica",
+              "* and carries a row's wire and gate load there, so it rises no earlier than the far end of a wordline."]
+    lines += [f"xcwl{i} wl{i} VSS cparasitic c=1f" for i in range(64)]
+    lines += [f"xcrwl rwl VSS cparasitic c={ROW_LOAD_FF + 1}f"]
+    lines += [f"xc{net} {net} VSS cparasitic c=2f" for net in ("pch_b", "sae", "wr")]
+    lines += [f"xcdin{j} din{j} VSS cparasitic c=1f" for j in range(BITS)]
+    lines += ["xcline line VSS cparasitic c=2f", "xcrtrip rtrip VSS cparasitic c=2f", ".ends daecol64"]
+    return lines
+
+
+FILES = {"column.spice": column, "daecol.spice": daecol, "daecol64.spice": daecol64}
 
 
 def main(argv):
