@@ -19,14 +19,15 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $*\b' $@ || { cat build/xschem/$*.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the column slice and two slices abutted, drawn by the kit's generators in Magic
+# the column slices, two slices abutted and the replica, drawn by the kit's generators in Magic
 layout: build/layout/column.gds
 
-build/layout/column.gds: layout/column.tcl
+build/layout/column.gds: layout/column.tcl spice/typeout.py
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl \
 	  < /dev/null > build/layout/column.log 2>&1 || { cat build/layout/column.log; exit 1; }
-	@test -s build/layout/column.gds && test -s build/layout/column_pair.gds || { cat build/layout/column.log; exit 1; }
+	@for cell in column column_pair column64 replica; do \
+	  test -s build/layout/$$cell.gds || { cat build/layout/column.log; echo "no build/layout/$$cell.gds"; exit 1; }; done
 
 clean:
 	rm -rf build spec
@@ -73,7 +74,8 @@ recal: netlists layout
 
 # latch-up ties and wide-line spacing of the drawn slice, on top of the kit's DRC
 rules: layout
-	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/rules.py build/layout/column.gds build/layout/column_pair.gds
+	$${PYTHON_EXE:?PYTHON_EXE is not set} layout/rules.py build/layout/column.gds build/layout/column_pair.gds \
+	  build/layout/column64.gds build/layout/replica.gds
 
 # doc/column_slice.png, the picture of the drawn slice in the README
 plot: layout

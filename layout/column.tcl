@@ -1,4 +1,4 @@
-# daecol column slice: 16 bit cells, precharge on top, merged read-write driver below
+# daecol column slices (16 and 64 bit cells, precharge on top, merged read-write driver below) and the replica
 
 drc off
 set width 3.97
@@ -79,50 +79,63 @@ mos p_pullup pmos 0.15 0.18
 mos p_precharge pmos 1.0 0.13
 mos p_equalize pmos 0.5 0.13
 
-# bit cell: VSS and VDD row at y = 0, BL row at the top, poly gates across the cell
-load bitcell -quiet
-place n_pulldown 0.57 0.255 90
-place n_pulldown 3.40 0.255 90
-place p_pullup 1.64 0.31 90
-place p_pullup 2.33 0.31 90
-place n_access 0.57 1.81 90
-place n_access 3.40 1.81 90
+# bit cell and replica cell: VSS and VDD row at y = 0, BL row at the top, poly gates across the cell
+proc draw_bitcell {name wordline_x1 wordline_x2 {tied 0}} {
+    global width margin center cell_height
+    load $name -quiet
+    place n_pulldown 0.57 0.255 90
+    place n_pulldown 3.40 0.255 90
+    place p_pullup 1.64 0.31 90
+    place p_pullup 2.33 0.31 90
+    place n_access 0.57 1.81 90
+    place n_access 3.40 1.81 90
 
-# inverter gates, each with a stub to its cross-coupling contact
-pair poly 1.0 0.19 1.41 0.40
-rect poly 1.10 0.19 1.26 1.01
-poly_contact 1.18 1.01
-rect poly 2.71 0.19 2.87 1.40
-poly_contact 2.79 1.40
+    # inverter gates, each with a stub to its cross-coupling contact
+    pair poly 1.0 0.19 1.41 0.40
+    rect poly 1.10 0.19 1.26 1.01
+    poly_contact 1.18 1.01
+    rect poly 2.71 0.19 2.87 1.40
+    poly_contact 2.79 1.40
 
-# wordline: one poly line across both access gates, strapped to Metal3 in the middle
-rect poly 0.19 1.745 3.78 1.875
-poly_contact $center 1.81
-stack $center 1.81 3 1
-rect m3 -$margin 1.66 [expr {$width + $margin}] 1.96
+    # wordline: one poly line across both access gates, strapped to Metal3 in the middle
+    rect poly 0.19 1.745 3.78 1.875
+    poly_contact $center 1.81
+    stack $center 1.81 3 1
+    rect m3 $wordline_x1 1.66 $wordline_x2 1.96
 
-# storage nodes q (left) and qb (right)
-pair m1 0.34 0.48 1.72 0.64
-pair m1 0.44 0.48 0.70 1.685
-rect m1 0.44 1.32 2.92 1.48
-rect m1 1.05 0.93 2.41 1.09
-rect m1 2.25 0.48 2.41 1.09
+    # storage nodes q (left) and qb (right)
+    pair m1 0.34 0.48 1.72 0.64
+    pair m1 0.44 0.48 0.70 1.685
+    rect m1 0.44 1.32 2.92 1.48
+    rect m1 1.05 0.93 2.41 1.09
+    rect m1 2.25 0.48 2.41 1.09
 
-# supplies: VSS through Metal2 at the edges, VDD up to a Metal3 rail
-pair m1 -$margin -0.15 0.80 0.15
-pair via1 0.01 -0.1 0.21 0.1
-rect m1 1.56 -0.15 2.41 0.15
-stack $center 0 3 1
-rect m3 -$margin -0.15 [expr {$width + $margin}] 0.15
-via via3 $center 0
+    # supplies: VSS through Metal2 at the edges, VDD up to a Metal3 rail
+    pair m1 -$margin -0.15 0.80 0.15
+    pair via1 0.01 -0.1 0.21 0.1
+    rect m1 1.56 -0.15 2.41 0.15
+    stack $center 0 3 1
+    rect m3 -$margin -0.15 [expr {$width + $margin}] 0.15
+    via via3 $center 0
 
-# bitlines and the edge lines on Metal2
-pair m1 0.42 [expr {$cell_height - 0.15}] 0.72 [expr {$cell_height + 0.15}]
-pair via1 0.47 [expr {$cell_height - 0.1}] 0.67 [expr {$cell_height + 0.1}]
-pair m2 0 0 0.22 $cell_height
-pair m2 0.46 0 0.68 $cell_height
-rect m4 1.835 0 2.135 $cell_height
-rect nwell 1.18 0 2.79 $cell_height
+    # bitlines and the edge lines on Metal2
+    pair m1 0.42 [expr {$cell_height - 0.15}] 0.72 [expr {$cell_height + 0.15}]
+    pair via1 0.47 [expr {$cell_height - 0.1}] 0.67 [expr {$cell_height + 0.1}]
+    pair m2 0 0 0.22 $cell_height
+    pair m2 0.46 0 0.68 $cell_height
+    rect m4 1.835 0 2.135 $cell_height
+    rect nwell 1.18 0 2.79 $cell_height
+
+    # the replica cell's strap from q down to the VSS row, over the pull-down's gate
+    if {$tied} {
+        rect m1 0.44 0.15 0.70 0.48
+    }
+}
+
+draw_bitcell bitcell -$margin [expr {$width + $margin}]
+
+# The replica cell's wordline stays inside the slice, so it never joins the neighbouring column's.
+draw_bitcell replica_cell 0.3 [expr {$width - 0.3}] 1
 
 # tie row between two pairs: ptap under each VSS edge line, ntap in the well
 load tierow -quiet
@@ -379,18 +392,67 @@ rect m2 1.875 $y7 2.095 [expr {$y_foot + 0.15}]
 rect nwell -$margin -6.26 [expr {$width + $margin}] -0.06
 
 
-# the slice: driver, 16 bit cells mirrored in pairs with a tie row after cells 3 and 11, precharge
+# trip inverter of the replica: two NMOS fingers below two PMOS fingers on shared gates, drains in the middle
+mos n_trip nmos 0.3 0.13 {nf 2}
+mos p_trip pmos 0.9 0.13 {nf 2}
+
+load trip -quiet
 set driver_y -0.4
-set cell_base {}
-set y 0
-for {set k 0} {$k < 16} {incr k} {
-    lappend cell_base $y
-    set y [expr {$y + $cell_height}]
-    if {$k == 3 || $k == 11} {
-        set y [expr {$y + $tie_height}]
+set slice_bottom [expr {$bottom + $driver_y}]
+set y_trip_p -1.6
+set y_trip_n -3.6
+set y_trip_in -2.9
+set y_trip_tie -4.4
+place p_trip $center $y_trip_p
+place n_trip $center $y_trip_n
+pair poly 1.665 $y_trip_n 1.795 $y_trip_p
+rect poly 1.0 [expr {$y_trip_in - 0.065}] 2.305 [expr {$y_trip_in + 0.065}]
+poly_contact 1.0 $y_trip_in
+
+# input from the bitline on Metal2
+rect m1 0.42 [expr {$y_trip_in - 0.13}] 1.13 [expr {$y_trip_in + 0.13}]
+via via1 0.57 $y_trip_in
+rect m2 0.46 [expr {$y_trip_in - 0.15}] 0.68 0
+
+# output: the shared drains, down to the slice's bottom edge on Metal2
+rect m1 1.885 $y_trip_n 2.085 $y_trip_p
+rect m1 1.835 $y_trip_n 2.135 [expr {$y_trip_n + 0.55}]
+via via1 $center [expr {$y_trip_n + 0.4}]
+rect m2 1.875 $slice_bottom 2.095 [expr {$y_trip_n + 0.55}]
+
+# sources: PMOS up to the bottom cell's VDD row, NMOS down to a VSS bar over substrate ties
+rect m1 1.345 [expr {$y_trip_p + 0.75}] 2.625 [expr {$y_trip_p + 1.0}]
+pair m1 1.345 [expr {$y_trip_p + 0.3}] 1.605 [expr {$y_trip_p + 1.0}]
+rect m1 1.56 [expr {$y_trip_p + 1.0}] 2.41 -0.15
+rect m4 1.835 -0.5 2.135 0
+pair m1 1.345 [expr {$y_trip_tie + 0.19}] 1.605 $y_trip_n
+rect psd 0.30 [expr {$y_trip_tie - 0.15}] 3.67 [expr {$y_trip_tie + 0.15}]
+rect psc 0.37 [expr {$y_trip_tie - 0.08}] 3.60 [expr {$y_trip_tie + 0.08}]
+rect m1 -$margin [expr {$y_trip_tie - 0.19}] [expr {$width + $margin}] [expr {$y_trip_tie + 0.19}]
+pair via1 0.01 [expr {$y_trip_tie - 0.1}] 0.21 [expr {$y_trip_tie + 0.1}]
+
+# The PMOS well widens below the bottom cell only, since the cell's pull-downs sit 0.31 um from the well above.
+rect nwell 0.85 -2.5 3.12 -0.5
+rect nwell 1.18 -0.5 2.79 0
+pair m2 0 $slice_bottom 0.22 0
+
+
+# slice rows: cell bases from the bottom up, a tie row after cells 3, 11, 19 and so on
+proc slice_rows {rows} {
+    global cell_base tie_rows precharge_y cell_height tie_height
+    set cell_base {}
+    set tie_rows {}
+    set y 0
+    for {set k 0} {$k < $rows} {incr k} {
+        lappend cell_base $y
+        set y [expr {$y + $cell_height}]
+        if {$k % 8 == 3} {
+            lappend tie_rows $k
+            set y [expr {$y + $tie_height}]
+        }
     }
+    set precharge_y $y
 }
-set precharge_y $y
 
 proc wordline_y {k} {
     global cell_base cell_height
@@ -401,10 +463,31 @@ proc wordline_y {k} {
     return [expr {$base + $cell_height - 1.81}]
 }
 
+# bit cells mirrored in pairs, with the tie rows and their Metal3 rails
+proc place_cells {cell} {
+    global cell_base tie_rows cell_height tie_height width margin center
+    for {set k 0} {$k < [llength $cell_base]} {incr k} {
+        set base [lindex $cell_base $k]
+        if {$k % 2 == 0} {
+            place $cell 0 $base
+        } else {
+            place $cell 0 [expr {$base + $cell_height}] v
+        }
+    }
+    foreach k $tie_rows {
+        set y [expr {[lindex $cell_base $k] + $cell_height}]
+        place tierow 0 $y
+        rect m3 -$margin [expr {$y - 0.15}] [expr {$width + $margin}] [expr {$y + 0.15}]
+        rect m3 -$margin [expr {$y + $tie_height - 0.15}] [expr {$width + $margin}] [expr {$y + $tie_height + 0.15}]
+        via via3 $center $y
+        via via3 $center [expr {$y + $tie_height}]
+    }
+}
+
 # labels shared by the slice and the pair
 proc common_ports {} {
-    global width driver_y y_pch y_sae y_wr bottom
-    for {set k 0} {$k < 16} {incr k} {
+    global width driver_y y_pch y_sae y_wr bottom cell_base
+    for {set k 0} {$k < [llength $cell_base]} {incr k} {
         set wordline [wordline_y $k]
         rect m3 0 [expr {$wordline - 0.15}] 0.4 [expr {$wordline + 0.15}]
         label_port WL$k m3 0 [expr {$wordline - 0.15}] 0.4 [expr {$wordline + 0.15}]
@@ -437,38 +520,30 @@ proc data_ports {dx suffix} {
     }
 }
 
-load column -quiet
-place driver 0 $driver_y
-pair m2 0 $driver_y 0.22 0
-pair m2 0.46 $driver_y 0.68 0
-rect m4 1.835 $driver_y 2.135 0
-for {set k 0} {$k < 16} {incr k} {
-    set base [lindex $cell_base $k]
-    if {$k % 2 == 0} {
-        place bitcell 0 $base
-    } else {
-        place bitcell 0 [expr {$base + $cell_height}] v
-    }
-}
-foreach k {3 11} {
-    set y [expr {[lindex $cell_base $k] + $cell_height}]
-    place tierow 0 $y
-    rect m3 -$margin [expr {$y - 0.15}] [expr {$width + $margin}] [expr {$y + 0.15}]
-    rect m3 -$margin [expr {$y + $tie_height - 0.15}] [expr {$width + $margin}] [expr {$y + $tie_height + 0.15}]
-    via via3 $center $y
-    via via3 $center [expr {$y + $tie_height}]
-}
-place precharge 0 $precharge_y
+# the slice: driver, the bit cells, precharge
+proc draw_column {name rows} {
+    global driver_y precharge_y y_pch
+    slice_rows $rows
+    load $name -quiet
+    place driver 0 $driver_y
+    pair m2 0 $driver_y 0.22 0
+    pair m2 0.46 $driver_y 0.68 0
+    rect m4 1.835 $driver_y 2.135 0
+    place_cells bitcell
+    place precharge 0 $precharge_y
 
-# PCH_B from the driver's rail up to the precharge on Metal4
-rect m4 3.27 [expr {$y_pch + $driver_y - 0.24}] 3.57 [expr {$precharge_y + 1.44}]
-via via3 3.42 [expr {$y_pch + $driver_y}]
-via via3 3.42 [expr {$precharge_y + 1.2}]
-common_ports
-data_ports 0 ""
+    # PCH_B from the driver's rail up to the precharge on Metal4
+    rect m4 3.27 [expr {$y_pch + $driver_y - 0.24}] 3.57 [expr {$precharge_y + 1.44}]
+    via via3 3.42 [expr {$y_pch + $driver_y}]
+    via via3 3.42 [expr {$precharge_y + 1.2}]
+    common_ports
+    data_ports 0 ""
 
-file mkdir build/layout
-gds write build/layout/column.gds
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+}
+
+draw_column column 16
 
 # two slices abutted at the pitch
 load column_pair -quiet
@@ -478,4 +553,61 @@ common_ports
 data_ports 0 0
 data_ports $pitch 1
 gds write build/layout/column_pair.gds
+
+draw_column column64 64
+
+# replica cells on RWL, a count shared with spice/typeout.py
+set handle [open spice/typeout.py]
+set found [regexp -line {^REPLICA_CELLS = (\d+)} [read $handle] -> replica_cells]
+close $handle
+if {!$found} {
+    error "no REPLICA_CELLS in spice/typeout.py"
+}
+
+# The replica: the column's pitch and height, the trip inverter where the column has its driver. The
+# replica cells take the far end of the line (the top), so RBL falls as a bitline read from the far end does.
+proc draw_replica {rows replica_cells} {
+    global slice_bottom precharge_y cell_base cell_height
+    slice_rows $rows
+    load replica -quiet
+    place trip 0 0
+    place_cells replica_cell
+    place precharge 0 $precharge_y
+
+    # wordlines on two Metal4 tracks: RWL for the replica cells, VSS for the idle ones
+    set x_rwl 0.9
+    set x_off 3.07
+    set first [expr {$rows - $replica_cells}]
+    set top_cell [expr {[lindex $cell_base end] + $cell_height}]
+    set y_first [expr {[lindex $cell_base $first] + 0.1}]
+    rect m4 [expr {$x_rwl - 0.15}] $y_first [expr {$x_rwl + 0.15}] $top_cell
+    stack $x_off -4.4 4
+    rect m4 [expr {$x_off - 0.15}] -4.64 [expr {$x_off + 0.15}] $top_cell
+    for {set k 0} {$k < $rows} {incr k} {
+        if {$k >= $first} {
+            via via3 $x_rwl [wordline_y $k]
+        } else {
+            via via3 $x_off [wordline_y $k]
+        }
+    }
+
+    # ports, and the replica bitline's name for probes
+    set y_rtrip $slice_bottom
+    foreach {name layer x1 y1 x2 y2} [list \
+            RWL m4 [expr {$x_rwl - 0.15}] $y_first [expr {$x_rwl + 0.15}] [expr {$y_first + 0.4}] \
+            PCH_B m3 0 [expr {$precharge_y + 1.05}] 0.4 [expr {$precharge_y + 1.35}] \
+            RTRIP m2 1.875 $y_rtrip 2.095 [expr {$y_rtrip + 0.4}] \
+            VDD m4 1.835 0.5 2.135 0.9 \
+            VSS m2 0 [expr {$y_rtrip + 0.5}] 0.22 [expr {$y_rtrip + 0.9}]] {
+        rect $layer $x1 $y1 $x2 $y2
+        label_port $name $layer $x1 $y1 $x2 $y2
+    }
+    rect m2 0.46 -1.0 0.68 -0.6
+    box values [fmt 0.46] [fmt -1.0] [fmt 0.68] [fmt -0.6]
+    label rbl c m2
+
+    gds write build/layout/replica.gds
+}
+
+draw_replica 64 $replica_cells
 quit -noprompt

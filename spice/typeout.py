@@ -1,7 +1,7 @@
 """Types out the regular SPICE levels, the column and the macro top.
 
-Run `python3 spice/typeout.py` after a change here; column.spice and daecol.spice are its output. control.spice,
-decoder.spice and delay_line.spice are hand-written.
+Run `python3 spice/typeout.py` after a change here; column.spice, column64.spice, replica.spice and daecol.spice
+are its output. control.spice, decoder.spice and delay_line.spice are hand-written.
 """
 
 import sys
@@ -10,17 +10,36 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 STAMP = "* Typed out by spice/typeout.py; edit that, not this file."
 WORDS = BITS = 16
+ROWS64 = 64
+
+# Replica cells on RWL. layout/column.tcl reads this line, so the drawn replica has the same count.
+REPLICA_CELLS = 8
 
 
 def names(stem, count=16):
     return " ".join(f"{stem}{i}" for i in range(count))
 
 
-def column():
-    lines = [STAMP, f".subckt column {names('WL')} PCH_B SAE WR DIN SA_Q SA_QB VDD VSS", ""]
+def column(name="column", rows=WORDS):
+    lines = [STAMP, f".subckt {name} {names('WL', rows)} PCH_B SAE WR DIN SA_Q SA_QB VDD VSS", ""]
     lines += ["* precharge at the top", "xpre bl blb PCH_B VDD precharge", "", "* bit cells"]
-    lines += [f"xb{i} bl blb WL{i} VDD VSS bitcell" for i in range(WORDS)]
-    lines += ["", "* driver at the bottom", "xdrv bl blb SAE WR DIN PCH_B SA_Q SA_QB VDD VSS driver", "", ".ends column"]
+    lines += [f"xb{i} bl blb WL{i} VDD VSS bitcell" for i in range(rows)]
+    lines += ["", "* driver at the bottom", "xdrv bl blb SAE WR DIN PCH_B SA_Q SA_QB VDD VSS driver", "", f".ends {name}"]
+    return lines
+
+
+def column64():
+    return column("column64", ROWS64)
+
+
+def replica():
+    first = ROWS64 - REPLICA_CELLS
+    lines = [STAMP, ".subckt replica RWL PCH_B RTRIP VDD VSS", ""]
+    lines += ["* precharge at the top, as in the column", "xpre rbl rblb PCH_B VDD precharge", ""]
+    lines += ["* Cells from the bottom up. The replica cells take the far end from the trip inverter, so the",
+              "* line falls as a bitline read from its far end does; the idle cells below load it."]
+    lines += [f"xr{i} rbl rblb {'RWL' if i >= first else 'VSS'} VDD VSS replica_cell" for i in range(ROWS64)]
+    lines += ["", "* trip inverter at the bottom", "xtrip rbl RTRIP VDD VSS trip_inverter", "", ".ends replica"]
     return lines
 
 
@@ -42,7 +61,7 @@ def daecol():
     return lines
 
 
-FILES = {"column.spice": column, "daecol.spice": daecol}
+FILES = {"column.spice": column, "column64.spice": column64, "replica.spice": replica, "daecol.spice": daecol}
 
 
 def main(argv):
