@@ -567,7 +567,7 @@ if {!$found} {
 # The replica: the column's pitch and height, the trip inverter where the column has its driver. The
 # replica cells take the far end of the line (the top), so RBL falls as a bitline read from the far end does.
 proc draw_replica {rows replica_cells} {
-    global slice_bottom precharge_y cell_base cell_height
+    global slice_bottom precharge_y cell_base cell_height y_trip_tie
     slice_rows $rows
     load replica -quiet
     place trip 0 0
@@ -581,8 +581,8 @@ proc draw_replica {rows replica_cells} {
     set top_cell [expr {[lindex $cell_base end] + $cell_height}]
     set y_first [expr {[lindex $cell_base $first] + 0.1}]
     rect m4 [expr {$x_rwl - 0.15}] $y_first [expr {$x_rwl + 0.15}] $top_cell
-    stack $x_off -4.4 4
-    rect m4 [expr {$x_off - 0.15}] -4.64 [expr {$x_off + 0.15}] $top_cell
+    stack $x_off $y_trip_tie 4
+    rect m4 [expr {$x_off - 0.15}] [expr {$y_trip_tie - 0.24}] [expr {$x_off + 0.15}] $top_cell
     for {set k 0} {$k < $rows} {incr k} {
         if {$k >= $first} {
             via via3 $x_rwl [wordline_y $k]
