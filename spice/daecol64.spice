@@ -100,7 +100,7 @@ xcwl60 wl60 VSS cparasitic c=1f
 xcwl61 wl61 VSS cparasitic c=1f
 xcwl62 wl62 VSS cparasitic c=1f
 xcwl63 wl63 VSS cparasitic c=1f
-xcrwl rwl VSS cparasitic c=36f
+xcrwl rwl VSS cparasitic c=49f
 xcpch_b pch_b VSS cparasitic c=2f
 xcsae sae VSS cparasitic c=2f
 xcwr wr VSS cparasitic c=2f
