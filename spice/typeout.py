@@ -1,7 +1,7 @@
-"""Types out the regular SPICE levels, the column and the macro top.
+"""Types out the regular SPICE levels: the column, the macro top and the 64-row decoder.
 
-Run `python3 spice/typeout.py` after a change here; column.spice and daecol.spice are its output. control.spice,
-decoder.spice and delay_line.spice are hand-written.
+Run `python3 spice/typeout.py` after a change here; column.spice, daecol.spice and decoder64.spice are its output.
+control.spice, decoder.spice, delay_line.spice and fine_delay.spice are hand-written.
 """
 
 import sys
@@ -42,7 +42,40 @@ def daecol():
     return lines
 
 
-FILES = {"column.spice": column, "daecol.spice": daecol}
+ROWS64 = 64
+
+# 64 cells of 2.065 um and a 1.1 um tie row every 8 cells, at 0.2 fF/um
+ROW_WIRE_FF = round((ROWS64 * 2.065 + ROWS64 // 8 * 1.1) * 0.2)
+
+
+def predecoder(side, bits):
+    """One static 3-to-8 predecoder on three address bits, lines pl0..pl7 or ph0..ph7."""
+    lines = []
+    for line in range(8):
+        inputs = [f"A_L{bit}" if line >> k & 1 else f"a_b{bit}" for k, bit in reversed(list(enumerate(bits)))]
+        lines.append(f"X{side}n{line} {' '.join(inputs)} VDD VSS {side}_b{line} pre_nand3")
+    lines += [f"X{side}{line} {side}_b{line} VDD VSS {side}{line} pre_driver" for line in range(8)]
+    return lines
+
+
+def decoder64():
+    lines = [STAMP, f".subckt decoder64 {names('A_L', 6)} WLEN {names('WL', ROWS64)} RWL VDD VSS", ""]
+    lines += ["* address complements"] + [f"Xaddr{bit} A_L{bit} VDD VSS a_b{bit} pre_inv" for bit in range(6)]
+    lines += ["", "* low predecode, settled before the clock edge"] + predecoder("pl", (0, 1, 2))
+    lines += ["", "* high predecode, static like the low one"] + predecoder("ph", (3, 4, 5))
+    lines += ["", f"* predecode and WLEN wires along the 64 rows, {ROW_WIRE_FF} fF each"]
+    lines += [f"Xc{side}{line} {side}{line} VSS cparasitic c={ROW_WIRE_FF}f" for side in ("pl", "ph") for line in range(8)]
+    lines += [f"Xcwlen WLEN VSS cparasitic c={ROW_WIRE_FF}f"]
+    lines += ["", "* rows, WLEN gating the row NAND as in the 16-row decoder"]
+    lines += [f"Xrow{row} WLEN ph{row // 8} pl{row % 8} wl_b{row} VDD VSS dec_nand3" for row in range(ROWS64)]
+    lines += [f"Xwl{row} wl_b{row} VDD VSS WL{row} wl_driver" for row in range(ROWS64)]
+    lines += ["", "* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates",
+              "* as a selected row, and its heavier load keeps it behind the selected wordline.",
+              "Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3", "Xwl_replica rwl_b VDD VSS RWL wl_driver", ".ends decoder64"]
+    return lines
+
+
+FILES = {"column.spice": column, "daecol.spice": daecol, "decoder64.spice": decoder64}
 
 
 def main(argv):

@@ -1,0 +1,201 @@
+* Typed out by spice/typeout.py; edit that, not this file.
+.subckt decoder64 A_L0 A_L1 A_L2 A_L3 A_L4 A_L5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WL32 WL33 WL34 WL35 WL36 WL37 WL38 WL39 WL40 WL41 WL42 WL43 WL44 WL45 WL46 WL47 WL48 WL49 WL50 WL51 WL52 WL53 WL54 WL55 WL56 WL57 WL58 WL59 WL60 WL61 WL62 WL63 RWL VDD VSS
+
+* address complements
+Xaddr0 A_L0 VDD VSS a_b0 pre_inv
+Xaddr1 A_L1 VDD VSS a_b1 pre_inv
+Xaddr2 A_L2 VDD VSS a_b2 pre_inv
+Xaddr3 A_L3 VDD VSS a_b3 pre_inv
+Xaddr4 A_L4 VDD VSS a_b4 pre_inv
+Xaddr5 A_L5 VDD VSS a_b5 pre_inv
+
+* low predecode, settled before the clock edge
+Xpln0 a_b2 a_b1 a_b0 VDD VSS pl_b0 pre_nand3
+Xpln1 a_b2 a_b1 A_L0 VDD VSS pl_b1 pre_nand3
+Xpln2 a_b2 A_L1 a_b0 VDD VSS pl_b2 pre_nand3
+Xpln3 a_b2 A_L1 A_L0 VDD VSS pl_b3 pre_nand3
+Xpln4 A_L2 a_b1 a_b0 VDD VSS pl_b4 pre_nand3
+Xpln5 A_L2 a_b1 A_L0 VDD VSS pl_b5 pre_nand3
+Xpln6 A_L2 A_L1 a_b0 VDD VSS pl_b6 pre_nand3
+Xpln7 A_L2 A_L1 A_L0 VDD VSS pl_b7 pre_nand3
+Xpl0 pl_b0 VDD VSS pl0 pre_driver
+Xpl1 pl_b1 VDD VSS pl1 pre_driver
+Xpl2 pl_b2 VDD VSS pl2 pre_driver
+Xpl3 pl_b3 VDD VSS pl3 pre_driver
+Xpl4 pl_b4 VDD VSS pl4 pre_driver
+Xpl5 pl_b5 VDD VSS pl5 pre_driver
+Xpl6 pl_b6 VDD VSS pl6 pre_driver
+Xpl7 pl_b7 VDD VSS pl7 pre_driver
+
+* high predecode, static like the low one
+Xphn0 a_b5 a_b4 a_b3 VDD VSS ph_b0 pre_nand3
+Xphn1 a_b5 a_b4 A_L3 VDD VSS ph_b1 pre_nand3
+Xphn2 a_b5 A_L4 a_b3 VDD VSS ph_b2 pre_nand3
+Xphn3 a_b5 A_L4 A_L3 VDD VSS ph_b3 pre_nand3
+Xphn4 A_L5 a_b4 a_b3 VDD VSS ph_b4 pre_nand3
+Xphn5 A_L5 a_b4 A_L3 VDD VSS ph_b5 pre_nand3
+Xphn6 A_L5 A_L4 a_b3 VDD VSS ph_b6 pre_nand3
+Xphn7 A_L5 A_L4 A_L3 VDD VSS ph_b7 pre_nand3
+Xph0 ph_b0 VDD VSS ph0 pre_driver
+Xph1 ph_b1 VDD VSS ph1 pre_driver
+Xph2 ph_b2 VDD VSS ph2 pre_driver
+Xph3 ph_b3 VDD VSS ph3 pre_driver
+Xph4 ph_b4 VDD VSS ph4 pre_driver
+Xph5 ph_b5 VDD VSS ph5 pre_driver
+Xph6 ph_b6 VDD VSS ph6 pre_driver
+Xph7 ph_b7 VDD VSS ph7 pre_driver
+
+* predecode and WLEN wires along the 64 rows, 28 fF each
+Xcpl0 pl0 VSS cparasitic c=28f
+Xcpl1 pl1 VSS cparasitic c=28f
+Xcpl2 pl2 VSS cparasitic c=28f
+Xcpl3 pl3 VSS cparasitic c=28f
+Xcpl4 pl4 VSS cparasitic c=28f
+Xcpl5 pl5 VSS cparasitic c=28f
+Xcpl6 pl6 VSS cparasitic c=28f
+Xcpl7 pl7 VSS cparasitic c=28f
+Xcph0 ph0 VSS cparasitic c=28f
+Xcph1 ph1 VSS cparasitic c=28f
+Xcph2 ph2 VSS cparasitic c=28f
+Xcph3 ph3 VSS cparasitic c=28f
+Xcph4 ph4 VSS cparasitic c=28f
+Xcph5 ph5 VSS cparasitic c=28f
+Xcph6 ph6 VSS cparasitic c=28f
+Xcph7 ph7 VSS cparasitic c=28f
+Xcwlen WLEN VSS cparasitic c=28f
+
+* rows, WLEN gating the row NAND as in the 16-row decoder
+Xrow0 WLEN ph0 pl0 wl_b0 VDD VSS dec_nand3
+Xrow1 WLEN ph0 pl1 wl_b1 VDD VSS dec_nand3
+Xrow2 WLEN ph0 pl2 wl_b2 VDD VSS dec_nand3
+Xrow3 WLEN ph0 pl3 wl_b3 VDD VSS dec_nand3
+Xrow4 WLEN ph0 pl4 wl_b4 VDD VSS dec_nand3
+Xrow5 WLEN ph0 pl5 wl_b5 VDD VSS dec_nand3
+Xrow6 WLEN ph0 pl6 wl_b6 VDD VSS dec_nand3
+Xrow7 WLEN ph0 pl7 wl_b7 VDD VSS dec_nand3
+Xrow8 WLEN ph1 pl0 wl_b8 VDD VSS dec_nand3
+Xrow9 WLEN ph1 pl1 wl_b9 VDD VSS dec_nand3
+Xrow10 WLEN ph1 pl2 wl_b10 VDD VSS dec_nand3
+Xrow11 WLEN ph1 pl3 wl_b11 VDD VSS dec_nand3
+Xrow12 WLEN ph1 pl4 wl_b12 VDD VSS dec_nand3
+Xrow13 WLEN ph1 pl5 wl_b13 VDD VSS dec_nand3
+Xrow14 WLEN ph1 pl6 wl_b14 VDD VSS dec_nand3
+Xrow15 WLEN ph1 pl7 wl_b15 VDD VSS dec_nand3
+Xrow16 WLEN ph2 pl0 wl_b16 VDD VSS dec_nand3
+Xrow17 WLEN ph2 pl1 wl_b17 VDD VSS dec_nand3
+Xrow18 WLEN ph2 pl2 wl_b18 VDD VSS dec_nand3
+Xrow19 WLEN ph2 pl3 wl_b19 VDD VSS dec_nand3
+Xrow20 WLEN ph2 pl4 wl_b20 VDD VSS dec_nand3
+Xrow21 WLEN ph2 pl5 wl_b21 VDD VSS dec_nand3
+Xrow22 WLEN ph2 pl6 wl_b22 VDD VSS dec_nand3
+Xrow23 WLEN ph2 pl7 wl_b23 VDD VSS dec_nand3
+Xrow24 WLEN ph3 pl0 wl_b24 VDD VSS dec_nand3
+Xrow25 WLEN ph3 pl1 wl_b25 VDD VSS dec_nand3
+Xrow26 WLEN ph3 pl2 wl_b26 VDD VSS dec_nand3
+Xrow27 WLEN ph3 pl3 wl_b27 VDD VSS dec_nand3
+Xrow28 WLEN ph3 pl4 wl_b28 VDD VSS dec_nand3
+Xrow29 WLEN ph3 pl5 wl_b29 VDD VSS dec_nand3
+Xrow30 WLEN ph3 pl6 wl_b30 VDD VSS dec_nand3
+Xrow31 WLEN ph3 pl7 wl_b31 VDD VSS dec_nand3
+Xrow32 WLEN ph4 pl0 wl_b32 VDD VSS dec_nand3
+Xrow33 WLEN ph4 pl1 wl_b33 VDD VSS dec_nand3
+Xrow34 WLEN ph4 pl2 wl_b34 VDD VSS dec_nand3
+Xrow35 WLEN ph4 pl3 wl_b35 VDD VSS dec_nand3
+Xrow36 WLEN ph4 pl4 wl_b36 VDD VSS dec_nand3
+Xrow37 WLEN ph4 pl5 wl_b37 VDD VSS dec_nand3
+Xrow38 WLEN ph4 pl6 wl_b38 VDD VSS dec_nand3
+Xrow39 WLEN ph4 pl7 wl_b39 VDD VSS dec_nand3
+Xrow40 WLEN ph5 pl0 wl_b40 VDD VSS dec_nand3
+Xrow41 WLEN ph5 pl1 wl_b41 VDD VSS dec_nand3
+Xrow42 WLEN ph5 pl2 wl_b42 VDD VSS dec_nand3
+Xrow43 WLEN ph5 pl3 wl_b43 VDD VSS dec_nand3
+Xrow44 WLEN ph5 pl4 wl_b44 VDD VSS dec_nand3
+Xrow45 WLEN ph5 pl5 wl_b45 VDD VSS dec_nand3
+Xrow46 WLEN ph5 pl6 wl_b46 VDD VSS dec_nand3
+Xrow47 WLEN ph5 pl7 wl_b47 VDD VSS dec_nand3
+Xrow48 WLEN ph6 pl0 wl_b48 VDD VSS dec_nand3
+Xrow49 WLEN ph6 pl1 wl_b49 VDD VSS dec_nand3
+Xrow50 WLEN ph6 pl2 wl_b50 VDD VSS dec_nand3
+Xrow51 WLEN ph6 pl3 wl_b51 VDD VSS dec_nand3
+Xrow52 WLEN ph6 pl4 wl_b52 VDD VSS dec_nand3
+Xrow53 WLEN ph6 pl5 wl_b53 VDD VSS dec_nand3
+Xrow54 WLEN ph6 pl6 wl_b54 VDD VSS dec_nand3
+Xrow55 WLEN ph6 pl7 wl_b55 VDD VSS dec_nand3
+Xrow56 WLEN ph7 pl0 wl_b56 VDD VSS dec_nand3
+Xrow57 WLEN ph7 pl1 wl_b57 VDD VSS dec_nand3
+Xrow58 WLEN ph7 pl2 wl_b58 VDD VSS dec_nand3
+Xrow59 WLEN ph7 pl3 wl_b59 VDD VSS dec_nand3
+Xrow60 WLEN ph7 pl4 wl_b60 VDD VSS dec_nand3
+Xrow61 WLEN ph7 pl5 wl_b61 VDD VSS dec_nand3
+Xrow62 WLEN ph7 pl6 wl_b62 VDD VSS dec_nand3
+Xrow63 WLEN ph7 pl7 wl_b63 VDD VSS dec_nand3
+Xwl0 wl_b0 VDD VSS WL0 wl_driver
+Xwl1 wl_b1 VDD VSS WL1 wl_driver
+Xwl2 wl_b2 VDD VSS WL2 wl_driver
+Xwl3 wl_b3 VDD VSS WL3 wl_driver
+Xwl4 wl_b4 VDD VSS WL4 wl_driver
+Xwl5 wl_b5 VDD VSS WL5 wl_driver
+Xwl6 wl_b6 VDD VSS WL6 wl_driver
+Xwl7 wl_b7 VDD VSS WL7 wl_driver
+Xwl8 wl_b8 VDD VSS WL8 wl_driver
+Xwl9 wl_b9 VDD VSS WL9 wl_driver
+Xwl10 wl_b10 VDD VSS WL10 wl_driver
+Xwl11 wl_b11 VDD VSS WL11 wl_driver
+Xwl12 wl_b12 VDD VSS WL12 wl_driver
+Xwl13 wl_b13 VDD VSS WL13 wl_driver
+Xwl14 wl_b14 VDD VSS WL14 wl_driver
+Xwl15 wl_b15 VDD VSS WL15 wl_driver
+Xwl16 wl_b16 VDD VSS WL16 wl_driver
+Xwl17 wl_b17 VDD VSS WL17 wl_driver
+Xwl18 wl_b18 VDD VSS WL18 wl_driver
+Xwl19 wl_b19 VDD VSS WL19 wl_driver
+Xwl20 wl_b20 VDD VSS WL20 wl_driver
+Xwl21 wl_b21 VDD VSS WL21 wl_driver
+Xwl22 wl_b22 VDD VSS WL22 wl_driver
+Xwl23 wl_b23 VDD VSS WL23 wl_driver
+Xwl24 wl_b24 VDD VSS WL24 wl_driver
+Xwl25 wl_b25 VDD VSS WL25 wl_driver
+Xwl26 wl_b26 VDD VSS WL26 wl_driver
+Xwl27 wl_b27 VDD VSS WL27 wl_driver
+Xwl28 wl_b28 VDD VSS WL28 wl_driver
+Xwl29 wl_b29 VDD VSS WL29 wl_driver
+Xwl30 wl_b30 VDD VSS WL30 wl_driver
+Xwl31 wl_b31 VDD VSS WL31 wl_driver
+Xwl32 wl_b32 VDD VSS WL32 wl_driver
+Xwl33 wl_b33 VDD VSS WL33 wl_driver
+Xwl34 wl_b34 VDD VSS WL34 wl_driver
+Xwl35 wl_b35 VDD VSS WL35 wl_driver
+Xwl36 wl_b36 VDD VSS WL36 wl_driver
+Xwl37 wl_b37 VDD VSS WL37 wl_driver
+Xwl38 wl_b38 VDD VSS WL38 wl_driver
+Xwl39 wl_b39 VDD VSS WL39 wl_driver
+Xwl40 wl_b40 VDD VSS WL40 wl_driver
+Xwl41 wl_b41 VDD VSS WL41 wl_driver
+Xwl42 wl_b42 VDD VSS WL42 wl_driver
+Xwl43 wl_b43 VDD VSS WL43 wl_driver
+Xwl44 wl_b44 VDD VSS WL44 wl_driver
+Xwl45 wl_b45 VDD VSS WL45 wl_driver
+Xwl46 wl_b46 VDD VSS WL46 wl_driver
+Xwl47 wl_b47 VDD VSS WL47 wl_driver
+Xwl48 wl_b48 VDD VSS WL48 wl_driver
+Xwl49 wl_b49 VDD VSS WL49 wl_driver
+Xwl50 wl_b50 VDD VSS WL50 wl_driver
+Xwl51 wl_b51 VDD VSS WL51 wl_driver
+Xwl52 wl_b52 VDD VSS WL52 wl_driver
+Xwl53 wl_b53 VDD VSS WL53 wl_driver
+Xwl54 wl_b54 VDD VSS WL54 wl_driver
+Xwl55 wl_b55 VDD VSS WL55 wl_driver
+Xwl56 wl_b56 VDD VSS WL56 wl_driver
+Xwl57 wl_b57 VDD VSS WL57 wl_driver
+Xwl58 wl_b58 VDD VSS WL58 wl_driver
+Xwl59 wl_b59 VDD VSS WL59 wl_driver
+Xwl60 wl_b60 VDD VSS WL60 wl_driver
+Xwl61 wl_b61 VDD VSS WL61 wl_driver
+Xwl62 wl_b62 VDD VSS WL62 wl_driver
+Xwl63 wl_b63 VDD VSS WL63 wl_driver
+
+* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates
+* as a selected row, and its heavier load keeps it behind the selected wordline.
+Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3
+Xwl_replica rwl_b VDD VSS RWL wl_driver
+.ends decoder64
