@@ -17,11 +17,9 @@ BITS = 16
 CODES = 16
 ROOT = Path(__file__).resolve().parent.parent
 
-# The macro that the decks instantiate: its subcircuit (also its file under spice/), its column and the control
-# block's instance path. daecol64 wraps the 16-row control block in one with two more address latches.
+# The macro that the decks instantiate: its subcircuit (also its file under spice/) and its column
 TOP = "daecol"
 COLUMN = "column"
-CONTROL = "xdut.xctl"
 
 PERIOD_NS = 5.0
 FIRST_EDGE_NS = 1.0
@@ -105,12 +103,13 @@ def pattern64_cycles():
 
 
 def replica_cycles():
-    """Words 0 and 63 read in both polarities at the fixed code, word 0 once more at code 15 and word 63 after it,
-    whose bits show that the code-15 read and its precharge ended within the cycle. The other 62 words hold the
-    inverse of word 0's first data. Returns the cycles, the presets and Q's starting word."""
+    """Words 0 and 63 read in both polarities at the fixed code, word 63 once more at code 15 and word 0 after it,
+    whose bits show that the code-15 read and its precharge ended within the cycle. Every read changes every bit of
+    Q. The other 62 words hold the inverse of word 0's first data. Returns the cycles, the presets and Q's starting
+    word."""
     top = WORDS - 1
     cycles = [Cycle("read", 0), Cycle("read", top), Cycle("write", 0, inverse(CHECKERBOARD)), Cycle("write", top, CHECKERBOARD),
-              Cycle("read", 0), Cycle("read", top), Cycle("read", 0, trim=15), Cycle("read", top)]
+              Cycle("read", top), Cycle("read", 0), Cycle("read", top, trim=15), Cycle("read", 0)]
     memory = {a: inverse(CHECKERBOARD) for a in range(WORDS)}
     memory[0] = CHECKERBOARD
     return cycles, memory, inverse(CHECKERBOARD)
@@ -353,7 +352,7 @@ def bitline_probes():
 # The control block's input latches: the input pin (lower case, as in the latch's instance name) and the latched
 # node as the macro names it.
 def latches():
-    return [("cen", f"{CONTROL}.cen_l"), ("we", f"{CONTROL}.we_l"), *((f"a{i}", f"xdut.a_l{i}") for i in range(ADDRESS_BITS)),
+    return [("cen", "xdut.xctl.cen_l"), ("we", "xdut.xctl.we_l"), *((f"a{i}", f"xdut.a_l{i}") for i in range(ADDRESS_BITS)),
             *((f"d{i}", f"xdut.din{i}") for i in range(BITS))]
 
 
@@ -361,9 +360,10 @@ LATCHES = latches()
 
 
 def _latch(latched, pin, high):
-    """.ic of one input's open latch (own leaf), input at high. daecol64's A4 and A5 latches sit in its wrapper."""
+    """.ic of one input's open latch (own leaf), input at high. daecol64's A4 and A5 latches sit beside the control
+    block."""
     one, zero = ("{vdd}", "0") if high else ("0", "{vdd}")
-    block = "xdut.xctl" if pin in ("a4", "a5") else CONTROL
+    block = "xdut.xhigh" if pin in ("a4", "a5") else "xdut.xctl"
     return [f".ic v({block}.xlatch_{pin}.x)={zero} v({latched})={one}"]
 
 
@@ -388,14 +388,22 @@ def idle_lines(first):
     top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
     if TOP != "daecol":
         del top["start"]
-        top |= {"rtrip": 0, "rwl": 0, "line": 0}
-    lines.append(".ic " + " ".join(f"v({CONTROL}.{node})={v(high)}" for node, high in ctl.items()))
+        top |= {"rtrip": 0, "rwl": 0, "line": 0, "start_unused": 0}
+    lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
     if TOP != "daecol":
-        wrapper = {"idle": 1, "busy": 0, "open": 1, "openb": 0, "start_unused": 0}
-        lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in wrapper.items()))
+        high_address = {"idle": 1, "busy": 0, "open": 1, "openb": 0}
+        lines.append(".ic " + " ".join(f"v(xdut.xhigh.{node})={v(high)}" for node, high in high_address.items()))
     lines.append(".ic " + " ".join(f"v(xdut.{node})={v(high)}" for node, high in top.items()))
     lines.append(".ic " + " ".join(f"v(xdut.wl{w})=0" for w in range(WORDS)))
-    lines.append(f".ic v({CONTROL}.xbusy.net5)=0 v({CONTROL}.xbusy.net2)={{vdd}} v({CONTROL}.xbusy.net6)={{vdd}} v({CONTROL}.xbusy.net4)=0")
+    if TOP != "daecol":
+        # Row NAND outputs start high and the replica line precharged. Left at 0 V, every wordline driver and RWL
+        # rise with the supply, and the replica's trip starts the line before the first edge.
+        # ngspice silently drops the presets of a long .ic line whose {vdd} it expands once the deck carries
+        # signoff's spare parameters, so these go eight to a line.
+        nodes = [f"v(xdut.xdec.wl_b{w})={{vdd}}" for w in range(WORDS)] + ["v(xdut.xdec.rwl_b)={vdd}"]
+        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines.append(".ic v(xdut.xrep.rbl)={vdd} v(xdut.xrep.rblb)={vdd}")
+    lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
     return lines
 
 
@@ -409,8 +417,8 @@ def preset_lines(memory, q_start, first=None, level="vdd"):
             lines.append(f".ic v({cell_node(j, word)})={{{level if high else 0}}} v({cell_node(j, word, 'qb')})={{{0 if high else level}}}")
     for j in range(BITS):
         high = bit(q_start, j)
-        lines.append(f".ic v({CONTROL}.xq{j}.qi)={{{'vdd' if high else 0}}} v({CONTROL}.xq{j}.qn)={{{0 if high else 'vdd'}}}"
-                     f" v({CONTROL}.xq{j}.s)=0 v({CONTROL}.xq{j}.r)=0")
+        lines.append(f".ic v(xdut.xctl.xq{j}.qi)={{{'vdd' if high else 0}}} v(xdut.xctl.xq{j}.qn)={{{0 if high else 'vdd'}}}"
+                     f" v(xdut.xctl.xq{j}.s)=0 v(xdut.xctl.xq{j}.r)=0")
         lines.append(f".ic v({bitline(j)})={{vdd}} v({bitline(j, 'blb')})={{vdd}} v(xdut.sa_q{j})={{vdd}} v(xdut.sa_qb{j})={{vdd}}")
     return lines + idle_lines(first)
 
@@ -572,12 +580,12 @@ def macro_deck(title, context, body, top=None):
 
 def configure(words):
     """Switch every deck and name built afterwards to the 16-word macro or to daecol64."""
-    global WORDS, ADDRESS_BITS, TOP, COLUMN, CONTROL, TIMING_PROBES, INPUT_GROUPS, LATCHES, WRITE_WORD, _column
+    global WORDS, ADDRESS_BITS, TOP, COLUMN, TIMING_PROBES, INPUT_GROUPS, LATCHES, WRITE_WORD, _column
     if words not in (16, 64):
         raise ValueError(f"no macro of {words} words")
     WORDS = words
     ADDRESS_BITS = 4 if words == 16 else 6
-    TOP, COLUMN, CONTROL = ("daecol", "column", "xdut.xctl") if words == 16 else ("daecol64", "column64", "xdut.xctl.xctl")
+    TOP, COLUMN = ("daecol", "column") if words == 16 else ("daecol64", "column64")
     TIMING_PROBES = ["xdut.pch_b", "xdut.sae", "xdut.wr", *(f"xdut.wl{i}" for i in range(WORDS))]
     # daecol64 writes the word farthest from the drivers
     WRITE_WORD = 3 if words == 16 else WORDS - 1
