@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists layout extracted rules plot plots estimate cputime sim test clean crossings recal
+.PHONY: all netlists layout extracted rules plot plots estimate cputime sim test clean crossings recal replica-mismatch
 
 all: netlists
 
@@ -50,6 +50,7 @@ sim: netlists layout
 # the slice as the macro's benches simulate it, for the decks' inner names and their tests
 extracted: netlists layout
 	signoff extract signoff/daecol.toml column
+	signoff extract signoff/daecol64.toml column64
 
 # build, every configuration through signoff, then the project's own tests
 test: netlists layout extracted rules
@@ -57,16 +58,23 @@ test: netlists layout extracted rules
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	python3 -m pytest -q tests
 
-# each block's shortest bench at the crossings of the ranges, and the drivers' decision instant at the five
+# each block's shortest bench at the crossings of the ranges in both modes, and the drivers' decision instant at the five
 # corners and in two mismatch samples at ss hot, outside CI; results in build/crossings.log and build/decision.log
 CROSSINGS := ss_high_cold,ff_low_hot,ff_wcs,ss_bcs
 crossings: netlists layout
-	set -o pipefail; signoff sim runs/crossings.toml write line late leakage offset --corner $(CROSSINGS) -j 3 --out build/crossings \
+	set -o pipefail; { signoff sim runs/crossings.toml write line late leakage offset --corner $(CROSSINGS) -j 3 --out build/crossings && \
+	  signoff sim runs/crossings64.toml decoder64 fine_line write64 leakage64 --corner $(CROSSINGS) -j 3 --out build/crossings64; } \
 	  2>&1 | tee build/crossings.log
 	set -o pipefail; { signoff sim signoff/daecol.toml decision --corner tt,ss,ff,sf,fs -j 5 --out build/decision && \
 	  signoff sim signoff/daecol.toml decision --corner ss --at temp=85 --out build/decision_hot && \
 	  signoff sim signoff/daecol.toml decision --corner ss --at temp=85 --samples 2 -j 2 --out build/decision_samples; } \
 	  2>&1 | tee build/decision.log
+
+# daecol64's replica bench in 16 mismatch samples at ss, cold and hot, outside CI; results in build/replica_mismatch.log
+replica-mismatch: netlists layout
+	set -o pipefail; { signoff sim signoff/daecol64.toml replica --corner ss --samples 16 --out build/replica_mismatch && \
+	  signoff sim signoff/daecol64.toml replica --corner ss --at temp=85 --samples 16 --out build/replica_mismatch_hot; } \
+	  2>&1 | tee build/replica_mismatch.log
 
 # calibrate at each end of supply and temperature, check at the opposite end; results in build/recal/results.csv
 recal: netlists layout

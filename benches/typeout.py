@@ -38,6 +38,11 @@ def header(title, generated=True):
     return lines + [f".include ../spice/{m.TOP}.spice", ""]
 
 
+def bench_name(stem):
+    """The bench's name in the macro now typed out: daecol64's carry 64 after the 16-row macro's names."""
+    return stem if m.WORDS == 16 else f"{stem}64"
+
+
 def cycle_deck(bench, title, cycles, memory, q_start, trim, probes):
     """Cycles at 200 MHz, reported one by one in the log, and the probes written to BENCH.txt."""
     timing = m.Timing()
@@ -81,7 +86,7 @@ def write_deck():
     lines += m.instance_lines() + m.source_lines(m.input_waves(cycles, timing, trim=15))
     probes = [f"v(xdut.wl{m.WRITE_WORD})"] + [f"v({m.cell_node(j, m.WRITE_WORD, side)})" for j in range(m.BITS) for side in ("q", "qb")]
     lines += m.preset_lines(memory, 0, cycles[0]) + [m.tran_line(cycles, timing), ".control", *m.WRDATA_OPTIONS,
-              "save " + " ".join(probes), "run", "wrdata write.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
+              "save " + " ".join(probes), "run", f"wrdata {bench_name('write')}.txt " + " ".join(probes), f"echo cycles = {len(cycles)}", ".endc", ".end"]
     return lines
 
 
