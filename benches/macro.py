@@ -388,7 +388,9 @@ def idle_lines(first):
     top = {"start": 0, "rbusy": 0, "sae": 0, "wlen": 0, "pch_b": 0, "wr": 0}
     if TOP != "daecol":
         del top["start"]
-        top |= {"rtrip": 0, "rwl": 0, "line": 0, "start_unused": 0}
+        top |= {"rtrip": 0, "rwl": 0, "line": 0}
+        for node in ("xrbusy_d.n", "rbusy_d", "wr_read"):
+            del ctl[node]
     lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
     if TOP != "daecol":
         high_address = {"idle": 1, "busy": 0, "open": 1, "openb": 0}

@@ -1,7 +1,7 @@
 """Types out the regular SPICE levels: the column, the macro top and the 64-row decoder.
 
 Run `python3 spice/typeout.py` after a change here; column.spice, column64.spice, replica.spice, daecol.spice,
-daecol64.spice and decoder64.spice are its output. control.spice, high_address.spice, decoder.spice, delay_line.spice
+daecol64.spice and decoder64.spice are its output. control.spice, control64.spice, high_address.spice, decoder.spice, delay_line.spice
 and fine_delay.spice are hand-written.
 """
 
@@ -71,9 +71,8 @@ def daecol64():
     wordlines = names("wl", 64)
     lines = [STAMP, "", ".subckt daecol64 CLK CEN WE A0 A1 A2 A3 A4 A5 " + names("D"),
              f"+ TRIM0 TRIM1 TRIM2 TRIM3 {names('Q')} VDD VSS", ""]
-    lines += ["* the line starts from the replica's trip, so the control block's START drives nothing",
-              "xctl CLK CEN WE A0 A1 A2 A3 " + names("D"), "+ line " + names("sa_q"), "+ " + names("sa_qb"),
-              "+ start_unused rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae", "+ " + names("din"), f"+ {names('Q')} VDD VSS control",
+    lines += ["xctl CLK CEN WE A0 A1 A2 A3 " + names("D"), "+ line " + names("sa_q"), "+ " + names("sa_qb"),
+              "+ rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae", "+ " + names("din"), f"+ {names('Q')} VDD VSS control64",
               "xhigh CLK rbusy wlen A4 A5 a_l4 a_l5 VDD VSS high_address", ""]
     lines += ["xline rtrip TRIM0 TRIM1 TRIM2 TRIM3 line VDD VSS fine_delay", ""]
     lines += [f"xdec a_l0 a_l1 a_l2 a_l3 a_l4 a_l5 wlen {wordlines} rwl VDD VSS decoder64", ""]
