@@ -192,8 +192,9 @@ def output_delay(outputs, tau, v_half):
 
 @dataclass
 class Parameters:
-    """Terms of rtl/daecol_model.sv. Times are ns from CLK 50%, r in V/ns. r, t_wl and t_r by column serve words
-    2 to 15, and cell_r, cell_t_wl and cell_t_r serve words 0 and 1, indexed [word][stored bit][column]."""
+    """Terms of rtl/daecol_model.sv. Times are ns from CLK 50%, r in V/ns. cell_r, cell_t_wl and cell_t_r serve
+    the two words of cell_words (0 and 1, or 0 and 63 in daecol64), indexed [place in cell_words][stored bit][column],
+    and r, t_wl and t_r by column serve the other words."""
     vdd: float
     v_leak: float
     tau: float
@@ -207,15 +208,17 @@ class Parameters:
     cell_t_wl: list
     cell_t_r: list
     o: list = field(default_factory=lambda: [0.0] * BITS)
+    cell_words: tuple = (0, 1)
 
     @property
     def v_half(self):
         return self.vdd / 2
 
     def ramp(self, column, word, stored):
-        if word < CELL_WORDS:
-            return (self.cell_r[word][stored][column], self.cell_t_wl[word][stored][column],
-                    self.cell_t_r[word][stored][column])
+        if word in self.cell_words:
+            place = self.cell_words.index(word)
+            return (self.cell_r[place][stored][column], self.cell_t_wl[place][stored][column],
+                    self.cell_t_r[place][stored][column])
         return self.r[column], self.t_wl[column], self.t_r[column]
 
     def split(self, column, code, word, stored):
@@ -229,16 +232,16 @@ class Parameters:
             lines.append(f"{name} {numbers(getattr(self, name))}")
         for name in ("r", "t_wl", "t_r"):
             cells = getattr(self, f"cell_{name}")
-            lines += [f"{name}_w{word}_s{stored} {numbers(cells[word][stored])}"
-                      for word in range(CELL_WORDS) for stored in (0, 1)]
+            lines += [f"{name}_w{word}_s{stored} {numbers(cells[place][stored])}"
+                      for place, word in enumerate(self.cell_words) for stored in (0, 1)]
         return "\n".join(lines + [""])
 
     def read_margin(self, code):
-        """Least margin (V) of the calibration's reads at code over the half-cells of words 0 and 1 in both
+        """Least margin (V) of the calibration's reads at code over the half-cells of the cell words in both
         stored values, as the model decides it: the split less the offset against it, negative where the model
         reads a bit wrong."""
         return min(self.split(j, code, word, stored) - (1 if stored else -1) * self.o[j]
-                   for word in range(CELL_WORDS) for stored in (0, 1) for j in range(BITS))
+                   for word in self.cell_words for stored in (0, 1) for j in range(BITS))
 
     def check(self):
         if len(self.t_sae) != CODES or len(self.t_dec) != CODES:
@@ -249,7 +252,9 @@ class Parameters:
             table = getattr(self, name)
             if len(table) != CELL_WORDS or any(len(pair) != 2 or any(len(values) != BITS for values in pair)
                                                for pair in table):
-                raise ValueError(f"{name} needs 16 columns for each stored value of words 0 and 1")
+                raise ValueError(f"{name} needs 16 columns for each stored value of its two words")
+        if len(self.cell_words) != CELL_WORDS or self.cell_words[0] != 0 or self.cell_words[1] <= 0:
+            raise ValueError(f"the cell words {self.cell_words} are not word 0 and one word above it")
         for name in ("t_sae", "t_dec"):
             times = getattr(self, name)
             if times[0] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
@@ -276,12 +281,12 @@ def parse_figures(text):
     return figures
 
 
-def run_model_top(folder, plusargs, log):
-    """model_top compiled and run in folder with these plusargs; its output is written to the log file there, and
-    a failed run raises. Returns the standard output."""
+def run_model_top(folder, plusargs, log, words=16):
+    """model_top of this many words compiled and run in folder with these plusargs; its output is written to the log
+    file there, and a failed run raises. Returns the standard output."""
     folder = Path(folder)
-    binary = folder / "model.vvp"
-    logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES])
+    binary = folder / ("model.vvp" if words == 16 else f"model{words}.vvp")
+    logic.compile_bench(binary, [ROOT / source for source in MODEL_SOURCES], [f"model_top.WORDS={words}"])
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=folder, timeout=600)
     output = done.stdout + done.stderr
     (folder / log).write_text(output)
@@ -340,11 +345,11 @@ def parse_reads(text, cycles):
     return reads
 
 
-def run_cycles(params_file, folder, cycles, trim, memory, q_start):
-    """The cycles on the model at code trim, or at a cycle's own trim, from preset words ({word: data}) and a
-    preset Q. Returns {K: (access_ns or None, q)} for every read K of the list."""
+def run_cycles(params_file, folder, cycles, trim, memory, q_start, words=16):
+    """The cycles on the model of this many words at code trim, or at a cycle's own trim, from preset words
+    ({word: data}) and a preset Q. Returns {K: (access_ns or None, q)} for every read K of the list."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     cycles_file = Path(folder) / "model_cycles.txt"
     cycles_file.write_text(cycles_text(cycles, memory, q_start))
     plusargs = [f"+params={Path(params_file).resolve()}", f"+cycles={cycles_file.resolve()}", f"+trim={trim}"]
-    return parse_reads(run_model_top(folder, plusargs, "model_cycles.log"), cycles)
+    return parse_reads(run_model_top(folder, plusargs, "model_cycles.log", words), cycles)

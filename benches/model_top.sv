@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 
-// The model for the transistor benches: calibration (+params, +access) or a bench's own cycles (+cycles, +trim)
-module model_top;
+// The model for the transistor benches: calibration (+params, +access) or a bench's own cycles (+cycles, +trim).
+// With WORDS = 64 (daecol64) only the cycles run, since that mode reads at a fixed code.
+module model_top #(parameter int WORDS = 16);
+
+  localparam int ADDRESS_BITS = $clog2(WORDS);
 
   localparam real PERIOD = 5.0;
   localparam int TIMEOUT_CYCLES = 400;
@@ -11,7 +14,7 @@ module model_top;
   logic        start = 1'b0;
   logic        cen = 1'b1;
   logic        we = 1'b0;
-  logic [3:0]  a = 4'd0;
+  logic [ADDRESS_BITS-1:0] a = '0;
   logic [15:0] d = 16'h0000;
 
   wire [15:0] q;
@@ -24,7 +27,8 @@ module model_top;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  daecol_cal cal (.*);
+  // the calibration sees the low four address bits, all that a 16-word macro has
+  daecol_cal cal (.*, .a(a[3:0]));
 
   // A cycles run drives the model past the calibration, whose outputs stay unknown until its reset has
   // seen a clock edge and whose trim stays at 15.
@@ -33,11 +37,11 @@ module model_top;
 
   wire        model_cen = cycle_mode ? cen : macro_cen;
   wire        model_we = cycle_mode ? we : macro_we;
-  wire [3:0]  model_a = cycle_mode ? a : macro_a;
+  wire [ADDRESS_BITS-1:0] model_a = cycle_mode ? a : macro_a;
   wire [15:0] model_d = cycle_mode ? d : macro_d;
   wire [3:0]  model_trim = cycle_mode ? cycle_trim : trim;
 
-  daecol_model macro (.CLK(clk), .CEN(model_cen), .WE(model_we), .A(model_a), .D(model_d), .TRIM(model_trim),
+  daecol_model #(.WORDS(WORDS)) macro (.CLK(clk), .CEN(model_cen), .WE(model_we), .A(model_a), .D(model_d), .TRIM(model_trim),
                       .Q(macro_q));
 
   // read timing
@@ -81,7 +85,7 @@ module model_top;
 
   // user cycles, driven between edges as the macro's input latches want
 
-  task automatic write_word(logic [3:0] address, logic [15:0] data);
+  task automatic write_word(logic [ADDRESS_BITS-1:0] address, logic [15:0] data);
     cen = 1'b0;
     we = 1'b1;
     a = address;
@@ -89,7 +93,7 @@ module model_top;
     @(negedge clk);
   endtask
 
-  task automatic read_word(logic [3:0] address);
+  task automatic read_word(logic [ADDRESS_BITS-1:0] address);
     cen = 1'b0;
     we = 1'b0;
     a = address;
@@ -98,7 +102,7 @@ module model_top;
 
   task automatic access_sequence;
     timing = 1'b1;
-    for (int w = 0; w < 16; w++) write_word(w[3:0], w % 2 == 0 ? 16'h5555 : 16'hAAAA);
+    for (int w = 0; w < 16; w++) write_word(w[ADDRESS_BITS-1:0], w % 2 == 0 ? 16'h5555 : 16'hAAAA);
     read_word(4'd1);
     read_word(4'd0);
     read_word(4'd1);
@@ -123,11 +127,11 @@ module model_top;
   string       cycles_path;
   int          cycles_line;
   byte         cycle_op [$];
-  logic [3:0]  cycle_address [$];
+  logic [ADDRESS_BITS-1:0] cycle_address [$];
   logic [15:0] cycle_data [$];
   int          cycle_code [$];
-  logic [15:0] preset_memory [0:15];
-  logic        preset_given [0:15];
+  logic [15:0] preset_memory [0:WORDS-1];
+  logic        preset_given [0:WORDS-1];
   logic [15:0] preset_q;
   logic        q_given = 1'b0;
   string       words [$];
@@ -149,10 +153,10 @@ module model_top;
     $fatal(1, "model_top: %s line %0d: %s", cycles_path, cycles_line, why);
   endfunction
 
-  function automatic int small_number(string text, string what);
+  function automatic int small_number(string text, string what, int highest = 15);
     int value;
-    if (!is_digits(text, 0) || text.len() > 2 || $sscanf(text, "%d", value) != 1 || value > 15)
-      refuse($sformatf("%s '%s' is not 0 to 15", what, text));
+    if (!is_digits(text, 0) || text.len() > 2 || $sscanf(text, "%d", value) != 1 || value > highest)
+      refuse($sformatf("%s '%s' is not 0 to %0d", what, text, highest));
     return value;
   endfunction
 
@@ -183,9 +187,9 @@ module model_top;
   task automatic add_cycle;
     int fixed, code;
     byte op;
-    logic [3:0] address;
+    logic [ADDRESS_BITS-1:0] address;
     logic [15:0] data;
-    address = 4'd0;
+    address = '0;
     data = 16'h0000;
     code = -1;
     if (words[0] == "read") begin
@@ -200,7 +204,7 @@ module model_top;
     end
     if (words.size() != fixed && words.size() != fixed + 2)
       refuse($sformatf("'%s' takes %0d values, and then 'trim C' or nothing", words[0], fixed - 1));
-    if (fixed > 1) address = small_number(words[1], "address");
+    if (fixed > 1) address = small_number(words[1], "address", WORDS - 1);
     if (fixed > 2) data = hex_word(words[2]);
     if (words.size() == fixed + 2) begin
       if (words[fixed] != "trim") refuse($sformatf("'%s' where 'trim' or the end of the line should be", words[fixed]));
@@ -218,7 +222,7 @@ module model_top;
     fd = $fopen(cycles_path, "r");
     if (fd == 0)
       $fatal(1, "model_top: cannot open %s", cycles_path);
-    for (int w = 0; w < 16; w++) preset_given[w] = 1'b0;
+    for (int w = 0; w < WORDS; w++) preset_given[w] = 1'b0;
     cycles_line = 0;
     while ($fgets(line, fd)) begin
       cycles_line++;
@@ -228,7 +232,7 @@ module model_top;
         if (cycle_op.size() > 0) refuse($sformatf("'%s' after the first cycle", words[0]));
         if (words[0] == "memory") begin
           if (words.size() != 3) refuse("'memory' takes a word and its contents");
-          address = small_number(words[1], "word");
+          address = small_number(words[1], "word", WORDS - 1);
           if (preset_given[address]) refuse($sformatf("word %0d given twice", address));
           preset_memory[address] = hex_word(words[2]);
           preset_given[address] = 1'b1;
@@ -296,7 +300,7 @@ module model_top;
     // The model sets its Q unknown in its own initial block, so we preset after it and check at the first
     // edge that nothing overwrote the preset since.
     #0;
-    for (int w = 0; w < 16; w++)
+    for (int w = 0; w < WORDS; w++)
       if (preset_given[w]) macro.mem[w] = preset_memory[w];
     macro.Q = preset_q;
 
@@ -326,6 +330,8 @@ module model_top;
       run_cycles();
       $finish;
     end
+    if (WORDS != 16)
+      $fatal(1, "model_top: the %0d-word model runs only a bench's cycles (+cycles)", WORDS);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     @(negedge clk);

@@ -5,10 +5,9 @@
   localparam int SCALARS = 4;
   localparam int CELL_TERMS = 10;
 
+  // The half-cell terms carry their word, so a 64-word file names word 63 where a 16-word one names word 1.
   string term_name [0:TERMS-1] = '{"v_leak", "tau", "t_out", "v_half", "t_sae", "t_dec", "o", "r", "t_wl", "t_r",
-                                   "r_w0_s0", "r_w0_s1", "r_w1_s0", "r_w1_s1",
-                                   "t_wl_w0_s0", "t_wl_w0_s1", "t_wl_w1_s0", "t_wl_w1_s1",
-                                   "t_r_w0_s0", "t_r_w0_s1", "t_r_w1_s0", "t_r_w1_s1"};
+                                   "", "", "", "", "", "", "", "", "", "", "", ""};
   int term_seen [0:TERMS-1];
   string params_path;
   int line_number;
@@ -124,9 +123,17 @@
     if (key != "") store_term(key);
   endtask
 
+  task automatic name_cell_terms;
+    string quantity [0:2] = '{"r", "t_wl", "t_r"};
+    for (int place = 0; place < TERMS - CELL_TERMS; place++)
+      term_name[CELL_TERMS + place] = $sformatf("%s_w%0d_s%0d", quantity[place / 4], place / 2 % 2 ? CELL_WORD : 0,
+                                                place % 2);
+  endtask
+
   task automatic read_params;
     int fd;
     string line;
+    name_cell_terms;
     if (!$value$plusargs("params=%s", params_path))
       $fatal(1, "daecol_model: no +params=FILE");
     fd = $fopen(params_path, "r");
