@@ -227,3 +227,41 @@ def test_the_16_word_macro_is_refused(waves):
     m.configure(16)
     with pytest.raises(ValueError, match="configure"):
         model64.parameters(waves, VDD, SHARE)
+
+
+def strong_cells(folder):
+    """A 64-word parameter file with strong half-cells (1 V/ns) on words 0 and 63 and a weak column ramp
+    (0.5 V/ns) on every other word, word 1 too."""
+    columns = lambda value: [value] * 16
+    cells = lambda value: [[[value] * 16 for _ in (0, 1)] for _ in (0, 1)]
+    t_sae = [1.0 + 0.1 * c for c in range(16)]
+    params = model.Parameters(vdd=VDD, v_leak=0.0, tau=0.02, t_out=0.3, t_sae=t_sae, t_dec=[t - 0.02 for t in t_sae],
+                              r=columns(0.5), t_wl=columns(0.5), t_r=columns(0.0), cell_r=cells(1.0),
+                              cell_t_wl=cells(0.5), cell_t_r=cells(0.0), cell_words=(0, 63))
+    params.check()
+    (folder / "terms.params").write_text(params.text("64 words"))
+    return folder / "terms.params"
+
+
+def test_64_word_model_gives_words_0_and_63_their_own_cells(tmp_path):
+    strong_cells(tmp_path)
+    memory = {0: 0xAAAA, 1: 0x5555, 62: 0xAAAA, 63: 0x5555}
+    cycles = [m.Cycle("read", 63), m.Cycle("read", 62), m.Cycle("read", 1), m.Cycle("read", 0),
+              m.Cycle("write", 40, 0x1234), m.Cycle("read", 40, trim=4)]
+    found = model.run_cycles(tmp_path / "terms.params", tmp_path, cycles, 2, memory, 0xAAAA, 64)
+    # at code 2 the split is 0.68 V on a strong cell and 0.34 V on the column ramp
+    strong = 1.2 + 0.02 * math.log(0.6 / 0.68) + 0.3
+    weak = 1.2 + 0.02 * math.log(0.6 / 0.34) + 0.3
+    assert found[0] == (pytest.approx(strong, abs=PS), 0x5555)
+    assert found[1] == (pytest.approx(weak, abs=PS), 0xAAAA)
+    assert found[2] == (pytest.approx(weak, abs=PS), 0x5555)
+    assert found[3] == (pytest.approx(strong, abs=PS), 0xAAAA)
+    # word 40 at code 4: 1.4 ns, split 0.44 V, and only the bits that change move
+    assert found[5] == (pytest.approx(1.4 + 0.02 * math.log(0.6 / 0.44) + 0.3, abs=PS), 0x1234)
+    with pytest.raises(RuntimeError, match="line 6"):
+        model.run_cycles(tmp_path / "terms.params", tmp_path, [m.Cycle("read", 64)], 2, memory, 0xAAAA, 64)
+
+
+def test_64_word_model_runs_no_calibration(tmp_path):
+    with pytest.raises(RuntimeError, match="runs only a bench's cycles"):
+        model.run_model_top(tmp_path, [f"+params={strong_cells(tmp_path)}"], "model.log", 64)
