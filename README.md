@@ -368,6 +368,29 @@ model_access compares model and transistors read by read on the same cycles: `mo
 cycle list (`+cycles=FILE +trim=N`, from preset words and Q) on the model, and the bench prints the worst
 per-read difference.
 
+### The 64-word model
+
+daecol64 uses the same model with the parameter WORDS = 64 (A[5:0]). Its half-cell terms belong to words 0 and
+63, the two words that the replica bench reads, so its file names them `r_w63_s0` and so on where a 16-word file
+has `r_w1_s0`. Every other word takes the column's weakest half-cell. There is no calibration in this mode, so
+`model_top` compiled with WORDS = 64 runs only a bench's cycles.
+
+`benches/model64.py` takes the terms from the replica bench's own waveforms, so no extra transistor run is needed.
+
+| Term | Taken from |
+|---|---|
+| t_sae(c), t_dec(c) | t_trip + line(c). t_trip is RTRIP at half the supply after the clock edge, the mean of the fixed-code reads. line(c) runs from RTRIP to SAE at 50% (or at the decision level), measured at the fixed code and in the code-15 read, with the fine line's steps at tt (`benches/fine_line.sp`) scaled between the two and carried on below the fixed code |
+| r, t_wl, t_r | The fixed-code reads of words 0 and 63 in both polarities, fitted per half-cell as in the 16-word model |
+| v_leak | As in the 16-word model, from the same reads |
+| tau | 16 ps, the 16-word fit at ss. The splits here are hundreds of millivolts, so the resolve term is a few picoseconds |
+| t_out | SAE to Q in the fixed-code reads, less the resolve term |
+| o_i | 0, since the drivers' offsets of a few millivolts do not matter against these splits |
+
+`model64.model_figures` then runs the model on the replica bench's cycles and compares each read with the
+transistors. It gives `model_access_ns`, `model_access_error_pct` (the worst magnitude over the fixed-code reads
+of the model's access less the transistors', in percent of theirs), `model_code15_error_pct` for the code-15
+read, and `model_reads_right`. On a tt run the model comes within 0.5% of the transistors' 2.62 ns.
+
 Every calibration prints `offset_mean_mv`. The drawn driver flipped at -6 to -11 mV in the macro (BL below BLB
 still read 1) while the driver alone averages 0.1 mV, because the output latch's reset assist hangs a gate on
 SA_Q that SA_QB lacked. A dummy PMOS on SA_QB takes most of it and leaves -1.18 to -1.22 mV at tt, ss and ff (CI
