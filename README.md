@@ -368,6 +368,15 @@ model_access compares model and transistors read by read on the same cycles: `mo
 cycle list (`+cycles=FILE +trim=N`, from preset words and Q) on the model, and the bench prints the worst
 per-read difference.
 
+Every calibration prints `offset_mean_mv`. The drawn driver flipped at -6 to -11 mV in the macro (BL below BLB
+still read 1) while the driver alone averages 0.1 mV, because the output latch's reset assist hangs a gate on
+SA_Q that SA_QB lacked. A dummy PMOS on SA_QB takes most of it and leaves -1.18 to -1.22 mV at tt, ss and ff (CI
+run), on purpose: a latch balanced exactly waits for the cell in a run without noise and read every low code
+right (`doc/failures.md`, "Balanced latch waits for the cell in a run without mismatch"), while this one resolves
+a read without split to ones, so code 0 fails in both polarities. Runs without mismatch start the bisection from
++-20 mV, mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt` runs a
+calibration's parameters alone and prints each offset.
+
 ### The 64-word model
 
 daecol64 uses the same model with the parameter WORDS = 64 (A[5:0]). Its half-cell terms belong to words 0 and
@@ -389,16 +398,7 @@ has `r_w1_s0`. Every other word takes the column's weakest half-cell. There is n
 `model64.model_figures` then runs the model on the replica bench's cycles and compares each read with the
 transistors. It gives `model_access_ns`, `model_access_error_pct` (the worst magnitude over the fixed-code reads
 of the model's access less the transistors', in percent of theirs), `model_code15_error_pct` for the code-15
-read, and `model_reads_right`. On a tt run the model comes within 0.5% of the transistors' 2.62 ns.
-
-Every calibration prints `offset_mean_mv`. The drawn driver flipped at -6 to -11 mV in the macro (BL below BLB
-still read 1) while the driver alone averages 0.1 mV, because the output latch's reset assist hangs a gate on
-SA_Q that SA_QB lacked. A dummy PMOS on SA_QB takes most of it and leaves -1.18 to -1.22 mV at tt, ss and ff (CI
-run), on purpose: a latch balanced exactly waits for the cell in a run without noise and read every low code
-right (`doc/failures.md`, "Balanced latch waits for the cell in a run without mismatch"), while this one resolves
-a read without split to ones, so code 0 fails in both polarities. Runs without mismatch start the bisection from
-+-20 mV, mismatch samples from +-40 mV, and `signoff sim signoff/daecol.toml offsets --corner tt` runs a
-calibration's parameters alone and prints each offset.
+read, and `model_reads_right`.
 
 ## Layout
 
