@@ -324,9 +324,12 @@ def main(argv):
     elif argv[0] == "pattern64":
         figures = pattern64_figures(waves, float(vdd))
     elif argv[0] == "replica":
+        import model64
         import search
         context = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", "")}
-        figures = replica_figures(waves, float(vdd), search.decision_level(context))
+        share = search.decision_level(context)
+        figures = replica_figures(waves, float(vdd), share)
+        figures |= model64.model_figures(waves, float(vdd), share, folder)
     elif argv[0] == "late":
         figures = late_figures(waves, float(vdd))
     else:
