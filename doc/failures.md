@@ -457,3 +457,43 @@ mV in the split samples, with the model's code agreeing with the transistors in 
 
 A term for the first would need a read near f + 1 before the calibration has found f, and the last is a change
 from one cycle to the next that a table by code cannot hold, so the 5 mV row stays listed with its figure.
+
+## The 64-row wordline two nanoseconds after the clock
+
+The first replica run at ss, -20 C put the wordline 2.0 ns after the clock edge and SAE at code 2 3.6 ns after it,
+so the precharge came back after the next edge and that read failed (replica bench on commit f50389c). The read's
+wordline waited for the 16-row control block's hold delay, about 1.1 ns at ss, which exists only to keep the
+16-row wordline behind code 0's sense enable. Behind a replica SAE cannot come ahead of the wordline, so
+daecol64 has its own control block without the hold delay and without START (control64).
+
+## Replica cell count and the trip window
+
+One replica cell is worth about 8 ps of the replica's trip time at tt (101.5 ps with 8 cells on RWL, 109.3 ps with
+7), so a window of 25% around the design value would pass a missing cell. The slice's own row holds 97 to 106 ps.
+
+## Drawing the replica slice
+
+LVS found the trip inverter's NMOS sources open, because the Metal1 strips to the VSS bar stopped short of the
+generator's contact pads; they now run to the device centre at the pad's full width. DRC then found M1.b in the
+trip inverter (the PMOS source bar 0.17 um from the drain pad, and a notch beside the RTRIP via pad), mended by
+raising the bar 0.2 um and merging the via pad into the drain pad, and M4.c1 at the bottom cell's VDD via, where
+the replica has no driver to carry the Metal4 line on, mended by extending it 0.5 um down.
+
+## Predecode too slow for 64 rows
+
+With the 16-row decoder's pre_inv driving the predecode lines, a line took 0.91 ns at ss to fall after its
+address changed: its 0.3 um NMOS discharged 28 fF of wire and eight row NANDs. The lines now have their own
+driver (pre_driver, 1.2 um NMOS) and the predecode NAND3 is narrower, so the predecode settles in 0.46 ns at ss.
+
+## Control block wrapped in a larger block
+
+The first daecol64 top wrapped the 16-row control block in one with the two extra address latches, 104 ports.
+In signoff's runs its gates sat between 0.1 and 0.6 V with VDD at 1.2 V, as in the failure "Control block dead
+inside the macro", while the same deck run by hand without signoff's spare parameters came up right. The
+latches for A4 and A5 now sit beside the control block (high_address), and control64 has 99 ports.
+
+## Rows and replica line left floating at power-up
+
+The macro benches start from presets, and in daecol64 the row NANDs and the replica line started at 0 V: every
+wordline driver and RWL rose with the supply and the replica's trip ran the line before the first edge. The
+64-row decks preset the row NAND outputs high and the replica bitline precharged.
