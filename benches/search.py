@@ -528,7 +528,7 @@ class Bench:
         if trim < 1:
             raise SystemExit("the trim is 0, so one code less does not exist")
         probes = ["xdut.sae", "xdut.wl0", f"xdut.wl{m.WORDS - 1}", *post.bitline_probes()]
-        rows, rows_half = [], []
+        rows, rows_half, senses = [], [], []
         for word in (0, m.WORDS - 1):
             for polarity, data in enumerate((m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))):
                 memory = worst_case_memory(word, data)
@@ -541,6 +541,7 @@ class Bench:
                 waves, timing = self.simulate(cycles, cycles[0].trim, memory, m.inverse(data), probes)
                 rows.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below), share))
                 rows_half.append(split_rows(waves, timing, self.vdd, word, data, (at_trim, below)))
+                senses.append(sense_after_wordline(waves, timing, self.vdd, word, at_trim, share))
                 if word == 0 and code_fail is not None:
                     self.judge_reads(cycles, timing, waves, memory, m.inverse(data), polarity)
         if code_fail is not None:
@@ -562,6 +563,7 @@ class Bench:
         print(f"split_sae50_mv = {split * 1e3:.2f}")
         print(f"step_sae50_mv = {step * 1e3:.2f}")
         print(f"bitline_slew_mv_per_ps = {min(row[2] for row in rows):.3f}")
+        print(f"sae_after_wl_ps = {sum(senses) / len(senses) * 1e12:.1f}")
         cases = [(word, data) for word in (0, m.WORDS - 1) for data in (m.CHECKERBOARD, m.inverse(m.CHECKERBOARD))]
         lines = ["word column data split_mv"]
         lines += [f"{word} {j} {m.bit(data, j)} {s * 1e3:.2f}"
@@ -798,6 +800,17 @@ def split_rows(waves, timing, vdd, word, data, reads=(0, 1), share=0.5):
             drop = m.value_at(waves[m.bitline(j, low)], wordline) - m.value_at(waves[m.bitline(j, low)], sense)
             slew = drop * 1e3 / ((sense - wordline) * 1e12)
     return splits[0], splits[1], slew if slew is not None else float("nan")
+
+
+def sense_after_wordline(waves, timing, vdd, word, k, share):
+    """Seconds from the read's wordline at half the supply to the drivers' decision instant (SAE at share of the
+    supply), read k."""
+    start, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
+    wordline = m.crossing(waves[f"xdut.wl{word}"], vdd / 2, start, stop, rising=True)
+    sense = m.crossing(waves["xdut.sae"], share * vdd, start, stop, rising=True)
+    if wordline is None or sense is None:
+        raise RuntimeError(f"read {k} of word {word} shows no wordline or no sense enable")
+    return sense - wordline
 
 
 def weakest(rows):

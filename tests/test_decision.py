@@ -178,3 +178,17 @@ def test_biased_splits_stand_half_a_step_beyond_the_flip_point():
     up, down = decision.biased(low, high, sizes, +1), decision.biased(low, high, sizes, -1)
     assert up == [pytest.approx(-0.012), pytest.approx(0.0015)]
     assert down == [pytest.approx(-0.007), pytest.approx(0.0075)]
+
+
+def test_sense_after_wordline_from_the_wordline_half_to_the_decision_instant():
+    waves, timing = split_waves(2.1e-9, 2.2e-9)
+    # the wordline passes half the supply 1.85 ns after each edge, SAE its 20% at 2.1 ns
+    assert search.sense_after_wordline(waves, timing, VDD, 0, 0, 0.2) == pytest.approx(0.25e-9, abs=1e-15)
+    assert search.sense_after_wordline(waves, timing, VDD, 0, 1, 0.5) == pytest.approx(0.35e-9, abs=1e-15)
+
+
+def test_sense_after_wordline_without_a_wordline_fails():
+    waves, timing = split_waves(2.1e-9, 2.2e-9)
+    waves["xdut.wl0"] = ([0.0, timing.rise(2) * 1e-9], [0.0, 0.0])
+    with pytest.raises(RuntimeError):
+        search.sense_after_wordline(waves, timing, VDD, 0, 0, 0.2)
