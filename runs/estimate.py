@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block failure probability of daecol from the offset and split runs of signoff, an estimate.
+"""Block failure probability of daecol and daecol64 from the offset and split runs of signoff, an estimate.
 
 The method follows "Yield Estimation of SRAM and Design of a Dual Functionality Read-Write Driver for SRAM"
 (Chapter 3) and "A yield centric statistical design method for optimization of the SRAM active column"
@@ -170,8 +170,9 @@ def read_offset(path):
     return found[0]
 
 
-def read_splits(path):
-    """The split_mv column of a split run's splits_mv.txt; every line must hold one half-cell."""
+def read_splits(path, words=WORDS):
+    """The split_mv column of a split or replica run's splits_mv.txt; every line must hold one half-cell of a macro
+    of that many words."""
     if not path.is_file():
         raise InputError(f"{path}: missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -179,13 +180,13 @@ def read_splits(path):
         raise InputError(f"{path}: empty")
     if lines[0].split() != SPLITS_HEADER:
         raise InputError(f"{path}:1: the header is not '{' '.join(SPLITS_HEADER)}'")
-    seen, splits = set(), []
+    seen, splits, words_count = set(), [], words
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if (len(words) != 4 or not words[0].isdigit() or not words[1].isdigit() or not NUMBER.fullmatch(words[3])
                 or not re.fullmatch(r"(0x)?[0-9a-fA-F]+", words[2])):
             raise InputError(f"{path}:{number}: cannot read '{line.strip()}'")
-        if int(words[0]) >= WORDS or int(words[1]) >= COLUMNS:
+        if int(words[0]) >= words_count or int(words[1]) >= COLUMNS:
             raise InputError(f"{path}:{number}: word {words[0]} or column {words[1]} does not exist")
         if tuple(words[:3]) in seen:
             raise InputError(f"{path}:{number}: word {words[0]}, column {words[1]}, data {words[2]} comes twice")
@@ -227,43 +228,52 @@ def probability(log_value):
     return f"{math.exp(log_value):.3e}" if log_value > -700 else f"10^{log10(log_value):.2f}"
 
 
+USAGE = ("usage: estimate.py SPEC, the spec folder of a signoff run of signoff/daecol.toml, or\n"
+         "       estimate.py SPEC64 SPEC, that of signoff/daecol64.toml and the 16-row run whose drivers' offsets it takes")
+
+
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: estimate.py SPEC (the spec folder of a signoff run of signoff/daecol.toml)")
+    if len(argv) not in (1, 2):
+        raise SystemExit(USAGE)
     spec = Path(argv[0])
+    # daecol64 has the 16-row macro's drivers, so its offsets come from the 16-row run
+    cells, split_bench, offset_spec = (CELLS, "split", spec) if len(argv) == 1 else (64, "replica", Path(argv[1]))
+    macro = "daecol" if cells == CELLS else "daecol64"
     try:
-        offsets_by_corner = sample_folders(spec / "offset")
+        offsets_by_corner = sample_folders(offset_spec / "offset")
         if len(offsets_by_corner) != 1:
             raise InputError(f"{spec / 'offset'}: offsets at {len(offsets_by_corner)} corners, not one")
         (offset_corner, offset_runs), = offsets_by_corner.items()
         offsets = [read_offset(folder / "run.log") for _, folder in offset_runs]
         offset = gaussian_fit(offsets, "offsets")
-        split_runs = sample_folders(spec / "split")
-        per_sample = {corner: [read_splits(folder / "splits_mv.txt") for _, folder in runs] for corner, runs in split_runs.items()}
+        split_runs = sample_folders(spec / split_bench)
+        per_sample = {corner: [read_splits(folder / "splits_mv.txt", cells) for _, folder in runs]
+                      for corner, runs in split_runs.items()}
         splits = {corner: [s for values in samples for s in values] for corner, samples in per_sample.items()}
         fits = {corner: gaussian_fit(values, f"splits at {corner}") for corner, values in splits.items()}
     except InputError as error:
         raise SystemExit(f"estimate: {error}")
 
-    print(f"estimate: block failure probability of daecol from Gaussian fits to the runs in {spec}")
+    print(f"estimate: block failure probability of {macro} from Gaussian fits to the runs in {spec}"
+          + (f" and the offsets in {offset_spec}" if offset_spec != spec else ""))
     print(f"offsets: {len(offsets)} samples at {offset_corner}, mean {offset[0]:.2f} mV, sigma {offset[1]:.2f} mV "
           f"({described('offset', offset_corner, offset_runs, 'run.log')})")
     for corner, (mean, sigma) in fits.items():
         lowest = min(splits[corner])
         print(f"splits at {corner}: {len(splits[corner])} half-cells, mean {mean:.2f} mV, sigma {sigma:.2f} mV, lowest "
-              f"{lowest:.2f} mV ({(lowest - mean) / sigma:.2f} sigma) ({described('split', corner, split_runs[corner], 'splits_mv.txt')})")
+              f"{lowest:.2f} mV ({(lowest - mean) / sigma:.2f} sigma) ({described(split_bench, corner, split_runs[corner], 'splits_mv.txt')})")
         means = [sum(values) / len(values) for values in per_sample[corner]]
         sigmas = [spread(values) for values in per_sample[corner]]
         print(f"splits at {corner}, each sample alone: mean {min(means):.2f} to {max(means):.2f} mV, "
               f"sigma {min(sigmas):.2f} to {max(sigmas):.2f} mV")
     print(f"assumed: the offset and, at each corner, the half-cell split are each one Gaussian pooled over samples, "
-          f"columns, words and data; each of the {CELLS} cells of a column draws its two half-cell splits from it "
+          f"columns, words and data; each of the {cells} cells of a column draws its two half-cell splits from it "
           f"independently and is read in both data against its driver's offset (+o for a 0, -o for a 1); "
           f"the {COLUMNS} columns fail independently")
 
     blocks = {}
     for corner, fit in fits.items():
-        log_column = log_column_failure(offset, fit)
+        log_column = log_column_failure(offset, fit, ((+1, cells), (-1, cells)))
         blocks[corner] = log_block_failure(log_column)
         print(f"{corner}: p_column = {probability(log_column)} (log10 {log10(log_column):.2f}), "
               f"p_block = {probability(blocks[corner])} (log10 {log10(blocks[corner]):.2f})")

@@ -182,6 +182,34 @@ def test_script_fails_on_a_missing_or_broken_input(tmp_path):
     assert result.returncode != 0 and "missing" in result.stderr
 
 
+def test_daecol64_takes_replica_splits_of_64_words_and_the_16_row_offsets(tmp_path):
+    spec16 = make_spec(tmp_path / "spec16")
+    spec64 = tmp_path / "spec64"
+    lines = (CASES / "estimate_splits_mv.txt").read_text().splitlines()
+    top = [lines[0]] + [line.replace("15 ", "63 ", 1) if line.startswith("15 ") else line for line in lines[1:]]
+    for n in (1, 2):
+        run = spec64 / "replica" / f"ss_sample_{n}"
+        run.mkdir(parents=True)
+        (run / "splits_mv.txt").write_text("\n".join(top) + "\n")
+    assert e.read_splits(spec64 / "replica" / "ss_sample_1" / "splits_mv.txt", 64) == e.read_splits(CASES / "estimate_splits_mv.txt")
+    with pytest.raises(e.InputError, match="does not exist"):
+        e.read_splits(spec64 / "replica" / "ss_sample_1" / "splits_mv.txt")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(spec64), str(spec16)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "block failure probability of daecol64" in result.stdout and "each of the 64 cells" in result.stdout
+    column64 = e.log_column_failure((0.0, 5.0), (200.0, 22.5), ((+1, 64), (-1, 64)))
+    column16 = e.log_column_failure((0.0, 5.0), (200.0, 22.5))
+    # four times the cells, so about four times the column's failure in the tail
+    assert column64 - column16 == pytest.approx(math.log(4), abs=0.05)
+    by_words = {}
+    for words, out in ((64, result.stdout), (16, run_script(spec16).stdout)):
+        line = next(line for line in out.splitlines() if line.startswith("ss: p_column"))
+        by_words[words] = float(line.split("(log10 ")[1].split(")")[0])
+    assert by_words[64] - by_words[16] == pytest.approx(math.log10(4), abs=0.03)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(spec64)], capture_output=True, text=True)
+    assert result.returncode != 0 and "missing" in result.stderr
+
+
 # the plot script's readers, which run without matplotlib
 
 def line_log(delays):
