@@ -258,18 +258,21 @@ def replica_figures(waves, vdd, share):
     """Reads at the fixed code give access_ns (clock edge to the last Q bit at half the supply), split_mv (weakest
     split at the decision instant, SAE at share of the supply), trip_ps (RTRIP after the selected wordline, both
     at half the supply, mean of the reads) and sae_after_wl_ps (decision instant after the wordline, mean). The
-    code-15 read and the read after it give code15_reads_right."""
+    code-15 read and the read after it give code15_reads_right. Returns the figures and the lines of
+    splits_mv.txt, every half-cell's split at the decision instant."""
     cycles, memory, q_start = m.replica_cycles()
     timing = m.Timing()
     figures = read_figures(waves, vdd, cycles, timing, memory, q_start)
     expected = m.expected_reads(cycles, memory, q_start)
     seen = m.q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
     access, split, trips, senses, late_right = None, None, [], [], True
+    splits = ["word column data split_mv"]
     for k, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
         if cycle.trim is not None or (k > 0 and cycles[k - 1].trim is not None):
             late_right = late_right and seen[k] == expected[k][0]
+        if cycle.trim is not None:
             continue
         edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
         half = vdd / 2
@@ -289,11 +292,12 @@ def replica_figures(waves, vdd, share):
             access = max(access or 0.0, moved - edge)
             value = split_at(waves, j, m.bit(stored, j), decision)
             split = value if split is None else min(split, value)
+            splits.append(f"{cycle.address} {j} {m.bit(stored, j)} {value * 1e3:.2f}")
     if access is None:
         raise ValueError("no read at the fixed code")
     figures |= {"access_ns": access * 1e9, "split_mv": split * 1e3, "trip_ps": sum(trips) / len(trips) * 1e12,
                 "sae_after_wl_ps": sum(senses) / len(senses) * 1e12, "code15_reads_right": int(late_right)}
-    return figures
+    return figures, splits
 
 
 BENCHES = ("pattern", "write", "late", "leakage", "power", "line", "pattern64", "replica", "write64", "leakage64", "power64")
@@ -328,7 +332,8 @@ def main(argv):
         import search
         context = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", "")}
         share = search.decision_level(context)
-        figures = replica_figures(waves, float(vdd), share)
+        figures, splits = replica_figures(waves, float(vdd), share)
+        (folder / "splits_mv.txt").write_text("\n".join(splits) + "\n")
         figures |= model64.model_figures(waves, float(vdd), share, folder)
     elif argv[0] == "late":
         figures = late_figures(waves, float(vdd))
