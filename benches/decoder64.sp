@@ -21,73 +21,73 @@ rwlen wlen_src wlen 50
 
 xdec a_l0 a_l1 a_l2 a_l3 a_l4 a_l5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 rwl vdd 0 decoder64
 
-* a row of 16 column slices on every wordline, about 2.2 fF of gate and wire a slice
-xcwl0 wl0 0 cparasitic c=35f
-xcwl1 wl1 0 cparasitic c=35f
-xcwl2 wl2 0 cparasitic c=35f
-xcwl3 wl3 0 cparasitic c=35f
-xcwl4 wl4 0 cparasitic c=35f
-xcwl5 wl5 0 cparasitic c=35f
-xcwl6 wl6 0 cparasitic c=35f
-xcwl7 wl7 0 cparasitic c=35f
-xcwl8 wl8 0 cparasitic c=35f
-xcwl9 wl9 0 cparasitic c=35f
-xcwl10 wl10 0 cparasitic c=35f
-xcwl11 wl11 0 cparasitic c=35f
-xcwl12 wl12 0 cparasitic c=35f
-xcwl13 wl13 0 cparasitic c=35f
-xcwl14 wl14 0 cparasitic c=35f
-xcwl15 wl15 0 cparasitic c=35f
-xcwl16 wl16 0 cparasitic c=35f
-xcwl17 wl17 0 cparasitic c=35f
-xcwl18 wl18 0 cparasitic c=35f
-xcwl19 wl19 0 cparasitic c=35f
-xcwl20 wl20 0 cparasitic c=35f
-xcwl21 wl21 0 cparasitic c=35f
-xcwl22 wl22 0 cparasitic c=35f
-xcwl23 wl23 0 cparasitic c=35f
-xcwl24 wl24 0 cparasitic c=35f
-xcwl25 wl25 0 cparasitic c=35f
-xcwl26 wl26 0 cparasitic c=35f
-xcwl27 wl27 0 cparasitic c=35f
-xcwl28 wl28 0 cparasitic c=35f
-xcwl29 wl29 0 cparasitic c=35f
-xcwl30 wl30 0 cparasitic c=35f
-xcwl31 wl31 0 cparasitic c=35f
-xcwl32 wl32 0 cparasitic c=35f
-xcwl33 wl33 0 cparasitic c=35f
-xcwl34 wl34 0 cparasitic c=35f
-xcwl35 wl35 0 cparasitic c=35f
-xcwl36 wl36 0 cparasitic c=35f
-xcwl37 wl37 0 cparasitic c=35f
-xcwl38 wl38 0 cparasitic c=35f
-xcwl39 wl39 0 cparasitic c=35f
-xcwl40 wl40 0 cparasitic c=35f
-xcwl41 wl41 0 cparasitic c=35f
-xcwl42 wl42 0 cparasitic c=35f
-xcwl43 wl43 0 cparasitic c=35f
-xcwl44 wl44 0 cparasitic c=35f
-xcwl45 wl45 0 cparasitic c=35f
-xcwl46 wl46 0 cparasitic c=35f
-xcwl47 wl47 0 cparasitic c=35f
-xcwl48 wl48 0 cparasitic c=35f
-xcwl49 wl49 0 cparasitic c=35f
-xcwl50 wl50 0 cparasitic c=35f
-xcwl51 wl51 0 cparasitic c=35f
-xcwl52 wl52 0 cparasitic c=35f
-xcwl53 wl53 0 cparasitic c=35f
-xcwl54 wl54 0 cparasitic c=35f
-xcwl55 wl55 0 cparasitic c=35f
-xcwl56 wl56 0 cparasitic c=35f
-xcwl57 wl57 0 cparasitic c=35f
-xcwl58 wl58 0 cparasitic c=35f
-xcwl59 wl59 0 cparasitic c=35f
-xcwl60 wl60 0 cparasitic c=35f
-xcwl61 wl61 0 cparasitic c=35f
-xcwl62 wl62 0 cparasitic c=35f
-xcwl63 wl63 0 cparasitic c=35f
-* the replica row carries a row's load and the replica cells' access gates
-xcrwl rwl 0 cparasitic c=40f
+* a row of 16 column slices on every wordline, 3.0 fF of gate and wire a slice and 1 fF in the top
+xcwl0 wl0 0 cparasitic c=49f
+xcwl1 wl1 0 cparasitic c=49f
+xcwl2 wl2 0 cparasitic c=49f
+xcwl3 wl3 0 cparasitic c=49f
+xcwl4 wl4 0 cparasitic c=49f
+xcwl5 wl5 0 cparasitic c=49f
+xcwl6 wl6 0 cparasitic c=49f
+xcwl7 wl7 0 cparasitic c=49f
+xcwl8 wl8 0 cparasitic c=49f
+xcwl9 wl9 0 cparasitic c=49f
+xcwl10 wl10 0 cparasitic c=49f
+xcwl11 wl11 0 cparasitic c=49f
+xcwl12 wl12 0 cparasitic c=49f
+xcwl13 wl13 0 cparasitic c=49f
+xcwl14 wl14 0 cparasitic c=49f
+xcwl15 wl15 0 cparasitic c=49f
+xcwl16 wl16 0 cparasitic c=49f
+xcwl17 wl17 0 cparasitic c=49f
+xcwl18 wl18 0 cparasitic c=49f
+xcwl19 wl19 0 cparasitic c=49f
+xcwl20 wl20 0 cparasitic c=49f
+xcwl21 wl21 0 cparasitic c=49f
+xcwl22 wl22 0 cparasitic c=49f
+xcwl23 wl23 0 cparasitic c=49f
+xcwl24 wl24 0 cparasitic c=49f
+xcwl25 wl25 0 cparasitic c=49f
+xcwl26 wl26 0 cparasitic c=49f
+xcwl27 wl27 0 cparasitic c=49f
+xcwl28 wl28 0 cparasitic c=49f
+xcwl29 wl29 0 cparasitic c=49f
+xcwl30 wl30 0 cparasitic c=49f
+xcwl31 wl31 0 cparasitic c=49f
+xcwl32 wl32 0 cparasitic c=49f
+xcwl33 wl33 0 cparasitic c=49f
+xcwl34 wl34 0 cparasitic c=49f
+xcwl35 wl35 0 cparasitic c=49f
+xcwl36 wl36 0 cparasitic c=49f
+xcwl37 wl37 0 cparasitic c=49f
+xcwl38 wl38 0 cparasitic c=49f
+xcwl39 wl39 0 cparasitic c=49f
+xcwl40 wl40 0 cparasitic c=49f
+xcwl41 wl41 0 cparasitic c=49f
+xcwl42 wl42 0 cparasitic c=49f
+xcwl43 wl43 0 cparasitic c=49f
+xcwl44 wl44 0 cparasitic c=49f
+xcwl45 wl45 0 cparasitic c=49f
+xcwl46 wl46 0 cparasitic c=49f
+xcwl47 wl47 0 cparasitic c=49f
+xcwl48 wl48 0 cparasitic c=49f
+xcwl49 wl49 0 cparasitic c=49f
+xcwl50 wl50 0 cparasitic c=49f
+xcwl51 wl51 0 cparasitic c=49f
+xcwl52 wl52 0 cparasitic c=49f
+xcwl53 wl53 0 cparasitic c=49f
+xcwl54 wl54 0 cparasitic c=49f
+xcwl55 wl55 0 cparasitic c=49f
+xcwl56 wl56 0 cparasitic c=49f
+xcwl57 wl57 0 cparasitic c=49f
+xcwl58 wl58 0 cparasitic c=49f
+xcwl59 wl59 0 cparasitic c=49f
+xcwl60 wl60 0 cparasitic c=49f
+xcwl61 wl61 0 cparasitic c=49f
+xcwl62 wl62 0 cparasitic c=49f
+xcwl63 wl63 0 cparasitic c=49f
+* the replica row carries a row's load and the 8 replica cells' access gates
+xcrwl rwl 0 cparasitic c=65.6f
 
 .tran 5p 5.5n
 .control

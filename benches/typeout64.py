@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "spice"))
+from typeout import REPLICA_CELLS  # noqa: E402
 STAMP = "* Typed out by benches/typeout64.py; edit that, not this file."
 ROWS = 64
 BITS = 16
@@ -37,8 +39,10 @@ def source(pin, points, node=None):
 DECODER_WORD = 45
 DECODER_ADDRESS_NS = 0.5
 DECODER_WLEN_NS = (2.5, 4.0)
-ROW_LOAD_FF = 35
-REPLICA_EXTRA_FF = 5
+# A wordline crosses 16 extracted column64 slices at 3.0 fF each and 1 fF of the macro top. RWL carries the
+# same, and the access gates and Metal4 of the replica cells (16.6 fF extracted with 8 cells).
+ROW_LOAD_FF = 49
+REPLICA_EXTRA_FF = round(16.6 / 8 * REPLICA_CELLS, 1)
 
 
 def decoder64_deck():
@@ -53,10 +57,10 @@ def decoder64_deck():
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     address = " ".join(f"a_l{bit}" for bit in range(6))
     lines += ["", f"xdec {address} wlen {wordlines} rwl vdd 0 decoder64", ""]
-    lines += [f"* a row of 16 column slices on every wordline, about 2.2 fF of gate and wire a slice"]
+    lines += [f"* a row of 16 column slices on every wordline, 3.0 fF of gate and wire a slice and 1 fF in the top"]
     lines += [f"xcwl{row} wl{row} 0 cparasitic c={ROW_LOAD_FF}f" for row in range(ROWS)]
-    lines += [f"* the replica row carries a row's load and the replica cells' access gates",
-              f"xcrwl rwl 0 cparasitic c={ROW_LOAD_FF + REPLICA_EXTRA_FF}f", ""]
+    lines += [f"* the replica row carries a row's load and the {REPLICA_CELLS} replica cells' access gates",
+              f"xcrwl rwl 0 cparasitic c={ROW_LOAD_FF + REPLICA_EXTRA_FF:g}f", ""]
     selected = f"wl{DECODER_WORD}"
     low, high = f"xdec.pl{DECODER_WORD % 8}", f"xdec.ph{DECODER_WORD // 8}"
     probes = ["v(vdd)", "v(a_l0)", "v(wlen)", f"v({selected})", "v(rwl)", "v(wl0)", f"v({low})", f"v({high})",

@@ -129,73 +129,73 @@ Xrow60 WLEN ph7 pl4 wl_b60 VDD VSS dec_nand3
 Xrow61 WLEN ph7 pl5 wl_b61 VDD VSS dec_nand3
 Xrow62 WLEN ph7 pl6 wl_b62 VDD VSS dec_nand3
 Xrow63 WLEN ph7 pl7 wl_b63 VDD VSS dec_nand3
-Xwl0 wl_b0 VDD VSS WL0 wl_driver
-Xwl1 wl_b1 VDD VSS WL1 wl_driver
-Xwl2 wl_b2 VDD VSS WL2 wl_driver
-Xwl3 wl_b3 VDD VSS WL3 wl_driver
-Xwl4 wl_b4 VDD VSS WL4 wl_driver
-Xwl5 wl_b5 VDD VSS WL5 wl_driver
-Xwl6 wl_b6 VDD VSS WL6 wl_driver
-Xwl7 wl_b7 VDD VSS WL7 wl_driver
-Xwl8 wl_b8 VDD VSS WL8 wl_driver
-Xwl9 wl_b9 VDD VSS WL9 wl_driver
-Xwl10 wl_b10 VDD VSS WL10 wl_driver
-Xwl11 wl_b11 VDD VSS WL11 wl_driver
-Xwl12 wl_b12 VDD VSS WL12 wl_driver
-Xwl13 wl_b13 VDD VSS WL13 wl_driver
-Xwl14 wl_b14 VDD VSS WL14 wl_driver
-Xwl15 wl_b15 VDD VSS WL15 wl_driver
-Xwl16 wl_b16 VDD VSS WL16 wl_driver
-Xwl17 wl_b17 VDD VSS WL17 wl_driver
-Xwl18 wl_b18 VDD VSS WL18 wl_driver
-Xwl19 wl_b19 VDD VSS WL19 wl_driver
-Xwl20 wl_b20 VDD VSS WL20 wl_driver
-Xwl21 wl_b21 VDD VSS WL21 wl_driver
-Xwl22 wl_b22 VDD VSS WL22 wl_driver
-Xwl23 wl_b23 VDD VSS WL23 wl_driver
-Xwl24 wl_b24 VDD VSS WL24 wl_driver
-Xwl25 wl_b25 VDD VSS WL25 wl_driver
-Xwl26 wl_b26 VDD VSS WL26 wl_driver
-Xwl27 wl_b27 VDD VSS WL27 wl_driver
-Xwl28 wl_b28 VDD VSS WL28 wl_driver
-Xwl29 wl_b29 VDD VSS WL29 wl_driver
-Xwl30 wl_b30 VDD VSS WL30 wl_driver
-Xwl31 wl_b31 VDD VSS WL31 wl_driver
-Xwl32 wl_b32 VDD VSS WL32 wl_driver
-Xwl33 wl_b33 VDD VSS WL33 wl_driver
-Xwl34 wl_b34 VDD VSS WL34 wl_driver
-Xwl35 wl_b35 VDD VSS WL35 wl_driver
-Xwl36 wl_b36 VDD VSS WL36 wl_driver
-Xwl37 wl_b37 VDD VSS WL37 wl_driver
-Xwl38 wl_b38 VDD VSS WL38 wl_driver
-Xwl39 wl_b39 VDD VSS WL39 wl_driver
-Xwl40 wl_b40 VDD VSS WL40 wl_driver
-Xwl41 wl_b41 VDD VSS WL41 wl_driver
-Xwl42 wl_b42 VDD VSS WL42 wl_driver
-Xwl43 wl_b43 VDD VSS WL43 wl_driver
-Xwl44 wl_b44 VDD VSS WL44 wl_driver
-Xwl45 wl_b45 VDD VSS WL45 wl_driver
-Xwl46 wl_b46 VDD VSS WL46 wl_driver
-Xwl47 wl_b47 VDD VSS WL47 wl_driver
-Xwl48 wl_b48 VDD VSS WL48 wl_driver
-Xwl49 wl_b49 VDD VSS WL49 wl_driver
-Xwl50 wl_b50 VDD VSS WL50 wl_driver
-Xwl51 wl_b51 VDD VSS WL51 wl_driver
-Xwl52 wl_b52 VDD VSS WL52 wl_driver
-Xwl53 wl_b53 VDD VSS WL53 wl_driver
-Xwl54 wl_b54 VDD VSS WL54 wl_driver
-Xwl55 wl_b55 VDD VSS WL55 wl_driver
-Xwl56 wl_b56 VDD VSS WL56 wl_driver
-Xwl57 wl_b57 VDD VSS WL57 wl_driver
-Xwl58 wl_b58 VDD VSS WL58 wl_driver
-Xwl59 wl_b59 VDD VSS WL59 wl_driver
-Xwl60 wl_b60 VDD VSS WL60 wl_driver
-Xwl61 wl_b61 VDD VSS WL61 wl_driver
-Xwl62 wl_b62 VDD VSS WL62 wl_driver
-Xwl63 wl_b63 VDD VSS WL63 wl_driver
+Xwl0 wl_b0 VDD VSS WL0 wl_driver64
+Xwl1 wl_b1 VDD VSS WL1 wl_driver64
+Xwl2 wl_b2 VDD VSS WL2 wl_driver64
+Xwl3 wl_b3 VDD VSS WL3 wl_driver64
+Xwl4 wl_b4 VDD VSS WL4 wl_driver64
+Xwl5 wl_b5 VDD VSS WL5 wl_driver64
+Xwl6 wl_b6 VDD VSS WL6 wl_driver64
+Xwl7 wl_b7 VDD VSS WL7 wl_driver64
+Xwl8 wl_b8 VDD VSS WL8 wl_driver64
+Xwl9 wl_b9 VDD VSS WL9 wl_driver64
+Xwl10 wl_b10 VDD VSS WL10 wl_driver64
+Xwl11 wl_b11 VDD VSS WL11 wl_driver64
+Xwl12 wl_b12 VDD VSS WL12 wl_driver64
+Xwl13 wl_b13 VDD VSS WL13 wl_driver64
+Xwl14 wl_b14 VDD VSS WL14 wl_driver64
+Xwl15 wl_b15 VDD VSS WL15 wl_driver64
+Xwl16 wl_b16 VDD VSS WL16 wl_driver64
+Xwl17 wl_b17 VDD VSS WL17 wl_driver64
+Xwl18 wl_b18 VDD VSS WL18 wl_driver64
+Xwl19 wl_b19 VDD VSS WL19 wl_driver64
+Xwl20 wl_b20 VDD VSS WL20 wl_driver64
+Xwl21 wl_b21 VDD VSS WL21 wl_driver64
+Xwl22 wl_b22 VDD VSS WL22 wl_driver64
+Xwl23 wl_b23 VDD VSS WL23 wl_driver64
+Xwl24 wl_b24 VDD VSS WL24 wl_driver64
+Xwl25 wl_b25 VDD VSS WL25 wl_driver64
+Xwl26 wl_b26 VDD VSS WL26 wl_driver64
+Xwl27 wl_b27 VDD VSS WL27 wl_driver64
+Xwl28 wl_b28 VDD VSS WL28 wl_driver64
+Xwl29 wl_b29 VDD VSS WL29 wl_driver64
+Xwl30 wl_b30 VDD VSS WL30 wl_driver64
+Xwl31 wl_b31 VDD VSS WL31 wl_driver64
+Xwl32 wl_b32 VDD VSS WL32 wl_driver64
+Xwl33 wl_b33 VDD VSS WL33 wl_driver64
+Xwl34 wl_b34 VDD VSS WL34 wl_driver64
+Xwl35 wl_b35 VDD VSS WL35 wl_driver64
+Xwl36 wl_b36 VDD VSS WL36 wl_driver64
+Xwl37 wl_b37 VDD VSS WL37 wl_driver64
+Xwl38 wl_b38 VDD VSS WL38 wl_driver64
+Xwl39 wl_b39 VDD VSS WL39 wl_driver64
+Xwl40 wl_b40 VDD VSS WL40 wl_driver64
+Xwl41 wl_b41 VDD VSS WL41 wl_driver64
+Xwl42 wl_b42 VDD VSS WL42 wl_driver64
+Xwl43 wl_b43 VDD VSS WL43 wl_driver64
+Xwl44 wl_b44 VDD VSS WL44 wl_driver64
+Xwl45 wl_b45 VDD VSS WL45 wl_driver64
+Xwl46 wl_b46 VDD VSS WL46 wl_driver64
+Xwl47 wl_b47 VDD VSS WL47 wl_driver64
+Xwl48 wl_b48 VDD VSS WL48 wl_driver64
+Xwl49 wl_b49 VDD VSS WL49 wl_driver64
+Xwl50 wl_b50 VDD VSS WL50 wl_driver64
+Xwl51 wl_b51 VDD VSS WL51 wl_driver64
+Xwl52 wl_b52 VDD VSS WL52 wl_driver64
+Xwl53 wl_b53 VDD VSS WL53 wl_driver64
+Xwl54 wl_b54 VDD VSS WL54 wl_driver64
+Xwl55 wl_b55 VDD VSS WL55 wl_driver64
+Xwl56 wl_b56 VDD VSS WL56 wl_driver64
+Xwl57 wl_b57 VDD VSS WL57 wl_driver64
+Xwl58 wl_b58 VDD VSS WL58 wl_driver64
+Xwl59 wl_b59 VDD VSS WL59 wl_driver64
+Xwl60 wl_b60 VDD VSS WL60 wl_driver64
+Xwl61 wl_b61 VDD VSS WL61 wl_driver64
+Xwl62 wl_b62 VDD VSS WL62 wl_driver64
+Xwl63 wl_b63 VDD VSS WL63 wl_driver64
 
 * Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates
 * as a selected row, and its heavier load keeps it behind the selected wordline.
 Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3
-Xwl_replica rwl_b VDD VSS RWL wl_driver
+Xwl_replica rwl_b VDD VSS RWL wl_driver64
 .ends decoder64

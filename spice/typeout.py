@@ -115,10 +115,10 @@ def decoder64():
     lines += [f"Xcwlen WLEN VSS cparasitic c={ROW_WIRE_FF}f"]
     lines += ["", "* rows, WLEN gating the row NAND as in the 16-row decoder"]
     lines += [f"Xrow{row} WLEN ph{row // 8} pl{row % 8} wl_b{row} VDD VSS dec_nand3" for row in range(ROWS64)]
-    lines += [f"Xwl{row} wl_b{row} VDD VSS WL{row} wl_driver" for row in range(ROWS64)]
+    lines += [f"Xwl{row} wl_b{row} VDD VSS WL{row} wl_driver64" for row in range(ROWS64)]
     lines += ["", "* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates",
               "* as a selected row, and its heavier load keeps it behind the selected wordline.",
-              "Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3", "Xwl_replica rwl_b VDD VSS RWL wl_driver", ".ends decoder64"]
+              "Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3", "Xwl_replica rwl_b VDD VSS RWL wl_driver64", ".ends decoder64"]
     return lines
 
 
