@@ -86,8 +86,8 @@ xcwl60 wl60 0 cparasitic c=49f
 xcwl61 wl61 0 cparasitic c=49f
 xcwl62 wl62 0 cparasitic c=49f
 xcwl63 wl63 0 cparasitic c=49f
-* the replica row carries a row's load and the 8 replica cells' access gates
-xcrwl rwl 0 cparasitic c=65.6f
+* the replica row carries a row's load and the 12 replica cells' access gates
+xcrwl rwl 0 cparasitic c=73.9f
 
 .tran 5p 5.5n
 .control

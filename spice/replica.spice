@@ -58,10 +58,10 @@ xr48 rbl rblb VSS VDD VSS replica_cell
 xr49 rbl rblb VSS VDD VSS replica_cell
 xr50 rbl rblb VSS VDD VSS replica_cell
 xr51 rbl rblb VSS VDD VSS replica_cell
-xr52 rbl rblb VSS VDD VSS replica_cell
-xr53 rbl rblb VSS VDD VSS replica_cell
-xr54 rbl rblb VSS VDD VSS replica_cell
-xr55 rbl rblb VSS VDD VSS replica_cell
+xr52 rbl rblb RWL VDD VSS replica_cell
+xr53 rbl rblb RWL VDD VSS replica_cell
+xr54 rbl rblb RWL VDD VSS replica_cell
+xr55 rbl rblb RWL VDD VSS replica_cell
 xr56 rbl rblb RWL VDD VSS replica_cell
 xr57 rbl rblb RWL VDD VSS replica_cell
 xr58 rbl rblb RWL VDD VSS replica_cell

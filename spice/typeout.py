@@ -14,7 +14,7 @@ WORDS = BITS = 16
 ROWS64 = 64
 
 # Replica cells on RWL. layout/column.tcl reads this line, so the drawn replica has the same count.
-REPLICA_CELLS = 8
+REPLICA_CELLS = 12
 
 
 def names(stem, count=16):
