@@ -468,8 +468,18 @@ daecol64 has its own control block without the hold delay and without START (con
 
 ## Replica cell count and the trip window
 
-One replica cell is worth about 8 ps of the replica's trip time at tt (101.5 ps with 8 cells on RWL, 109.3 ps with
-7), so a window of 25% around the design value would pass a missing cell. The slice's own row holds 97 to 106 ps.
+One replica cell was worth about 8 ps of the replica's trip time at tt (101.5 ps with 8 cells on RWL, 109.3 ps with
+7), so a window of 25% around the design value would pass a missing cell. To bring the trip sooner we tried 16
+cells (73.2 ps at tt), but then one missing cell moved the trip by only 2.0 ps (75.1 ps), too little for a window
+to tell a broken replica from a normal run. The replica now has 12 cells (52 to 63): 82.8 ps at tt, 86.3 ps with
+11, and the slice's own row holds 81 to 84.5 ps.
+
+## Wordline driver leakage at 64 rows
+
+The 16-row wordline driver's PMOS is 0.3 um long, which kept the wordline 0.19 ns behind WLEN at ss into a row of
+16 column64 slices. At minimum length the rise is 0.14 ns faster, but the 65 drivers of decoder64 then leak
+0.98 uA at ff, 85 C, with the macro already at 3.82 uA of its 4.0 uA. The 64-row driver (wl_driver64) uses
+L 0.2 um at 3 um, which gains 66 ps at ss for 82 nA more standby current.
 
 ## Drawing the replica slice
 
