@@ -5,7 +5,7 @@ The plan of daecol was reviewed before any design work by readers who had only t
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
 review of the plan added the cases S1 to S4, a review after the first build added T1 to T8, and a review of the
 finished build added V1 to V6, and a review of the model's check and of where the driver decides added W1 to
-W6. The last column names the bench and figure that now covers each finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
+W6. The plan of the 64-row mode (daecol64) added U1 to U5. The last column names the bench and figure that now covers each finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +293,35 @@ W6. The last column names the bench and figure that now covers each finding. Fig
        line's step is 1.45 times longer at ss, with code 0 ahead of the wordline and code 15 inside the cycle.
      - ``make crossings`` (``benches/decision.py``, ``doc/crossings.md``); split_ss, split_ss_hot, trim_step,
        trim_step_hot, code0_before_wordline, line_step_split.
+   * - U1
+     - Behind a replica, code 0 cannot fail, because everything after the trip keeps adding split, so a per-die
+       search would end in error on every die.
+     - serious
+     - daecol64 reads at one fixed code with no search. The replica (12 cells on RWL) trips soon after the
+       wordline, and the fine line and the sense-enable stage add the rest. Code 0 still leaves hundreds of
+       millivolts (the chain after the trip alone is about 1 ns at ss), so the fixed code is 1, the lowest with a
+       step to spare.
+     - replica_reads, split64, split64_ss, split64_ss_hot in the replica bench (``signoff/daecol64.toml``).
+   * - U2
+     - A step of 100 mV on the 64-row bitline would put code 15 past the 5 ns cycle.
+     - serious
+     - The fine line's step is shorter, and the read's wordline has no hold delay in daecol64 (control64), so
+       a code-15 read and its precharge end inside the cycle.
+     - code15_read64 (the code-15 read and the two reads after it) and precharge_interlock64.
+   * - U3
+     - The plan's standby limit for 64 rows sat below what the array alone draws.
+     - serious
+     - The row holds 4.0 uA, the sum of the parts' estimate, and the datasheet compares both modes per bit.
+     - leakage64_ff.
+   * - U4
+     - A per-die search with the model's terms would have cost about 650 core-minutes in the 64-row mode.
+     - serious
+     - No search; seven cycles a replica run, 4 mismatch samples at ss cold and 4 hot in CI and 16 of each in
+       ``make replica-mismatch``.
+     - The README's core-minute table.
+   * - U5
+     - Words 0, 1, 31, 32, 62 and 63 select only half of the predecode lines, so a dead predecode gate could pass.
+     - serious
+     - pattern64 reads words 0, 9, 18, 27, 36, 45, 54 and 63, each of the 16 predecode lines once. A single row's
+       stuck-low wordline outside them is not covered.
+     - pattern64 at tt.
