@@ -507,3 +507,13 @@ latches for A4 and A5 now sit beside the control block (high_address), and contr
 The macro benches start from presets, and in daecol64 the row NANDs and the replica line started at 0 V: every
 wordline driver and RWL rose with the supply and the replica's trip ran the line before the first edge. The
 64-row decks preset the row NAND outputs high and the replica bitline precharged.
+
+## Fine line code 0 and step at ss
+
+With the 64-row wordline 2.0 ns after the clock at ss, we tried to shorten the fine line's code 0 (0.93 ns from
+RTRIP to SAE at ss, four inverting mux stages and the sense-enable stage). A mux with path devices twice as wide
+took only about 90 ps off code 0 and lengthened the mean step from 84 to 92 ps, because each stage also loads its
+group's last unit, so a code-15 read ended 30 ps later. Wider starving devices did not shorten the step, which
+is set by the gates' own delay and the difference between a group's path and its bypass. A line of kit gates
+entered at each stage (tried, not kept) gave code 0 in 0.31 ns but steps of 140 ps. The fine line stays as it
+was. A shorter code 0 needs fewer stages between START and OUT, which is a redesign of the line.
