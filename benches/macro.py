@@ -389,8 +389,9 @@ def idle_lines(first):
     if TOP != "daecol":
         del top["start"]
         top |= {"rtrip": 0, "rwl": 0, "line": 0}
-        for node in ("xrbusy_d.n", "rbusy_d", "wr_read"):
+        for node in ("xrbusy_d.n", "rbusy_d", "wr_read", "xrbusy_late.net1"):
             del ctl[node]
+        ctl["xrbusy_late.net4"] = 1
     lines.append(".ic " + " ".join(f"v(xdut.xctl.{node})={v(high)}" for node, high in ctl.items()))
     if TOP != "daecol":
         high_address = {"idle": 1, "busy": 0, "open": 1, "openb": 0}
@@ -405,6 +406,7 @@ def idle_lines(first):
         nodes = [f"v(xdut.xdec.wl_b{w})={{vdd}}" for w in range(WORDS)] + ["v(xdut.xdec.rwl_b)={vdd}"]
         lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
         lines.append(".ic v(xdut.xrep.rbl)={vdd} v(xdut.xrep.rblb)={vdd}")
+        lines += [f".ic v(xdut.xdec.wlen_g{group})=0 v(xdut.xdec.xwlen{group}.a_b)={{vdd}}" for group in range(WORDS // 8)]
     lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")
     return lines
 

@@ -6,7 +6,7 @@
 .subckt control64 CLK CEN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + LINE SA_Q0 SA_Q1 SA_Q2 SA_Q3 SA_Q4 SA_Q5 SA_Q6 SA_Q7 SA_Q8 SA_Q9 SA_Q10 SA_Q11 SA_Q12 SA_Q13 SA_Q14 SA_Q15
 + SA_QB0 SA_QB1 SA_QB2 SA_QB3 SA_QB4 SA_QB5 SA_QB6 SA_QB7 SA_QB8 SA_QB9 SA_QB10 SA_QB11 SA_QB12 SA_QB13 SA_QB14 SA_QB15
-+ RBUSY A_L0 A_L1 A_L2 A_L3 WLEN PCH_B WR SAE
++ RTRIP RBUSY A_L0 A_L1 A_L2 A_L3 WLEN PCH_B WR SAE
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VDD VSS
@@ -68,8 +68,10 @@ xcapture0 captured0 saen VDD VSS sg13g2_buf_1
 xcapture1 capturedn captured0 VDD VSS sg13g2_buf_1
 
 * Sense enable. Its RBUSY comes two gates late, so that at the end of a read the wordline enable's own
-* RBUSY term has fallen before SAEN rises again, which would otherwise pulse WLEN.
-xrbusy_late rbusy_late RBUSY VDD VSS sg13g2_buf_1
+* RBUSY term has fallen before SAEN rises again, which would otherwise pulse WLEN. It also waits for the
+* replica's trip: the line resets only once the precharge has brought the replica line back, which at ss can be
+* after the next read has set RBUSY, and a stale LINE would then fire SAE before the wordline.
+xrbusy_late rbusy_late RBUSY RTRIP VDD VSS sg13g2_and2_1
 xsae LINE rbusy_late saen SAE saeb VDD VSS sae_gate
 
 * Wordline enable. A write follows the clock gate, a read holds its wordline from RBUSY until its own sense

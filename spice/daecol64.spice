@@ -6,7 +6,7 @@
 xctl CLK CEN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + line sa_q0 sa_q1 sa_q2 sa_q3 sa_q4 sa_q5 sa_q6 sa_q7 sa_q8 sa_q9 sa_q10 sa_q11 sa_q12 sa_q13 sa_q14 sa_q15
 + sa_qb0 sa_qb1 sa_qb2 sa_qb3 sa_qb4 sa_qb5 sa_qb6 sa_qb7 sa_qb8 sa_qb9 sa_qb10 sa_qb11 sa_qb12 sa_qb13 sa_qb14 sa_qb15
-+ rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae
++ rtrip rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS control64
 xhigh CLK rbusy wlen A4 A5 a_l4 a_l5 VDD VSS high_address

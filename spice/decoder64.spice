@@ -64,71 +64,90 @@ Xcph6 ph6 VSS cparasitic c=28f
 Xcph7 ph7 VSS cparasitic c=28f
 Xcwlen WLEN VSS cparasitic c=28f
 
-* rows, WLEN gating the row NAND as in the 16-row decoder
-Xrow0 WLEN ph0 pl0 wl_b0 VDD VSS dec_nand3
-Xrow1 WLEN ph0 pl1 wl_b1 VDD VSS dec_nand3
-Xrow2 WLEN ph0 pl2 wl_b2 VDD VSS dec_nand3
-Xrow3 WLEN ph0 pl3 wl_b3 VDD VSS dec_nand3
-Xrow4 WLEN ph0 pl4 wl_b4 VDD VSS dec_nand3
-Xrow5 WLEN ph0 pl5 wl_b5 VDD VSS dec_nand3
-Xrow6 WLEN ph0 pl6 wl_b6 VDD VSS dec_nand3
-Xrow7 WLEN ph0 pl7 wl_b7 VDD VSS dec_nand3
-Xrow8 WLEN ph1 pl0 wl_b8 VDD VSS dec_nand3
-Xrow9 WLEN ph1 pl1 wl_b9 VDD VSS dec_nand3
-Xrow10 WLEN ph1 pl2 wl_b10 VDD VSS dec_nand3
-Xrow11 WLEN ph1 pl3 wl_b11 VDD VSS dec_nand3
-Xrow12 WLEN ph1 pl4 wl_b12 VDD VSS dec_nand3
-Xrow13 WLEN ph1 pl5 wl_b13 VDD VSS dec_nand3
-Xrow14 WLEN ph1 pl6 wl_b14 VDD VSS dec_nand3
-Xrow15 WLEN ph1 pl7 wl_b15 VDD VSS dec_nand3
-Xrow16 WLEN ph2 pl0 wl_b16 VDD VSS dec_nand3
-Xrow17 WLEN ph2 pl1 wl_b17 VDD VSS dec_nand3
-Xrow18 WLEN ph2 pl2 wl_b18 VDD VSS dec_nand3
-Xrow19 WLEN ph2 pl3 wl_b19 VDD VSS dec_nand3
-Xrow20 WLEN ph2 pl4 wl_b20 VDD VSS dec_nand3
-Xrow21 WLEN ph2 pl5 wl_b21 VDD VSS dec_nand3
-Xrow22 WLEN ph2 pl6 wl_b22 VDD VSS dec_nand3
-Xrow23 WLEN ph2 pl7 wl_b23 VDD VSS dec_nand3
-Xrow24 WLEN ph3 pl0 wl_b24 VDD VSS dec_nand3
-Xrow25 WLEN ph3 pl1 wl_b25 VDD VSS dec_nand3
-Xrow26 WLEN ph3 pl2 wl_b26 VDD VSS dec_nand3
-Xrow27 WLEN ph3 pl3 wl_b27 VDD VSS dec_nand3
-Xrow28 WLEN ph3 pl4 wl_b28 VDD VSS dec_nand3
-Xrow29 WLEN ph3 pl5 wl_b29 VDD VSS dec_nand3
-Xrow30 WLEN ph3 pl6 wl_b30 VDD VSS dec_nand3
-Xrow31 WLEN ph3 pl7 wl_b31 VDD VSS dec_nand3
-Xrow32 WLEN ph4 pl0 wl_b32 VDD VSS dec_nand3
-Xrow33 WLEN ph4 pl1 wl_b33 VDD VSS dec_nand3
-Xrow34 WLEN ph4 pl2 wl_b34 VDD VSS dec_nand3
-Xrow35 WLEN ph4 pl3 wl_b35 VDD VSS dec_nand3
-Xrow36 WLEN ph4 pl4 wl_b36 VDD VSS dec_nand3
-Xrow37 WLEN ph4 pl5 wl_b37 VDD VSS dec_nand3
-Xrow38 WLEN ph4 pl6 wl_b38 VDD VSS dec_nand3
-Xrow39 WLEN ph4 pl7 wl_b39 VDD VSS dec_nand3
-Xrow40 WLEN ph5 pl0 wl_b40 VDD VSS dec_nand3
-Xrow41 WLEN ph5 pl1 wl_b41 VDD VSS dec_nand3
-Xrow42 WLEN ph5 pl2 wl_b42 VDD VSS dec_nand3
-Xrow43 WLEN ph5 pl3 wl_b43 VDD VSS dec_nand3
-Xrow44 WLEN ph5 pl4 wl_b44 VDD VSS dec_nand3
-Xrow45 WLEN ph5 pl5 wl_b45 VDD VSS dec_nand3
-Xrow46 WLEN ph5 pl6 wl_b46 VDD VSS dec_nand3
-Xrow47 WLEN ph5 pl7 wl_b47 VDD VSS dec_nand3
-Xrow48 WLEN ph6 pl0 wl_b48 VDD VSS dec_nand3
-Xrow49 WLEN ph6 pl1 wl_b49 VDD VSS dec_nand3
-Xrow50 WLEN ph6 pl2 wl_b50 VDD VSS dec_nand3
-Xrow51 WLEN ph6 pl3 wl_b51 VDD VSS dec_nand3
-Xrow52 WLEN ph6 pl4 wl_b52 VDD VSS dec_nand3
-Xrow53 WLEN ph6 pl5 wl_b53 VDD VSS dec_nand3
-Xrow54 WLEN ph6 pl6 wl_b54 VDD VSS dec_nand3
-Xrow55 WLEN ph6 pl7 wl_b55 VDD VSS dec_nand3
-Xrow56 WLEN ph7 pl0 wl_b56 VDD VSS dec_nand3
-Xrow57 WLEN ph7 pl1 wl_b57 VDD VSS dec_nand3
-Xrow58 WLEN ph7 pl2 wl_b58 VDD VSS dec_nand3
-Xrow59 WLEN ph7 pl3 wl_b59 VDD VSS dec_nand3
-Xrow60 WLEN ph7 pl4 wl_b60 VDD VSS dec_nand3
-Xrow61 WLEN ph7 pl5 wl_b61 VDD VSS dec_nand3
-Xrow62 WLEN ph7 pl6 wl_b62 VDD VSS dec_nand3
-Xrow63 WLEN ph7 pl7 wl_b63 VDD VSS dec_nand3
+* WLEN buffered for each eight rows. The control block's one rail driver took 0.5 ns at ss to bring
+* WLEN up on 65 row NANDs and the wire, and one buffer a group brings the NANDs' WLEN up about 0.17 ns sooner.
+Xwlen0 WLEN VDD VSS wlen_g0 wlen_buffer
+Xwlen1 WLEN VDD VSS wlen_g1 wlen_buffer
+Xwlen2 WLEN VDD VSS wlen_g2 wlen_buffer
+Xwlen3 WLEN VDD VSS wlen_g3 wlen_buffer
+Xwlen4 WLEN VDD VSS wlen_g4 wlen_buffer
+Xwlen5 WLEN VDD VSS wlen_g5 wlen_buffer
+Xwlen6 WLEN VDD VSS wlen_g6 wlen_buffer
+Xwlen7 WLEN VDD VSS wlen_g7 wlen_buffer
+Xcwlen0 wlen_g0 VSS cparasitic c=3.5f
+Xcwlen1 wlen_g1 VSS cparasitic c=3.5f
+Xcwlen2 wlen_g2 VSS cparasitic c=3.5f
+Xcwlen3 wlen_g3 VSS cparasitic c=3.5f
+Xcwlen4 wlen_g4 VSS cparasitic c=3.5f
+Xcwlen5 wlen_g5 VSS cparasitic c=3.5f
+Xcwlen6 wlen_g6 VSS cparasitic c=3.5f
+Xcwlen7 wlen_g7 VSS cparasitic c=3.5f
+
+* rows, the group's WLEN gating the row NAND as in the 16-row decoder
+Xrow0 wlen_g0 ph0 pl0 wl_b0 VDD VSS dec_nand3
+Xrow1 wlen_g0 ph0 pl1 wl_b1 VDD VSS dec_nand3
+Xrow2 wlen_g0 ph0 pl2 wl_b2 VDD VSS dec_nand3
+Xrow3 wlen_g0 ph0 pl3 wl_b3 VDD VSS dec_nand3
+Xrow4 wlen_g0 ph0 pl4 wl_b4 VDD VSS dec_nand3
+Xrow5 wlen_g0 ph0 pl5 wl_b5 VDD VSS dec_nand3
+Xrow6 wlen_g0 ph0 pl6 wl_b6 VDD VSS dec_nand3
+Xrow7 wlen_g0 ph0 pl7 wl_b7 VDD VSS dec_nand3
+Xrow8 wlen_g1 ph1 pl0 wl_b8 VDD VSS dec_nand3
+Xrow9 wlen_g1 ph1 pl1 wl_b9 VDD VSS dec_nand3
+Xrow10 wlen_g1 ph1 pl2 wl_b10 VDD VSS dec_nand3
+Xrow11 wlen_g1 ph1 pl3 wl_b11 VDD VSS dec_nand3
+Xrow12 wlen_g1 ph1 pl4 wl_b12 VDD VSS dec_nand3
+Xrow13 wlen_g1 ph1 pl5 wl_b13 VDD VSS dec_nand3
+Xrow14 wlen_g1 ph1 pl6 wl_b14 VDD VSS dec_nand3
+Xrow15 wlen_g1 ph1 pl7 wl_b15 VDD VSS dec_nand3
+Xrow16 wlen_g2 ph2 pl0 wl_b16 VDD VSS dec_nand3
+Xrow17 wlen_g2 ph2 pl1 wl_b17 VDD VSS dec_nand3
+Xrow18 wlen_g2 ph2 pl2 wl_b18 VDD VSS dec_nand3
+Xrow19 wlen_g2 ph2 pl3 wl_b19 VDD VSS dec_nand3
+Xrow20 wlen_g2 ph2 pl4 wl_b20 VDD VSS dec_nand3
+Xrow21 wlen_g2 ph2 pl5 wl_b21 VDD VSS dec_nand3
+Xrow22 wlen_g2 ph2 pl6 wl_b22 VDD VSS dec_nand3
+Xrow23 wlen_g2 ph2 pl7 wl_b23 VDD VSS dec_nand3
+Xrow24 wlen_g3 ph3 pl0 wl_b24 VDD VSS dec_nand3
+Xrow25 wlen_g3 ph3 pl1 wl_b25 VDD VSS dec_nand3
+Xrow26 wlen_g3 ph3 pl2 wl_b26 VDD VSS dec_nand3
+Xrow27 wlen_g3 ph3 pl3 wl_b27 VDD VSS dec_nand3
+Xrow28 wlen_g3 ph3 pl4 wl_b28 VDD VSS dec_nand3
+Xrow29 wlen_g3 ph3 pl5 wl_b29 VDD VSS dec_nand3
+Xrow30 wlen_g3 ph3 pl6 wl_b30 VDD VSS dec_nand3
+Xrow31 wlen_g3 ph3 pl7 wl_b31 VDD VSS dec_nand3
+Xrow32 wlen_g4 ph4 pl0 wl_b32 VDD VSS dec_nand3
+Xrow33 wlen_g4 ph4 pl1 wl_b33 VDD VSS dec_nand3
+Xrow34 wlen_g4 ph4 pl2 wl_b34 VDD VSS dec_nand3
+Xrow35 wlen_g4 ph4 pl3 wl_b35 VDD VSS dec_nand3
+Xrow36 wlen_g4 ph4 pl4 wl_b36 VDD VSS dec_nand3
+Xrow37 wlen_g4 ph4 pl5 wl_b37 VDD VSS dec_nand3
+Xrow38 wlen_g4 ph4 pl6 wl_b38 VDD VSS dec_nand3
+Xrow39 wlen_g4 ph4 pl7 wl_b39 VDD VSS dec_nand3
+Xrow40 wlen_g5 ph5 pl0 wl_b40 VDD VSS dec_nand3
+Xrow41 wlen_g5 ph5 pl1 wl_b41 VDD VSS dec_nand3
+Xrow42 wlen_g5 ph5 pl2 wl_b42 VDD VSS dec_nand3
+Xrow43 wlen_g5 ph5 pl3 wl_b43 VDD VSS dec_nand3
+Xrow44 wlen_g5 ph5 pl4 wl_b44 VDD VSS dec_nand3
+Xrow45 wlen_g5 ph5 pl5 wl_b45 VDD VSS dec_nand3
+Xrow46 wlen_g5 ph5 pl6 wl_b46 VDD VSS dec_nand3
+Xrow47 wlen_g5 ph5 pl7 wl_b47 VDD VSS dec_nand3
+Xrow48 wlen_g6 ph6 pl0 wl_b48 VDD VSS dec_nand3
+Xrow49 wlen_g6 ph6 pl1 wl_b49 VDD VSS dec_nand3
+Xrow50 wlen_g6 ph6 pl2 wl_b50 VDD VSS dec_nand3
+Xrow51 wlen_g6 ph6 pl3 wl_b51 VDD VSS dec_nand3
+Xrow52 wlen_g6 ph6 pl4 wl_b52 VDD VSS dec_nand3
+Xrow53 wlen_g6 ph6 pl5 wl_b53 VDD VSS dec_nand3
+Xrow54 wlen_g6 ph6 pl6 wl_b54 VDD VSS dec_nand3
+Xrow55 wlen_g6 ph6 pl7 wl_b55 VDD VSS dec_nand3
+Xrow56 wlen_g7 ph7 pl0 wl_b56 VDD VSS dec_nand3
+Xrow57 wlen_g7 ph7 pl1 wl_b57 VDD VSS dec_nand3
+Xrow58 wlen_g7 ph7 pl2 wl_b58 VDD VSS dec_nand3
+Xrow59 wlen_g7 ph7 pl3 wl_b59 VDD VSS dec_nand3
+Xrow60 wlen_g7 ph7 pl4 wl_b60 VDD VSS dec_nand3
+Xrow61 wlen_g7 ph7 pl5 wl_b61 VDD VSS dec_nand3
+Xrow62 wlen_g7 ph7 pl6 wl_b62 VDD VSS dec_nand3
+Xrow63 wlen_g7 ph7 pl7 wl_b63 VDD VSS dec_nand3
 Xwl0 wl_b0 VDD VSS WL0 wl_driver64
 Xwl1 wl_b1 VDD VSS WL1 wl_driver64
 Xwl2 wl_b2 VDD VSS WL2 wl_driver64
@@ -194,8 +213,8 @@ Xwl61 wl_b61 VDD VSS WL61 wl_driver64
 Xwl62 wl_b62 VDD VSS WL62 wl_driver64
 Xwl63 wl_b63 VDD VSS WL63 wl_driver64
 
-* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates
-* as a selected row, and its heavier load keeps it behind the selected wordline.
-Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3
+* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same gates as a
+* selected row. It rides on the last group's buffer, and its heavier load keeps it behind the wordline.
+Xrow_replica wlen_g7 VDD VDD rwl_b VDD VSS dec_nand3
 Xwl_replica rwl_b VDD VSS RWL wl_driver64
 .ends decoder64

@@ -72,7 +72,7 @@ def daecol64():
     lines = [STAMP, "", ".subckt daecol64 CLK CEN WE A0 A1 A2 A3 A4 A5 " + names("D"),
              f"+ TRIM0 TRIM1 TRIM2 TRIM3 {names('Q')} VDD VSS", ""]
     lines += ["xctl CLK CEN WE A0 A1 A2 A3 " + names("D"), "+ line " + names("sa_q"), "+ " + names("sa_qb"),
-              "+ rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae", "+ " + names("din"), f"+ {names('Q')} VDD VSS control64",
+              "+ rtrip rbusy a_l0 a_l1 a_l2 a_l3 wlen pch_b wr sae", "+ " + names("din"), f"+ {names('Q')} VDD VSS control64",
               "xhigh CLK rbusy wlen A4 A5 a_l4 a_l5 VDD VSS high_address", ""]
     lines += ["xline rtrip TRIM0 TRIM1 TRIM2 TRIM3 line VDD VSS fine_delay", ""]
     lines += [f"xdec a_l0 a_l1 a_l2 a_l3 a_l4 a_l5 wlen {wordlines} rwl VDD VSS decoder64", ""]
@@ -91,8 +91,9 @@ def daecol64():
 
 ROWS64 = 64
 
-# 64 cells of 2.065 um and a 1.1 um tie row every 8 cells, at 0.2 fF/um
+# 64 cells of 2.065 um and a 1.1 um tie row every 8 cells, at 0.2 fF/um, and a group of eight rows of that
 ROW_WIRE_FF = round((ROWS64 * 2.065 + ROWS64 // 8 * 1.1) * 0.2)
+GROUP_WIRE_FF = round((8 * 2.065 + 1.1) * 0.2, 1)
 
 
 def predecoder(side, bits):
@@ -113,12 +114,17 @@ def decoder64():
     lines += ["", f"* predecode and WLEN wires along the 64 rows, {ROW_WIRE_FF} fF each"]
     lines += [f"Xc{side}{line} {side}{line} VSS cparasitic c={ROW_WIRE_FF}f" for side in ("pl", "ph") for line in range(8)]
     lines += [f"Xcwlen WLEN VSS cparasitic c={ROW_WIRE_FF}f"]
-    lines += ["", "* rows, WLEN gating the row NAND as in the 16-row decoder"]
-    lines += [f"Xrow{row} WLEN ph{row // 8} pl{row % 8} wl_b{row} VDD VSS dec_nand3" for row in range(ROWS64)]
+    lines += ["", "* WLEN buffered for each eight rows. The control block's one rail driver took 0.5 ns at ss to bring",
+              "* WLEN up on 65 row NANDs and the wire, and one buffer a group brings the NANDs' WLEN up about 0.17 ns sooner."]
+    lines += [f"Xwlen{group} WLEN VDD VSS wlen_g{group} wlen_buffer" for group in range(ROWS64 // 8)]
+    lines += [f"Xcwlen{group} wlen_g{group} VSS cparasitic c={GROUP_WIRE_FF}f" for group in range(ROWS64 // 8)]
+    lines += ["", "* rows, the group's WLEN gating the row NAND as in the 16-row decoder"]
+    lines += [f"Xrow{row} wlen_g{row // 8} ph{row // 8} pl{row % 8} wl_b{row} VDD VSS dec_nand3" for row in range(ROWS64)]
     lines += [f"Xwl{row} wl_b{row} VDD VSS WL{row} wl_driver64" for row in range(ROWS64)]
-    lines += ["", "* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same two gates",
-              "* as a selected row, and its heavier load keeps it behind the selected wordline.",
-              "Xrow_replica WLEN VDD VDD rwl_b VDD VSS dec_nand3", "Xwl_replica rwl_b VDD VSS RWL wl_driver64", ".ends decoder64"]
+    lines += ["", "* Replica row. Its predecode inputs are tied on, so RWL follows WLEN through the same gates as a",
+              "* selected row. It rides on the last group's buffer, and its heavier load keeps it behind the wordline.",
+              f"Xrow_replica wlen_g{ROWS64 // 8 - 1} VDD VDD rwl_b VDD VSS dec_nand3", "Xwl_replica rwl_b VDD VSS RWL wl_driver64",
+              ".ends decoder64"]
     return lines
 
 
