@@ -314,9 +314,13 @@ let reset = (reset_15 - stop_15) * 1e12
 if reset > reset_ps
   let reset_ps = reset
 end
+
+* code 0 at the line's own output
+meas tran line_0 when v(line)=$&half rise=1 td=1.0n
+let line_code0_ps = (line_0 - start_0) * 1e12
 let sae_code0_ps = sae_ps_0
 let code15_ps = sae_ps_15 - sae_ps_0
 let mean_step_ps = code15_ps / 15
-print sae_code0_ps min_step_ps max_step_ps mean_step_ps code15_ps reset_ps
+print sae_code0_ps line_code0_ps min_step_ps max_step_ps mean_step_ps code15_ps reset_ps
 .endc
 .end

@@ -130,8 +130,10 @@ def fine_line_deck():
         lines += [f"let step = sae_ps_{code} - sae_ps_{code - 1}", "if step < min_step_ps", "  let min_step_ps = step",
                   "end", "if step > max_step_ps", "  let max_step_ps = step", "end",
                   f"let reset = (reset_{code} - stop_{code}) * 1e12", "if reset > reset_ps", "  let reset_ps = reset", "end"]
-    lines += ["let sae_code0_ps = sae_ps_0", "let code15_ps = sae_ps_15 - sae_ps_0", "let mean_step_ps = code15_ps / 15",
-              "print sae_code0_ps min_step_ps max_step_ps mean_step_ps code15_ps reset_ps", ".endc", ".end"]
+    lines += ["", "* code 0 at the line's own output",
+              f"meas tran line_0 when v(line)=$&half rise=1 td={settle:.1f}n", "let line_code0_ps = (line_0 - start_0) * 1e12",
+              "let sae_code0_ps = sae_ps_0", "let code15_ps = sae_ps_15 - sae_ps_0", "let mean_step_ps = code15_ps / 15",
+              "print sae_code0_ps line_code0_ps min_step_ps max_step_ps mean_step_ps code15_ps reset_ps", ".endc", ".end"]
     return lines
 
 
