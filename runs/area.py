@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Area estimate of the macro: 16 drawn slices plus the periphery, which is not drawn yet."""
+"""Area estimate of daecol or daecol64: the drawn slices plus the periphery, which is not drawn yet."""
 
 import os
 import re
@@ -11,7 +11,9 @@ import macro as m  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-PERIPHERY = ["control", "decoder", "delay_line"]
+PERIPHERY = {16: ["control", "decoder", "delay_line"], 64: ["control64", "high_address", "decoder64", "fine_delay"]}
+# daecol64's array holds the replica slice beside the 16 columns
+SLICES = {16: 16, 64: 17}
 
 # Our own periphery devices are taken at the density of the drawn driver (16.8 um by 4.18 um for 19 devices), and
 # the blocks get 30% more for the wiring between them.
@@ -45,17 +47,20 @@ def block_area(name, cells, kit, memo):
     return total
 
 
-def main(slice_um2):
+def main(slice_um2, words=16):
     text = "\n".join(path.read_text() for path in [*(ROOT / "spice").glob("*.spice"), *(ROOT / "build" / "xschem").glob("*.spice")])
     cells, kit, memo = m.subcircuits(text), kit_areas(), {}
-    periphery = {name: block_area(name, cells, kit, memo) * WIRING for name in PERIPHERY}
+    periphery = {name: block_area(name, cells, kit, memo) * WIRING for name in PERIPHERY[words]}
     for name, area in periphery.items():
         print(f"{name}_um2 = {area:.0f}")
-    print(f"array_um2 = {16 * slice_um2:.0f}")
-    print(f"macro_estimate_um2 = {16 * slice_um2 + sum(periphery.values()):.0f}")
+    array = SLICES[words] * slice_um2
+    print(f"array_um2 = {array:.0f}")
+    print(f"macro_estimate_um2 = {array + sum(periphery.values()):.0f}")
+    print(f"area_per_bit_um2 = {(array + sum(periphery.values())) / (words * m.BITS):.1f}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: area.py SLICE_AREA_UM2 (column.area_um2 from signoff run signoff/column.toml)")
-    main(float(sys.argv[1]))
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["64"]):
+        raise SystemExit("usage: area.py SLICE_AREA_UM2 [64] (column.area_um2, or column64.area_um2 and 64, "
+                         "from signoff run signoff/column.toml)")
+    main(float(sys.argv[1]), int(sys.argv[2]) if len(sys.argv) == 3 else 16)

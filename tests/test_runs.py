@@ -35,6 +35,15 @@ def test_block_area_refuses_an_unknown_cell():
         area.block_area("control", cells, {"sg13g2_inv_1": 5.0}, {})
 
 
+def test_daecol64_counts_the_replica_slice_and_64_words(capsys):
+    area.main(100.0, 64)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["array_um2"]) == pytest.approx(1700)
+    periphery = sum(float(out[f"{name}_um2"]) for name in area.PERIPHERY[64])
+    assert float(out["macro_estimate_um2"]) == pytest.approx(1700 + periphery, abs=1)
+    assert float(out["area_per_bit_um2"]) == pytest.approx((1700 + periphery) / 1024, abs=0.1)
+
+
 def test_recalibration_pairs_opposite_corners():
     assert recal.opposite((1.08, -20)) == (1.32, 85)
     assert recal.opposite((1.32, -20)) == (1.08, 85)
