@@ -75,11 +75,13 @@ xrbusy_late rbusy_late RBUSY RTRIP VDD VSS sg13g2_and2_1
 xsae LINE rbusy_late saen SAE saeb VDD VSS sae_gate
 
 * Wordline enable. A write follows the clock gate, a read holds its wordline from RBUSY until its own sense
-* enable. Both wait for the precharge to be off. The read's wordline has no hold delay here: the replica's trip
-* starts the line, so SAE cannot come ahead of the wordline. SAEN ends the read's wordline through one NAND and
-* the rail driver, while SAE comes three gates after SAEN, so the wordline falls right after SAE.
+* enable. The read's wordline has no hold delay here: the replica's trip starts the line, so SAE cannot come
+* ahead of the wordline. Both wait for the precharge to be off, taken from the rail driver's input rather than
+* from PCH_B: the 64-row wordline is still six gates and two rails away, about 1 ns at ss, so it cannot rise
+* before PCH_B, and the 17 slices' PCH_B rail no longer delays it. SAEN ends the read's wordline through one NAND
+* and the rail driver, while SAE comes three gates after SAEN, so the wordline falls right after SAE.
 xwa wa go we_l VDD VSS sg13g2_nand2_1
-xwany wany wa rbusyn pchn VDD VSS sg13g2_a21oi_1
+xwany wany wa rbusyn pch_pre VDD VSS sg13g2_a21oi_1
 xwlenb wlenb saen wany VDD VSS sg13g2_nand2_2
 xwlen wlenb VDD VSS WLEN rail_driver
 
