@@ -103,13 +103,13 @@ def pattern64_cycles():
 
 
 def replica_cycles():
-    """Words 0 and 63 read in both polarities at the fixed code, with a read of word 63 at code 15 between the
-    writes and the last two reads, which show that the code-15 read and its precharge ended within the cycle. Every
-    read changes every bit of Q. The other 62 words hold the inverse of word 0's first data. Returns the cycles,
-    the presets and Q's starting word."""
+    """Words 0 and 63 read in both polarities at the fixed code, then word 63 at code 15 and word 0 after it, whose
+    bits show that the code-15 read and its precharge ended within the cycle. Every read changes every bit of Q.
+    The other 62 words hold the inverse of word 0's first data. Returns the cycles, the presets and Q's starting
+    word."""
     top = WORDS - 1
     cycles = [Cycle("read", 0), Cycle("read", top), Cycle("write", 0, inverse(CHECKERBOARD)), Cycle("write", top, CHECKERBOARD),
-              Cycle("read", top, trim=15), Cycle("read", 0), Cycle("read", top)]
+              Cycle("read", top), Cycle("read", 0), Cycle("read", top, trim=15), Cycle("read", 0)]
     memory = {a: inverse(CHECKERBOARD) for a in range(WORDS)}
     memory[0] = CHECKERBOARD
     return cycles, memory, inverse(CHECKERBOARD)

@@ -20,8 +20,9 @@ TAU_NS = 0.016
 
 
 def fixed_reads(cycles):
-    """Reads at the bench's code, those with no trim of their own."""
-    return [k for k, cycle in enumerate(cycles) if cycle.op == "read" and cycle.trim is None]
+    """Reads at the bench's code: no trim of their own and not right after a read that has one."""
+    return [k for k, cycle in enumerate(cycles) if cycle.op == "read" and cycle.trim is None
+            and not (k > 0 and cycles[k - 1].trim is not None)]
 
 
 def sense_edges(waves, vdd, share, timing, k):

@@ -258,8 +258,9 @@ def replica_figures(waves, vdd, share):
     """Reads at the fixed code give access_ns (clock edge to the last Q bit at half the supply), split_mv (weakest
     split at the decision instant, SAE at share of the supply), trip_ps (RTRIP after the selected wordline, both
     at half the supply, mean of the reads) and sae_after_wl_ps (decision instant after the wordline, mean). The
-    code-15 read and the read after it give code15_reads_right. Returns the figures and the lines of
-    splits_mv.txt, every half-cell's split at the decision instant."""
+    code-15 read and the read after it give only code15_reads_right, so that a code-15 read that overruns its
+    cycle leaves the other figures standing. Returns the figures and the lines of splits_mv.txt, every half-cell's
+    split at the decision instant."""
     cycles, memory, q_start = m.replica_cycles()
     timing = m.Timing()
     figures = read_figures(waves, vdd, cycles, timing, memory, q_start)
@@ -272,7 +273,6 @@ def replica_figures(waves, vdd, share):
             continue
         if cycle.trim is not None or (k > 0 and cycles[k - 1].trim is not None):
             late_right = late_right and seen[k] == expected[k][0]
-        if cycle.trim is not None:
             continue
         edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
         half = vdd / 2

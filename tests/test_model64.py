@@ -155,9 +155,9 @@ def test_access_beside_the_transistors_known_answer(waves, tmp_path):
     assert (tmp_path / "model64.params").read_text().count("_w63_") == 6
 
 
-@pytest.mark.parametrize("slow", [{(1, 5): 0.06, (5, 2): 0.03}, {(1, 5): 0.03, (5, 2): 0.06}], ids=["read1", "read5"])
+@pytest.mark.parametrize("slow", [{(1, 5): 0.06, (4, 2): 0.03}, {(1, 5): 0.03, (4, 2): 0.06}], ids=["read1", "read4"])
 def test_access_error_takes_the_worst_read(macro64, tmp_path, slow):
-    # a column of read 1 or read 5 drives Q late: that read's access is 60 ps longer, the other's 30 ps
+    # a column of read 1 or read 4 drives Q late: that read's access is 60 ps longer, the other's 30 ps
     figures = model64.model_figures(replica_waves(slow), VDD, SHARE, tmp_path)
     params = model64.parameters(replica_waves(slow), VDD, SHARE)
     cycles, memory, q_start = m.replica_cycles()
@@ -185,10 +185,10 @@ def test_line_table_scales_between_the_measured_codes():
         model64.line_table(0.5, 1.0, 2, list(reversed(nominal)))
 
 
-def test_fixed_reads_leave_out_the_code15_read_and_the_writes():
+def test_fixed_reads_leave_out_the_code15_read_and_the_one_after():
     cycles = [m.Cycle("read", 0), m.Cycle("write", 1, 5), m.Cycle("read", 1), m.Cycle("read", 1, trim=15),
               m.Cycle("read", 0), m.Cycle("read", 1)]
-    assert model64.fixed_reads(cycles) == [0, 2, 4, 5]
+    assert model64.fixed_reads(cycles) == [0, 2, 5]
 
 
 def test_missing_or_garbled_waveforms_fail(waves, tmp_path):

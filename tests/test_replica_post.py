@@ -30,7 +30,7 @@ def test_figures_of_a_known_macro(macro64):
     figures, splits = post.replica_figures(with_precharge(replica_waves()), VDD, SHARE)
     sense = TRIP + LINE[m.FIXED_CODE]
     decision = sense - (0.5 - SHARE) * 0.1
-    assert figures["correct_bits"] == 80 and figures["code15_reads_right"] == 1
+    assert figures["correct_bits"] == 96 and figures["code15_reads_right"] == 1
     assert figures["trip_ps"] == pytest.approx((TRIP - WORDLINE) * 1e3, abs=1)
     assert figures["sae_after_wl_ps"] == pytest.approx((decision - WORDLINE) * 1e3, abs=1)
     assert figures["access_ns"] == pytest.approx(sense + Q_DELAY, abs=0.002)
@@ -41,10 +41,23 @@ def test_figures_of_a_known_macro(macro64):
     assert len({tuple(line.split()[:3]) for line in splits[1:]}) == 64
 
 
-@pytest.mark.parametrize("slow", [{(1, 3): 0.08, (6, 9): 0.04}, {(1, 3): 0.04, (6, 9): 0.08}], ids=["read1", "read6"])
+@pytest.mark.parametrize("slow", [{(1, 3): 0.08, (5, 9): 0.04}, {(1, 3): 0.04, (5, 9): 0.08}], ids=["read1", "read5"])
 def test_access_is_the_latest_q_bit_of_any_read(macro64, slow):
     figures, _ = post.replica_figures(with_precharge(replica_waves(slow)), VDD, SHARE)
     assert figures["access_ns"] == pytest.approx(TRIP + LINE[m.FIXED_CODE] + Q_DELAY + 0.08, abs=0.002)
+
+
+def test_a_code15_read_that_overruns_leaves_the_other_figures(macro64):
+    waves = with_precharge(replica_waves())
+    times, values = waves["q0"]
+    timing = m.Timing()
+    # Q0 stays put in the read after the code-15 read
+    last = timing.rise(7) * 1e-9
+    held = [value if t < last else values[times.index(min(times, key=lambda x: abs(x - last)))] for t, value in zip(times, values)]
+    waves["q0"] = (times, held)
+    figures, _ = post.replica_figures(waves, VDD, SHARE)
+    assert figures["code15_reads_right"] == 0 and figures["correct_bits"] == 95
+    assert figures["access_ns"] == pytest.approx(TRIP + LINE[m.FIXED_CODE] + Q_DELAY, abs=0.002)
 
 
 def test_a_read_without_a_trip_fails(macro64):

@@ -400,6 +400,47 @@ transistors. It gives `model_access_ns`, `model_access_error_pct` (the worst mag
 of the model's access less the transistors', in percent of theirs), `model_code15_error_pct` for the code-15
 read, and `model_reads_right`.
 
+## The 64-row mode (daecol64)
+
+daecol64 is the same macro with 64 words (A[5:0]): 64 x 16 bits, one word a row, the same drivers, output
+latches and ranges, and a sense enable timed by a replica bitline instead of a clock-started line. A 64-row
+bitline carries about 81 fF at tt (the extracted column64 with its driver), so a cell slews it about 2.5 times
+slower than in the 16-row column, and a clock-started line would need steps too long for the cycle. The replica
+tracks the cells over process, supply and temperature, so daecol64 reads at one fixed code with no calibration.
+
+```
+   A[5:0] -> decoder64: two 3-to-8 predecoders, WLEN buffered per 8 rows, NAND3 + wordline driver a row -> WL[63:0]
+   WLEN ---> replica row: a row's NAND3 with its predecode inputs tied on and a wordline driver -> RWL
+   column 0 .. 15 (column64)                 replica slice beside column 15: precharge, 12 cells on RWL storing 0,
+                                             52 cells held off, trip inverter -> RTRIP
+   RTRIP -> fine delay (TRIM) -> the sense-enable stage -> SAE
+```
+
+| Block | File | What it is |
+|---|---|---|
+| column64 | `spice/column64.spice`, drawn in `layout/column.tcl` | 64 bit cells mirrored in pairs, a tie row after every eighth cell, the same precharge and driver. 4.18 um by 161.51 um |
+| replica | `spice/replica.spice` with the leaves `replica_cell` and `trip_inverter`, drawn | The same pitch and height. Cells 52 to 63 have their storage node tied low and their gates on RWL, the other 52 their gates on VSS. The trip inverter (PMOS 1.8 um, NMOS 0.6 um) trips at 0.64 V at tt |
+| decoder64 | `spice/decoder64.spice` (typed out), leaves `pre_nand3`, `pre_driver`, `wlen_buffer`, `wl_driver64` | Static predecode, WLEN buffered for each eight rows, a row NAND3 and a wordline driver with its PMOS at L 0.2 um, and the replica row on the last group's buffer |
+| fine delay | `spice/fine_delay.spice`, leaves `fine_unit_rise`, `fine_unit_fall`, `fine_mux` | The delay line's muxed groups of 1, 2, 4 and 8 units with shorter units and wider muxes |
+| control64, high_address | `spice/control64.spice`, `spice/high_address.spice` | The 16-row control block without START and without the hold delay ahead of the read's wordline, its sense enable also waiting for RTRIP; the latches of A4 and A5 beside it |
+
+A read sets RBUSY and turns the precharge off as in the 16-row macro. WLEN then rises without the hold delay,
+since a sense enable that follows the replica cannot come ahead of the wordline, and the selected wordline and
+RWL rise together, RWL last because it carries the replica's gates as well. Twelve cells pull the replica line
+about twelve times faster than one cell pulls a bitline, and RTRIP rises at the trip inverter's threshold,
+218 ps after the wordline at tt. The fine delay and the sense-enable stage follow, so SAE comes at a fixed code
+of 1. A missing replica cell moves the trip by 3.5 ps at tt, which the replica slice's own row catches, and with
+16 cells it moved only 2 ps, which no window could tell from a sound replica. Everything after the trip adds
+split, so code 0 would also read right everywhere: the fixed code is the lowest with a step to spare.
+
+The benches of `signoff/daecol64.toml` are pattern64 (words 0, 9, 18, 27, 36, 45, 54 and 63 read from the
+checkerboard, written with its inverse and read again, at tt; the eight words select each of the 16 predecode
+lines once, so a dead predecode gate fails it, but a single row's stuck-low wordline outside these eight words
+is not covered), replica (words 0 and 63 in both polarities at the fixed code and word 63 at code 15, at the five
+corners and in 4 mismatch samples at ss cold and 4 hot; it also runs the 64-word model on the same cycles),
+write64, leakage64, power64, decoder64 and fine_line. `make replica-mismatch` runs 16 samples at ss cold and 16
+hot outside CI.
+
 ## Layout
 
 One column slice is drawn by `layout/column.tcl` in Magic with the kit's device generators and plain paint for the
