@@ -72,7 +72,7 @@ crossings: netlists layout
 
 # daecol64's replica bench in 16 mismatch samples at ss, cold and hot, outside CI; results in build/replica_mismatch.log
 replica-mismatch: netlists layout
-	set -o pipefail; { signoff sim signoff/daecol64.toml replica --corner ss --samples 16 --out build/replica_mismatch && \
+	set -o pipefail; { signoff sim signoff/daecol64.toml replica --corner ss --at temp=-20 --samples 16 --out build/replica_mismatch && \
 	  signoff sim signoff/daecol64.toml replica --corner ss --at temp=85 --samples 16 --out build/replica_mismatch_hot; } \
 	  2>&1 | tee build/replica_mismatch.log
 
