@@ -255,7 +255,7 @@ def split_at(waves, column, stored, time):
 
 
 def replica_figures(waves, vdd, share):
-    """Reads at the fixed code give access_ns (clock edge to the last Q bit at half the supply), split_mv (weakest
+    """Reads at the fixed code give fixed_bits (bits read right), access_ns (clock edge to the last Q bit at half the supply), split_mv (weakest
     split at the decision instant, SAE at share of the supply), trip_ps (RTRIP after the selected wordline, both
     at half the supply, mean of the reads) and sae_after_wl_ps (decision instant after the wordline, mean). The
     code-15 read and the read after it give only code15_reads_right, so that a code-15 read that overruns its
@@ -266,7 +266,7 @@ def replica_figures(waves, vdd, share):
     figures = read_figures(waves, vdd, cycles, timing, memory, q_start)
     expected = m.expected_reads(cycles, memory, q_start)
     seen = m.q_words(waves, [timing.sample(k) for k in range(len(cycles))], vdd)
-    access, split, trips, senses, late_right = None, None, [], [], True
+    access, split, trips, senses, late_right, fixed_bits = None, None, [], [], True, 0
     splits = ["word column data split_mv"]
     for k, cycle in enumerate(cycles):
         if cycle.op != "read":
@@ -274,6 +274,7 @@ def replica_figures(waves, vdd, share):
         if cycle.trim is not None or (k > 0 and cycles[k - 1].trim is not None):
             late_right = late_right and seen[k] == expected[k][0]
             continue
+        fixed_bits += m.BITS - bin(seen[k] ^ expected[k][0]).count("1")
         edge, stop = timing.rise(k) * 1e-9, timing.sample(k) * 1e-9
         half = vdd / 2
         wordline = m.crossing(waves[f"xdut.wl{cycle.address}"], half, edge, stop, rising=True)
@@ -296,7 +297,8 @@ def replica_figures(waves, vdd, share):
     if access is None:
         raise ValueError("no read at the fixed code")
     figures |= {"access_ns": access * 1e9, "split_mv": split * 1e3, "trip_ps": sum(trips) / len(trips) * 1e12,
-                "sae_after_wl_ps": sum(senses) / len(senses) * 1e12, "code15_reads_right": int(late_right)}
+                "sae_after_wl_ps": sum(senses) / len(senses) * 1e12, "code15_reads_right": int(late_right),
+                "fixed_bits": fixed_bits}
     return figures, splits
 
 

@@ -30,7 +30,7 @@ def test_figures_of_a_known_macro(macro64):
     figures, splits = post.replica_figures(with_precharge(replica_waves()), VDD, SHARE)
     sense = TRIP + LINE[m.FIXED_CODE]
     decision = sense - (0.5 - SHARE) * 0.1
-    assert figures["correct_bits"] == 96 and figures["code15_reads_right"] == 1
+    assert figures["correct_bits"] == 96 and figures["fixed_bits"] == 64 and figures["code15_reads_right"] == 1
     assert figures["trip_ps"] == pytest.approx((TRIP - WORDLINE) * 1e3, abs=1)
     assert figures["sae_after_wl_ps"] == pytest.approx((decision - WORDLINE) * 1e3, abs=1)
     assert figures["access_ns"] == pytest.approx(sense + Q_DELAY, abs=0.002)
@@ -56,7 +56,7 @@ def test_a_code15_read_that_overruns_leaves_the_other_figures(macro64):
     held = [value if t < last else values[times.index(min(times, key=lambda x: abs(x - last)))] for t, value in zip(times, values)]
     waves["q0"] = (times, held)
     figures, _ = post.replica_figures(waves, VDD, SHARE)
-    assert figures["code15_reads_right"] == 0 and figures["correct_bits"] == 95
+    assert figures["code15_reads_right"] == 0 and figures["correct_bits"] == 95 and figures["fixed_bits"] == 64
     assert figures["access_ns"] == pytest.approx(TRIP + LINE[m.FIXED_CODE] + Q_DELAY, abs=0.002)
 
 
