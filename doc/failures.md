@@ -517,3 +517,23 @@ group's last unit, so a code-15 read ended 30 ps later. Wider starving devices d
 is set by the gates' own delay and the difference between a group's path and its bypass. A line of kit gates
 entered at each stage (tried, not kept) gave code 0 in 0.31 ns but steps of 140 ps. The fine line stays as it
 was. A shorter code 0 needs fewer stages between START and OUT, which is a redesign of the line.
+
+## Code 15 does not end within the cycle at ss in daecol64
+
+A read at code 15 must end, and its precharge run 1.0 ns, before the next read turns the precharge off (0.76 ns
+after the next edge at ss). SAE must therefore fall by 4.16 ns after its clock edge and rise by about 3.34 ns,
+so code 15 may add at most about 0.5 ns to the fixed code's SAE at ss. The fine line's steps are 84 to 92 ps at
+ss, so code 15 adds 1.3 ns. Three attempts moved the read earlier, and each is kept:
+
+1. control64 without the 16-row hold delay ahead of the read's wordline (replica bench at ss, -20 C on commit
+   dc210ca): the wordline came 1.97 ns after the clock and SAE at code 2 at 3.55 ns.
+2. Twelve replica cells instead of eight, wl_driver64, WLEN buffered for each eight rows, and wider muxes in the
+   fine line (commits 698aca7 to f231175): wordline at 1.89 ns, SAE at code 1 at 3.25 ns, code 15 at 4.49 ns.
+3. The wordline enable taken from the precharge rail driver's input instead of the PCH_B rail (commit
+   ecba356): wordline at 1.47 ns, SAE at code 1 at 2.82 ns and at code 15 at 4.13 ns at ss, -20 C (4.15 ns at
+   85 C), so SAE still falls 4.96 ns after the edge and the read after it fails.
+
+The plan's budget had the wordline about 0.6 ns after the clock and everything after the trip at 0.4 to 0.5 ns;
+here the precharge alone turns off 0.76 ns after the clock and the fine line with the sense-enable stage takes
+0.83 ns at code 0. Ending code 15 within the cycle needs steps of about 35 ps or a read that starts about 0.8 ns
+sooner, so code15_read64 stays listed at ss with its figure.
