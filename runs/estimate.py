@@ -197,13 +197,16 @@ def read_splits(path, words=WORDS):
     return splits
 
 
-def sample_folders(bench):
-    """{corner: [(sample, folder)]} of a bench's per-sample run folders."""
+def sample_folders(bench, nominal=()):
+    """{corner: [(sample, folder)]} of a bench's per-sample run folders. Folders named in nominal (the bench's runs
+    without mismatch, such as the replica bench's at each corner) are passed over; any other folder fails."""
     if not bench.is_dir():
         raise InputError(f"{bench}: missing")
     corners = {}
     for folder in sorted(bench.iterdir()):
         match = SAMPLE_FOLDER.fullmatch(folder.name)
+        if not match and folder.name in nominal:
+            continue
         if not match:
             raise InputError(f"{folder}: not a sample's folder (CORNER_sample_N)")
         corners.setdefault(match.group(1), []).append((int(match.group(2)), folder))
@@ -228,6 +231,9 @@ def probability(log_value):
     return f"{math.exp(log_value):.3e}" if log_value > -700 else f"10^{log10(log_value):.2f}"
 
 
+# the replica bench's runs without mismatch, at the five corners and at ss at either temperature
+NOMINAL64 = ("tt", "ss", "ff", "sf", "fs", "ss_temp_85.0", "ss_temp_-20.0", "tt_temp_27.0", "ff_temp_85.0")
+
 USAGE = ("usage: estimate.py SPEC, the spec folder of a signoff run of signoff/daecol.toml, or\n"
          "       estimate.py SPEC64 SPEC, that of signoff/daecol64.toml and the 16-row run whose drivers' offsets it takes")
 
@@ -246,7 +252,8 @@ def main(argv):
         (offset_corner, offset_runs), = offsets_by_corner.items()
         offsets = [read_offset(folder / "run.log") for _, folder in offset_runs]
         offset = gaussian_fit(offsets, "offsets")
-        split_runs = sample_folders(spec / split_bench)
+        nominal = () if cells == CELLS else NOMINAL64
+        split_runs = sample_folders(spec / split_bench, nominal)
         per_sample = {corner: [read_splits(folder / "splits_mv.txt", cells) for _, folder in runs]
                       for corner, runs in split_runs.items()}
         splits = {corner: [s for values in samples for s in values] for corner, samples in per_sample.items()}

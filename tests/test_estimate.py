@@ -191,7 +191,11 @@ def test_daecol64_takes_replica_splits_of_64_words_and_the_16_row_offsets(tmp_pa
         run = spec64 / "replica" / f"ss_sample_{n}"
         run.mkdir(parents=True)
         (run / "splits_mv.txt").write_text("\n".join(top) + "\n")
+    # the replica bench's runs without mismatch sit beside the samples and are passed over
+    (spec64 / "replica" / "tt").mkdir()
     assert e.read_splits(spec64 / "replica" / "ss_sample_1" / "splits_mv.txt", 64) == e.read_splits(CASES / "estimate_splits_mv.txt")
+    with pytest.raises(e.InputError, match="not a sample"):
+        e.sample_folders(spec64 / "replica")
     with pytest.raises(e.InputError, match="does not exist"):
         e.read_splits(spec64 / "replica" / "ss_sample_1" / "splits_mv.txt")
     result = subprocess.run([sys.executable, str(SCRIPT), str(spec64), str(spec16)], capture_output=True, text=True)
