@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists layout extracted rules plot plots estimate cputime sim test clean crossings recal replica-mismatch
+.PHONY: all netlists layout extracted rules plot plots estimate cputime sim test clean crossings recal replica-mismatch estimate64
 
 all: netlists
 
@@ -94,6 +94,10 @@ SPEC := build/signoff/daecol/spec
 
 estimate:
 	python3 runs/estimate.py $(SPEC)
+
+# the same for daecol64: the replica bench's samples, the 16-row run's driver offsets
+estimate64:
+	python3 runs/estimate.py build/signoff/daecol64/spec $(SPEC)
 
 # core-minutes of the last signoff run of each configuration, by bench and corner
 cputime:
