@@ -9,6 +9,9 @@ from pathlib import Path
 
 import macro as m
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+from generate import write_or_check  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 
 
@@ -203,19 +206,11 @@ DECKS64 = {"pattern64": pattern64_deck, "replica": replica_deck, "write64": writ
 
 
 def main(argv):
-    check = "--check" in argv
     stale = []
     for words, decks in ((16, DECKS), (64, DECKS64)):
         m.configure(words)
         m.use_column_netlist(column_netlist())
-        for name, build in decks.items():
-            text = "\n".join(build()) + "\n"
-            path = HERE / f"{name}.sp"
-            if check:
-                if not path.exists() or path.read_text() != text:
-                    stale.append(path.name)
-            else:
-                path.write_text(text)
+        stale += write_or_check({f"{name}.sp": build for name, build in decks.items()}, HERE, "--check" in argv)
     if stale:
         print("stale decks, run python3 benches/typeout.py: " + " ".join(stale))
         return 1

@@ -8,6 +8,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "spice"))
+from generate import write_or_check  # noqa: E402
 from typeout import REPLICA_CELLS  # noqa: E402
 STAMP = "* Typed out by benches/typeout64.py; edit that, not this file."
 ROWS = 64
@@ -145,15 +146,7 @@ DECKS = {"decoder64": decoder64_deck, "fine_line": fine_line_deck}
 
 
 def main(argv):
-    stale = []
-    for name, build in DECKS.items():
-        text = "\n".join(build()) + "\n"
-        path = HERE / f"{name}.sp"
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path.name)
-        else:
-            path.write_text(text)
+    stale = write_or_check({f"{name}.sp": build for name, build in DECKS.items()}, HERE, "--check" in argv)
     if stale:
         print("stale decks, run python3 benches/typeout64.py: " + " ".join(stale))
         return 1

@@ -8,6 +8,8 @@ and fine_delay.spice are hand-written.
 import sys
 from pathlib import Path
 
+from generate import write_or_check
+
 HERE = Path(__file__).resolve().parent
 STAMP = "* Typed out by spice/typeout.py; edit that, not this file."
 WORDS = BITS = 16
@@ -133,15 +135,7 @@ FILES = {"column.spice": column, "column64.spice": column64, "replica.spice": re
 
 
 def main(argv):
-    stale = []
-    for name, build in FILES.items():
-        text = "\n".join(build()) + "\n"
-        path = HERE / name
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
+    stale = write_or_check(FILES, HERE, "--check" in argv)
     if stale:
         print("stale netlists, run python3 spice/typeout.py: " + " ".join(stale))
         return 1
