@@ -456,7 +456,7 @@ drawn too, to show that slices abut without a DRC error.
 | Pitch and height | 4.18 um by 55.79 um (driver 16.8, cells 35.24, precharge 3.75) | the script |
 | Bit cell | 4.18 um by 2.065 um, 8.6 um2 | the script |
 | Slice area (column.area_um2) | 233.2 um2 | `signoff run signoff/column.toml` |
-| Macro area | about 7700 um2, an estimate: 16 slices (3731 um2) and the periphery (control, decoder and delay line) at 3950 um2 | `python3 runs/area.py 233.2` |
+| Macro area | about 8460 um2, an estimate: 16 slices (3731 um2) and the periphery (control, decoder and delay line) at 4728 um2 | `python3 runs/area.py 233.2` on commit ed464d2 (the control block grew with the setup repair since the earlier 7700 um2) |
 | Bitline wire, each line | 15.7 fF | extracted slice |
 | Wire inside a slice: wordline, PCH_B, SAE, WR | 1.94, 7.6, 4.0, 2.6 fF | extracted slice |
 
@@ -479,13 +479,13 @@ no node fails the run, because ngspice only warns about it.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches |
-| `spice/` | The column, decoder, delay line, control and macro top. `typeout.py` types out the column and the macro top; the others are hand-written |
-| `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` with its parameter file reader |
+| `xschem/` | Leaf schematics: bit cell, precharge, driver, decoder gates, delay-line units and mux, and the control block's own latches; for daecol64 the replica cell, trip inverter, predecode NAND3 and driver, WLEN buffer, wordline driver and the fine line's units and mux |
+| `spice/` | The column, decoder, delay line, control and macro top, and daecol64's column64, replica, decoder64, fine delay, control64, high_address and top. `typeout.py` types out the columns, the replica, decoder64 and both macro tops (with `generate.py`); the others are hand-written |
+| `rtl/` | The calibration logic `daecol_cal` and the real-number model `daecol_model` (16 or 64 words) with its parameter file reader |
 | `flow/` | The stock OpenROAD flow's configuration and constraints for `daecol_cal` |
 | `layout/` | The slice script, the rule script and `plot.py`, which draws `doc/column_slice.png` from the slice's GDS (`make plot`) |
-| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the setup and hold benches in `setup_hold.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, and the slice's own decks |
+| `benches/` | The plain decks (`typeout.py` types out the macro decks and the line bench), the command benches in `search.py` with the model's parameters in `model.py`, the setup and hold benches in `setup_hold.py`, the post-processing in `post.py` and `macro.py`, the logic's testbenches (`cal_bench.sv`, `cal_standin.sv`, `cal_reset.sv`, `model_top.sv`, run by `logic.py`), the flow script `cal_flow.py`, the slice's own decks, and for daecol64 the decks that `typeout.py` and `typeout64.py` type out and the model's terms from the replica bench in `model64.py` |
 | `runs/` | Crossings and recalibration runs outside CI, the area estimate, the block failure estimate (`estimate.py`), the core-minutes of a signoff run (`cpu_time.py`) and the datasheet's plots (`plots.py`) |
-| `signoff/` | The configurations of the macro and of the slice, the locked limits and the pending list |
+| `signoff/` | The configurations of the macro, of daecol64 and of the slices, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code, the model's parameters, the logic, the flow's parser, the estimate, the names, the rule script and the typed-out files, and the planted faults |
 | `doc/` | The datasheet and its plots, the design review table, the design failures met so far, the crossings and recalibration records, and the picture of the slice |

@@ -209,8 +209,8 @@ times, and should take its read margins near the calibrated code's failing edge 
 | Bit cell | 4.18 um by 2.065 um, 8.6 um2 | the slice script |
 | Column slice (16 cells, precharge and driver) | 4.18 um by 55.79 um, 233.2 um2 | drawn, column.area_um2 of the slice's signoff configuration, CI run |
 | Array of 16 slices | 3731 um2 | 16 drawn slices |
-| Periphery (control, decoder, delay line) | about 3950 um2, an estimate | kit cells at their LEF size, own devices at the drawn driver's density, plus 30% for wiring |
-| Macro | about 7700 um2, an estimate | array plus the periphery's estimate |
+| Periphery (control, decoder, delay line) | about 4728 um2, an estimate (`runs/area.py` on commit ed464d2) | kit cells at their LEF size, own devices at the drawn driver's density, plus 30% for wiring |
+| Macro | about 8460 um2, an estimate | array plus the periphery's estimate |
 
 Only the column slice is drawn. The periphery's area is an estimate until it is drawn.
 
@@ -337,6 +337,65 @@ independently. Three things move it:
   large offset moves the code up rather than failing.
 
 Only words 0 and 15, the two ends of the column, were measured, and they stand for all 16 words.
+
+## The 64-row mode (daecol64)
+
+daecol64 has 64 words of 16 bits (A[5:0] in place of A[3:0], the other ports as above) and reads at one fixed
+code, TRIM = 1, with no calibration. Its sense enable follows a replica bitline: twelve cells storing 0 pull a
+replica line of the same pitch and height beside column 15 when the replica row's RWL rises with the selected
+wordline, a trip inverter turns the line's fall into RTRIP, and RTRIP starts a fine delay line and the
+sense-enable stage. Code 1 is the lowest code with a step to spare, because everything after the trip keeps
+adding split and code 0 already leaves hundreds of millivolts at every corner.
+
+The figures below come from own runs of `signoff sim` on the schematic control block, decoder and fine line with
+the 16 columns and the replica as drawn slices extracted with capacitance only: the replica bench at ss, -20 C
+in 16 mismatch samples (`make replica-mismatch` on commit 35a55a6), and the rows as the CI run gives them where
+the README's results name it.
+
+| Figure | Value | Where | Source |
+|---|---|---|---|
+| Bits read right at the fixed code | 64 of 64 in every sample | ss, -20 C, 16 samples | extracted |
+| Access, clock to the last Q bit | 3.293 to 3.349 ns | ss, -20 C, 16 samples | extracted |
+| Weakest split at the decision instant | 585.2 to 664.5 mV | ss, -20 C, 16 samples | extracted |
+| RTRIP after the selected wordline | 357.8 to 383.2 ps | ss, -20 C, 16 samples | extracted |
+| A read at code 15 and the read after it | fail in every sample | ss, -20 C | extracted |
+| Precharge interlock margin | 499.3 to 525.2 ps | ss, -20 C, 16 samples | extracted |
+| Model's access against the transistors' | 1.06 to 1.56% | ss, -20 C, 16 samples | model against extracted |
+
+A read at code 15 does not end within the cycle at ss: SAE comes 4.13 ns after the clock, and the next read then
+finds the bitlines unprecharged. code15_read64 is listed as unmet with its attempts (Design failures, "Code 15
+does not end within the cycle at ss in daecol64"). The fixed code itself is not affected.
+
+### Replica against the trimmed line
+
+The 16-row macro trims its line per die, and daecol64 relies on the replica to follow the die. The same four
+mismatch seeds at ss, 1.08 V, -20 C, each run at its own code (the 16-row split bench at its calibrated code,
+own run on commit 5beff64, and the replica bench at the fixed code, `make replica-mismatch` on commit 35a55a6):
+
+| Figure, seeds 1 to 4 | 16 rows, calibrated line | 64 rows, replica at code 1 |
+|---|---|---|
+| Decision instant after the wordline | 247.5, 274.0, 283.0, 291.1 ps | 1321.5, 1324.0, 1338.4, 1306.5 ps |
+| Its spread (range, sigma) | 43.6 ps, 19.0 ps (16% of the mean) | 31.9 ps, 13.1 ps (2.4% of the mean) |
+| Weakest split at the decision instant | 123.4, 131.0, 151.4, 160.7 mV | 650.4, 620.2, 616.9, 616.5 mV |
+| Its spread (range, sigma) | 37.4 mV, 17.5 mV | 33.9 mV, 16.3 mV |
+
+The replica holds the instant within 32 ps over these dice without a search, against 44 ps for the calibrated
+line, which moves in whole steps of about 100 mV. It does so at a price: the chain after the trip (the fine line
+at code 1 and the sense-enable stage) is about 0.95 ns at ss, so the split is four times the 16-row macro's, the
+read is about 0.9 ns slower and the bitlines swing further.
+
+| Figure | 16 rows | 64 rows | Source |
+|---|---|---|---|
+| Access at ss, -20 C | 2.395 ns (CI run, calibrated code) | 3.349 ns worst of 16 samples | extracted |
+| Standby current at ff, 1.32 V, 85 C | 1.432 uA, 5.6 nA a bit | 3.959 uA, 3.9 nA a bit | extracted, own leakage64 run on commit f231175 |
+| Slice | 233.2 um2 for 16 bits, 14.6 um2 a bit | 675.1 um2 for 64 bits, 10.5 um2 a bit | drawn |
+| Macro, an estimate | 8459 um2, 33.0 um2 a bit | 18734 um2 (17 slices with the replica), 18.3 um2 a bit | `runs/area.py` on commit ed464d2, periphery estimated |
+| Power at tt, 200 MHz | 0.706 mW | 1.272 mW, over its 1.2 mW row | extracted |
+
+The block failure estimate of daecol64 (`make estimate64`) takes the same convolution over 64 cells a column,
+with the replica bench's half-cell splits and the 16-row run's driver offsets. With splits of about 620 mV and
+a sigma of some 20 mV against offsets of 7 mV sigma, it is far below any figure that matters; the CI run's value
+is in the README. It is an estimate under the same assumptions as above.
 
 ## Plots
 
