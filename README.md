@@ -458,6 +458,9 @@ drawn too, to show that slices abut without a DRC error.
 | Slice area (column.area_um2) | 233.2 um2 | `signoff run signoff/column.toml` |
 | Macro area | about 8460 um2, an estimate: 16 slices (3731 um2) and the periphery (control, decoder and delay line) at 4728 um2 | `python3 runs/area.py 233.2` on commit ed464d2 (the control block grew with the setup repair since the earlier 7700 um2) |
 | Bitline wire, each line | 15.7 fF | extracted slice |
+| column64 and replica slices | 4.18 um by 161.51 um each, 675.1 um2; a tie row after every eighth cell | the script, `signoff run signoff/column.toml` |
+| column64 bitline with its driver | 47.9 fF of wire, about 81.5 fF in all at tt (71.9 at ss) | extracted column64 |
+| Replica bitline | 45.7 fF of wire, about 64.6 fF in all at tt | extracted replica |
 | Wire inside a slice: wordline, PCH_B, SAE, WR | 1.94, 7.6, 4.0, 2.6 fF | extracted slice |
 
 The periphery is not drawn. Its estimate takes the kit cells at their LEF size and our own devices at the density
