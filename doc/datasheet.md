@@ -349,8 +349,9 @@ adding split and code 0 already leaves hundreds of millivolts at every corner.
 
 The figures below come from own runs of `signoff sim` on the schematic control block, decoder and fine line with
 the 16 columns and the replica as drawn slices extracted with capacitance only: the replica bench at ss, -20 C
-in 16 mismatch samples (`make replica-mismatch` on commit 35a55a6), and the rows as the CI run gives them where
-the README's results name it.
+in 16 mismatch samples (`make replica-mismatch` on commit 35a55a6, figures from the bench's post-processing of
+commit d994084). The 16 samples at ss, 85 C that the target also runs were not run on this commit; the CI run's
+4 hot samples are in the README's results.
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
@@ -359,7 +360,7 @@ the README's results name it.
 | Weakest split at the decision instant | 585.2 to 664.5 mV | ss, -20 C, 16 samples | extracted |
 | RTRIP after the selected wordline | 357.8 to 383.2 ps | ss, -20 C, 16 samples | extracted |
 | A read at code 15 and the read after it | fail in every sample | ss, -20 C | extracted |
-| Precharge interlock margin | 499.3 to 525.2 ps | ss, -20 C, 16 samples | extracted |
+| Precharge interlock margin | 489.9 to 525.2 ps | ss, -20 C, 16 samples | extracted |
 | Model's access against the transistors' | 1.06 to 1.56% | ss, -20 C, 16 samples | model against extracted |
 
 A read at code 15 does not end within the cycle at ss: SAE comes 4.13 ns after the clock, and the next read then
