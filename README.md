@@ -38,7 +38,8 @@ The driver alone (offset) and the delay line with its load (line) are schematic.
 Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF OPEN` for the macro, open only on the three
 listed rows of the model's split error, and in `SIGNOFF PASS` for the slice, with 273 tests passed. The commits
 after it change the documents, the plots and the pending list's wording, and (fc0a7e2) the benches' code without
-changing what they run; the clean-clone CIs of d6e47a3 and fc0a7e2 gave every figure below the same. Where a row runs at several corners
+changing what they run; the clean-clone CIs of d6e47a3, fc0a7e2 and 36c0c0e (which added daecol64 beside the
+16-row macro) gave every figure below the same. Where a row runs at several corners
 or samples, the figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows
 "schematic" in its netlist column, although the column in those runs is the extracted slice.
 
@@ -119,6 +120,39 @@ configuration (`signoff/column.toml`) ends in `SIGNOFF PASS` with DRC, LVS, extr
 datasheet is `doc/datasheet.md` with the block failure estimate, the crossings of the ranges and the decision
 instant are in `doc/crossings.md`, and the recalibration runs in `doc/recalibration.md`.
 
+### daecol64
+
+From the clean-clone CI of commit 36c0c0e (83.5 minutes with both modes), which ended in `SIGNOFF OPEN` for
+daecol64, open only on the two listed rows code15_read64 and power64_tt, in `SIGNOFF PASS` for the slices
+(column64 and the replica drawn, DRC and LVS clean, the replica's planted fault caught) and with 291 tests
+passed. The 16 columns and the replica are the drawn slices extracted with capacitance only ("extracted"); the
+control block, decoder64 and the fine line are schematic. The fixed code is 1.
+
+| Row | Figure (worst) | Limit | Where | Source | Met |
+|---|---|---|---|---|---|
+| pattern64, q_hold64 | 256 bits, 0 moves | at least 256, 0 | tt, fixed code | extracted | yes |
+| replica_reads, _mismatch, _mismatch_hot | 64 bits everywhere | at least 64 | five corners; ss cold and hot, 4 samples each | extracted | yes |
+| access64_ss | 3.339 ns (3.297 to 3.339) | at most 3.5 | ss, -20 C, 4 samples | extracted | yes |
+| access64_ss_hot | 3.380 ns (3.340 to 3.380) | at most 3.5 | ss, 85 C, 4 samples | extracted | yes |
+| split64_ss | 616.5 mV (616.5 to 650.4) | at least 80 | ss, -20 C, 4 samples, at the decision level | extracted | yes |
+| split64_ss_hot | 603.1 mV (603.1 to 630.6) | at least 80 | ss, 85 C, 4 samples | extracted | yes |
+| split64 | 605.9 mV at sf (605.9 to 758.2) | at least 80 | five corners | extracted | yes |
+| code15_read64 | fails at ss (cold), passes at tt, ff, sf, fs | at least 1 | five corners | extracted | no, listed |
+| precharge_interlock64 | 224.8 ps (224.8 to 513.2) | at least 50 | five corners | extracted | yes |
+| replica_trip64 | 218.3 ps | 196 to 240 | tt | extracted | yes |
+| model_access64, model_reads64 | 1.01% (0.45 to 1.01), every word right | at most 10% | five corners | model against extracted | yes |
+| write64_ss | 0.798 ns | at most 1.0 | ss, word 63 | extracted | yes |
+| leakage64_ff | 3.960 uA | at most 4.0 | ff, 1.32 V, 85 C | extracted | yes |
+| power64_tt | 1.272 mW | at most 1.2 | tt, 200 MHz | extracted | no, listed |
+| rwl_after_wl | 34.3 ps (34.3 to 71.7) | at least 0 | five corners, lumped row loads | schematic | yes |
+| fine_step_positive | 32.9 ps (32.9 to 72.1) | at least 1 | five corners | schematic | yes |
+| fine_step_ss, _hot (stretch) | mean step 92.3 and 91.3 ps | 70 to 90 | ss, cold and hot | schematic | no (stretch, gates nothing) |
+| slice64_read, replica_trip, replica_restore | read right; 82.8 ps; at most 5.8 mV | 1; 81 to 84.5 ps; at most 20 mV | slices alone | extracted | yes |
+
+The four ss samples at -20 C are the first four of `make replica-mismatch` and gave the same figures there. The
+write time of word 63 grew from 0.39 ns to 0.80 ns when the wordline enable moved to the precharge rail driver's
+input, because the wordline now rises well before WR, which still waits for the PCH_B rail.
+
 ### Runs outside CI
 
 Own `signoff sim` runs made while the check and the three held-back changes went in, one bench at a time:
@@ -168,28 +202,41 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 ## CPU time
 
 The budget is 330 core-minutes for the runs of `signoff/daecol.toml` (the sum of every run's time in `signoff
-run`) and 55 minutes for the whole `.ci/run` on 8 cores. The clean-clone CI of commit fc0a7e2, the last change of
-code, took 53.0 minutes on 8 cores, within its budget, and its runs of the macro's configuration sum to 380.8
-core-minutes (`make cputime`, `runs/cpu_time.py`, from each run folder's first and last file), 50.8 over theirs,
-so `ci_time` stays listed. The same runs took 354.5 core-minutes and 49.5 minutes in the CI of 87114db and 355.2
+run`), 150 for `signoff/daecol64.toml`, and 75 minutes for the whole `.ci/run` on 8 cores with both modes. The
+clean-clone CI of commit 36c0c0e took 83.5 minutes: 54 for the 16-row configuration and 28.5 for daecol64, whose
+wall time is pattern64's single run of 24 cycles. Its runs sum to 394.9 core-minutes for the 16-row macro and
+158.2 for daecol64 (`make cputime`), so `ci_time` stays listed. Two own runs (pattern64 and one replica sample)
+were still running in the first nine minutes of that CI, which lengthens its first runs a little. The 16-row
+macro's runs took 380.8 core-minutes and 53.0 minutes in the CI of fc0a7e2. The same runs took 354.5 core-minutes and 49.5 minutes in the CI of 87114db and 355.2
 and 49.6 in the CI of d6e47a3, with every figure the same, so the machine's own speed moves the sum by about 7%.
-On a machine with 2 cores this CI would take more than three hours and would not finish within 120 minutes. The
-64-row configuration, once built, has 150 core-minutes with its model's terms, and the whole CI with both modes
-75 minutes on 8 cores.
+On a machine with 2 cores this CI would take more than four hours and would not finish within 120 minutes.
 
-| Bench | Runs | Core-minutes | Longest run (minutes) |
+| daecol64 bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| split | 16 | 162.7 | 11.2 |
-| calibrated | 5 | 141.8 | 29.4 |
-| pattern | 1 | 22.5 | 22.5 |
-| write | 18 | 11.3 | 0.7 |
-| access | 1 | 9.6 | 9.6 |
-| setup | 2 | 8.9 | 4.6 |
-| line | 6 | 7.6 | 1.4 |
-| planted fault trim bits swapped | 1 | 5.5 | 5.5 |
+| replica | 13 | 113.4 | 10.2 |
+| pattern64 | 1 | 28.0 | 28.0 |
+| power64 | 1 | 10.6 | 10.6 |
+| fine_line | 6 | 3.3 | 0.6 |
+| write64 | 1 | 1.7 | 1.7 |
+| decoder64 | 5 | 0.8 | 0.2 |
+| leakage64 | 1 | 0.5 | 0.5 |
+| all | 28 | 158.2 | |
+
+A 64-row cycle costs about 70 to 80 s of one core, 3.5 times a 16-row one, and the replica runs take 8 cycles.
+
+| 16-row bench, CI of 36c0c0e | Runs | Core-minutes | Longest run (minutes) |
+|---|---|---|---|
+| split | 16 | 166.0 | 11.4 |
+| calibrated | 5 | 148.6 | 30.9 |
+| pattern | 1 | 23.7 | 23.7 |
+| write | 18 | 12.1 | 0.7 |
+| access | 1 | 10.7 | 10.7 |
+| setup | 2 | 8.8 | 4.5 |
+| line | 6 | 6.9 | 1.2 |
+| planted fault trim bits swapped | 1 | 6.1 | 6.1 |
 | hold | 1 | 3.8 | 3.8 |
-| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 6.9 | 2.5 |
-| all | 99 | 380.8 | |
+| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 8.3 | 2.9 |
+| all | 99 | 394.9 | |
 
 The floor is set by the macro's cycles that the locked rows need. Each bench prints the cycles it ran, counting
 every offset run as one:
