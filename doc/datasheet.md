@@ -393,10 +393,21 @@ read is about 0.9 ns slower and the bitlines swing further.
 | Macro, an estimate | 8459 um2, 33.0 um2 a bit | 18734 um2 (17 slices with the replica), 18.3 um2 a bit | `runs/area.py` on commit ed464d2, periphery estimated |
 | Power at tt, 200 MHz | 0.706 mW | 1.272 mW, over its 1.2 mW row | extracted |
 
-The block failure estimate of daecol64 (`make estimate64`) takes the same convolution over 64 cells a column,
-with the replica bench's half-cell splits and the 16-row run's driver offsets. With splits of about 620 mV and
-a sigma of some 20 mV against offsets of 7 mV sigma, it is far below any figure that matters; the CI run's value
-is in the README. It is an estimate under the same assumptions as above.
+The block failure estimate of daecol64 (`make estimate64`, on the clean-clone CI of commit 36c0c0e) takes the
+same convolution over 64 cells a column, with the replica bench's half-cell splits at the fixed code in its 4
+samples at ss cold and 4 hot and the 16-row run's 40 driver offsets (mean 0.12 mV, sigma 7.01 mV). It is an
+estimate, under the same assumptions as the 16-row one below.
+
+| Corner | Half-cells | Split mean | Sigma | Lowest | P_col | P_block |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C | 256 | 714.48 mV | 39.32 mV | 616.54 mV | 9.4e-70 | 1.5e-68 (log10 -67.82) |
+| ss, 1.08 V, 85 C | 256 | 685.81 mV | 33.39 mV | 603.13 mV | 4.4e-88 | 7.0e-87 (log10 -86.15) |
+
+The splits are seventeen sigma clear of zero, so the estimate is zero for any purpose. It says that daecol64's
+reads fail on timing (code 15 at ss, above), not on the drivers' offsets.
+
+The rows of daecol64 in the CI run are in the README's results (access at ss 3.339 ns cold and 3.380 ns hot in
+4 samples each, write time 0.798 ns at ss, standby 3.960 uA at ff).
 
 ## Plots
 
