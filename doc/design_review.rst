@@ -305,9 +305,11 @@ W6. The plan of the 64-row mode (daecol64) added U1 to U5. The last column names
    * - U2
      - A step of 100 mV on the 64-row bitline would put code 15 past the 5 ns cycle.
      - serious
-     - The fine line's step is shorter, and the read's wordline has no hold delay in daecol64 (control64), so
-       a code-15 read and its precharge end inside the cycle.
-     - code15_read64 (the code-15 read and the two reads after it) and precharge_interlock64.
+     - The fine line's step is shorter, and the read's wordline has no hold delay in daecol64 (control64) and
+       waits for the precharge rail driver's input. A code-15 read ends inside the cycle at tt, ff, sf and fs,
+       but not at ss, where SAE comes 4.13 ns after the clock at code 15 and the steps are 92 ps, so the row is
+       listed with three recorded attempts.
+     - code15_read64 (the code-15 read and the read after it) and precharge_interlock64.
    * - U3
      - The plan's standby limit for 64 rows sat below what the array alone draws.
      - serious

@@ -1,8 +1,8 @@
 * daecol64 control block: the 16-row block without START and without the read wordline's hold delay
 
 * The replica's trip starts the sense timing in this mode, so the clock-started START and the hold delay that
-* kept the 16-row wordline behind code 0's sense enable are gone. The rest is the 16-row block as it stands,
-* and the sense-enable stage is its sae_gate.
+* kept the 16-row wordline behind code 0's sense enable are gone. The wordline enable and the sense enable's
+* busy term differ as their comments say, and the rest is the 16-row block as it stands.
 .subckt control64 CLK CEN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + LINE SA_Q0 SA_Q1 SA_Q2 SA_Q3 SA_Q4 SA_Q5 SA_Q6 SA_Q7 SA_Q8 SA_Q9 SA_Q10 SA_Q11 SA_Q12 SA_Q13 SA_Q14 SA_Q15
 + SA_QB0 SA_QB1 SA_QB2 SA_QB3 SA_QB4 SA_QB5 SA_QB6 SA_QB7 SA_QB8 SA_QB9 SA_QB10 SA_QB11 SA_QB12 SA_QB13 SA_QB14 SA_QB15
