@@ -469,10 +469,11 @@ tracks the cells over process, supply and temperature, so daecol64 reads at one 
 | replica | `spice/replica.spice` with the leaves `replica_cell` and `trip_inverter`, drawn | The same pitch and height. Cells 52 to 63 have their storage node tied low and their gates on RWL, the other 52 their gates on VSS. The trip inverter (PMOS 1.8 um, NMOS 0.6 um) trips at 0.64 V at tt |
 | decoder64 | `spice/decoder64.spice` (typed out), leaves `pre_nand3`, `pre_driver`, `wlen_buffer`, `wl_driver64` | Static predecode, WLEN buffered for each eight rows, a row NAND3 and a wordline driver with its PMOS at L 0.2 um, and the replica row on the last group's buffer |
 | fine delay | `spice/fine_delay.spice`, leaves `fine_unit_rise`, `fine_unit_fall`, `fine_mux` | The delay line's muxed groups of 1, 2, 4 and 8 units with shorter units and wider muxes |
-| control64, high_address | `spice/control64.spice`, `spice/high_address.spice` | The 16-row control block without START and without the hold delay ahead of the read's wordline, its sense enable also waiting for RTRIP; the latches of A4 and A5 beside it |
+| control64, high_address | `spice/control64.spice`, `spice/high_address.spice` | The 16-row control block without START and without the hold delay ahead of the read's wordline, its wordline enable taken from the precharge rail driver's input and its sense enable also waiting for RTRIP; the latches of A4 and A5 beside it |
 
 A read sets RBUSY and turns the precharge off as in the 16-row macro. WLEN then rises without the hold delay,
-since a sense enable that follows the replica cannot come ahead of the wordline, and the selected wordline and
+since a sense enable that follows the replica cannot come ahead of the wordline, and without waiting for the
+PCH_B rail of 17 slices (0.4 ns at ss), since the wordline is still six gates away. The selected wordline and
 RWL rise together, RWL last because it carries the replica's gates as well. Twelve cells pull the replica line
 about twelve times faster than one cell pulls a bitline, and RTRIP rises at the trip inverter's threshold,
 218 ps after the wordline at tt. The fine delay and the sense-enable stage follow, so SAE comes at a fixed code
