@@ -163,6 +163,7 @@ Own `signoff sim` runs made while the check and the three held-back changes went
 | 412bed7 (dummy at 0.42 um) | offsets at tt, ss, ff; access at ss, cold and hot | offset_mean -1.17 to -1.22 mV; code 0 fails again; the model agrees |
 | 87bebc3 (with the setup repair) | calibrated at the five corners (fs to its end, the others stopped in their pattern once the check had printed), split samples 1 to 3 at ss, -20 C | the model agrees everywhere; split error 1.6 to 12.5 mV (first attempt of the split error) |
 | b5d2515 (SAE anchored at the macro's codes) | access at ss, -20 C; split samples 1 and 2 at ss, -20 C | split error 6.8, 5.1 and 10.2 mV (second attempt) |
+| 35a55a6 and 601bc61 (daecol64, the circuits of 36c0c0e) | `make replica-mismatch`: 16 samples at ss, -20 C and 16 at 85 C | every fixed-code bit right, access 3.293 to 3.393 ns, split at least 576.3 mV, code 15 failing in every sample (the datasheet's daecol64 section) |
 
 The setup repair's own benches (setup at ss cold and hot, hold at ff, leakage, late, write, pattern at tt) ran on
 its branch at f8fcd0e with the figures of the CI run within 20 ps and 0.002 uA.

@@ -349,19 +349,19 @@ adding split and code 0 already leaves hundreds of millivolts at every corner.
 
 The figures below come from own runs of `signoff sim` on the schematic control block, decoder and fine line with
 the 16 columns and the replica as drawn slices extracted with capacitance only: the replica bench at ss, -20 C
-in 16 mismatch samples (`make replica-mismatch` on commit 35a55a6, figures from the bench's post-processing of
-commit d994084). The 16 samples at ss, 85 C that the target also runs were not run on this commit; the CI run's
-4 hot samples are in the README's results.
+in 16 mismatch samples and at ss, 85 C in 16 more (`make replica-mismatch`: the cold half on commit 35a55a6 with
+the bench's post-processing of commit d994084, the hot half after the CI on commit 601bc61, whose circuits are
+those of 36c0c0e).
 
-| Figure | Value | Where | Source |
+| Figure | ss, -20 C, 16 samples | ss, 85 C, 16 samples | Source |
 |---|---|---|---|
-| Bits read right at the fixed code | 64 of 64 in every sample | ss, -20 C, 16 samples | extracted |
-| Access, clock to the last Q bit | 3.293 to 3.349 ns | ss, -20 C, 16 samples | extracted |
-| Weakest split at the decision instant | 585.2 to 664.5 mV | ss, -20 C, 16 samples | extracted |
-| RTRIP after the selected wordline | 357.8 to 383.2 ps | ss, -20 C, 16 samples | extracted |
-| A read at code 15 and the read after it | fail in every sample | ss, -20 C | extracted |
-| Precharge interlock margin | 489.9 to 525.2 ps | ss, -20 C, 16 samples | extracted |
-| Model's access against the transistors' | 1.06 to 1.56% | ss, -20 C, 16 samples | model against extracted |
+| Bits read right at the fixed code | 64 of 64 in every sample | 64 of 64 in every sample | extracted |
+| Access, clock to the last Q bit | 3.293 to 3.349 ns | 3.339 to 3.393 ns | extracted |
+| Weakest split at the decision instant | 585.2 to 664.5 mV | 576.3 to 641.6 mV | extracted |
+| RTRIP after the selected wordline | 357.8 to 383.2 ps | 359.3 to 384.5 ps | extracted |
+| A read at code 15 and the read after it | fail in every sample | fail in every sample | extracted |
+| Precharge interlock margin | 489.9 to 525.2 ps | 490.0 to 519.4 ps | extracted |
+| Model's access against the transistors' | 1.06 to 1.56% | 1.01 to 1.44% | model against extracted |
 
 A read at code 15 does not end within the cycle at ss: SAE comes 4.13 ns after the clock, and the next read then
 finds the bitlines unprecharged. code15_read64 is listed as unmet with its attempts (Design failures, "Code 15
