@@ -401,10 +401,7 @@ def idle_lines(first):
     if TOP != "daecol":
         # Row NAND outputs start high and the replica line precharged. Left at 0 V, every wordline driver and RWL
         # rise with the supply, and the replica's trip starts the line before the first edge.
-        # ngspice silently drops the presets of a long .ic line whose {vdd} it expands once the deck carries
-        # signoff's spare parameters, so these go eight to a line.
-        nodes = [f"v(xdut.xdec.wl_b{w})={{vdd}}" for w in range(WORDS)] + ["v(xdut.xdec.rwl_b)={vdd}"]
-        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines.append(".ic " + " ".join(f"v(xdut.xdec.wl_b{w})={{vdd}}" for w in range(WORDS)) + " v(xdut.xdec.rwl_b)={vdd}")
         lines.append(".ic v(xdut.xrep.rbl)={vdd} v(xdut.xrep.rblb)={vdd}")
         lines += [f".ic v(xdut.xdec.wlen_g{group})=0 v(xdut.xdec.xwlen{group}.a_b)={{vdd}}" for group in range(WORDS // 8)]
     lines.append(".ic v(xdut.xctl.xbusy.net5)=0 v(xdut.xctl.xbusy.net2)={vdd} v(xdut.xctl.xbusy.net6)={vdd} v(xdut.xctl.xbusy.net4)=0")

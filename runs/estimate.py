@@ -170,7 +170,7 @@ def read_offset(path):
     return found[0]
 
 
-def read_splits(path, words=WORDS):
+def read_splits(path, word_count=WORDS):
     """The split_mv column of a split or replica run's splits_mv.txt; every line must hold one half-cell of a macro
     of that many words."""
     if not path.is_file():
@@ -180,13 +180,13 @@ def read_splits(path, words=WORDS):
         raise InputError(f"{path}: empty")
     if lines[0].split() != SPLITS_HEADER:
         raise InputError(f"{path}:1: the header is not '{' '.join(SPLITS_HEADER)}'")
-    seen, splits, words_count = set(), [], words
+    seen, splits = set(), []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if (len(words) != 4 or not words[0].isdigit() or not words[1].isdigit() or not NUMBER.fullmatch(words[3])
                 or not re.fullmatch(r"(0x)?[0-9a-fA-F]+", words[2])):
             raise InputError(f"{path}:{number}: cannot read '{line.strip()}'")
-        if int(words[0]) >= words_count or int(words[1]) >= COLUMNS:
+        if int(words[0]) >= word_count or int(words[1]) >= COLUMNS:
             raise InputError(f"{path}:{number}: word {words[0]} or column {words[1]} does not exist")
         if tuple(words[:3]) in seen:
             raise InputError(f"{path}:{number}: word {words[0]}, column {words[1]}, data {words[2]} comes twice")
@@ -248,7 +248,7 @@ def main(argv):
     try:
         offsets_by_corner = sample_folders(offset_spec / "offset")
         if len(offsets_by_corner) != 1:
-            raise InputError(f"{spec / 'offset'}: offsets at {len(offsets_by_corner)} corners, not one")
+            raise InputError(f"{offset_spec / 'offset'}: offsets at {len(offsets_by_corner)} corners, not one")
         (offset_corner, offset_runs), = offsets_by_corner.items()
         offsets = [read_offset(folder / "run.log") for _, folder in offset_runs]
         offset = gaussian_fit(offsets, "offsets")

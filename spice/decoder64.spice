@@ -65,7 +65,8 @@ Xcph7 ph7 VSS cparasitic c=28f
 Xcwlen WLEN VSS cparasitic c=28f
 
 * WLEN buffered for each eight rows. The control block's one rail driver took 0.5 ns at ss to bring
-* WLEN up on 65 row NANDs and the wire, and one buffer a group brings the NANDs' WLEN up about 0.17 ns sooner.
+* WLEN up on 65 row NANDs and the wire. One buffer a group brought the NANDs' WLEN up 0.17 ns sooner in a
+* deck of the decoder alone, and the far wordline about 20 ps sooner in the macro at ss.
 Xwlen0 WLEN VDD VSS wlen_g0 wlen_buffer
 Xwlen1 WLEN VDD VSS wlen_g1 wlen_buffer
 Xwlen2 WLEN VDD VSS wlen_g2 wlen_buffer

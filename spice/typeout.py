@@ -91,8 +91,6 @@ def daecol64():
 
 
 
-ROWS64 = 64
-
 # 64 cells of 2.065 um and a 1.1 um tie row every 8 cells, at 0.2 fF/um, and a group of eight rows of that
 ROW_WIRE_FF = round((ROWS64 * 2.065 + ROWS64 // 8 * 1.1) * 0.2)
 GROUP_WIRE_FF = round((8 * 2.065 + 1.1) * 0.2, 1)
@@ -117,7 +115,8 @@ def decoder64():
     lines += [f"Xc{side}{line} {side}{line} VSS cparasitic c={ROW_WIRE_FF}f" for side in ("pl", "ph") for line in range(8)]
     lines += [f"Xcwlen WLEN VSS cparasitic c={ROW_WIRE_FF}f"]
     lines += ["", "* WLEN buffered for each eight rows. The control block's one rail driver took 0.5 ns at ss to bring",
-              "* WLEN up on 65 row NANDs and the wire, and one buffer a group brings the NANDs' WLEN up about 0.17 ns sooner."]
+              "* WLEN up on 65 row NANDs and the wire. One buffer a group brought the NANDs' WLEN up 0.17 ns sooner in a",
+              "* deck of the decoder alone, and the far wordline about 20 ps sooner in the macro at ss."]
     lines += [f"Xwlen{group} WLEN VDD VSS wlen_g{group} wlen_buffer" for group in range(ROWS64 // 8)]
     lines += [f"Xcwlen{group} wlen_g{group} VSS cparasitic c={GROUP_WIRE_FF}f" for group in range(ROWS64 // 8)]
     lines += ["", "* rows, the group's WLEN gating the row NAND as in the 16-row decoder"]
