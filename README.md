@@ -452,7 +452,8 @@ read, and `model_reads_right`.
 
 daecol64 is the same macro with 64 words (A[5:0]): 64 x 16 bits, one word a row, the same drivers, output
 latches and ranges, and a sense enable timed by a replica bitline instead of a clock-started line. A 64-row
-bitline carries about 81 fF at tt (the extracted column64 with its driver), so a cell slews it about 2.5 times
+bitline carries about 81 fF at tt (the extracted column64 with its driver, measured by a scratch deck that is not
+committed), so a cell slews it about 2.5 times
 slower than in the 16-row column, and a clock-started line would need steps too long for the cycle. The replica
 tracks the cells over process, supply and temperature, so daecol64 reads at one fixed code with no calibration.
 
@@ -477,9 +478,10 @@ since a sense enable that follows the replica cannot come ahead of the wordline,
 PCH_B rail of 17 slices (0.4 ns at ss), since the wordline is still six gates away. The selected wordline and
 RWL rise together, RWL last because it carries the replica's gates as well. Twelve cells pull the replica line
 about twelve times faster than one cell pulls a bitline, and RTRIP rises at the trip inverter's threshold,
-218 ps after the wordline at tt. The fine delay and the sense-enable stage follow, so SAE comes at a fixed code
+218 ps after the wordline at tt (replica bench, clean-clone CI of 36c0c0e, extracted slices). The fine delay and the sense-enable stage follow, so SAE comes at a fixed code
 of 1. A missing replica cell moves the trip by 3.5 ps at tt, which the replica slice's own row catches, and with
-16 cells it moved only 2 ps, which no window could tell from a sound replica. Everything after the trip adds
+16 cells it moved only 2 ps, which no window could tell from a sound replica (replica_trip bench on the extracted
+slice, own runs with 12 cells on commit a6b5f35 and with 16 cells on an uncommitted variant of it). Everything after the trip adds
 split, so code 0 would also read right everywhere: the fixed code is the lowest with a step to spare.
 
 The benches of `signoff/daecol64.toml` are pattern64 (words 0, 9, 18, 27, 36, 45, 54 and 63 read from the
@@ -508,8 +510,8 @@ drawn too, to show that slices abut without a DRC error.
 | Macro area | about 8460 um2, an estimate: 16 slices (3731 um2) and the periphery (control, decoder and delay line) at 4728 um2 | `python3 runs/area.py 233.2` on commit ed464d2 (the control block grew with the setup repair since the earlier 7700 um2) |
 | Bitline wire, each line | 15.7 fF | extracted slice |
 | column64 and replica slices | 4.18 um by 161.51 um each, 675.1 um2; a tie row after every eighth cell | the script, `signoff run signoff/column.toml` |
-| column64 bitline with its driver | 47.9 fF of wire, about 81.5 fF in all at tt (71.9 at ss) | extracted column64 |
-| Replica bitline | 45.7 fF of wire, about 64.6 fF in all at tt | extracted replica |
+| column64 bitline with its driver | 47.9 fF of wire, about 81.5 fF in all at tt (71.9 at ss) | extracted column64; the totals from scratch decks on commit 8edf856, not committed |
+| Replica bitline (8 cells on RWL then) | 45.7 fF of wire, about 64.6 fF in all at tt | extracted replica, the same scratch decks |
 | Wire inside a slice: wordline, PCH_B, SAE, WR | 1.94, 7.6, 4.0, 2.6 fF | extracted slice |
 
 The periphery is not drawn. Its estimate takes the kit cells at their LEF size and our own devices at the density

@@ -387,11 +387,11 @@ read is about 0.9 ns slower and the bitlines swing further.
 
 | Figure | 16 rows | 64 rows | Source |
 |---|---|---|---|
-| Access at ss, -20 C | 2.395 ns (CI run, calibrated code) | 3.349 ns worst of 16 samples | extracted |
+| Access at ss, -20 C | 2.395 ns (CI of 36c0c0e, calibrated code) | 3.349 ns worst of 16 samples (make replica-mismatch on 35a55a6) | extracted |
 | Standby current at ff, 1.32 V, 85 C | 1.432 uA, 5.6 nA a bit | 3.959 uA, 3.9 nA a bit | extracted, own leakage64 run on commit f231175 |
-| Slice | 233.2 um2 for 16 bits, 14.6 um2 a bit | 675.1 um2 for 64 bits, 10.5 um2 a bit | drawn |
+| Slice | 233.2 um2 for 16 bits, 14.6 um2 a bit | 675.1 um2 for 64 bits, 10.5 um2 a bit | drawn, area from the slices' signoff run in the CI of 36c0c0e |
 | Macro, an estimate | 8459 um2, 33.0 um2 a bit | 18734 um2 (17 slices with the replica), 18.3 um2 a bit | `runs/area.py` on commit ed464d2, periphery estimated |
-| Power at tt, 200 MHz | 0.706 mW | 1.272 mW, over its 1.2 mW row | extracted |
+| Power at tt, 200 MHz | 0.706 mW | 1.272 mW, over its 1.2 mW row | extracted, CI of 36c0c0e (the 16-row figure the same as in the CI of 87114db) |
 
 The block failure estimate of daecol64 (`make estimate64`, on the clean-clone CI of commit 36c0c0e) takes the
 same convolution over 64 cells a column, with the replica bench's half-cell splits at the fixed code in its 4
