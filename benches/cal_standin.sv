@@ -4,7 +4,8 @@
 // its failing code for the pattern in the array (word 0 = 5555 or AAAA), and a code above 15 means that
 // it never fails.
 // The real-number model treats both patterns alike, so it cannot give the two polarities different
-// codes. Q moves 3.5 ns after the edge, the slowest read the calibration has to accept.
+// codes. Q moves 3.5 ns after the edge, the access limit at the calibrated code; the search's code-15 reads
+// at the slow corner come later, and the constraints' budget for the macro's Q holds those.
 module cal_standin (
   input  wire        CLK,
   input  wire        CEN,

@@ -4,7 +4,7 @@ Design review
 The plan of daecol was reviewed before any design work by readers who had only the specification and the plan.
 Each finding below came with a failing case, and the plan was fixed before the circuits were drawn. A second
 review of the plan added the cases S1 to S4, a review after the first build added T1 to T8, and a review of the
-finished build added V1 to V6, and a review of the model's check and of where the driver decides added W1 to
+finished build added V1 to V7, and a review of the model's check and of where the driver decides added W1 to
 W6. The plan of the 64-row mode (daecol64) added U1 to U5. The last column names the bench and figure that now covers each finding. Figures are printed by those benches in every sign-off run, and the README gives their values.
 
 .. list-table::
@@ -244,6 +244,12 @@ W6. The plan of the 64-row mode (daecol64) added U1 to U5. The last column names
      - minor
      - The pattern deck stops at the end of every cycle and prints it, and the target follows the run's log.
      - ``make sim``; the pattern deck's tests.
+   * - V7
+     - The constraints gave macro_q the 3.5 ns access limit, but the search reads first at code 15, whose Q comes
+       4.132 ns after the edge at ss.
+     - minor
+     - macro_q's budget is the code-15 read at ss.
+     - cal_setup_slack.
    * - W1
      - The offsets were bisected with the bitlines held by sources near the precharge level, so SAE's kick and the
        read's own common level were missing, and a bisection on floating bitlines in a real read would have let the

@@ -29,8 +29,11 @@ set_output_delay {*}$outside -min 0.0 $chip_side
 set_output_delay {*}$outside -max 0.3 $macro_side
 set_output_delay {*}$outside -min -0.1 $macro_side
 
-# Macro Q, at most the access limit of 3.5 ns after the edge and held for 1.0 ns
-set_input_delay {*}$outside -max 3.5 [get_ports {macro_q[*]}]
+# Macro Q, at most 4.132 ns after the edge and held for 1.0 ns. The budget is the code-15 read at the slow corner,
+# not the access limit at the calibrated code, because the search reads at code 15 first and TRIM is 15 after
+# reset: the last Q bit to cross half the supply in the late bench's code-15 reads at ss, 85 C, the later of
+# -20 C (4.092 ns) and 85 C, on commit 3520228
+set_input_delay {*}$outside -max 4.132 [get_ports {macro_q[*]}]
 set_input_delay {*}$outside -min 1.0 [get_ports {macro_q[*]}]
 
 # rst_n is released by the chip's reset synchroniser about 1 ns after an edge, like the user inputs

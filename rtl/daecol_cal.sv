@@ -30,7 +30,8 @@ module daecol_cal (
   localparam logic [4:0] NONE = 5'd31;
 
   // The macro takes the inputs launched at one edge on the next, and its Q is registered one edge later
-  // still, since it arrives late in the cycle (up to 3.5 ns of 5): the compare works on the registered copy.
+  // still, since it arrives late in the cycle (up to 4.132 ns of 5, in a code-15 read at the slow corner): the
+  // compare works on the registered copy.
   // The trim moves only on an edge at which the macro is idle, and the idle SETTLE cycle follows, so a new
   // code stands a full cycle before its first read.
   typedef enum logic [3:0] {IDLE, WRITE, GAP, SETTLE, READ0, READ1, CHECK0, CHECK, FINISH} state_t;

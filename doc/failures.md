@@ -238,11 +238,12 @@ rejects a table whose code 0 fires before the clock edge.
 
 ## Calibration logic missed setup at the slow corner
 
-The first daecol_cal compared the macro's Q with the expected word in the cycle that Q arrived. Q comes up to
-3.5 ns after the edge, so the path from macro_q through the 16-bit compare into the search's registers had
+The first daecol_cal compared the macro's Q with the expected word in the cycle that Q arrived. With Q budgeted
+at 3.5 ns after the edge, the path from macro_q through the 16-bit compare into the search's registers had
 -0.415 ns of setup slack at the slow Liberty corner with the 5% derate (cal_flow). Telling synthesis the short
 budget, and taking the port buffers out, left it at -0.415 and -0.307 ns. The logic now registers Q first and
-compares the registered copy a cycle later, one more cycle a code, and the flow gives +0.726 ns of setup slack.
+compares the registered copy a cycle later, one more cycle a code, and the flow gave +0.726 ns of setup slack
+with that budget.
 
 ## Model's failing code against the transistors at sf
 
