@@ -244,9 +244,9 @@ driver decides (SAE at 23% of the supply at ss cold, 27.7% hot); read at SAE 50%
 | model_access | 1.28% (0.45 to 1.28, ff) | at most 10% | five corners, read by read on the calibrated bench's 32 reads | model against extracted | yes |
 | cal_bench | 0 failures | 0 | 8 model dies, 11 scripted dies | daecol_cal on the model | yes |
 | cal_reset | 0 unknown outputs | 0 | | daecol_cal, Icarus | yes |
-| cal_setup_slack | 0.726 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
-| cal_hold_slack | 0.088 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal | yes |
-| cal_routed | 0 violations | 0 | | routed daecol_cal | yes |
+| cal_setup_slack | 0.0943 ns | at least 0 | slow and fast Liberty corners, 5% derate, macro_q 4.132 ns after the edge (a code-15 read at ss) | routed daecol_cal, cal_flow on 1748f38 | yes |
+| cal_hold_slack | 0.0895 ns | at least 0 | slow and fast Liberty corners, 5% derate | routed daecol_cal, cal_flow on 1748f38 | yes |
+| cal_routed | 0 violations | 0 | | routed daecol_cal, cal_flow on 1748f38 | yes |
 
 The access times beside the model's on the same reads (ns, transistors then model, at the calibrated code 5): tt
 1.5439 and 1.5380, ss 2.3953 and 2.3850, ss at 85 C 2.4134 and 2.4160, ff 1.1361 and 1.1420, sf 1.9529 and
