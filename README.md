@@ -39,7 +39,8 @@ Icarus and through the stock OpenROAD flow. That run ended in `SIGNOFF OPEN` for
 listed rows of the model's split error, and in `SIGNOFF PASS` for the slice, with 273 tests passed. The commits
 after it change the documents, the plots and the pending list's wording, and (fc0a7e2) the benches' code without
 changing what they run; the clean-clone CIs of d6e47a3, fc0a7e2 and 36c0c0e (which added daecol64 beside the
-16-row macro) gave every figure below the same. Where a row runs at several corners
+16-row macro) gave every figure below the same, and so did that of 2775ed2 but for the calibration logic's three
+rows, whose constraints changed in 1748f38 and which name their run. Where a row runs at several corners
 or samples, the figure is the worst, with the range. signoff's `spec/values.csv` labels the macro rows
 "schematic" in its netlist column, although the column in those runs is the extracted slice.
 
@@ -122,7 +123,8 @@ instant are in `doc/crossings.md`, and the recalibration runs in `doc/recalibrat
 
 ### daecol64
 
-From the clean-clone CI of commit 36c0c0e (83.5 minutes with both modes), which ended in `SIGNOFF OPEN` for
+From the clean-clone CI of commit 36c0c0e (83.5 minutes with both modes; the CI of 2775ed2 gave every figure of
+this section the same), which ended in `SIGNOFF OPEN` for
 daecol64, open only on the two listed rows code15_read64 and power64_tt, in `SIGNOFF PASS` for the slices
 (column64 and the replica drawn, DRC and LVS clean, the replica's planted fault caught) and with 291 tests
 passed. The 16 columns and the replica are the drawn slices extracted with capacitance only ("extracted"); the
@@ -204,40 +206,43 @@ drawn slice's DRC and LVS and extracts it. Only a last line of `SIGNOFF PASS` is
 
 The budget is 330 core-minutes for the runs of `signoff/daecol.toml` (the sum of every run's time in `signoff
 run`), 150 for `signoff/daecol64.toml`, and 75 minutes for the whole `.ci/run` on 8 cores with both modes. The
-clean-clone CI of commit 36c0c0e took 83.5 minutes: 54 for the 16-row configuration and 28.5 for daecol64, whose
-wall time is pattern64's single run of 24 cycles. Its runs sum to 394.9 core-minutes for the 16-row macro and
-158.2 for daecol64 (`make cputime`), so `ci_time` stays listed. Two own runs (pattern64 and one replica sample)
-were still running in the first nine minutes of that CI, which lengthens its first runs a little. The 16-row
+clean-clone CI of commit 2775ed2 took 98.9 minutes: 61.8 for the 16-row configuration and 35.4 for daecol64,
+whose wall time is pattern64's single run of 24 cycles. Its runs sum to 436.5 core-minutes for the 16-row macro and
+202.4 for daecol64 (`make cputime`), so `ci_time` stays listed. No own run shared the machine with that CI.
+The clean-clone CI of commit 36c0c0e ran the same benches in 83.5 minutes (394.9 and 158.2 core-minutes), with
+two own runs beside it in its first nine minutes. In the CI of 2775ed2 the 16-row macro's runs summed to 10.5%
+more and daecol64's to 28% more, bench by bench from 5% less (access) to 61% more (line). The 16-row
 macro's runs took 380.8 core-minutes and 53.0 minutes in the CI of fc0a7e2. The same runs took 354.5 core-minutes and 49.5 minutes in the CI of 87114db and 355.2
-and 49.6 in the CI of d6e47a3, with every figure the same, so the machine's own speed moves the sum by about 7%.
+and 49.6 in the CI of d6e47a3, with every figure the same, so the machine's own speed moves the sum, by up to 28% (daecol64 between the CIs of
+36c0c0e and 2775ed2).
 On a machine with 2 cores this CI would take more than four hours and would not finish within 120 minutes.
 
-| daecol64 bench | Runs | Core-minutes | Longest run (minutes) |
+| daecol64 bench, CI of 2775ed2 | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| replica | 13 | 113.4 | 10.2 |
-| pattern64 | 1 | 28.0 | 28.0 |
-| power64 | 1 | 10.6 | 10.6 |
-| fine_line | 6 | 3.3 | 0.6 |
-| write64 | 1 | 1.7 | 1.7 |
-| decoder64 | 5 | 0.8 | 0.2 |
-| leakage64 | 1 | 0.5 | 0.5 |
-| all | 28 | 158.2 | |
+| replica | 13 | 145.3 | 12.9 |
+| pattern64 | 1 | 35.3 | 35.3 |
+| power64 | 1 | 13.9 | 13.9 |
+| fine_line | 6 | 4.1 | 0.8 |
+| write64 | 1 | 2.2 | 2.2 |
+| decoder64 | 5 | 1.0 | 0.2 |
+| leakage64 | 1 | 0.6 | 0.6 |
+| all | 28 | 202.4 | |
 
 A 64-row cycle costs about 70 to 80 s of one core, 3.5 times a 16-row one, and the replica runs take 8 cycles.
 
-| 16-row bench, CI of 36c0c0e | Runs | Core-minutes | Longest run (minutes) |
+| 16-row bench, CI of 2775ed2 | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| split | 16 | 166.0 | 11.4 |
-| calibrated | 5 | 148.6 | 30.9 |
-| pattern | 1 | 23.7 | 23.7 |
-| write | 18 | 12.1 | 0.7 |
-| access | 1 | 10.7 | 10.7 |
-| setup | 2 | 8.8 | 4.5 |
-| line | 6 | 6.9 | 1.2 |
-| planted fault trim bits swapped | 1 | 6.1 | 6.1 |
-| hold | 1 | 3.8 | 3.8 |
-| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 8.3 | 2.9 |
-| all | 99 | 394.9 | |
+| split | 16 | 189.6 | 12.7 |
+| calibrated | 5 | 153.6 | 31.8 |
+| pattern | 1 | 23.8 | 23.8 |
+| write | 18 | 12.9 | 0.8 |
+| setup | 2 | 11.3 | 5.7 |
+| line | 6 | 11.1 | 1.9 |
+| access | 1 | 10.2 | 10.2 |
+| planted fault trim bits swapped | 1 | 9.8 | 9.8 |
+| hold | 1 | 4.7 | 4.7 |
+| power, late, cal_flow, offset (40), leakage, cal_bench, cal_reset, the other two faults | 48 | 9.7 | 3.5 |
+| all | 99 | 436.5 | |
 
 The floor is set by the macro's cycles that the locked rows need. Each bench prints the cycles it ran, counting
 every offset run as one:

@@ -219,7 +219,8 @@ Only the column slice is drawn. The periphery's area is an estimate until it is 
 Every figure in this datasheet, unless it names another run, comes from the CI run: `.ci/run` on a clean clone
 of commit 87114db on 2026-12-26, which ended in `SIGNOFF OPEN` for the macro (open only on the three listed rows
 of the model's split error) and `SIGNOFF PASS` for the slice. The clean-clone CIs of the later commits d6e47a3 and
-fc0a7e2 gave every figure the same. The column is the drawn slice extracted with
+fc0a7e2 gave every figure the same, and so did that of 2775ed2 but for the calibration logic's three rows, whose
+constraints changed in 1748f38 and which name their run. The column is the drawn slice extracted with
 capacitance only; the control block, decoder and delay line are schematic. Where a row runs at several corners
 or samples, the worst figure is given, with the range. The split and step rows read the bitlines where the
 driver decides (SAE at 23% of the supply at ss cold, 27.7% hot); read at SAE 50% the same runs gave a split of
